@@ -1,0 +1,33 @@
+# ==============================================================================
+# Makefile  build, benches and tests of coeur-lock
+# ==============================================================================
+
+CONFIG  := signoff/coeur_lock.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: all test signoff vco drift divider pump bias settling loop loop-slice sizing clean
+
+all: test signoff
+
+# ------------------------------------------------------------------ tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------ sign-off
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------ benches, one corner
+vco divider pump bias settling loop loop-slice:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+drift:
+	signoff sim $(CONFIG) drift --corner $(CORNER)
+
+# ------------------------------------------------------------------ sizing sweeps
+sizing:
+	for script in sizing/*_*.py; do $(PYTHON) $$script || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+# coeur-lock
+
+coeur-lock is a 4.0 to 4.2 GHz integer-N charge-pump PLL for the core clock of a
+many-core die in IHP SG13G2. It multiplies a 200 MHz reference by 20 or 21 with
+an NMOS LC oscillator and a 4-bit capacitor bank, and runs from 1.2 V ±5% over
+−40 to 125 °C. The divider is a chain of four 2/3 cells. The first two are CML
+cells whose end-of-cycle latches are powered only while the divider's own mod
+signals need them (Huang et al., *A 1.78–3.05 GHz fractional-N frequency
+synthesizer with power reduced multi-modulus divider*, sections 3.3 and 3.4).
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices,
+rppd and cap_cmim.
+
+## 1. Block diagram
+
+```
+ref_in ──┬──────────────► pfd ──up/dn──► cp ──► loop_filter ──vctrl──► vco_core + vco_bank ──► vco_buffer ──► out_p/out_n
+         │                 ▲ hold         ▲ trim, hold, vmid                 ▲ band[3:0]              │
+         └► ref_div2 ─► clk100            │                                                         ▼
+                           │            bias ──► pump, core, buffer, CML cells          div23_cml ×2 (gated) ─► cml2cmos
+                           │                                                                        │
+                          fdiv ◄──────── retime_tspc ◄──────── div23_tspc ×2 ◄────────────────────────┘
+                                          ▲ align                ▲ align, p[3:0]
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Running it
+
+Two commands set up and run everything on a fresh machine of the project's
+kind, from the repository's root:
+
+| purpose | command |
+|---|---|
+| main job: install, tests, sign-off of every configuration | `bash .ci/run` |
+| tests | `make test` |
+
+The project needs the sign-off command `signoff`, ngspice with the kit's OSDI
+models, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run
+signoff/coeur_lock.toml` judges every row of the specification. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item
+still missed stands in `signoff/pending` with its reason.
+
+Single benches run at one corner with `make vco`, `make divider`, `make pump`,
+`make bias`, `make settling`, `make loop` or `make loop-slice`, each with
+`CORNER=tt`, `slow` or `fast`.
+
+## 4. Repository
+
+The folders follow the blocks and their views.
+
+| folder | contents |
+|---|---|
+| circuits/ | one subcircuit a block, and the levels vco, divider and pll_core |
+| models/ | the coil's pi model |
+| benches/ | ngspice benches, the loop run and its measurements |
+| sizing/ | gm/ID and delay sweeps that size the blocks |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, review log, failure notes and plots |
+| tests/ | unit tests of the measurement code |
