@@ -6,7 +6,7 @@ CONFIG  := signoff/coeur_lock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test signoff vco drift divider pump bias settling loop loop-slice sizing clean
+.PHONY: all test signoff vco drift divider pump bias settling loop loop-whole loop-slice sizing clean
 
 all: test signoff
 
@@ -19,11 +19,8 @@ signoff:
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------ benches, one corner
-vco divider pump bias settling loop loop-slice:
+vco drift divider pfd pump bias settling loop loop-whole loop-slice:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-drift:
-	signoff sim $(CONFIG) drift --corner $(CORNER)
 
 # ------------------------------------------------------------------ sizing sweeps
 sizing:

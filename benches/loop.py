@@ -101,23 +101,26 @@ def reference(stop, step):
 # ------------------------------------------------------------------ oscillator fit
 
 def fit_deck(header, netlist, preset):
+    """The oscillator with its own bias and the divider as its load, at one band."""
     points = " ".join(f"{value}" for value in FIT_VCTRL)
     return f"""oscillator fit at one band
 .include {header}
 .include {netlist}
-.include vco_level.spice
+.include fit_level.spice
 
 vsupply  vdd     0       {{vdd}}
-vbsup    vbsup   0       {{vdd}}
-ibias_v  vbsup   ibias_vco  50u
-ibias_b  vbsup   ibias_buf  50u
 vctl     d_vctrl 0       0.6
 rctl     d_vctrl vctrl   1k
-cfilter  vctrl   0       0.2p
-{bits(preset, ["band"])}
-xvco vctrl band3 band2 band1 band0 out_p out_n ibias_vco ibias_buf vdd 0 vco
-cload_p out_p 0 100f
-cload_n out_n 0 100f
+cfilter  vctrl   0       0.13p
+valign   align   0       0
+{bits(preset, ["band", "p"])}
+xbias    iref_cp ibias_vco ibias_buf ibias_cml1 ibias_cml2 ibias_c2c vmid vdd 0 bias
+xl_cp    iref_cp iref_cp 0 0 sg13_lv_nmos w=20u l=4u ng=4
+xvco     vctrl band3 band2 band1 band0 out_p out_n ibias_vco ibias_buf vdd 0 vco
+xdivider out_p out_n p3 p2 p1 p0 align fdiv ibias_cml1 ibias_cml2 ibias_c2c vdd 0 divider
+cl_out_p out_p 0 110f
+cl_out_n out_n 0 110f
+cl_fdiv  fdiv  0 30f
 .ic v(xvco.tank_p)={{vdd+0.016}} v(xvco.tank_n)={{vdd-0.016}}
 .option method=trap
 
@@ -252,9 +255,10 @@ wrdata settling.txt v(fdiv) v(vctrl)
 # ------------------------------------------------------------------ transistor figures
 
 def count_error(table, ratio):
-    """Largest difference between the oscillator cycles in a divider period and the ratio."""
+    """Largest difference between the oscillator cycles in a divider period after align and the ratio."""
     time = table["time"]
     edges = measure.crossings(time, table["v(fdiv)"], 0.6)
+    edges = edges[edges > SHORT_RELEASE]
     cycles = measure.crossings(time, table["vco_out"], 0.0)
     if len(edges) < 3:
         raise LoopError(f"the transistor divider gave {len(edges)} edges in ten reference cycles")
@@ -308,7 +312,7 @@ def main(arguments=None):
         print(f"loop: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
     preset = PRESETS[corner]
-    (folder / "vco_level.spice").write_text(levels(["vco"]))
+    (folder / "fit_level.spice").write_text(levels(["vco", "divider"]))
     (folder / "core_level.spice").write_text(levels(["vco", "divider", "pll_core"]))
     figures = {}
     try:

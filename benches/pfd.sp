@@ -1,0 +1,180 @@
+coeur-lock PFD, divider lead sweep with a pulsed divider output
+* ==============================================================================
+* pfd.sp  PFD lead sweep and spurious pulse count
+* ==============================================================================
+
+.include ../circuits/pfd.sp
+
+.param vdd=1.2
+.csparam vddc={vdd}
+
+* ------------------------------------------------------------------------------
+* detector under test
+* ------------------------------------------------------------------------------
+* ref is a 50 % square, div a pulse of about one fo2 period. Hold is
+* released just after the first reference edge, as the controller does.
+* div repeats only every 10 ns so that exactly one of its edges falls in
+* each run.
+vdd_pfd   vdd_s    0        {vdd}
+rdd_pfd   vdd_s    vdd      0.5
+vref      refs     0        pulse(0 {vdd} 1n 30p 30p 2.47n 5n)
+rref      refs     ref      50
+vdiv      divs     0        pulse(0 {vdd} 6n 30p 30p 0.97n 10n)
+rdiv      divs     div      200
+vhold     holds    0        pwl(0 {vdd} 1.2n {vdd} 1.23n 0)
+rhold     holds    hold     100
+
+xpfd      ref div hold up upb dn dnb vdd 0 pfd
+
+* ------------------------------------------------------------------------------
+* pump steering pairs as load
+* ------------------------------------------------------------------------------
+vdd_load  vdd_load 0        {vdd}
+vout      out      0        0.6
+rpd       vdd_load pd       400                                             $ about 1 mA through the on switch
+rnd       nd       0        400
+xpsw_out  out      upb  pd  vdd_load  sg13_lv_pmos  w=120u  l=0.13u  ng=24  $ as in the pump
+xpsw_dum  out      up   pd  vdd_load  sg13_lv_pmos  w=120u  l=0.13u  ng=24
+xnsw_out  out      dn   nd  0         sg13_lv_nmos  w=60u   l=0.13u  ng=12
+xnsw_dum  out      dnb  nd  0         sg13_lv_nmos  w=60u   l=0.13u  ng=12
+
+* estimated wire load between blocks
+cw_ref    ref      0  10f
+cw_div    div      0  10f
+cw_hold   hold     0  10f
+cw_up     up       0  10f
+cw_upb    upb      0  10f
+cw_dn     dn       0  10f
+cw_dnb    dnb      0  10f
+
+.option method=trap
+
+* ------------------------------------------------------------------------------
+* sweep
+* ------------------------------------------------------------------------------
+* Every case runs one reference period after hold is released. Each output
+* and its complement must be asserted exactly once between 3.5 and 9.5 ns,
+* around the reference edge at 6 ns, for |lead| plus the reset delay on the
+* leading side and the reset delay alone on the other (50 ps tolerance), and
+* must be back within 10 % of its rail at the end of the window. Nothing may
+* be asserted between the release of hold and the window.
+.control
+let step = 1p
+let half = vddc / 2
+let margin = vddc / 10
+
+* reset delay, skew and power at aligned edges
+set vddv = "$&vddc"
+alter @vdiv[pulse] = [ 0 $vddv 6n 30p 30p 0.97n 10n ]
+tran 1p 9.5n 0 20p
+meas tran width_up   trig v(up)  val=$&half rise=1 td=5.5n targ v(up)  val=$&half fall=1 td=5.5n
+meas tran width_dn   trig v(dn)  val=$&half rise=1 td=5.5n targ v(dn)  val=$&half fall=1 td=5.5n
+meas tran width_upb  trig v(upb) val=$&half fall=1 td=5.5n targ v(upb) val=$&half rise=1 td=5.5n
+meas tran width_dnb  trig v(dnb) val=$&half fall=1 td=5.5n targ v(dnb) val=$&half rise=1 td=5.5n
+meas tran up_rise    when v(up)=$&half  rise=1 td=5.5n
+meas tran upb_fall   when v(upb)=$&half fall=1 td=5.5n
+meas tran dn_rise    when v(dn)=$&half  rise=1 td=5.5n
+meas tran dnb_fall   when v(dnb)=$&half fall=1 td=5.5n
+meas tran i_pfd      avg i(vdd_pfd) from=4n to=9n
+meas tran reset_on   trig v(xpfd.reset) val=$&half rise=1 td=5.5n targ v(xpfd.reset) val=$&half fall=1 td=5.5n
+let reset_delay_ps = (width_up + width_dn) / 2 * 1e12
+let reset_up_ps = width_up * 1e12
+let reset_dn_ps = width_dn * 1e12
+let skew_up_ps = (up_rise - upb_fall) * 1e12
+let skew_dn_ps = (dn_rise - dnb_fall) * 1e12
+let skew_width_up_ps = (width_up - width_upb) * 1e12
+let skew_width_dn_ps = (width_dn - width_dnb) * 1e12
+let pfd_power_uw = -i_pfd * vddc * 1e6
+let reset_hold_ps = reset_on * 1e12
+print reset_delay_ps reset_up_ps reset_dn_ps skew_up_ps skew_dn_ps skew_width_up_ps skew_width_dn_ps
+print pfd_power_uw reset_hold_ps
+set reference = $curplot
+setplot const
+let reset_delay = {$reference}.reset_delay_ps * 1e-12
+let spurious = 0
+let cases = 0
+let worst_error = 0
+destroy $reference
+
+* div pulses of 0.6, 1.0 and 1.5 ns, each at leads from -2 to 2 ns by
+* 0.2 ns, then by 25 ps over the leads where div falls between 0.1 and
+* 0.75 ns after ref, which spans the reset
+let widths = vector(3)
+let widths[0] = 0.6n
+let widths[1] = 1.0n
+let widths[2] = 1.5n
+let w = 0
+while w lt 3
+  let pulse_width = widths[w]
+  let k = 0
+  while k lt 48
+    let lead = -2n + 0.2n * k
+    if k ge 21
+      let lead = pulse_width - 0.75n + 25p * (k - 21)
+    end
+    let start = 6n - lead
+    let high = pulse_width - 30p
+    set startv = "$&start"
+    set highv = "$&high"
+    alter @vdiv[pulse] = [ 0 $vddv $startv 30p 30p $highv 10n ]
+    tran 1p 9.5n 0 20p
+    set run = $curplot
+    linearize v(up) v(upb) v(dn) v(dnb)
+    set grid = $curplot
+    let n = length(time)
+    let t = time[1,n-1]
+    let bad = 0
+    let worst = 0
+
+    * up, upb, dn, dnb in turn
+    let signal = 0
+    foreach name up upb dn dnb
+      let inverted = signal - 2 * floor(signal / 2)
+      let isdn = floor(signal / 2)
+      let on = (v($name) gt half) * (1 - inverted) + (v($name) lt half) * inverted
+      let off = (v($name) lt margin) * (1 - inverted) + (v($name) gt vddc - margin) * inverted
+      let rises = on[1,n-1] gt on[0,n-2]
+      let leading = (isdn * (lead gt 0) + (1 - isdn) * (lead lt 0)) * abs(lead)
+      let expected = const.reset_delay + leading
+
+      * quiet after hold release
+      let window = (t ge 1.3n) * (t lt 3.5n)
+      let bad = bad + (mean(rises * window) * (n - 1) ne 0)
+
+      * one pulse of the right width, then released
+      let window = (t ge 3.5n) * (t lt 9.5n)
+      let count = mean(rises * window) * (n - 1)
+      let width = mean(on[1,n-1] * window) * (n - 1) * step
+      let final = off[n - 5]
+      let miss = abs(width - expected)
+      let bad = bad + ((count ne 1) + (miss gt 50p) + (final eq 0) gt 0)
+      if miss gt worst
+        let worst = miss
+      end
+      let signal = signal + 1
+    end
+
+    if bad gt 0
+      echo spurious case width $&pulse_width lead $&lead failures $&bad
+    end
+    setplot const
+    let spurious = spurious + {$grid}.bad
+    let cases = cases + 1
+    let miss = {$grid}.worst
+    if miss gt worst_error
+      let worst_error = miss
+    end
+    destroy $grid
+    destroy $run
+    let k = k + 1
+  end
+  let w = w + 1
+end
+
+let spurious_pulses = spurious
+let sweep_cases = cases
+let width_error_ps = worst_error * 1e12
+print spurious_pulses sweep_cases width_error_ps
+.endc
+
+.end

@@ -1,0 +1,159 @@
+* ==============================================================================
+* pfd.sp  tristate phase-frequency detector with latched reset
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* set flop with D tied high and asynchronous reset
+* ------------------------------------------------------------------------------
+.subckt pfd_flop clk rst q slave vdd vss
+
+* clock phases
+xclkb_p   clkb    clk     vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ minimum logic, 2:1 for equal edges
+xclkb_n   clkb    clk     vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xclkd_p   clkd    clkb    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xclkd_n   clkd    clkb    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+* master latch
+* The load device follows the delayed clock so that the slave gate is shut
+* before the master moves.
+xload     master  clkd    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmi_p     masterb master  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ drives the slave on reset
+xmi_n     masterb master  vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xmf_pa    mfa     masterb vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ holding path, small
+xmf_pb    mfb     rst     mfa   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmf_na    mfb     masterb vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmf_nb    mfb     rst     vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmt_n     master  clk     mfb   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmt_p     master  clkb    mfb   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+
+* slave latch
+xst_n     slave   clk     masterb vss sg13_lv_nmos w=2u    l=0.13u  ng=1  $ fast path from the clock edge
+xst_p     slave   clkb    masterb vdd sg13_lv_pmos w=2u    l=0.13u  ng=1
+xq_pa     qa      slave   vdd   vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=2  $ q rises as fast as it falls, so short pulses keep their width
+xq_pb     q       rst     qa    vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=2
+xq_na     q       slave   vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xq_nb     q       rst     vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xsf_p     sfb     q       vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ weak feedback
+xsf_n     sfb     q       vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xsk_n     slave   clkb    sfb   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xsk_p     slave   clk     sfb   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+
+* direct reset of the state nodes
+* The reset pulls the master low while the clock is high and the slave high
+* while it is low, so it clears the flop within two gates whatever the clock
+* does, and never against a transparent latch. A clock that falls inside the
+* reset used to leave the slave to the weak keeper, and the flop set itself
+* again after the reset.
+xrb_p     rstb    rst     vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ one gate load
+xrb_n     rstb    rst     vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmr_na    master  rst     mra   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ outruns the load device
+xmr_nb    mra     clk     vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xsr_pa    sra     clk     vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ outruns the keeper
+xsr_pb    slave   rstb    sra   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+
+* estimated wire load
+cw_clkb    clkb    vss  2f
+cw_clkd    clkd    vss  2f
+cw_master  master  vss  2f
+cw_masterb masterb vss  2f
+cw_mfa     mfa     vss  2f
+cw_mfb     mfb     vss  2f
+cw_slave   slave   vss  2f
+cw_qa      qa      vss  2f
+cw_sfb     sfb     vss  2f
+cw_rstb    rstb    vss  2f
+cw_mra     mra     vss  2f
+cw_sra     sra     vss  2f
+
+.ends pfd_flop
+
+* ------------------------------------------------------------------------------
+* detector
+* ------------------------------------------------------------------------------
+.subckt pfd ref div hold up upb dn dnb vdd vss
+
+* flops
+xflop_up  ref     reset   qup   slave_up  vdd  vss  pfd_flop
+xflop_dn  div     reset   qdn   slave_dn  vdd  vss  pfd_flop
+
+* both set
+xboth_pa  both    qup     vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ fast, it is in the reset loop
+xboth_pb  both    qdn     vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xboth_na  both    qup     ba    vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
+xboth_nb  ba      qdn     vss   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
+
+* reset, forced by hold
+* The loop from q through both and reset back to q sets the reset delay,
+* about 150 ps, which turns both pump halves on at zero phase error and so
+* removes the dead zone.
+xhb_p     holdb   hold    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ static, minimum
+xhb_n     holdb   hold    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xrs_pa    reset   both    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2  $ drives four NOR inputs and two clears
+xrs_pb    reset   holdb   vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1
+xrs_pc    reset   keep    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1
+xrs_na    reset   both    ra    vss  sg13_lv_nmos  w=4.5u  l=0.13u  ng=1  $ three in series
+xrs_nb    ra      holdb   rb    vss  sg13_lv_nmos  w=4.5u  l=0.13u  ng=1
+xrs_nc    rb      keep    vss   vss  sg13_lv_nmos  w=4.5u  l=0.13u  ng=1
+
+* reset latch
+* keep holds the reset until both slave latches read cleared, so the reset
+* cannot end before the slower flop is clear. keep must fall before both
+* rises again, one gate against two, 33 to 56 ps to spare over corners.
+xcl_pa    clearb  slave_up vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ shortens the blind time after a reset
+xcl_pb    clearb  slave_dn vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xcl_na    clearb  slave_up ca   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xcl_nb    ca      slave_dn vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xkp_pa    keep    reset   vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xkp_pb    keep    clearb  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xkp_na    keep    reset   ka    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ wins the race against both
+xkp_nb    ka      clearb  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+
+* up drivers
+* The true output goes through an always-on pass gate and one inverter, which
+* tracks the two inverters of the complement to a few picoseconds.
+xui_p     upq     qup     vdd   vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=2  $ fanout 4 into both second stages
+xui_n     upq     qup     vss   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
+xut_n     upt     vdd     upq   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1  $ delay of one inverter
+xut_p     upt     vss     upq   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=1
+xua_p     up      upt     vdd   vdd  sg13_lv_pmos  w=18u   l=0.13u  ng=6  $ 0.3 pF of p switch gate
+xua_n     up      upt     vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4  $ falls with the complement's rise
+xub_p     upx     upq     vdd   vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=2  $ fanout 3
+xub_n     upx     upq     vss   vss  sg13_lv_nmos  w=5u    l=0.13u  ng=1
+xuc_p     upb     upx     vdd   vdd  sg13_lv_pmos  w=18u   l=0.13u  ng=6
+xuc_n     upb     upx     vss   vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3
+
+* down drivers
+xdi_p     dnq     qdn     vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ two thirds of the up chain, for its lighter load
+xdi_n     dnq     qdn     vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xdt_n     dnt     vdd     dnq   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
+xdt_p     dnt     vss     dnq   vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=1
+xda_p     dn      dnt     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4  $ 0.15 pF of n switch gate
+xda_n     dn      dnt     vss   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+xdb_p     dnx     dnq     vdd   vdd  sg13_lv_pmos  w=7u    l=0.13u  ng=1
+xdb_n     dnx     dnq     vss   vss  sg13_lv_nmos  w=3.5u  l=0.13u  ng=1
+xdc_p     dnb     dnx     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4
+xdc_n     dnb     dnx     vss   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+
+* estimated wire load
+cw_qup      qup      vss  2f
+cw_qdn      qdn      vss  2f
+cw_slave_up slave_up vss  2f
+cw_slave_dn slave_dn vss  2f
+cw_both     both     vss  2f
+cw_ba       ba       vss  2f
+cw_holdb    holdb    vss  2f
+cw_reset    reset    vss  2f
+cw_ra       ra       vss  2f
+cw_rb       rb       vss  2f
+cw_clearb   clearb   vss  2f
+cw_ca       ca       vss  2f
+cw_keep     keep     vss  2f
+cw_ka       ka       vss  2f
+cw_upq      upq      vss  2f
+cw_upt      upt      vss  2f
+cw_upx      upx      vss  2f
+cw_dnq      dnq      vss  2f
+cw_dnt      dnt      vss  2f
+cw_dnx      dnx      vss  2f
+
+.ends pfd
