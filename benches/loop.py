@@ -31,10 +31,10 @@ STEP     = 250e-9      # reference 0.5 ns late from here on
 STOP     = 800e-9
 SETTLING_STEP = 20e-12
 
-# ten reference cycles on transistors
+# ten reference cycles on transistors after the first divider edge
 SHORT_RELEASE = 7.5e-9
 SHORT_STEP    = 22.5e-9
-SHORT_STOP    = SHORT_RELEASE + 10 * TREF
+SHORT_STOP    = SHORT_RELEASE + 11 * TREF
 
 # oscillator fit
 FIT_VCTRL = [0.35, 0.475, 0.6, 0.725, 0.85]
@@ -254,25 +254,24 @@ wrdata settling.txt v(fdiv) v(vctrl)
 
 # ------------------------------------------------------------------ transistor figures
 
-def count_error(table, ratio):
-    """Largest difference between the oscillator cycles in a divider period after align and the ratio."""
+def counts(table):
+    """Oscillator cycles in each divider period that begins after align is released."""
     time = table["time"]
     edges = measure.crossings(time, table["v(fdiv)"], 0.6)
     edges = edges[edges > SHORT_RELEASE]
     cycles = measure.crossings(time, table["vco_out"], 0.0)
-    if len(edges) < 3:
-        raise LoopError(f"the transistor divider gave {len(edges)} edges in ten reference cycles")
-    counts = [numpy.count_nonzero((cycles > begin) & (cycles <= end)) for begin, end in zip(edges[:-1], edges[1:])]
-    return max(abs(count - ratio) for count in counts), len(counts)
+    if len(edges) < 4:
+        raise LoopError(f"the transistor divider gave {len(edges)} edges after align was released")
+    return [numpy.count_nonzero((cycles > begin) & (cycles <= end)) for begin, end in zip(edges[:-1], edges[1:])]
 
 
 def phase_errors(table, begin):
-    """Divider edge less the nearest reference edge, for divider edges after begin."""
+    """Divider edge less the nearest reference edge, for divider edges after begin that have one."""
     time = table["time"]
     divider = measure.crossings(time, table["v(fdiv)"], 0.6)
     reference_edges = measure.crossings(time, table["v(ref_in)"], 0.6)
-    divider = divider[divider > begin]
-    if len(divider) < 2 or len(reference_edges) == 0:
+    divider = divider[(divider > begin) & (divider < reference_edges.max(initial=0) + TREF / 2)]
+    if len(divider) < 2:
         raise LoopError("too few edges after the phase step")
     nearest = reference_edges[numpy.abs(reference_edges[None, :] - divider[:, None]).argmin(axis=1)]
     return divider - nearest
@@ -335,10 +334,12 @@ def main(arguments=None):
             # ten reference cycles on transistors, started in lock
             ngspice(folder, "transistor", transistor_deck(header, netlist, preset, vlock, SHORT_RELEASE, SHORT_STEP, SHORT_STOP))
             table = measure.read_table(folder / "transistor.txt", ["v(fdiv)", "v(ref_in)", "supply_power", "v(xcore.vctrl)", "vco_out"])
-            worst, periods = count_error(table, RATIO)
+            # The first period starts from align's start state, so the count is judged from the second.
+            counted = counts(table)
+            worst = max(abs(count - RATIO) for count in counted[1:])
             first = first_edge(table)
             power = -measure.average(table["time"], table["supply_power"], SHORT_STOP - 4 * TREF, SHORT_STOP)
-            figures |= {"count_error": worst, "counted_periods": periods, "divider_first_ns": first * 1e9, "power_mw": power * 1e3}
+            figures |= {"count_error": worst, "counted_periods": len(counted) - 1, "first_period_cycles": counted[0], "divider_first_ns": first * 1e9, "power_mw": power * 1e3}
             figures |= correction(table)
 
             # settling run

@@ -31,6 +31,7 @@ xm_park1  mx     rst    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u           $ pa
 xm_up2    mmid2  mx     vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ stacked pair
 xm_clk2   master ck     mmid2  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ stacked pair
 xm_down2  master mx     vss    vss  sg13_lv_nmos  w=1u    l=0.13u           $ one latch input
+xm_park2  master rst    vss    vss  sg13_lv_nmos  w=1u    l=0.13u           $ parks master low, so the slave stack stays off
 
 * slave, transparent while ck is high, q forced low by rst
 xs_up1    sx     master vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ 2x the nmos for equal edges

@@ -211,3 +211,22 @@ The first fit of the oscillator for the settling run used the oscillator
 alone with ideal bias currents, and its lock voltage gave 3.93 GHz in the
 transistor run. The fit now runs the oscillator with the bias block and the
 transistor divider as its load.
+
+4.3 fdiv toggled while align was high
+--------------------------------------
+
+In the ten-cycle transistor run fdiv toggled at the fo2 rate while align was
+high, although align should hold it low. The retime flop parked mx low, which
+left master high, and the slave's data stack then beat the small park device
+on sx whenever the clock was high. A second park device now holds master low
+during reset, and fdiv stays low. The first fdiv edge after release still
+comes early, which stays open.
+
+2.8 Ratio 21 at 4.8 GHz counts 20 (open)
+-----------------------------------------
+
+Latch 3 of cell 1 samples fo1 in the same half period in which fo1 rises, and
+each end-of-cycle latch takes about 100 ps, half a period at 4.8 GHz. A faster
+CMOS copy of mod2, a late-falling lp, and more current in the end-of-cycle
+latches were tried and failed. The next step is an end-of-cycle path that
+gives each latch a full half period.
