@@ -6,7 +6,7 @@ CONFIG  := signoff/coeur_lock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test signoff vco drift divider pump bias settling loop loop-whole loop-slice sizing clean
+.PHONY: all test plots signoff vco drift divider pump bias settling loop loop-whole loop-slice sizing clean
 
 all: test signoff
 
@@ -25,6 +25,13 @@ vco drift divider pfd pump bias settling loop loop-whole loop-slice:
 # ------------------------------------------------------------------ sizing sweeps
 sizing:
 	for script in sizing/*_*.py; do $(PYTHON) $$script || exit 1; done
+
+# ------------------------------------------------------------------ datasheet plots, from the last sign-off run
+RUN ?= the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py --run "$(RUN)" \
+	    --curve build/signoff/coeur_lock/spec/vco/tt/vco_curve.txt \
+	    --settling build/signoff/coeur_lock/spec/loop/tt/settling.txt
 
 clean:
 	rm -rf build

@@ -30,8 +30,9 @@ will cover it.
      - blocks phase margin
      - Fourth-order filter with R1 3.5 kohm, C1 30 pF, C2 0.6 pF, R3 2.2 kohm
        and C3 0.4 pF including a varactor node under 0.3 pF, Icp 1.0 mA.
-     - Behavioural settling run (bench settling) at typical. Bandwidth and
-       phase margin rows wait for the model bench.
+     - Behavioural settling run (bench settling) and the loop bench's
+       settling run at typical. The bandwidth and phase margin rows wait for
+       the model bench.
    * - DR-2
      - Deciding on "count above target" stored a band up to one step plus one
        count fast, which needed vctrl below the 0.35 V window edge at slow.
@@ -47,8 +48,10 @@ will cover it.
      - blocks bandwidth rows
      - One trim entry for each band at each ratio, and the pump reference made
        a temperature-flat voltage over rppd matched to R1.
-     - Bias bench figure icp_r1_v at each corner. Bandwidth rows wait for the
-       model bench.
+     - Bias bench figure icp_r1_v at each corner, +6.0% at slow and -5.2% at
+       fast, just outside the 5% share. The loop bench takes one trim code a
+       corner from the measured Kvco. Bandwidth rows wait for the model
+       bench.
    * - DR-4
      - From reset the only path into lock was a cold start that presets vctrl
        to vmid, so the transistor run could not start from preset codes.
@@ -62,7 +65,8 @@ will cover it.
      - blocks lock at every corner
      - Shorter run, CPU time measured on a 20 ns slice first, two-run form
        where a corner would pass 25 minutes.
-     - Bench loop-slice and the CPU time recorded in the datasheet.
+     - Bench loop-slice measured 99 s for 20 ns at typical, about 66 minutes
+       for the whole run, so the loop bench uses the two-run form.
    * - DR-6
      - The cold-start table counted the lock windows and a random-phase
        acquisition too short, so the total was 6.6 to 7.2 us, not 5.8 us.
@@ -82,20 +86,23 @@ will cover it.
      - blocks relock
      - The align input holds cells 3 and 4 and the retime flop in their start
        state, released with hold on one reference edge.
-     - Divider bench (align port of div23_tspc and retime_tspc). Relock time
-       waits for the model bench.
+     - Partly covered. align holds fdiv low, but the first fdiv edge after
+       release still comes early (pending item align_start_state). Relock
+       time waits for the model bench.
    * - DR-9
      - Icp was taken against vctrl, but the pump drives the C2 node, which a
        0.5 ns pulse lifts 0.4 V above vctrl.
      - degrades the agreement rows
      - Icp tabulated against the pump output from 0 to VDD.
-     - Pump bench table of Icp against the output voltage.
+     - Pump bench table of Icp against the output voltage, from 0 to VDD.
    * - DR-10
      - The coil's 309 ohm parallel resistance allows at most 0.59 V peak at
        3.0 mA, so the planned swing could not be reached.
      - degrades margin
      - Core at 4.0 mA from a temperature-flat reference, swing 0.5 to 0.9 V.
-     - Oscillator bench figure swing_min_v.
+     - Oscillator bench figure swing_min_v: 0.54 V at typical, 0.41 V at slow
+       and up to 0.98 V at fast, so the 0.5 to 0.9 V target is missed at the
+       corners while the buffer output stays at least 0.35 V.
 
 2. Second review
 ================
@@ -128,7 +135,8 @@ are kept here in short form with their state.
      - blocks lock over supply and temperature
      - A bench keeps the band found at one extreme and sweeps supply and
        temperature to the other.
-     - See the oscillator drift bench in the datasheet.
+     - Fixed. The varactors are AC-coupled and biased from the flat current,
+       and the drift bench keeps a margin of 0.18 V (row tuning_drift).
    * - SR-3
      - Align and release were timed from the late reference, so the 0.5 ns
        step of the transistor run was removed before the loop saw it.

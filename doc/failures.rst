@@ -110,6 +110,15 @@ latch 1, which moves the window to 0.9 to 1.9 input periods.
 The retime flop's reset device was driven by the inverted reset. Its gate now
 takes rst.
 
+2.8 Ratio 21 at 4.8 GHz counts 20 (open)
+-----------------------------------------
+
+Latch 3 of cell 1 samples fo1 in the same half period in which fo1 rises, and
+each end-of-cycle latch takes about 100 ps, half a period at 4.8 GHz. A faster
+CMOS copy of mod2, a late-falling lp, and more current in the end-of-cycle
+latches were tried and failed. The next step is an end-of-cycle path that
+gives each latch a full half period.
+
 3. Phase detector, pump and bias
 ================================
 
@@ -221,12 +230,3 @@ left master high, and the slave's data stack then beat the small park device
 on sx whenever the clock was high. A second park device now holds master low
 during reset, and fdiv stays low. The first fdiv edge after release still
 comes early, which stays open.
-
-2.8 Ratio 21 at 4.8 GHz counts 20 (open)
------------------------------------------
-
-Latch 3 of cell 1 samples fo1 in the same half period in which fo1 rises, and
-each end-of-cycle latch takes about 100 ps, half a period at 4.8 GHz. A faster
-CMOS copy of mod2, a late-falling lp, and more current in the end-of-cycle
-latches were tried and failed. The next step is an end-of-cycle path that
-gives each latch a full half period.

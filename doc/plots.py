@@ -44,7 +44,7 @@ def lock(table, output, run, ratio, target, step):
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     upper.plot(data["time"] * 1e9, data["v(vctrl)"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title("Reference phase step of 0.5 ns at 4.0 GHz")
+    upper.set_title("Settling run at 4.0 GHz, reference 0.5 ns late from 250 ns")
     lower.plot(times * 1e9, (counted - target) / target * 1e6, linewidth=0.8)
     lower.axhspan(-100, 100, color="0.9", zorder=0)
     lower.axvline(step * 1e9, color="0.5", linestyle=":")

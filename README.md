@@ -24,7 +24,29 @@ ref_in ──┬──────────────► pfd ──up/dn─
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run `signoff run
+signoff/coeur_lock.toml` of commit be93e10 on a fresh clone. No block is
+drawn yet, so every transistor figure is from the schematic with junction
+areas and estimated wire loads. The datasheet (doc/datasheet.rst) gives the
+runs in full.
+
+| row | limit | figure | run | source |
+|---|---|---|---|---|
+| range_low | at most 4.0 GHz | 3.897 GHz at fast | vco bench | schematic |
+| range_high | at least 4.2 GHz | 4.290 GHz at slow | vco bench | schematic |
+| band_overlap | at least 20% | 99.0% at slow | vco bench | schematic |
+| lock_typical | at most 100 ppm | 9.6 ppm at tt | loop bench, settling run | schematic PFD, pump, filter and bias; behavioural oscillator and divider fitted at the corner |
+| power | at most 30 mW | 12.99 mW at tt | loop bench, ten-cycle transistor run | schematic |
+| lock_every_corner | at most 100 ppm | missed at slow and fast | loop bench | schematic |
+| bandwidth, phase margin, relock, cold start, jitter, spur, agreement, logic, flow | | not built yet | | |
+
+The whole transistor loop would take about 66 minutes of CPU a corner (a
+20 ns slice took 99 s, bench loop-slice), so the loop bench uses the
+specification's two-run form: a settling run with the oscillator and divider
+behavioural, and ten reference cycles on transistors alone. The gated CML
+cells draw 34.5% less than the same cells held on at ratio 20 (divider bench,
+schematic); the specification judges that saving on the extracted layout,
+which is not drawn yet. Everything still open stands in `signoff/pending`.
 
 ## 3. Running it
 
@@ -37,7 +59,8 @@ kind, from the repository's root:
 | tests | `make test` |
 
 The project needs the sign-off command `signoff`, ngspice with the kit's OSDI
-models, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run
+models, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages of
+`requirements.txt` (`make plots` also needs matplotlib). `signoff run
 signoff/coeur_lock.toml` judges every row of the specification. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item
 still missed stands in `signoff/pending` with its reason.
