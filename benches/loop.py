@@ -14,7 +14,6 @@ import numpy
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-PARTS = ["bias", "pfd", "cp", "loop_filter", "ref_div2"]
 
 # ------------------------------------------------------------------ run plan
 TREF     = 5e-9        # reference period

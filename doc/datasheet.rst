@@ -227,7 +227,7 @@ following figures (schematic).
      - 4.07, 1.87
      - 4.49, 2.04
 
-Kvco is 197 to 256 MHz/V at 4.0 GHz, below the plan's 300 MHz/V, because the
+Kvco is 197 to 256 MHz/V at 4.0 GHz (table above), below the plan's 300 MHz/V, because the
 control node must stay under 0.3 pF at this swing. The trim code makes up the
 loop gain (section 6). The curve is steeper below vctrl 0.6 V (about
 270 MHz/V) than above it (about 150 MHz/V). The tuning curves at typical are
@@ -337,9 +337,10 @@ typical, and Icp*R1 moves +6.0% at slow and −5.2% at fast against the plan's
 =======
 
 The filter is R1 3.5 kohm, C1 30 pF, C2 0.6 pF, R3 2.2 kohm and C3 0.4 pF
-with the varactor node. With the measured Kvco of 235 MHz/V at typical the
-trim code is 6 (1.26 mA), which gives 7.8 MHz and 60 degrees on the linear
-loop with the Tref/2 sampling delay. The preset codes of the loop bench are
+with the varactor node. With the measured Kvco of 235 MHz/V at typical (oscillator fit of the loop
+bench, schematic) the trim code is 6 (1.26 mA), which gives 7.8 MHz and
+60 degrees on the linear loop with the Tref/2 sampling delay (a hand
+calculation of the open-loop gain, model). The preset codes of the loop bench are
 the following.
 
 .. list-table::
@@ -411,9 +412,10 @@ settling run at typical.
 
 At typical the ten-cycle transistor run draws 12.99 mW from the 1.2 V
 supply in lock, against 30 mW. The controller is not built yet and is not in
-this figure. The block currents are 4.3 mA for the oscillator core, 1.9 mA
-for the buffer, about 3.0 mA for the divider, 1.3 mA for the pump, 0.58 mA
-for the PFD and ref_div2 and 0.38 mA for the bias.
+this figure. The block currents at typical are 4.3 mA for the oscillator
+core and 1.9 mA for the buffer (oscillator bench), about 3.0 mA for the
+divider (divider bench), 1.3 mA for the pump and 0.58 mA for the PFD and
+ref_div2 (pump bench) and 0.38 mA for the bias (bias bench), all schematic.
 
 8. Open items
 =============

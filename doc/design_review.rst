@@ -48,8 +48,8 @@ will cover it.
      - blocks bandwidth rows
      - One trim entry for each band at each ratio, and the pump reference made
        a temperature-flat voltage over rppd matched to R1.
-     - Bias bench figure icp_r1_v at each corner, +6.0% at slow and -5.2% at
-       fast, just outside the 5% share. The loop bench takes one trim code a
+     - Bias bench figure icp_r1_v at each corner (schematic), +6.0% at slow
+       and -5.2% at fast, just outside the 5% share. The loop bench takes one trim code a
        corner from the measured Kvco. Bandwidth rows wait for the model
        bench.
    * - DR-4
@@ -65,7 +65,8 @@ will cover it.
      - blocks lock at every corner
      - Shorter run, CPU time measured on a 20 ns slice first, two-run form
        where a corner would pass 25 minutes.
-     - Bench loop-slice measured 99 s for 20 ns at typical, about 66 minutes
+     - Bench loop-slice measured 99 s for 20 ns at typical (schematic), about
+       66 minutes
        for the whole run, so the loop bench uses the two-run form.
    * - DR-6
      - The cold-start table counted the lock windows and a random-phase
@@ -100,7 +101,8 @@ will cover it.
        3.0 mA, so the planned swing could not be reached.
      - degrades margin
      - Core at 4.0 mA from a temperature-flat reference, swing 0.5 to 0.9 V.
-     - Oscillator bench figure swing_min_v: 0.54 V at typical, 0.41 V at slow
+     - Oscillator bench figure swing_min_v in the sign-off run (schematic):
+       0.54 V at typical, 0.41 V at slow
        and up to 0.98 V at fast, so the 0.5 to 0.9 V target is missed at the
        corners while the buffer output stays at least 0.35 V.
 
@@ -136,7 +138,8 @@ are kept here in short form with their state.
      - A bench keeps the band found at one extreme and sweeps supply and
        temperature to the other.
      - Fixed. The varactors are AC-coupled and biased from the flat current,
-       and the drift bench keeps a margin of 0.18 V (row tuning_drift).
+       and the drift bench keeps a margin of 0.18 V at typical (row
+       tuning_drift, schematic).
    * - SR-3
      - Align and release were timed from the late reference, so the 0.5 ns
        step of the transistor run was removed before the loop saw it.

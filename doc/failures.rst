@@ -6,7 +6,10 @@
 coeur-lock failure log
 =====================
 
-Each entry gives a design failure that was met, its cause and its fix.
+Each entry gives a design failure that was met, its cause and its fix. The
+figures in the entries come from the block benches and loop runs of the
+schematic at typical, unless an entry names another corner, and were taken
+while the fault was present.
 
 1. Oscillator
 =============
