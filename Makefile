@@ -6,7 +6,7 @@ CONFIG  := signoff/coeur_lock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test plots signoff vco drift divider pump bias settling loop loop-whole loop-slice sizing clean
+.PHONY: all test plots signoff vco drift divider pfd pump bias search_counter release settling model loop loop-controller loop-whole loop-slice logic params divider-sweep sizing clean
 
 all: test signoff
 
@@ -19,8 +19,20 @@ signoff:
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------ benches, one corner
-vco drift divider pfd pump bias settling loop loop-whole loop-slice:
+vco drift divider pfd pump bias search_counter release settling model loop loop-controller loop-whole loop-slice logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------ model parameters and trim table, generated
+params:
+	for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    $(PYTHON) model/params.py $$corner || exit 1; \
+	done
+	$(PYTHON) model/trim_table.py
+
+# ------------------------------------------------------------------ divider sweep, outside CI
+divider-sweep:
+	$(PYTHON) benches/divider_sweep.py
 
 # ------------------------------------------------------------------ sizing sweeps
 sizing:

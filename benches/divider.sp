@@ -4,6 +4,8 @@ coeur-lock divider, exact count at 3.5 and 4.8 GHz and gated CML current
 * ==============================================================================
 
 .include ../circuits/divider.sp
+.include ../circuits/vco_buffer.sp
+.include ../circuits/bias.sp
 
 * ------------------------------------------------------------------------------
 * conditions
@@ -11,37 +13,57 @@ coeur-lock divider, exact count at 3.5 and 4.8 GHz and gated CML current
 .param vdd      = 1.2
 .param fin      = 4.8e9
 .param ratio21  = 0          $ p0, 0 for ratio 20 and 1 for ratio 21
-.param swing    = 0.2        $ V peak on each side, buffer output into 200 ohm
+.param tank     = 0.25       $ V peak a side, the smallest tank swing
 .param counting = 1          $ 1 clocks the level divider, 0 the current chain
 .param held     = 0          $ 1 holds lc and lp of the current chain high
-.param rsource  = 200        $ buffer load resistor, 2 mA for 0.4 V per side
 
 * supplies
-vdd   vdd   0  {vdd}
-vcml  vcml  0  {vdd}
+* The buffers and bias blocks run from vdrive, so i(vdd) is the divider's own.
+vdd     vdd     0  {vdd}
+vcml    vcml    0  {vdd}
+vdrive  vdrive  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* oscillator buffer stand-in
+* oscillator buffer
 * ------------------------------------------------------------------------------
-* A sine on the buffer common mode behind the buffer's load resistance. The
-* idle copy is parked at the common mode.
-vbuf_p  buf_p  0  sin({vdd-swing} {swing*counting}     {fin} 0 0 0)
-vbuf_n  buf_n  0  sin({vdd-swing} {swing*counting}     {fin} 0 0 180)
-vpow_p  pow_p  0  sin({vdd-swing} {swing*(1-counting)} {fin} 0 0 0)
-vpow_n  pow_n  0  sin({vdd-swing} {swing*(1-counting)} {fin} 0 0 180)
-rbuf_p  buf_p  fi_p   {rsource}
-rbuf_n  buf_n  fi_n   {rsource}
-rpow_p  pow_p  gfi_p  {rsource}
-rpow_n  pow_n  gfi_n  {rsource}
+* Each chain is clocked by its own buffer from a tank source behind half the
+* tank's parallel resistance, and the buffer output carries the output port
+* load. The idle chain's tank is parked at vdd.
+vtank_p  tank_sp  0  sin({vdd} {tank*counting}     {fin} 0 0 0)
+vtank_n  tank_sn  0  sin({vdd} {tank*counting}     {fin} 0 0 180)
+vpow_p   pow_sp   0  sin({vdd} {tank*(1-counting)} {fin} 0 0 0)
+vpow_n   pow_sn   0  sin({vdd} {tank*(1-counting)} {fin} 0 0 180)
+rtank_p  tank_sp  tank_p   155
+rtank_n  tank_sn  tank_n   155
+rpow_p   pow_sp   gtank_p  155
+rpow_n   pow_sn   gtank_n  155
+ctank_p  tank_p   0  10f
+ctank_n  tank_n   0  10f
+cgtank_p gtank_p  0  10f
+cgtank_n gtank_n  0  10f
+
+xbuffer   tank_p   tank_n   fi_p   fi_n   ib_buf   vdrive  0  vco_buffer
+xgbuffer  gtank_p  gtank_n  gfi_p  gfi_n  gib_buf  vdrive  0  vco_buffer
+cout_p    fi_p   0  110f
+cout_n    fi_n   0  110f
+cgout_p   gfi_p  0  110f
+cgout_n   gfi_n  0  110f
+
+* ------------------------------------------------------------------------------
+* bias blocks
+* ------------------------------------------------------------------------------
+xbias   ib_cp   ib_vco   ib_buf   ib_cml1   ib_cml2   ib_c2c   vmid   vdrive  0  bias
+xgbias  gib_cp  gib_vco  gib_buf  gib_cml1  gib_cml2  gib_c2c  gvmid  vdrive  0  bias
+
+* pump and core reference diodes
+xload_cp    ib_cp    ib_cp    0  0  sg13_lv_nmos  w=20u   l=4u    ng=4
+xload_vco   ib_vco   ib_vco   0  0  sg13_lv_nmos  w=2.4u  l=0.5u  ng=2
+xgload_cp   gib_cp   gib_cp   0  0  sg13_lv_nmos  w=20u   l=4u    ng=4
+xgload_vco  gib_vco  gib_vco  0  0  sg13_lv_nmos  w=2.4u  l=0.5u  ng=2
 
 * ------------------------------------------------------------------------------
 * divider under test
 * ------------------------------------------------------------------------------
-* bias block stand-in
-ib_cml1  vdd  ib_cml1  50u
-ib_cml2  vdd  ib_cml2  50u
-ib_c2c   vdd  ib_c2c   50u
-
 * program, align released at 1.5 ns
 vp3     p3     0  0
 vp2     p2     0  {vdd}
@@ -49,11 +71,14 @@ vp1     p1     0  0
 vp0     p0     0  {vdd*ratio21}
 valign  align  0  pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
 
-xdivider  fi_p fi_n p3 p2 p1 p0 align fdiv ib_cml1 ib_cml2 ib_c2c vdd 0 divider
+xdivider  fi_p fi_n p3 p2 p1 p0 align fdiv fo2 ib_cml1 ib_cml2 ib_c2c vdd 0 divider
 
-* PFD input
-xpfd_p  pfd_in  fdiv  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
-xpfd_n  pfd_in  fdiv  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
+* PFD and search counter inputs
+xpfd_p    pfd_in    fdiv  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xpfd_n    pfd_in    fdiv  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
+xcount_p  count_in  fo2   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xcount_n  count_in  fo2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u
+cw_fdiv   fdiv      0  10f
 
 * ------------------------------------------------------------------------------
 * current chain, ratio 20
@@ -61,12 +86,8 @@ xpfd_n  pfd_in  fdiv  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
 * The chain of the level from its leaf cells, with cells 1 and 2 on their own
 * supply. held ties their lc and lp to that supply through 1 ohm, so the same
 * cells give the current with every tail on.
-ig_cml1  vdd  gib_cml1  50u
-ig_cml2  vdd  gib_cml2  50u
-ig_c2c   vdd  gib_c2c   50u
-
-xgcell1   gfi_p   gfi_n   gfo1_p  gfo1_n  gmod2  gmod1  0  glc1  glp1  gib_cml1  vcml  0  div23_cml  scale=2    boost=1
-xgcell2   gfo1_n  gfo1_p  gfo2_n  gfo2_p  gmod3  gmod2  0  glc2  glp2  gib_cml2  vcml  0  div23_cml  scale=0.5  boost=2
+xgcell1   gfi_p   gfi_n   gfo1_p  gfo1_n  gmo2_p  gmo2_n  gmod1  gmo1_p  gmo1_n  0  glc1  glp1  gib_cml1  vcml  0  div23_cml_core  scale=2    boost=1
+xgcell2   gfo1_n  gfo1_p  gfo2_n  gfo2_p  gmod3   gmod2   gmo2_p  gmo2_n  0      glc2    glp2  gib_cml2  vcml  0  div23_cml_cmos  scale=0.5  boost=2
 xgconv    gfo2_p  gfo2_n  gfo2    gib_c2c vdd    0      cml2cmos
 xgcell3   gfo2    gfo3    gmod4   gmod3   vdd    align  vdd  0  div23_tspc
 xgcell4   gfo3    gfo4    vdd     gmod4   0      align  vdd  0  div23_tspc
@@ -90,6 +111,8 @@ cgw_fo2_n  gfo2_n  0  10f
 cgw_fo2    gfo2    0  10f
 cgw_fo3    gfo3    0  10f
 cgw_mod2   gmod2   0  10f
+cgw_mo2_p  gmo2_p  0  10f
+cgw_mo2_n  gmo2_n  0  10f
 cgw_mod3   gmod3   0  10f
 cgw_mod4   gmod4   0  10f
 cgw_fdiv   gfdiv   0  10f
@@ -117,6 +140,8 @@ let i_cml_ma    = 0
 let i_cml_on_ma = 0
 let saving_pct  = 0
 let stalled     = 0
+let duty_min    = 100
+let duty_max    = 0
 
 * ------------------------------------------------------------------ exact count
 * Each case runs to the fourth fdiv rising edge after 3 ns and counts the
@@ -126,7 +151,7 @@ let stalled     = 0
 * between its two fdiv edges, of the polarity farther from the first edge, so
 * an edge that lands on a crossing cannot move it.
 let case = 0
-while case < 4
+while case lt 4
   let frequency = frequencies[case]
   let swallow = swallows[case]
   let ratio = 20 + swallow
@@ -149,8 +174,10 @@ while case < 4
   let edges = floor(mean(fdiv_rise)*length(fdiv_rise) + 0.5)
 
   * a stalled divider fails every figure of its case
-  if edges < 4
+  if edges lt 4
     let error = 99
+    let duty_min = 0
+    let duty_max = 100
     let widths[case] = 99
     let delays[case] = 99
     let currents[case] = 99
@@ -173,7 +200,7 @@ while case < 4
     let count_a = floor(mean(crossings*first)*length(first) + 0.5)
     let count_b = floor(mean(crossings*second)*length(second) + 0.5)
     let counts[case] = count_a
-    if abs(count_b - ratio) > abs(count_a - ratio)
+    if abs(count_b - ratio) gt abs(count_a - ratio)
       let counts[case] = count_b
     end
     let error = abs(counts[case] - ratio)
@@ -188,8 +215,29 @@ while case < 4
     let back = fo1_edge - 0.2e-9
     meas tran fi_edge when v(fi_p)=v(fi_n) fall=1 td=$&back
     let delays[case] = (edge3 - fi_edge)*1e9
+
+    * fo2 duty over eight periods from edge 2, at ratio 20 only, where cells
+    * 1 and 2 divide by 2 in every period
+    if swallow eq 0
+      meas tran duty_start when v(fo2)=0.6 rise=1 td=$&edge2
+      let duty_rise = duty_start
+      let period = 0
+      while period lt 8
+        meas tran duty_fall when v(fo2)=0.6 fall=1 td=$&duty_rise
+        meas tran duty_next when v(fo2)=0.6 rise=1 td=$&duty_fall
+        let duty = 100*(duty_fall - duty_rise)/(duty_next - duty_rise)
+        if duty lt duty_min
+          let duty_min = duty
+        end
+        if duty gt duty_max
+          let duty_max = duty
+        end
+        let duty_rise = duty_next
+        let period = period + 1
+      end
+    end
   end
-  if error > worst
+  if error gt worst
     let worst = error
   end
   let case = case + 1
@@ -209,7 +257,7 @@ let later = time[1,samples-1]
 let fdiv_high = v(gfdiv) gt 0.6
 let fdiv_rise = ((fdiv_high[1,samples-1] - fdiv_high[0,samples-2]) gt 0.5)*(later gt 3e-9)
 let edges = floor(mean(fdiv_rise)*length(fdiv_rise) + 0.5)
-if edges < 2
+if edges lt 2
   let worst = 99
   let stalled = 1
 else
@@ -226,7 +274,7 @@ else
   let period = (later gt power_edge2)*(later le power_edge3)
   let count20_f40 = floor(mean(crossings*period)*length(period) + 0.5)
   let i_cml_ma = -gate_current*1e3
-  if abs(count20_f40 - 20) > worst
+  if abs(count20_f40 - 20) gt worst
     let worst = abs(count20_f40 - 20)
   end
 end
@@ -237,7 +285,7 @@ tran 5p 5n
 meas tran held_current avg i(vcml) from=3n to=5n
 let i_cml_on_ma = -held_current*1e3
 let saving_pct = 100*(1 - i_cml_ma/i_cml_on_ma)
-if stalled > 0
+if stalled gt 0
   let i_cml_ma = 99
   let saving_pct = -99
 end
@@ -277,6 +325,8 @@ let value = currents[2]
 echo i_divider20_f48_ma = $&value
 let value = currents[3]
 echo i_divider21_f48_ma = $&value
+echo fo2_duty_min_pct = $&duty_min
+echo fo2_duty_max_pct = $&duty_max
 echo i_cml_ma = $&i_cml_ma
 echo i_cml_on_ma = $&i_cml_on_ma
 echo saving_pct = $&saving_pct

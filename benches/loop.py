@@ -1,10 +1,12 @@
 # ==============================================================================
-# loop.py  loop runs at one corner: settling and transistors
+# loop.py  loop runs at one corner: model, transistors, settling
 # ==============================================================================
 
 import argparse
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,42 +18,42 @@ import measure
 ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------ run plan
-TREF     = 5e-9        # reference period
-EDGE     = 30e-12      # reference and control edges
-LATE     = 0.5e-9      # reference phase step
-RATIO    = 20
-TARGET   = 4.0e9
-WINDOW   = 100e-9      # final window for the frequency error
-TSTEP    = 5e-12       # 50 points a cycle at 4.0 GHz
+TREF          = 5e-9        # reference period
+EDGE          = 30e-12      # reference and control edges
+LATE          = 0.5e-9      # reference phase step
+GATE          = 4           # divider periods a frequency count
+LIMIT_PPM     = 100.0       # settling band
+WINDOW        = 100e-9      # final window for the frequency error
+TSTEP         = 5e-12       # 50 points a cycle at 4.0 GHz
 
-# settling run and whole transistor run
-RELEASE  = 20e-9       # hold and align released just after this reference edge
-STEP     = 250e-9      # reference 0.5 ns late from here on
-STOP     = 800e-9
-SETTLING_STEP = 20e-12
+# ten reference cycles on transistors, started in lock
+SHORT_RELEASE = 7.6e-9      # controller's hold and align fall here
+SHORT_STEP    = 42.5e-9     # reference 0.5 ns late from here on
+SHORT_STOP    = SHORT_RELEASE + 12 * TREF
 
-# ten reference cycles on transistors after the first divider edge
-SHORT_RELEASE = 7.5e-9
-SHORT_STEP    = 22.5e-9
-SHORT_STOP    = SHORT_RELEASE + 11 * TREF
+# settling run, controller's sequence from deck sources or from the RTL
+RELEASE       = 20e-9       # hold and align fall, taken on the next reference edge
+RELOCK_HOLD   = 80e-9       # hold and align of a relock, 8 clk100 cycles
+RESET_END     = 12e-9       # rst_n rises
+STEP          = 600e-9      # reference 0.5 ns late from here on, after acquisition from vmid
+RATIO_TIME    = 900e-9      # ratio changes to 21
+STOP          = 1600e-9
+SETTLING_STEP = 100e-12     # largest step away from the reference edges
 
-# oscillator fit
-FIT_VCTRL = [0.35, 0.475, 0.6, 0.725, 0.85]
-VARACTOR_NODE = 0.27e-12   # control node of the varactors, oscillator bench
+# whole transistor run, no controller
+WHOLE_RELEASE = 20e-9
+WHOLE_STEP    = 250e-9
+WHOLE_STOP    = 800e-9
 
-# Preset codes for 4.0 GHz at ratio 20, from the oscillator bench at each corner.
-PRESETS = {
-    "tt":   {"band": 9,  "trim": 6},
-    "slow": {"band": 5,  "trim": 5},
-    "fast": {"band": 14, "trim": 7},
-}
+VCTRL_TABLE   = numpy.linspace(0.0, 1.2, 61)   # behavioural band curve points, V
+COUNT_BITS    = [f"count{bit}" for bit in reversed(range(11))]
 
 
 class LoopError(Exception):
     pass
 
 
-# ------------------------------------------------------------------ netlists
+# ------------------------------------------------------------------ tools
 
 def ngspice(folder, name, text):
     """Run one deck in the run folder; any error line fails the run."""
@@ -73,17 +75,69 @@ def levels(names):
     return "\n".join(text)
 
 
-def bits(preset, groups=("band", "trim", "p")):
-    """Control sources of the preset codes, each through 1 kohm."""
-    words = {"band": (preset["band"], 4), "trim": (preset["trim"], 3), "p": (RATIO - 16, 4)}
-    codes = {f"{group}{bit}": (words[group][0] >> bit) & 1 for group in groups for bit in reversed(range(words[group][1]))}
-    lines = [f"vc_{name:6s} d_{name} 0 {{{level}*vdd}}\nrc_{name:6s} d_{name} {name} 1k" for name, level in codes.items()]
+def compile_controller(folder, search):
+    """Controller and its register writer, compiled for d_cosim."""
+    if shutil.which("iverilog") is None:
+        raise LoopError("iverilog is not installed")
+    sources = [ROOT / "benches" / "loop_top.sv", ROOT / "rtl" / "coeur_lock_controller.sv"]
+    for source in sources:
+        if not source.exists():
+            raise LoopError(f"{source.relative_to(ROOT)} is missing")
+    presets = {"BAND20": search["band20"], "BAND21": search["band21"],
+               "TRIM20": search["trim20"], "TRIM21": search["trim21"]}
+    command = ["iverilog", "-g2012", "-o", "loop_top.vvp", "-s", "loop_top", "-I", str(ROOT / "rtl")]
+    command += [f"-Ploop_top.{name}={int(value)}" for name, value in presets.items()]
+    done = subprocess.run(command + [str(source) for source in sources], cwd=folder, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LoopError(f"iverilog failed; see {folder / 'iverilog.log'}")
+
+
+def model_run(header, netlist, folder, corner):
+    """Block benches and the edge-by-edge model at this corner."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    try:
+        from model import bench
+    except ImportError as error:
+        raise LoopError(f"the model package can't be imported: {error}") from None
+    try:
+        return bench.run(header, netlist, folder, corner)
+    except bench.BenchError as error:
+        raise LoopError(f"model bench: {error}") from None
+
+
+# ------------------------------------------------------------------ sources
+
+def bits(words):
+    """Static control bits, each from a source through 1 kohm as a gate would drive it."""
+    lines = []
+    for group, (value, width) in words.items():
+        for bit in reversed(range(width)):
+            name = f"{group}{bit}"
+            lines.append(f"vc_{name:6s} d_{name} 0 {{{(value >> bit) & 1}*vdd}}\nrc_{name:6s} d_{name} {name} 1k")
     return "\n".join(lines)
 
 
 def release(name, time):
     return (f"vc_{name} d_{name} 0 pwl 0 {{vdd}} {time:.4e} {{vdd}} {time + EDGE:.4e} 0\n"
             f"rc_{name} d_{name} {name} 1k")
+
+
+def time_grid(stop, step):
+    """Breakpoints every 20 ps from 0.4 ns before to 0.6 ns after each reference edge, where
+    the divider edges fall once the loop is near lock. Without them the wide steps between
+    edges put about 10 ps of jitter on the divider edge that the PFD sees."""
+    points, edge = [], TREF / 2
+    while edge < stop:
+        rise = edge + (LATE if edge >= step else 0.0)
+        points += [f"{time:.5e} {index % 2}m" for index, time in enumerate(rise + numpy.arange(-0.4e-9, 0.6e-9, 20e-12))]
+        edge += TREF
+    return "vgrid grid 0 pwl\n" + "\n".join(f"+ {point}" for point in points) + "\nrgrid grid 0 1k"
+
+
+def rising(name, time):
+    return f"vc_{name} {name} 0 pwl 0 0 {time:.4e} 0 {time + EDGE:.4e} {{vdd}}"
 
 
 def reference(stop, step):
@@ -97,74 +151,21 @@ def reference(stop, step):
     return "vref d_ref 0 pwl\n" + "\n".join(f"+ {point}" for point in points) + "\nrref d_ref ref_in 50"
 
 
-# ------------------------------------------------------------------ oscillator fit
-
-def fit_deck(header, netlist, preset):
-    """The oscillator with its own bias and the divider as its load, at one band."""
-    points = " ".join(f"{value}" for value in FIT_VCTRL)
-    return f"""oscillator fit at one band
-.include {header}
-.include {netlist}
-.include fit_level.spice
-
-vsupply  vdd     0       {{vdd}}
-vctl     d_vctrl 0       0.6
-rctl     d_vctrl vctrl   1k
-cfilter  vctrl   0       0.13p
-valign   align   0       0
-{bits(preset, ["band", "p"])}
-xbias    iref_cp ibias_vco ibias_buf ibias_cml1 ibias_cml2 ibias_c2c vmid vdd 0 bias
-xl_cp    iref_cp iref_cp 0 0 sg13_lv_nmos w=20u l=4u ng=4
-xvco     vctrl band3 band2 band1 band0 out_p out_n ibias_vco ibias_buf vdd 0 vco
-xdivider out_p out_n p3 p2 p1 p0 align fdiv ibias_cml1 ibias_cml2 ibias_c2c vdd 0 divider
-cl_out_p out_p 0 110f
-cl_out_n out_n 0 110f
-cl_fdiv  fdiv  0 30f
-.ic v(xvco.tank_p)={{vdd+0.016}} v(xvco.tank_n)={{vdd-0.016}}
-.option method=trap
-
-.control
-compose points values {points}
-let index = 0
-while index lt length(points)
-  let vnow = points[index]
-  alter vctl dc = vnow
-  tran {TSTEP:.3e} 5n 0 {TSTEP:.3e}
-  let vdiff = v(xvco.tank_p) - v(xvco.tank_n)
-  meas tran tfirst when vdiff=0 rise=1 from=2.5n
-  meas tran tlast  when vdiff=0 rise=9 from=2.5n
-  let fit_hz = 8/(tlast - tfirst)
-  print vnow fit_hz
-  destroy all
-  let index = index + 1
-end
-.endc
-.end
-"""
-
-
-def fit_oscillator(log):
-    """Cubic frequency against vctrl from the fit run."""
-    found = re.findall(r"(?m)^(?:\w+\.)?vnow\s*=\s*(\S+)\s*\n(?:\w+\.)?fit_hz\s*=\s*(\S+)", log)
-    if len(found) != len(FIT_VCTRL):
-        raise LoopError(f"the oscillator fit printed {len(found)} of {len(FIT_VCTRL)} points")
-    vctrl, frequency = numpy.array(found, dtype=float).T
-    if not numpy.all(numpy.isfinite(frequency)) or numpy.any(frequency < 1e9):
-        raise LoopError("the oscillator did not run at every fit point")
-    return numpy.polyfit(vctrl - 0.6, frequency, 3)
-
-
-def lock_voltage(coefficients, target):
-    roots = numpy.roots(coefficients - numpy.array([0, 0, 0, target]))
-    inside = [root.real + 0.6 for root in roots if abs(root.imag) < 1e-9 and 0.2 <= root.real + 0.6 <= 1.0]
-    if not inside:
-        raise LoopError(f"no vctrl from 0.2 to 1.0 V gives {target / 1e9:g} GHz in the preset band")
-    return min(inside, key=lambda value: abs(value - 0.6))
-
-
 # ------------------------------------------------------------------ transistor decks
 
-def transistor_deck(header, netlist, preset, vlock, release_time, step, stop):
+def core_instance():
+    counts = " ".join(COUNT_BITS)
+    return (f"xcore vdd 0 ref_in out_p out_n band3 band2 band1 band0 p3 p2 p1 p0\n"
+            f"+ trim2 trim1 trim0 hold_in align_in count_enable count_clear\n"
+            f"+ {counts} wide fdiv clk100 pll_core")
+
+
+def controller_loads():
+    """Controller inputs, 5 fF each."""
+    return "\n".join(f"cl_{name:7s} {name:7s} 0 5f" for name in COUNT_BITS + ["wide", "clk100"])
+
+
+def transistor_deck(header, netlist, search, vlock, release_time, step, stop):
     return f"""transistor loop
 .include {header}
 .include {netlist}
@@ -172,20 +173,26 @@ def transistor_deck(header, netlist, preset, vlock, release_time, step, stop):
 
 vsupply vdd 0 {{vdd}}
 {reference(stop, step)}
-{bits(preset)}
-{release("hold", release_time + 0.1e-9)}
-{release("align", release_time + 0.1e-9)}
+{bits({"band": (search["band20"], 4), "trim": (search["trim20"], 3), "p": (4, 4)})}
+{release("hold_in", release_time)}
+{release("align_in", release_time)}
+vc_count d_count 0 0
+rc_count_enable d_count count_enable 1k
+rc_count_clear  d_count count_clear  1k
 
-xcore vdd 0 ref_in out_p out_n band3 band2 band1 band0 p3 p2 p1 p0
-+ trim2 trim1 trim0 hold align fdiv clk100 pll_core
+{core_instance()}
 cl_out_p out_p 0 100f
 cl_out_n out_n 0 100f
 cl_fdiv  fdiv  0 20f
-cl_clk   clk100 0 20f
+{controller_loads()}
 
 .ic v(xcore.out)={vlock:.4f} v(xcore.c1)={vlock:.4f} v(xcore.vctrl)={vlock:.4f}
-.ic v(xcore.xvco.tank_p)={{vdd+0.016}} v(xcore.xvco.tank_n)={{vdd-0.016}}
-.option method=trap
+* The centre-tap resistor drops about 0.2 V, so the tank is kicked from there.
+.ic v(xcore.xvco.tank_p)={{vdd-0.2+0.016}} v(xcore.xvco.tank_n)={{vdd-0.2-0.016}}
+* The operating point with the preset voltages held fails gmin and source stepping
+* on the whole core. A 1 Gohm shunt on every node lets it converge and draws under
+* 1.3 nA a node.
+.option method=trap rshunt=1e9
 .tran {TSTEP:.3e} {stop:.4e} 0 {TSTEP:.3e}
 
 .control
@@ -194,31 +201,50 @@ set wr_vecnames
 run
 let supply_power = v(vdd)*i(vsupply)
 let vco_out = v(out_p) - v(out_n)
-wrdata transistor.txt v(fdiv) v(ref_in) supply_power v(xcore.vctrl) vco_out
+wrdata transistor.txt v(fdiv) v(ref_in) supply_power v(xcore.vctrl) vco_out v(xcore.align)
 .endc
 .end
 """
 
 
-def settling_deck(header, netlist, preset, coefficients, first):
-    """Transistor pump, PFD, filter and bias around a behavioural oscillator and divider."""
-    c3, c2, c1, c0 = coefficients
-    start = RELEASE + 0.1e-9 + first - TREF
-    return f"""settling run, behavioural oscillator and divider
+# ------------------------------------------------------------------ settling deck
+
+def band_curve(oscillator, band):
+    """pwl() points of one band's frequency in GHz against vctrl, from the model's own curve."""
+    return ", ".join(f"{vctrl:.4f}, {oscillator.frequency(band, vctrl) / 1e9:.7f}" for vctrl in VCTRL_TABLE)
+
+
+def settling_deck(header, netlist, parameters, search, varactor, vdd):
+    """Transistor PFD, pump, filter, bias, halver, release and counter with the controller,
+    around a behavioural oscillator and divider fitted at this corner."""
+    from model.loop import Oscillator
+    oscillator = Oscillator(parameters)
+    band20, band21 = search["band20"], search["band21"]
+    if band20 == band21:
+        raise LoopError("the search stored one band for both ratios")
+    delay = parameters.divider_delay
+    digital_in = ["d_rst", "d_ratio", "wide", "clk100", *COUNT_BITS]
+    digital_out = ["band3", "band2", "band1", "band0", "p3", "p2", "p1", "p0", "trim2", "trim1", "trim0",
+                   "hold_in", "align_in", "count_enable", "count_clear", "locked", "cal_fail"]
+    bridges = "\n".join(f"r_{name:12s} a_{name:12s} {name:12s} 1k" for name in digital_out)
+    return f"""settling run, behavioural oscillator and divider, controller in d_cosim
 .include {header}
 .include {netlist}
 
 vsupply vdd 0 {{vdd}}
 {reference(STOP, STEP)}
-{bits(preset, ["trim"])}
-{release("hold", RELEASE + 0.1e-9)}
+{time_grid(STOP, STEP)}
+{rising("d_rst", RESET_END)}
+{rising("d_ratio", RATIO_TIME)}
 
-xbias   iref_cp ibias_vco ibias_buf ibias_cml1 ibias_cml2 ibias_c2c vmid vdd 0 bias
-xpfd    ref_in fdiv hold up upb dn dnb vdd 0 pfd
-xcp     up upb dn dnb trim2 trim1 trim0 hold iref_cp vmid out c1 vdd 0 cp
-xfilter out c1 vctrl 0 loop_filter
-xrefdiv ref_in clk100 vdd 0 ref_div2
-cl_clk  clk100 0 20f
+* ------------------------------------------------------------------ transistor blocks
+xbias    iref_cp ibias_vco ibias_buf ibias_cml1 ibias_cml2 ibias_c2c vmid vdd 0 bias
+xrelease ref_in hold_in align_in hold align vdd 0 release_tspc
+xpfd    ref_in fdiv hold count_clear up upb dn dnb wide vdd 0 pfd
+xcp      up upb dn dnb trim2 trim1 trim0 hold iref_cp vmid out c1 vdd 0 cp
+xfilter  out c1 vctrl 0 loop_filter
+xrefdiv  ref_in clk100 vdd 0 ref_div2
+xcounter fo2 count_enable count_clear {" ".join(COUNT_BITS)} vdd 0 search_counter
 
 * bias loads of the oscillator and divider
 xl_vco  ibias_vco  ibias_vco  0 0 sg13_lv_nmos w=2.4u l=0.5u ng=2
@@ -227,41 +253,141 @@ xl_cml1 ibias_cml1 ibias_cml1 0 0 sg13_lv_nmos w=2.4u l=0.5u ng=2
 xl_cml2 ibias_cml2 ibias_cml2 0 0 sg13_lv_nmos w=2.4u l=0.5u ng=2
 xl_c2c  ibias_c2c  ibias_c2c  0 0 sg13_lv_nmos w=2.4u l=0.5u ng=2
 
-* behavioural oscillator, excess phase in cycles, fitted at this corner
-cvaractor vctrl 0 {VARACTOR_NODE:.4e}
-bphase  0 phase i = {c0:.8e} + {c1:.8e}*(v(vctrl)-0.6) + {c2:.8e}*(v(vctrl)-0.6)^2 + {c3:.8e}*(v(vctrl)-0.6)^3 - {TARGET:.6e}
-cphase  phase 0 1
+* estimated wire load
+{chr(10).join(f"cw_{name:12s} {name:12s} 0 10f" for name in ["iref_cp", "vmid", "out", "c1", "vctrl", "up", "upb", "dn", "dnb", "hold", "align", "ref_in", "clk100", "fdiv", "fo2", "wide", *COUNT_BITS, *digital_out])}
 
-* behavioural divider, held until align is released
-bdivider d_fdiv 0 v = time < {start + TREF / 2:.6e} ? 0 : {{vdd}}/2*(1 + tanh(10*sin(2*pi*({TARGET:.6e}*(time - {start:.6e}) + v(phase))/{RATIO})))
-rdivider d_fdiv fdiv 200
-cl_fdiv  fdiv 0 20f
+* ------------------------------------------------------------------ controller
+.model controller d_cosim simulation="ivlng" sim_args=["loop_top.vvp"] delay=10p
+.model to_digital adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=1p fall_delay=1p)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=30p t_fall=30p)
+aread       [{" ".join(digital_in)}] [{" ".join("g_" + name for name in digital_in)}] to_digital
+acontroller [{" ".join("g_" + name for name in digital_in)}] [{" ".join("g_" + name for name in digital_out)}] controller
+adrive      [{" ".join("g_" + name for name in digital_out)}] [{" ".join("a_" + name for name in digital_out)}] to_analog
+{bridges}
 
-.ic v(out)=0.6 v(c1)=0.6 v(vctrl)=0.6 v(phase)=0
+* ------------------------------------------------------------------ behavioural oscillator and divider
+* Oscillator frequency in GHz, the two preset bands weighted by the band code
+bcode   code 0 v = (8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/{vdd:.3f}
+bweight weight 0 v = min(max((v(code) - {band20})/({band21 - band20}), 0), 1)
+bfreq   freq 0 v = (1 - v(weight))*pwl(v(vctrl), {band_curve(oscillator, band20)})
++ + v(weight)*pwl(v(vctrl), {band_curve(oscillator, band21)})
+cvaractor vctrl 0 {varactor:.4e}
+
+* fo2 phase in cycles, at five times the divider
+bratio  ratio 0 v = 20 + min(max(v(p0)/{vdd:.3f}, 0), 1)
+bfo2    0 fo2phase i = 5e9*v(freq)/v(ratio)
+cfo2    fo2phase 0 1
+bfo2out d_fo2 0 v = {vdd / 2:.3f}*(1 + tanh(6*sin(2*pi*v(fo2phase))))
+rfo2    d_fo2 fo2 200
+
+* Cells 3 and 4 wait in their start state while align is high, and count from the
+* first fo2 edge after it falls; start tracks the fo2 phase until then. Tracking
+* needs align above 0.3 vdd, because the reference edge couples small pulses onto
+* the released align, and each one shifted start by a whole fo2 period.
+bstart  0 start i = min(max(v(align)/{vdd:.3f}/0.4 - 0.75, 0), 1)*1e11*(v(fo2phase) - v(start))
+cstart  start 0 1
+bcycles cycles 0 v = (v(fo2phase) - ceil(v(start)))/5 - 1e9*v(freq)*{delay:.4e}/v(ratio)
+bdivout d_fdiv 0 v = v(cycles) < 0.75 ? 0 : {vdd / 2:.3f}*(1 + tanh(30*sin(2*pi*v(cycles))))
+rdivout d_fdiv fdiv 200
+
+.ic v(out)={parameters.vmid:.4f} v(c1)={parameters.vmid:.4f} v(vctrl)={parameters.vmid:.4f}
+.ic v(fo2phase)=0 v(start)=0
 .option method=trap
-.tran {SETTLING_STEP:.3e} {STOP:.4e} 0 {SETTLING_STEP:.3e}
+.tran 20p {STOP:.4e} 0 {SETTLING_STEP:.3e}
 
 .control
+* XSPICE lowers trtol to 1 in any deck with bridges. The analog default is
+* put back, which nearly halves the run time.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settling.txt v(fdiv) v(vctrl)
+wrdata settling.txt v(fdiv) v(ref_in) v(vctrl) v(hold) v(align) v(fo2phase) v(band3) v(band2) v(band1) v(band0) v(p0) v(trim2) v(trim1) v(trim0) v(locked) v(cal_fail)
 .endc
 .end
 """
 
 
-# ------------------------------------------------------------------ transistor figures
+def sequence_sources(search):
+    """The controller's preset start and ratio-change relock as deck sources through 1 kohm:
+    release, then at RATIO_TIME the stored band and trim of ratio 21, p0 set, and hold and
+    align for RELOCK_HOLD."""
+    change, back = RATIO_TIME + 0.5e-9, RATIO_TIME + 0.5e-9 + RELOCK_HOLD
+    lines = []
+
+    def source(name, points):
+        text = " ".join(f"{time:.4e} {{{level}*vdd}}" for time, level in points)
+        lines.append(f"vc_{name:8s} d_{name} 0 pwl {text}\nrc_{name:8s} d_{name} {name} 1k")
+
+    for name in ("hold_in", "align_in"):
+        source(name, [(0, 1), (RELEASE, 1), (RELEASE + EDGE, 0), (change, 0), (change + EDGE, 1), (back, 1), (back + EDGE, 0)])
+    for group, width, before, after in (("band", 4, search["band20"], search["band21"]),
+                                        ("trim", 3, search["trim20"], search["trim21"]),
+                                        ("p", 4, 4, 5)):
+        for bit in reversed(range(width)):
+            first, second = (before >> bit) & 1, (after >> bit) & 1
+            source(f"{group}{bit}", [(0, first), (change, first), (change + EDGE, second)])
+    return "\n".join(lines)
+
+
+def source_settling_deck(header, netlist, parameters, search, varactor, vdd):
+    """Transistor PFD, pump, filter, bias, halver and release around a behavioural
+    oscillator and divider fitted at this corner, with the controller's sequence from
+    deck sources. The search counter is left out, because nothing reads it here."""
+    text = settling_deck(header, netlist, parameters, search, varactor, vdd)
+    begin, end = text.index("* ------------------------------------------------------------------ controller"), \
+        text.index("* ------------------------------------------------------------------ behavioural oscillator")
+    controls = f"""* ------------------------------------------------------------------ controller's sequence
+{sequence_sources(search)}
+vc_count d_count 0 0
+rc_count_clear d_count count_clear 1k
+
+"""
+    text = text[:begin] + controls + text[end:]
+    text = text.replace("settling run, behavioural oscillator and divider, controller in d_cosim",
+                        "settling run, behavioural oscillator and divider, sequence from sources")
+    text = re.sub(r"(?m)^xcounter .*\n", "", text)
+    text = re.sub(r"(?m)^vc_d_rst .*\n|^vc_d_ratio .*\n", "", text)
+    text = text.replace("v(locked) v(cal_fail)", "")
+    undriven = COUNT_BITS + ["count_enable", "locked", "cal_fail"]
+    text = re.sub(rf"(?m)^cw_({'|'.join(undriven)})\s.*\n", "", text)
+    return text
+
+
+# ------------------------------------------------------------------ ten-cycle figures
+
+def release_edges(table):
+    """Reference edge on which release_tspc let align go, and the edge after it."""
+    reference_edges = measure.crossings(table["time"], table["v(ref_in)"], 0.6)
+    falls = measure.crossings(table["time"], table["v(xcore.align)"], 0.6, rising=False)
+    if len(falls) == 0:
+        raise LoopError("align was never released")
+    before = reference_edges[reference_edges < falls[0]]
+    if len(before) == 0:
+        raise LoopError("align fell before the first reference edge")
+    return before[-1], before[-1] + TREF
+
 
 def counts(table):
-    """Oscillator cycles in each divider period that begins after align is released."""
+    """Oscillator cycles in each divider period from the first divider edge after the release of align."""
     time = table["time"]
+    released, _ = release_edges(table)
     edges = measure.crossings(time, table["v(fdiv)"], 0.6)
-    edges = edges[edges > SHORT_RELEASE]
+    edges = edges[edges > released]
     cycles = measure.crossings(time, table["vco_out"], 0.0)
     if len(edges) < 4:
         raise LoopError(f"the transistor divider gave {len(edges)} edges after align was released")
     return [numpy.count_nonzero((cycles > begin) & (cycles <= end)) for begin, end in zip(edges[:-1], edges[1:])]
+
+
+def first_edge(table):
+    """First divider edge after the release less its own reference edge, the one after the release."""
+    released, own = release_edges(table)
+    edges = measure.crossings(table["time"], table["v(fdiv)"], 0.6)
+    edges = edges[edges > released]
+    if len(edges) == 0:
+        raise LoopError("no divider edge after align was released")
+    return edges[0] - own
 
 
 def phase_errors(table, begin):
@@ -276,81 +402,186 @@ def phase_errors(table, begin):
     return divider - nearest
 
 
+def slope(table, begin, end):
+    """Least-squares slope of vctrl in V/s over whole reference periods from begin to end."""
+    time, vctrl = table["time"], table["v(xcore.vctrl)"]
+    inside = (time >= begin) & (time <= end)
+    if numpy.count_nonzero(inside) < 10:
+        raise LoopError(f"too few points of vctrl from {begin * 1e9:g} to {end * 1e9:g} ns")
+    return numpy.polyfit(time[inside], vctrl[inside], 1)[0]
+
+
 def correction(table):
-    """A late reference must lower vctrl and shrink the divider's lead."""
+    """A late reference must turn vctrl's slope downward. The run starts with the release's own
+    phase error, so the slope over the three periods before the step is the reference."""
+    before = slope(table, SHORT_STEP - 3 * TREF, SHORT_STEP)
+    after = slope(table, SHORT_STOP - 3 * TREF, SHORT_STOP)
+    moved = (after - before) * TREF
     errors = phase_errors(table, SHORT_STEP + TREF / 2)
-    before = measure.average(table["time"], table["v(xcore.vctrl)"], SHORT_STEP - TREF, SHORT_STEP)
-    after = measure.average(table["time"], table["v(xcore.vctrl)"], SHORT_STOP - TREF, SHORT_STOP)
-    moved = after - before
-    right = moved < -1e-3 and abs(errors[-1]) < abs(errors[0])
     return {"correction_mv": moved * 1e3, "phase_error_first_ps": errors[0] * 1e12,
-            "phase_error_last_ps": errors[-1] * 1e12, "correction_ok": 1.0 if right else 0.0}
+            "phase_error_last_ps": errors[-1] * 1e12, "correction_ok": 1.0 if moved < -1e-3 else 0.0}
 
 
-def first_edge(table):
-    """Time from the release of align to the first divider edge."""
-    edges = measure.crossings(table["time"], table["v(fdiv)"], 0.6)
-    edges = edges[edges > SHORT_RELEASE]
-    if len(edges) == 0:
-        raise LoopError("no divider edge after align was released")
-    return edges[0] - (SHORT_RELEASE + 0.1e-9)
+# ------------------------------------------------------------------ settling figures
+
+def settling_figures(divider_edges, end):
+    """Settling after the phase step and after the ratio step, and the error in the final window."""
+    times, errors = measure.divider_error_ppm(divider_edges, TREF, GATE)
+    if len(times) == 0 or times[-1] < end - WINDOW / 4:
+        raise LoopError("the divider stopped before the end of the run")
+    return {
+        "phase_settle_ns": measure.settling_time(times, errors, LIMIT_PPM, STEP, RATIO_TIME) * 1e9,
+        "ratio_settle_ns": measure.settling_time(times, errors, LIMIT_PPM, RATIO_TIME) * 1e9,
+        "freq_error_ppm": measure.largest_error(times, errors, end - WINDOW, end),
+    }
+
+
+def controls(table, times):
+    """Released hold and align, band, ratio and trim sampled at the given times."""
+    def level(name):
+        return numpy.interp(times, table["time"], table[name]) > 0.6
+
+    band = sum((1 << bit) * level(f"v(band{bit})") for bit in range(4))
+    trim = sum((1 << bit) * level(f"v(trim{bit})") for bit in range(3))
+    return [dict(hold=bool(hold), align=bool(align), band=int(code), ratio=20 + int(p0), trim=int(setting))
+            for hold, align, code, p0, setting in zip(level("v(hold)"), level("v(align)"), band, level("v(p0)"), trim)]
+
+
+def model_edges(parameters, table, start_band, start_trim):
+    """The settling run replayed on the model: same controls on the same reference edges,
+    the same phase step, and the fo2 phase of each release taken from the run."""
+    from model.loop import Loop
+    loop = Loop(parameters, start_band, 20, start_trim, vctrl=parameters.vmid)
+    periods = int((table["time"][-1] - TREF / 2) // TREF)
+    ideal = TREF / 2 + TREF * numpy.arange(periods)
+    actual = ideal + numpy.where(ideal >= STEP, LATE, 0.0)
+    settings = controls(table, actual + 1e-9)
+    align_falls = measure.crossings(table["time"], table["v(align)"], 0.6, rising=False)
+    stepped, aligned, edges = False, True, []
+    for index, setting in enumerate(settings):
+        if ideal[index] >= STEP and not stepped:
+            loop.step_reference(LATE)
+            stepped = True
+        if aligned and not setting["align"]:
+            fall = align_falls[numpy.searchsorted(align_falls, actual[index])]
+            phase = numpy.interp(fall, table["time"], table["v(fo2phase)"])
+            ahead = (actual[index] - ideal[index]) * 5 * loop.frequency / setting["ratio"]
+            loop.fo2_phase = math.floor(loop.fo2_phase) + (phase - math.floor(phase)) - ahead
+        aligned = setting["align"]
+        period = loop.advance(**setting)
+        if not math.isnan(period.phase_error):
+            edges.append(actual[index] + period.phase_error)
+    return numpy.array(edges)
+
+
+def agreement(figures):
+    """Model against transistors on the settling time after each step."""
+    return {
+        "phase_step_error_pct": measure.agreement_pct(figures["model_phase_settle_ns"], figures["phase_settle_ns"]),
+        "ratio_step_error_pct": measure.agreement_pct(figures["model_ratio_settle_ns"], figures["ratio_settle_ns"]),
+    }
+
+
+# ------------------------------------------------------------------ runs
+
+def whole_run(header, netlist, folder, search, parameters, stop=None):
+    """Every block on transistors, released from vmid with deck sources in place of the controller."""
+    ngspice(folder, "transistor", transistor_deck(header, netlist, search, parameters.vmid, WHOLE_RELEASE, WHOLE_STEP, stop or WHOLE_STOP))
+    table = measure.read_table(folder / "transistor.txt", ["v(fdiv)", "supply_power"])
+    if stop:
+        return {"sim_ns": stop * 1e9}
+    return measure.loop_figures(table, 20, 20 / TREF, WHOLE_STEP, WINDOW, 0.6, GATE, "supply_power")
+
+
+def ten_cycles(header, netlist, folder, search):
+    """Ten reference cycles on transistors, started in lock. The controller is not in this run,
+    so power_mw leaves out its share."""
+    ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, SHORT_STEP, SHORT_STOP))
+    table = measure.read_table(folder / "transistor.txt", ["v(fdiv)", "v(ref_in)", "supply_power", "v(xcore.vctrl)", "vco_out", "v(xcore.align)"])
+    power = -measure.average(table["time"], table["supply_power"], SHORT_STOP - 4 * TREF, SHORT_STOP)
+    figures = {"power_mw": power * 1e3}
+
+    # A divider that gives too few edges leaves its figures out, so that their rows fail
+    # as not measured while the settling run still reports.
+    try:
+        counted = counts(table)
+        figures |= {"count_error": max(abs(count - 20) for count in counted), "counted_periods": len(counted),
+                    "divider_first_ns": first_edge(table) * 1e9}
+        figures |= correction(table)
+    except (LoopError, measure.MeasureError) as error:
+        print(f"loop: ten-cycle run: {error}", file=sys.stderr)
+    return figures
+
+
+def settling(header, netlist, folder, search, parameters, varactor, vdd, controller=False):
+    """Settling run, with the controller's sequence from sources or from the RTL in d_cosim,
+    and the same run on the model."""
+    names = ["v(fdiv)", "v(ref_in)", "v(hold)", "v(align)", "v(fo2phase)", "v(p0)"]
+    names += [f"v(band{bit})" for bit in range(4)] + [f"v(trim{bit})" for bit in range(3)]
+    if controller:
+        compile_controller(folder, search)
+        ngspice(folder, "settling", settling_deck(header, netlist, parameters, search, varactor, vdd))
+        names += ["v(locked)", "v(cal_fail)"]
+    else:
+        ngspice(folder, "settling", source_settling_deck(header, netlist, parameters, search, varactor, vdd))
+    table = measure.read_table(folder / "settling.txt", names)
+    end = table["time"][-1]
+    transistor = settling_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), end)
+    model = settling_figures(model_edges(parameters, table, search["band20"], search["trim20"]), end)
+    figures = dict(transistor)
+    if controller:
+        figures["locked"] = 1.0 if table["v(locked)"][-1] > 0.6 else 0.0
+        figures["cal_fail"] = 1.0 if table["v(cal_fail)"][-1] > 0.6 else 0.0
+    return figures | {f"model_{name}": value for name, value in model.items()}
 
 
 # ------------------------------------------------------------------ main
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="loop runs at one corner")
+    parser.add_argument("--model-only", action="store_true", help="block benches and the model alone")
     parser.add_argument("--whole", action="store_true", help="the whole run on transistors")
     parser.add_argument("--stop", type=float, help="end of a whole transistor run in s, for a CPU-time slice")
+    parser.add_argument("--controller", action="store_true", help="settling run with the controller RTL in d_cosim")
     options = parser.parse_args(arguments)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     except KeyError as missing:
         print(f"loop: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
-    preset = PRESETS[corner]
-    (folder / "fit_level.spice").write_text(levels(["vco", "divider"]))
     (folder / "core_level.spice").write_text(levels(["vco", "divider", "pll_core"]))
     figures = {}
     try:
-        # oscillator fit
-        coefficients = fit_oscillator(ngspice(folder, "fit", fit_deck(header, netlist, preset)))
-        vlock = lock_voltage(coefficients, TARGET)
-        slope = numpy.polyval(numpy.polyder(coefficients), vlock - 0.6)
-        figures |= {"vlock_v": vlock, "kvco_mhz_per_v": slope / 1e6}
-
-        # whole run, or a slice of it
-        if options.whole or options.stop:
-            stop = options.stop or STOP
-            ngspice(folder, "transistor", transistor_deck(header, netlist, preset, 0.6, RELEASE, STEP, stop))
-            table = measure.read_table(folder / "transistor.txt", ["v(fdiv)", "supply_power"])
-            if options.stop:
-                print(f"sim_ns = {stop * 1e9:.1f}")
-                return 0
-            figures |= measure.loop_figures(table, RATIO, TARGET, STEP, WINDOW, 0.6, 4, "supply_power")
+        # model and its presets
+        run = model_run(header, netlist, folder, corner)
+        if options.model_only:
+            figures = dict(run.figures)
         else:
-            # ten reference cycles on transistors, started in lock
-            ngspice(folder, "transistor", transistor_deck(header, netlist, preset, vlock, SHORT_RELEASE, SHORT_STEP, SHORT_STOP))
-            table = measure.read_table(folder / "transistor.txt", ["v(fdiv)", "v(ref_in)", "supply_power", "v(xcore.vctrl)", "vco_out"])
-            # The first period starts from align's start state, so the count is judged from the second.
-            counted = counts(table)
-            worst = max(abs(count - RATIO) for count in counted[1:])
-            first = first_edge(table)
-            power = -measure.average(table["time"], table["supply_power"], SHORT_STOP - 4 * TREF, SHORT_STOP)
-            figures |= {"count_error": worst, "counted_periods": len(counted) - 1, "first_period_cycles": counted[0], "divider_first_ns": first * 1e9, "power_mw": power * 1e3}
-            figures |= correction(table)
-
-            # settling run
-            ngspice(folder, "settling", settling_deck(header, netlist, preset, coefficients, first))
-            table = measure.read_table(folder / "settling.txt", ["v(fdiv)"])
-            figures |= measure.loop_figures(table, RATIO, TARGET, STEP, WINDOW, 0.6, 4)
+            search, parameters = run.search, run.parameters
+            figures |= {"band20": search["band20"], "band21": search["band21"], "trim20": search["trim20"],
+                        "trim21": search["trim21"], "vlock20_v": search["vlock20"]}
+            if options.whole or options.stop:
+                figures |= whole_run(header, netlist, folder, search, parameters, options.stop)
+            else:
+                figures |= ten_cycles(header, netlist, folder, search)
+                if "varactor_node_pf" not in run.figures:
+                    raise LoopError("the model bench gave no varactor_node_pf")
+                varactor = run.figures["varactor_node_pf"] * 1e-12
+                figures |= settling(header, netlist, folder, search, parameters, varactor, vdd, options.controller)
+                figures |= agreement(figures)
     except (LoopError, measure.MeasureError) as error:
+        report(figures)
         print(f"loop: {error}", file=sys.stderr)
         return 1
+    report(figures)
+    return 0
+
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

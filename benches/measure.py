@@ -72,16 +72,35 @@ def frequency(edges, ratio, gate):
 
 # ------------------------------------------------------------------ settling
 
-def settling_time(times, errors, limit, start):
-    """Time from start to the last point outside the limit; infinite if the run ends outside."""
-    late = times >= start
+def settling_time(times, errors, limit, start, end=math.inf):
+    """Time from start to the last point before end outside the limit; infinite if the last point is outside."""
+    late = (times >= start) & (times < end)
+    if not numpy.any(late):
+        raise MeasureError(f"no point between {start:g} and {end:g} s")
     outside = numpy.nonzero(late & (numpy.abs(errors) > limit))[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
-    if last == len(times) - 1:
+    if last == numpy.nonzero(late)[0][-1]:
         return math.inf
     return times[last] - start
+
+
+def divider_error_ppm(edges, period, gate):
+    """Divider frequency error against the reference period, counted over gate periods, at each gate's end."""
+    if len(edges) <= gate:
+        raise MeasureError(f"fewer than {gate + 1} divider edges")
+    spans = edges[gate:] - edges[:-gate]
+    if numpy.any(spans <= 0):
+        raise MeasureError("divider edges are not in time order")
+    return edges[gate:], (gate * period / spans - 1) * 1e6
+
+
+def agreement_pct(model, transistor):
+    """Difference of the model's settling time from the transistors', in percent of the latter."""
+    if not (math.isfinite(model) and math.isfinite(transistor)) or transistor <= 0 or model < 0:
+        raise MeasureError(f"settling times of {model:g} (model) and {transistor:g} (transistors) can't be compared")
+    return 100 * abs(model - transistor) / transistor
 
 
 def largest_error(times, errors, begin, end):

@@ -23,8 +23,14 @@ vdiv      divs     0        pulse(0 {vdd} 6n 30p 30p 0.97n 10n)
 rdiv      divs     div      200
 vhold     holds    0        pwl(0 {vdd} 1.2n {vdd} 1.23n 0)
 rhold     holds    hold     100
+vclear    clears   0        pwl(0 {vdd} 1.0n {vdd} 1.03n 0 9.0n 0 9.03n {vdd} 9.5n {vdd} 9.53n 0)
+rclear    clears   clear    200
 
-xpfd      ref div hold up upb dn dnb vdd 0 pfd
+xpfd      ref div hold clear up upb dn dnb wide vdd 0 pfd
+
+* controller input on the flag
+xwide_p   wide_in  wide  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xwide_n   wide_in  wide  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * pump steering pairs as load
@@ -46,18 +52,28 @@ cw_up     up       0  10f
 cw_upb    upb      0  10f
 cw_dn     dn       0  10f
 cw_dnb    dnb      0  10f
+cw_clear  clear    0  10f
+cw_wide   wide     0  10f
 
 .option method=trap
 
 * ------------------------------------------------------------------------------
-* sweep
+* wide flag, then the sweep
 * ------------------------------------------------------------------------------
-* Every case runs one reference period after hold is released. Each output
-* and its complement must be asserted exactly once between 3.5 and 9.5 ns,
-* around the reference edge at 6 ns, for |lead| plus the reset delay on the
-* leading side and the reset delay alone on the other (50 ps tolerance), and
-* must be back within 10 % of its rail at the end of the window. Nothing may
-* be asserted between the release of hold and the window.
+* clear is high until 1 ns and again from 9.0 to 9.5 ns. An up pulse of 0.8 ns
+* must leave the flag low and one of 1.3 ns must set it by 8.9 ns, and the
+* same for dn. The flag must be low again at 10.7 ns, before the next
+* reference edge. The test widths are taken at the outputs, so the lead is the
+* width less the reset delay of this corner, and a case whose width misses by
+* more than 50 ps counts as an error. The threshold is found by bisection on
+* the lead, to 9 ps, for up and for dn.
+*
+* Every case of the sweep runs one reference period after hold is released.
+* Each output and its complement must be asserted exactly once between 3.5 and
+* 9.5 ns, around the reference edge at 6 ns, for |lead| plus the reset delay
+* on the leading side and the reset delay alone on the other (50 ps
+* tolerance), and must be back within 10 % of its rail at the end of the
+* window. Nothing may be asserted between the release of hold and the window.
 .control
 let step = 1p
 let half = vddc / 2
@@ -91,10 +107,100 @@ print pfd_power_uw reset_hold_ps
 set reference = $curplot
 setplot const
 let reset_delay = {$reference}.reset_delay_ps * 1e-12
+let reset_up = {$reference}.reset_up_ps * 1e-12
+let reset_dn = {$reference}.reset_dn_ps * 1e-12
 let spurious = 0
 let cases = 0
 let worst_error = 0
 destroy $reference
+
+* wide flag at 0.8 and 1.3 ns, up then dn
+let targets = vector(4)
+let targets[0] = 0.8n
+let targets[1] = 0.8n
+let targets[2] = 1.3n
+let targets[3] = 1.3n
+let wide_errors = 0
+let c = 0
+while c lt 4
+  let target = targets[c]
+  let isdn = c - 2 * floor(c / 2)
+  let lead = isdn * (target - reset_dn) - (1 - isdn) * (target - reset_up)
+  let start = 6n - lead
+  set startv = "$&start"
+  alter @vdiv[pulse] = [ 0 $vddv $startv 30p 30p 0.97n 10n ]
+  tran 1p 10.8n 0 20p
+  let width_case = 0
+  if const.isdn eq 1
+    meas tran width_case trig v(dn) val=$&half rise=1 td=3.5n targ v(dn) val=$&half fall=1 td=3.5n
+  else
+    meas tran width_case trig v(up) val=$&half rise=1 td=3.5n targ v(up) val=$&half fall=1 td=3.5n
+  end
+  meas tran flag_set   find v(wide) at=8.9n
+  meas tran flag_clear find v(wide) at=10.7n
+  set run = $curplot
+  setplot const
+  let width = {$run}.width_case
+  let set_seen = {$run}.flag_set gt half
+  let cleared = {$run}.flag_clear lt margin
+  let wrong = (abs(width - target) gt 50p) + (set_seen ne (target gt 1n)) + (cleared eq 0)
+  if wrong gt 0
+    echo wide flag error at width $&width target $&target set $&set_seen cleared $&cleared
+    let wide_errors = wide_errors + 1
+  end
+  destroy $run
+  let c = c + 1
+end
+
+* threshold by bisection on the lead
+let thresholds = vector(2)
+let side = 0
+while side lt 2
+  let short = 0.2n
+  let long = 2.4n
+  let k = 0
+  while k lt 8
+    let magnitude = (short + long) / 2
+    let lead = (2 * side - 1) * magnitude
+    let start = 6n - lead
+    set startv = "$&start"
+    alter @vdiv[pulse] = [ 0 $vddv $startv 30p 30p 0.97n 10n ]
+    tran 1p 9.5n 0 20p
+    meas tran flag_set find v(wide) at=8.9n
+    set run = $curplot
+    setplot const
+    let set_seen = {$run}.flag_set gt half
+    if set_seen gt 0
+      let long = magnitude
+    else
+      let short = magnitude
+    end
+    destroy $run
+    let k = k + 1
+  end
+
+  * output width at the shortest lead that set the flag
+  let lead = (2 * side - 1) * long
+  let start = 6n - lead
+  set startv = "$&start"
+  alter @vdiv[pulse] = [ 0 $vddv $startv 30p 30p 0.97n 10n ]
+  tran 1p 9.5n 0 20p
+  let width_case = 0
+  if const.side eq 1
+    meas tran width_case trig v(dn) val=$&half rise=1 td=3.5n targ v(dn) val=$&half fall=1 td=3.5n
+  else
+    meas tran width_case trig v(up) val=$&half rise=1 td=3.5n targ v(up) val=$&half fall=1 td=3.5n
+  end
+  set run = $curplot
+  setplot const
+  let thresholds[side] = {$run}.width_case
+  destroy $run
+  let side = side + 1
+end
+let wide_threshold_up_ns = thresholds[0] * 1e9
+let wide_threshold_dn_ns = thresholds[1] * 1e9
+let wide_threshold_ns = vecmax(thresholds) * 1e9
+print wide_threshold_up_ns wide_threshold_dn_ns wide_threshold_ns wide_errors
 
 * div pulses of 0.6, 1.0 and 1.5 ns, each at leads from -2 to 2 ns by
 * 0.2 ns, then by 25 ps over the leads where div falls between 0.1 and

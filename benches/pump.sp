@@ -51,6 +51,8 @@ rref      refs    ref     100
 rdiv      divs    div     100
 vhold     holds   0       pwl(0 {vdd} 161.2n {vdd} 161.23n 0)
 rhold     holds   hold    100
+vclear    clears  0       0
+rclear    clears  clear   1k
 vdd_ref   vdd_ref 0       {vdd}
 iref      vdd_ref iref    50u
 vmid      vmids2  0       0.6
@@ -59,7 +61,7 @@ rmid      vmids2  vmid    10k
 vt2       t2      0       {vdd}
 vt1       t1      0       0
 vt0       t0      0       0
-xpfd      ref div hold up upb dn dnb vdd_pfd 0 pfd
+xpfd      ref div hold clear up upb dn dnb wide vdd_pfd 0 pfd
 xcp       up upb dn dnb t2 t1 t0 hold iref vmid out c1 vdd_cp 0 cp
 vsense    out     out_f   0
 xlf       out_f c1 vctrl 0 loop_filter
@@ -67,7 +69,7 @@ xvaractor vctrl 0 cap_cmim w=11.55u l=11.55u  $ varactor control node
 xdiv2     ref clk100 vdd_pfd 0 ref_div2
 
 * same again, starting from the supply
-xpfd_hi   ref div hold up_hi upb_hi dn_hi dnb_hi vdd_pfd 0 pfd
+xpfd_hi   ref div hold clear up_hi upb_hi dn_hi dnb_hi wide_hi vdd_pfd 0 pfd
 xcp_hi    up_hi upb_hi dn_hi dnb_hi t2 t1 t0 hold iref_hi vmid out_hi c1_hi vdd_hi 0 cp
 iref_hi   vdd_ref iref_hi 50u
 xlf_hi    out_hi c1_hi vctrl_hi 0 loop_filter
@@ -90,6 +92,9 @@ cw_dn_hi  dn_hi   0  10f
 cw_dnb_hi dnb_hi  0  10f
 cw_out_hi out_hi  0  10f
 cw_c1_hi  c1_hi   0  10f
+cw_clear  clear   0  10f
+cw_wide   wide    0  10f
+cw_wideh  wide_hi 0  10f
 cload     clk100  0  20f  $ controller clock input
 
 * ------------------------------------------------------------------------------
@@ -158,7 +163,31 @@ let icp_code7_ma = (up7[12] + dn7[12]) / 2
 let icp_up_ma = up4[12]
 let icp_dn_ma = dn4[12]
 print icp_up_ma icp_dn_ma
+
+* top code, the lesser half over the lock range 0.45 to 0.75 V, points 9 to 15
+let icp_top_up_ma = vecmin(up7[9,15])
+let icp_top_dn_ma = vecmin(dn7[9,15])
+let icp_top_ma = icp_top_up_ma
+if icp_top_dn_ma lt icp_top_ma
+  let icp_top_ma = icp_top_dn_ma
+end
+print icp_top_up_ma icp_top_dn_ma icp_top_ma
 print icp_code0_ma icp_code1_ma icp_code2_ma icp_code3_ma icp_code4_ma icp_code5_ma icp_code6_ma icp_code7_ma
+
+* trim steps at 0.6 V, as a share of the lower code
+let codes = vector(8)
+let codes[0] = icp_code0_ma
+let codes[1] = icp_code1_ma
+let codes[2] = icp_code2_ma
+let codes[3] = icp_code3_ma
+let codes[4] = icp_code4_ma
+let codes[5] = icp_code5_ma
+let codes[6] = icp_code6_ma
+let codes[7] = icp_code7_ma
+let steps = (codes[1,7] - codes[0,6]) / codes[0,6] * 100
+let trim_step_min_pct = vecmin(steps)
+let trim_step_max_pct = vecmax(steps)
+print trim_step_min_pct trim_step_max_pct
 
 * a few points of the table at code 4
 let icp_up_out0_ma = up4[0]

@@ -43,7 +43,9 @@ xdiv_p   divd out_p divs 0 sg13_lv_nmos w=45u l=0.13u ng=10
 xdiv_n   divd out_n divs 0 sg13_lv_nmos w=45u l=0.13u ng=10
 
 * ------------------------------------------------------------------ start-up kick
-.ic v(xvco.tank_p)={vdd+0.016} v(xvco.tank_n)={vdd-0.016}
+* vcm is the tank common mode from an operating point at each supply and temperature.
+.param vcm=1.0
+.ic v(xvco.tank_p)={vcm+0.016} v(xvco.tank_n)={vcm-0.016}
 
 * ==============================================================================
 * Case a starts at 1.14 V and -40 C and ends at 1.26 V and 125 C, case b the reverse.
@@ -81,6 +83,13 @@ while case lt 2
     let tnew = temps[0]
 * The temperature is set after reset, because reset restores the deck's own.
     alterparam vdd = $&vnew
+    reset
+    option temp = $&tnew
+    op
+    let vop = v(xvco.tank_p)
+    set tank_cm = "$&vop"
+    destroy all
+    alterparam vcm = $tank_cm
     reset
     option temp = $&tnew
     let fcode = vector(16)*0
@@ -136,6 +145,13 @@ while case lt 2
         let vnew = supplies[1]
         let tnew = temps[1]
         alterparam vdd = $&vnew
+        reset
+        option temp = $&tnew
+        op
+        let vop = v(xvco.tank_p)
+        set tank_cm = "$&vop"
+        destroy all
+        alterparam vcm = $tank_cm
         reset
         option temp = $&tnew
         let slope = 0.25

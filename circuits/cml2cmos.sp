@@ -15,9 +15,11 @@ xload_m  amp     mirror  vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2    $ mi
 xtail    tail    ibias   vss    vss  sg13_lv_nmos  w=8u    l=0.26u  ng=2    $ 200 uA, slews the first inverter in 30 ps
 
 * inverters
-* The first inverter trips near 0.6 V, the middle of the amplifier swing.
-xinv1_p  mid  amp  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2            $ trip point near 0.6 V
-xinv1_n  mid  amp  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u                  $ trip point near 0.6 V
+* The first inverter trips below the middle of the amplifier swing, because
+* the mirror output rises slower than it falls. At mid-swing fo2 was high
+* for only 40% of its period at slow.
+xinv1_p  mid  amp  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2            $ trip point near 0.5 V
+xinv1_n  mid  amp  vss  vss  sg13_lv_nmos  w=2u    l=0.13u                  $ trip point near 0.5 V
 xinv2_p  out  mid  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2            $ 35 fF of clock gates and wire
 xinv2_n  out  mid  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2            $ 35 fF of clock gates and wire
 

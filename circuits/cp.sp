@@ -80,20 +80,21 @@ xpnc_c    vcasn  vcasp  pnc    vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8
 xncas     vcasn  vcasn  vss    vss  sg13_lv_nmos  w=4u     l=0.2u   ng=1  $ VGS 0.1 V above the cascode's
 
 * ------------------------------------------------------------------------------
-* up source, 13 units plus 2, 4 and 8 by trim
+* up source, 20 units plus 2, 4 and 8 by trim
 * ------------------------------------------------------------------------------
-xps_base  pcsb   vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=13  $ unit of 50 uA at gm/ID 16, VDS 0.16 V
+xps_base  pcsb   vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=20  $ unit of 50 uA at gm/ID 16, VDS 0.16 V
 xps_0     pcs0   gp0    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=2
 xps_1     pcs1   gp1    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=4
 xps_2     pcs2   gp2    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=8
 
 * cascodes
-* Every segment keeps its own cascode so that the current density, and with
-* it the source's VDS, is the same at every code.
-xpc_base  pd     vcasp  pcsb   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=13  $ gm/ID 18 at 50 uA a unit
-xpc_0     pd     vcasp  pcs0   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=2
-xpc_1     pd     vcasp  pcs1   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=4
-xpc_2     pd     vcasp  pcs2   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=8
+* Every segment keeps its own cascode and switch pair, so that each unit sees
+* the same VDS stack as the replica's one unit at every code and every
+* output voltage, also where the stack leaves saturation.
+xpc_base  pdb    vcasp  pcsb   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=20  $ gm/ID 18 at 50 uA a unit
+xpc_0     pd0    vcasp  pcs0   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=2
+xpc_1     pd1    vcasp  pcs1   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=4
+xpc_2     pd2    vcasp  pcs2   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=8
 
 * gate switches
 xgp0_n    gp0    trim0  vbp    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ static, minimum size
@@ -106,23 +107,29 @@ xgp2_n    gp2    trim2  vbp    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 xgp2_p    gp2    trim2b vbp    vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xgp2_off  gp2    trim2  vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
-* steering
-xpsw_out  out    upb    pd     vdd  sg13_lv_pmos  w=120u   l=0.13u  ng=24  $ 50 mV at the top code and out 1.0 V
-xpsw_dum  dummy  up     pd     vdd  sg13_lv_pmos  w=120u   l=0.13u  ng=24
+* steering, 3.6 um a unit
+xpsw_outb out    upb    pdb    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=20  $ 60 mV at out 1.0 V, 122 um in all
+xpsw_out0 out    upb    pd0    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=2
+xpsw_out1 out    upb    pd1    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=4
+xpsw_out2 out    upb    pd2    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=8
+xpsw_dumb dummy  up     pdb    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=20
+xpsw_dum0 dummy  up     pd0    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=2
+xpsw_dum1 dummy  up     pd1    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=4
+xpsw_dum2 dummy  up     pd2    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=8
 
 * ------------------------------------------------------------------------------
-* down sink, 13 units plus 2, 4 and 8 by trim
+* down sink, 20 units plus 2, 4 and 8 by trim
 * ------------------------------------------------------------------------------
-xns_base  ncsb   vbn    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=13  $ unit of 50 uA at gm/ID 16
+xns_base  ncsb   vbn    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=20  $ unit of 50 uA at gm/ID 16
 xns_0     ncs0   gn0    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=2
 xns_1     ncs1   gn1    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=4
 xns_2     ncs2   gn2    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=8
 
 * cascodes
-xnc_base  nd     vcasn  ncsb   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=13  $ gm/ID 18 at 50 uA a unit
-xnc_0     nd     vcasn  ncs0   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=2
-xnc_1     nd     vcasn  ncs1   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=4
-xnc_2     nd     vcasn  ncs2   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=8
+xnc_base  ndb    vcasn  ncsb   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=20  $ gm/ID 18 at 50 uA a unit
+xnc_0     nd0    vcasn  ncs0   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=2
+xnc_1     nd1    vcasn  ncs1   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=4
+xnc_2     nd2    vcasn  ncs2   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=8
 
 * gate switches
 xgn0_n    gn0    trim0  vbn    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ static, minimum size
@@ -135,27 +142,36 @@ xgn2_n    gn2    trim2  vbn    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 xgn2_p    gn2    trim2b vbn    vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xgn2_off  gn2    trim2b vss    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
-* steering
-xnsw_out  out    dn     nd     vss  sg13_lv_nmos  w=60u    l=0.13u  ng=12  $ 30 mV at the top code and out 0.15 V
-xnsw_dum  dummy  dnb    nd     vss  sg13_lv_nmos  w=60u    l=0.13u  ng=12
+* steering, 1.8 um a unit
+xnsw_outb out    dn     ndb    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=20  $ 36 mV at out 0.15 V, 61 um in all
+xnsw_out0 out    dn     nd0    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=2
+xnsw_out1 out    dn     nd1    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=4
+xnsw_out2 out    dn     nd2    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=8
+xnsw_dumb dummy  dnb    ndb    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=20
+xnsw_dum0 dummy  dnb    nd0    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=2
+xnsw_dum1 dummy  dnb    nd1    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=4
+xnsw_dum2 dummy  dnb    nd2    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=8
 
 * ------------------------------------------------------------------------------
 * replica and amplifiers
 * ------------------------------------------------------------------------------
 * The replica is one unit of each half with its switches on. Its amplifier
 * trims the down reference until the replica node sits at c1, so the halves
-* match at the lock voltage. It follows c1 and not out, because out carries
-* the pulse kicks, and a replica that chased them moved the down current
-* within each cycle and made the closed loop ring. The dummy amplifier holds
-* the steered-off node at out.
+* match at the lock voltage. Near the rails one half leaves saturation and
+* the match rests on the amplifier's gain, so the output mirrors run at 12
+* times the tails and the replica capacitor grows with them to keep the loop
+* stable. It follows c1 and not out, because out carries the pulse kicks,
+* and a replica that chased them moved the down current within each cycle
+* and made the closed loop ring. The dummy amplifier holds the steered-off
+* node at out.
 xrp_s     rps    vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  $ one unit of the up source
 xrp_c     rpc    vcasp  rps    vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8
-xrp_sw    replica vss   rpc    vdd  sg13_lv_pmos  w=4.4u   l=0.13u  ng=1  $ switch width over 27
-xrn_sw    replica vdd   rnc    vss  sg13_lv_nmos  w=2.2u   l=0.13u  ng=1
+xrp_sw    replica vss   rpc    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  $ one unit of the steering switch
+xrn_sw    replica vdd   rnc    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1
 xrn_c     rnc    vcasn  rns    vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4
 xrn_s     rns    vbn    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  $ one unit of the down sink
-xcrep     replica vss          cap_cmim  w=26u  l=26u                       $ 1 pF, near C1 over 27 so the replica slews with out
-xamp_rep  replica c1    vbn    iref  vbp  vdd  vss  cp_amp  tn=0.4u  tp=1.28u b=4   $ 1 uA tails, 4 uA out
+xcrep     replica vss          cap_cmim  w=45u  l=45u                       $ 3 pF, dominant pole of the replica loop
+xamp_rep  replica c1    vbn    iref  vbp  vdd  vss  cp_amp  tn=0.4u  tp=1.28u b=12  $ 1 uA tails, 12 uA out
 xamp_dum  out    dummy  dummy  iref  vbp  vdd  vss  cp_amp  tn=6u    tp=19.2u b=4   $ 15 uA tails, 60 uA out
 xcdum     dummy  vss           cap_cmim  w=50u  l=50u                       $ 3.7 pF, holds the node through a pulse
 
@@ -206,7 +222,10 @@ cw_pcsb   pcsb   vss  2f
 cw_pcs0   pcs0   vss  2f
 cw_pcs1   pcs1   vss  2f
 cw_pcs2   pcs2   vss  2f
-cw_pd     pd     vss  2f
+cw_pdb    pdb    vss  2f
+cw_pd0    pd0    vss  2f
+cw_pd1    pd1    vss  2f
+cw_pd2    pd2    vss  2f
 cw_gp0    gp0    vss  2f
 cw_gp1    gp1    vss  2f
 cw_gp2    gp2    vss  2f
@@ -214,7 +233,10 @@ cw_ncsb   ncsb   vss  2f
 cw_ncs0   ncs0   vss  2f
 cw_ncs1   ncs1   vss  2f
 cw_ncs2   ncs2   vss  2f
-cw_nd     nd     vss  2f
+cw_ndb    ndb    vss  2f
+cw_nd0    nd0    vss  2f
+cw_nd1    nd1    vss  2f
+cw_nd2    nd2    vss  2f
 cw_gn0    gn0    vss  2f
 cw_gn1    gn1    vss  2f
 cw_gn2    gn2    vss  2f

@@ -4,15 +4,15 @@
 
 * The end-of-cycle latches follow Huang et al., A 1.78-3.05 GHz fractional-N
 * frequency synthesizer with power reduced multi-modulus divider, section 3.4
-* (Fig. 8 and 9). Their tails run only while lc or lp is high, and a pull-up
-* held by lp low parks each of them in its idle state (q low), so the latch
+* (Fig. 8 and 9). Their tails run only while lc or lp is high. A pull-up parks
+* each of them in its idle state (q low) while both are low, so the latch
 * wakes from a known state instead of from a balanced one.
 
 * scale sets the current: 1 gives 0.9 mA in the latches with every tail on,
 * cell 1 runs at 2 and cell 2 at 0.5. Widths scale with it and load
 * resistors scale inversely, so the swing stays at 0.4 V. boost scales the
-* end-of-cycle latches alone: cell 2 runs them at 2, because its mod copy
-* returns to cell 1 as mi within 0.8 input periods.
+* end-of-cycle latches alone, and cell 2 runs them at 2 because its latch 3
+* output drives the mi pair of cell 1.
 
 * ------------------------------------------------------------------------------
 * output latch, transparent while ck_p is high
@@ -83,13 +83,17 @@ cw_gate    gate    vss  2f
 .subckt div23_cml_latch_gated ck_p ck_n d_p d_n a a_b lc lp q_p q_n bias vdd vss params: scale=1
 
 * loads and idle pull-up
-xload_p  vdd  q_p  vss  rppd          w=1u  l={7.2u/scale} b=0              $ 2 kohm, 0.4 V swing at 0.2 mA
-xload_n  vdd  q_n  vss  rppd          w=1u  l={7.2u/scale} b=0              $ 2 kohm, 0.4 V swing at 0.2 mA
-xpark    q_n  lp   vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=2              $ holds q_n within 0.1 V of vdd against the whole tail
+* The pull-up is two devices in series, so it parks q only while both gates
+* are low and never fights a running tail.
+xload_p  vdd     q_p  vss     rppd          w=1u  l={7.2u/scale} b=0        $ 2 kohm, 0.4 V swing at 0.2 mA
+xload_n  vdd     q_n  vss     rppd          w=1u  l={7.2u/scale} b=0        $ 2 kohm, 0.4 V swing at 0.2 mA
+xpark_c  parked  lc   vdd     vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=2        $ two in series hold q_n within 0.1 V of vdd
+xpark_p  q_n     lp   parked  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=2        $ as xpark_c
 
-* sample and hold, a is a CMOS level
-xsample_p  q_n    d_p  and     vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ delay table, 4 um per 0.2 mA
-xand       and    a    sample  vss  sg13_lv_nmos  w={8u*scale}   l=0.13u  ng=2  $ triode switch, about 30 mV drop
+* sample and hold
+* a and a_b form a pair, so they take either a CMOS pair or a CML output.
+xsample_p  q_n    d_p  and     vss  sg13_lv_nmos  w={8u*scale}  l=0.13u  ng=2  $ twice xsample_n, the set path is a stack
+xand       and    a    sample  vss  sg13_lv_nmos  w={8u*scale}  l=0.13u  ng=2  $ as xsample_p
 xsample_n  q_p    d_n  sample  vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ as xsample_p
 xand_b     q_p    a_b  sample  vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ takes the whole current while a is low
 xhold_p    q_n    q_p  hold    vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ delay table, holds at 1.75 GHz slow
@@ -110,12 +114,14 @@ cw_and     and     vss  2f
 cw_hold    hold    vss  2f
 cw_tail    tail    vss  2f
 cw_common  common  vss  2f
+cw_parked  parked  vss  2f
 .ends
 
 * ------------------------------------------------------------------------------
-* cell
+* cell with a differential mi
 * ------------------------------------------------------------------------------
-.subckt div23_cml fi_p fi_n fo_p fo_n mi mo p lc lp ibias vdd vss params: scale=1 boost=1
+* mo_p and mo_n are latch 3 itself, and mo is its CMOS copy.
+.subckt div23_cml_core fi_p fi_n fo_p fo_n mi mi_b mo mo_p mo_n p lc lp ibias vdd vss params: scale=1 boost=1
 
 * bias
 * The clock common mode sits on the ibias pin, one diode plus 6.6 kohm above
@@ -128,14 +134,17 @@ xcshift   ibias  vss    cap_cmim  w=11.5u  l=11.5u                            $ 
 * clock coupling
 * The end-of-cycle latches take their clock through capacitors of their own:
 * their clock pairs lose their gate charge when the tails switch, and on a
-* shared node that step would move the prescaler clock common mode.
-xcouple_p  fi_p   ck_p   cap_cmim  w=8.2u  l=8.2u                            $ 100 fF, 5 times the clock gates
-xcouple_n  fi_n   ck_n   cap_cmim  w=8.2u  l=8.2u                            $ as xcouple_p
-xbias_p    ibias  ck_p   vss  rppd  w=0.5u  l=10u  b=0                        $ 5 kohm, corner 320 MHz
+* shared node that step would move the prescaler clock common mode. The
+* clock common mode stays near 0.8 V at every corner, which keeps the clock
+* pairs out of triode. Taken straight from the buffer at 1.05 V, it left the
+* end-of-cycle latches transparent in their hold phase at fast.
+xcouple_p  fi_p   ck_p   cap_cmim  w=14.1u  l=14.1u                          $ 300 fF, passes 85% of the buffer swing
+xcouple_n  fi_n   ck_n   cap_cmim  w=14.1u  l=14.1u                          $ as xcouple_p
+xbias_p    ibias  ck_p   vss  rppd  w=0.5u  l=10u  b=0                        $ 5 kohm, corner 110 MHz
 xbias_n    ibias  ck_n   vss  rppd  w=0.5u  l=10u  b=0                        $ as xbias_p
-xcouple_ep fi_p   eck_p  cap_cmim  w=6u    l=6u                              $ 54 fF, 5 times the clock gates
-xcouple_en fi_n   eck_n  cap_cmim  w=6u    l=6u                              $ as xcouple_ep
-xbias_ep   ibias  eck_p  vss  rppd  w=0.5u  l=10u  b=0                        $ 5 kohm, corner 600 MHz
+xcouple_ep fi_p   eck_p  cap_cmim  w=10u    l=10u                            $ 150 fF, passes 80% of the buffer swing
+xcouple_en fi_n   eck_n  cap_cmim  w=10u    l=10u                            $ as xcouple_ep
+xbias_ep   ibias  eck_p  vss  rppd  w=0.5u  l=10u  b=0                        $ 5 kohm, corner 210 MHz
 xbias_en   ibias  eck_n  vss  rppd  w=0.5u  l=10u  b=0                        $ as xbias_ep
 
 * prescaler latches, always on
@@ -143,53 +152,70 @@ xlatch1  ck_p  ck_n  fo_n  fo_p  q4_p  q4_n  lp  q1_p  q1_n  bias  vdd  vss  div
 xlatch2  ck_n  ck_p  q1_p  q1_n  fo_p  fo_n  bias  vdd  vss  div23_cml_latch  scale={scale}
 
 * end-of-cycle latches, gated
-xlatch3  eck_p  eck_n  fo_p  fo_n  mi  mi_b  lc  lp  q3_p  q3_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}
-xlatch4  eck_n  eck_p  q3_p  q3_n  p   p_b   lc  lp  q4_p  q4_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}
+xlatch3  eck_p  eck_n  fo_p  fo_n  mi  mi_b  lc  lp  mo_p  mo_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}
+xlatch4  eck_n  eck_p  mo_p  mo_n  p   p_b   lc  lp  q4_p  q4_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}
 
-* CMOS inverses
-xmi_p   mi_b  mi  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u                      $ fanout 2 inverter
-xmi_n   mi_b  mi  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u                      $ fanout 2 inverter
+* program inverse
 xp_p    p_b   p   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u                      $ static input
 xp_n    p_b   p   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u                      $ static input
 
 * mod to CMOS, gated with the end-of-cycle latches
-* The copy is the inverse of q3 and is pulled high while lp is low, which
-* masks the floating amplifier of an idle cell. mod2 returns to cell 1 as mi
-* and must arrive 260 to 390 ps after cell 2 clocks it (0.9 to 1.9 input
-* periods over 3.5 to 4.8 GHz), so two slow inverters are added.
-xmod_p    copy    q3_p   mtail   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2     $ full steer on 0.4 V
-xmod_n    mirror  q3_n   mtail   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2     $ as xmod_p
-xmod_d    mirror  mirror vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ mirror diode
-xmod_m    copy    mirror vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ mirror output
-xmod_c    mtail   lc     msource vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2     $ gate switch
-xmod_g    mtail   lp     msource vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2     $ gate switch, holds while lp outlasts lc
-xmod_t    msource bias   vss     vss  sg13_lv_nmos  w=16u   l=0.26u  ng=4     $ 0.2 mA, slews the output inverter in 30 ps
-xmask     copy    lp     vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u           $ holds copy high while idle
-xdelay1_p delay1  copy   vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u           $ slow pair, sets the return delay
-xdelay1_n delay1  copy   vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u           $ slow pair, sets the return delay
-xdelay2_p delay2  delay1 vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u           $ slow pair, sets the return delay
-xdelay2_n delay2  delay1 vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u           $ slow pair, sets the return delay
-xout_p    mo      delay2 vdd     vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=4     $ 40 fF of wire, switches and the retime input
-xout_n    mo      delay2 vss     vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2     $ 40 fF of wire, switches and the retime input
+* copy is the inverse of latch 3 and is held high while lc and lp are both
+* low, which masks the floating amplifier of an idle cell. Both edges of mo
+* then follow latch 3, so the pulse lasts one input period of the cell.
+xmod_p    copy     mo_p    mtail    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ full steer on 0.4 V
+xmod_n    mirror   mo_n    mtail    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ as xmod_p
+xmod_d    mirror   mirror  vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2  $ mirror diode
+xmod_m    copy     mirror  vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2  $ mirror output
+xmod_c    mtail    lc      msource  vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2  $ gate switch
+xmod_g    mtail    lp      msource  vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2  $ gate switch, holds while lp outlasts lc
+xmod_t    msource  bias    vss      vss  sg13_lv_nmos  w=16u   l=0.26u  ng=4  $ 0.2 mA, slews the output inverter in 30 ps
+xmask_c   masked   lc      vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2  $ two in series against the mirror output
+xmask_p   copy     lp      masked   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2  $ as xmask_c
+xout_p    mo       copy    vdd      vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=4  $ 40 fF of wire, switches and the retime input
+xout_n    mo       copy    vss      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2  $ 40 fF of wire, switches and the retime input
 
 * estimated wire load
-cw_bias    bias     vss  2f
-cw_ck_p    ck_p     vss  2f
-cw_ck_n    ck_n     vss  2f
-cw_eck_p   eck_p    vss  2f
-cw_eck_n   eck_n    vss  2f
-cw_q1_p    q1_p     vss  2f
-cw_q1_n    q1_n     vss  2f
-cw_q3_p    q3_p     vss  2f
-cw_q3_n    q3_n     vss  2f
-cw_q4_p    q4_p     vss  2f
-cw_q4_n    q4_n     vss  2f
-cw_mi_b    mi_b     vss  2f
-cw_p_b     p_b      vss  2f
-cw_copy    copy     vss  2f
-cw_delay1  delay1   vss  2f
-cw_delay2  delay2   vss  2f
-cw_mirror  mirror   vss  2f
-cw_mtail   mtail    vss  2f
-cw_msource msource  vss  2f
+cw_bias     bias     vss  2f
+cw_ck_p     ck_p     vss  2f
+cw_ck_n     ck_n     vss  2f
+cw_eck_p    eck_p    vss  2f
+cw_eck_n    eck_n    vss  2f
+cw_q1_p     q1_p     vss  2f
+cw_q1_n     q1_n     vss  2f
+cw_q4_p     q4_p     vss  2f
+cw_q4_n     q4_n     vss  2f
+cw_p_b      p_b      vss  2f
+cw_copy     copy     vss  2f
+cw_mirror   mirror   vss  2f
+cw_mtail    mtail    vss  2f
+cw_msource  msource  vss  2f
+cw_masked   masked   vss  2f
+.ends
+
+* ------------------------------------------------------------------------------
+* cell with a CMOS mi and the CML mo
+* ------------------------------------------------------------------------------
+.subckt div23_cml_cmos fi_p fi_n fo_p fo_n mi mo mo_p mo_n p lc lp ibias vdd vss params: scale=1 boost=1
+
+* mi inverse
+xmi_p   mi_b  mi  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u                      $ fanout 2 inverter
+xmi_n   mi_b  mi  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u                      $ fanout 2 inverter
+
+xcore  fi_p fi_n fo_p fo_n mi mi_b mo mo_p mo_n p lc lp ibias vdd vss div23_cml_core scale={scale} boost={boost}
+
+* estimated wire load
+cw_mi_b  mi_b  vss  2f
+.ends
+
+* ------------------------------------------------------------------------------
+* cell with a CMOS mi
+* ------------------------------------------------------------------------------
+.subckt div23_cml fi_p fi_n fo_p fo_n mi mo p lc lp ibias vdd vss params: scale=1 boost=1
+
+xcell  fi_p fi_n fo_p fo_n mi mo mo_p mo_n p lc lp ibias vdd vss div23_cml_cmos scale={scale} boost={boost}
+
+* estimated wire load
+cw_mo_p  mo_p  vss  2f
+cw_mo_n  mo_n  vss  2f
 .ends

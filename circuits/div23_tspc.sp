@@ -8,9 +8,16 @@
 * mod3 return through cml2cmos and this cell take 1 to 2.5 periods of the
 * divider input.
 
-* rst parks every latch output low whether or not fi runs, because cell 4
-* loses its clock once cell 3 is held. Every data input is low while rst is
-* high, so the forcing devices never fight a conducting stack.
+* rst holds the start state: q4 high and every other latch low. In cell 3
+* this is the state that follows the fi edge on which mod2 is taken into
+* fdiv, so the cell counts a whole division cycle from the last fi edge
+* before release. rst parks latches 1 to 3 low whether or not fi runs,
+* because cell 4 loses its clock once cell 3 is held. Latch 4 is set instead
+* and drops q4 in the first low phase of fi after release, so a release
+* anywhere between two rising edges of fi gives the same count. Cell 4 (p
+* low, fo3 held low) drops q4 at once. The data inputs of the parked latches
+* are low while rst is high, so their forcing devices never fight a
+* conducting stack.
 
 * The latch outputs float for half a period, so fo and mo leave through
 * inverter pairs: mod3 and mod4 drive the gating switches of the CML cells,
@@ -62,13 +69,42 @@ cw_mid2  mid2  vss  2f
 .ends
 
 * ------------------------------------------------------------------------------
+* latch transparent while clk is low, q set by rst
+* ------------------------------------------------------------------------------
+* rst pulls x low as a high d would, and opens the pull-up stack so that it
+* never fights a low d. q then stays high. After rst falls, x rises only while
+* clk is low, so q falls at the next falling edge of clk, or at once when clk
+* is already low. A release in the high phase of clk therefore waits for the
+* low phase, and the latch never lets go of q earlier than a plain one would.
+.subckt div23_tspc_set d clk rst q vdd vss
+
+* first stage
+xup1    mid0  rst    vdd   vdd  sg13_lv_pmos  w=3.6u  l=0.13u  ng=2         $ three in series, fanout 2
+xup2    mid1  d      mid0  vdd  sg13_lv_pmos  w=3.6u  l=0.13u  ng=2         $ three in series, fanout 2
+xclk1   x     clk    mid1  vdd  sg13_lv_pmos  w=3.6u  l=0.13u  ng=2         $ three in series, fanout 2
+xdown1  x     d      vss   vss  sg13_lv_nmos  w=1u    l=0.13u               $ a third of the stacked pmos
+xset1   x     rst    vss   vss  sg13_lv_nmos  w=1u    l=0.13u               $ as a high d
+
+* second stage
+xup3    mid2  x      vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2         $ stacked pair, about 12 fF
+xclk2   q     clk    mid2  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2         $ stacked pair, about 12 fF
+xdown2  q     x      vss   vss  sg13_lv_nmos  w=1.5u  l=0.13u               $ about 12 fF
+
+* estimated wire load
+cw_x     x     vss  2f
+cw_mid0  mid0  vss  2f
+cw_mid1  mid1  vss  2f
+cw_mid2  mid2  vss  2f
+.ends
+
+* ------------------------------------------------------------------------------
 * cell
 * ------------------------------------------------------------------------------
 .subckt div23_tspc fi fo mi mo p rst vdd vss
 
 * reset inverse
-xrst_p  rst_b  rst  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u                 $ drives eight park gates
-xrst_n  rst_b  rst  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u                 $ drives eight park gates
+xrst_p  rst_b  rst  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u                 $ drives three park gates
+xrst_n  rst_b  rst  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u                 $ drives three park gates
 
 * latch 1 input, NOR of q2, q4 and rst
 xnor_a  nor1   q2     vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u               $ three in series, 3x the nmos
@@ -98,7 +134,7 @@ xand4_f  d4    d4_b  vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u               $ i
 xlatch1  d1  fi  rst  rst_b  q1  vdd  vss  div23_tspc_high
 xlatch2  q1  fi  rst_b  q2  vdd  vss  div23_tspc_low
 xlatch3  d3  fi  rst  rst_b  q3  vdd  vss  div23_tspc_high
-xlatch4  d4  fi  rst_b  q4  vdd  vss  div23_tspc_low
+xlatch4  d4  fi  rst    q4  vdd  vss  div23_tspc_set
 
 * output buffers
 xfo1_p  fo_b  q1    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u                 $ taper 3 from the latch

@@ -5,29 +5,39 @@
 .include ../circuits/div23_cml.sp
 .include ../circuits/cml2cmos.sp
 .include ../circuits/div23_tspc.sp
+.include ../circuits/div23_tspc_start.sp
 .include ../circuits/retime_tspc.sp
 
-.subckt divider fi_p fi_n p3 p2 p1 p0 align fdiv ibias_cml1 ibias_cml2 ibias_c2c vdd vss
+.subckt divider fi_p fi_n p3 p2 p1 p0 align fdiv fo2 ibias_cml1 ibias_cml2 ibias_c2c vdd vss
 
 * CML cells
 * Each end-of-cycle pair is gated by the mod signals of the next two cells
 * (Huang et al., A 1.78-3.05 GHz fractional-N frequency synthesizer with power
 * reduced multi-modulus divider, section 3.4.1). Cell 2 runs on the inverted
-* clock and its output is taken inverted, both by crossed wires. This puts
-* the CMOS copy of mod2, which returns to cell 1 as mi, into a window of 0.9
-* to 1.9 input periods after cell 2 clocks it, instead of under 0.8.
-xcell1  fi_p   fi_n   fo1_p  fo1_n  mod2  mod1  p0  mod3  mod2  ibias_cml1  vdd  vss  div23_cml  scale=2     boost=1
-xcell2  fo1_n  fo1_p  fo2_n  fo2_p  mod3  mod2  p1  mod4  mod3  ibias_cml2  vdd  vss  div23_cml  scale=0.5   boost=2
+* clock and its output is taken inverted, both by crossed wires, which keeps
+* the mod3 return from the TSPC cells inside its window. Cell 1 takes its mi
+* from cell 2's latch 3 as a CML pair (mo2_p, mo2_n). The CMOS copy mod2
+* came back up to 2.2 input periods late at slow, and it now only gates the
+* tails of cell 1 and feeds the retime flop.
+xcell1  fi_p   fi_n   fo1_p  fo1_n  mo2_p  mo2_n  mod1  mo1_p  mo1_n  p0  mod3  mod2  ibias_cml1  vdd  vss  div23_cml_core  scale=2    boost=1
+xcell2  fo1_n  fo1_p  fo2_n  fo2_p  mod3  mod2  mo2_p  mo2_n  p1  mod4  mod3  ibias_cml2  vdd  vss  div23_cml_cmos  scale=0.5  boost=2
 
 * conversion
 xconvert  fo2_p  fo2_n  fo2  ibias_c2c  vdd  vss  cml2cmos
 
+* start flop
+* align is taken again on a delayed rising edge of fo2, so cells 3 and 4 leave
+* their start state between two fo2 edges, and the edge that took it counts as
+* the one on which fdiv rose. An fo2 edge missed in the flop's setup window
+* then costs one fo2 period and never a division cycle.
+xstart  align  fo2  start  vdd  vss  div23_tspc_start
+
 * TSPC cells
-xcell3  fo2  fo3  mod4  mod3  p2  align  vdd  vss  div23_tspc
-xcell4  fo3  fo4  vdd   mod4  p3  align  vdd  vss  div23_tspc
+xcell3  fo2  fo3  mod4  mod3  p2  start  vdd  vss  div23_tspc
+xcell4  fo3  fo4  vdd   mod4  p3  start  vdd  vss  div23_tspc
 
 * retime
-xretime  mod2  fo2  align  fdiv  vdd  vss  retime_tspc
+xretime  mod2  fo2  start  fdiv  vdd  vss  retime_tspc
 
 * estimated wire load
 cw_fo1_p  fo1_p  vss  10f
@@ -41,4 +51,7 @@ cw_mod1   mod1   vss  10f
 cw_mod2   mod2   vss  10f
 cw_mod3   mod3   vss  10f
 cw_mod4   mod4   vss  10f
+cw_mo2_p  mo2_p  vss  10f
+cw_mo2_n  mo2_n  vss  10f
+cw_start  start  vss  10f
 .ends

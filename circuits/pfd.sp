@@ -70,7 +70,7 @@ cw_sra     sra     vss  2f
 * ------------------------------------------------------------------------------
 * detector
 * ------------------------------------------------------------------------------
-.subckt pfd ref div hold up upb dn dnb vdd vss
+.subckt pfd ref div hold clear up upb dn dnb wide vdd vss
 
 * flops
 xflop_up  ref     reset   qup   slave_up  vdd  vss  pfd_flop
@@ -134,6 +134,44 @@ xdb_n     dnx     dnq     vss   vss  sg13_lv_nmos  w=3.5u  l=0.13u  ng=1
 xdc_p     dnb     dnx     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4
 xdc_n     dnb     dnx     vss   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 
+* ------------------------------------------------------------------------------
+* wide-pulse flag
+* ------------------------------------------------------------------------------
+* The ramp is precharged while neither output is asserted and runs down
+* through Rw while either one is. The detector trips at a fixed share of the
+* supply, so the threshold follows Rw and Cw alone, about 1 ns.
+xany_pa   anyn    upq     vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  $ under 1 fF on the driver nodes, which set the pulse widths
+xany_pb   anyn    dnq     vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+xany_na   anyn    upq     aa    vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xany_nb   aa      dnq     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xanb_p    anyb    anyn    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xanb_n    anyb    anyn    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xany_p    any     anyb    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ 30 fF of ramp switch gates
+xany_n    any     anyb    vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xrmp_p    ramp    any     vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ recharges Cw within 100 ps
+xrmp_n    ramp    any     rw    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ under 5 % of Rw, so the corner spread stays with Rw
+xrw       rw      vss     vss        rppd          w=0.5u  l=13.8u  b=0   $ Rw, 1.04 ns threshold at typical
+
+* Cw is a gate capacitor and not cap_cmim. The oxide holds within a few
+* percent over corners while cap_cmim moves 10 % with rppd, and the two
+* together would put the slow and fast thresholds outside 0.8 to 1.3 ns.
+xcw       vss     ramp    vss   vss  sg13_lv_nmos  w=4u    l=2u     ng=2  $ Cw, about 100 fF in inversion
+
+xlate_p   late    ramp    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ trips near half supply
+xlate_n   late    ramp    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+
+* flag latch, clear wins
+xws_pa    wsa     late    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xws_pb    wideb   wq      wsa   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xws_na    wideb   late    vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ sets on a short late pulse
+xws_nb    wideb   wq      vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xwr_pa    wra     clear   vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xwr_pb    wq      wideb   wra   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xwr_na    wq      clear   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xwr_nb    wq      wideb   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xwo_p     wide    wideb   vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ wire and one logic input
+xwo_n     wide    wideb   vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+
 * estimated wire load
 cw_qup      qup      vss  2f
 cw_qdn      qdn      vss  2f
@@ -155,5 +193,16 @@ cw_upx      upx      vss  2f
 cw_dnq      dnq      vss  2f
 cw_dnt      dnt      vss  2f
 cw_dnx      dnx      vss  2f
+cw_anyn     anyn     vss  2f
+cw_anyb     anyb     vss  2f
+cw_any      any      vss  2f
+cw_aa       aa       vss  2f
+cw_ramp     ramp     vss  2f
+cw_rw       rw       vss  2f
+cw_late     late     vss  2f
+cw_wsa      wsa      vss  2f
+cw_wideb    wideb    vss  2f
+cw_wra      wra      vss  2f
+cw_wq       wq       vss  2f
 
 .ends pfd

@@ -60,6 +60,40 @@ temp`` is now set after ``reset``. A start with ``uic`` left the varactor
 coupling nodes settling for 30 ns, so the bench now solves the operating
 point and starts the tank with a 32 mV initial condition.
 
+1.6 The tank drove the core pair past the 1.6 V device limit
+------------------------------------------------------------
+
+With the coil's centre tap on vdd the tank peaked at 1.78 V at fast, code 0
+and vctrl 0.85 V. The pair's drain to bulk passed the 1.6 V that the lv model
+cards give, and the off bank plates, biased at vdd, reached 1.70 V. ngspice
+flags neither. A 50 ohm rppd feed now drops the 4 mA tail current from vdd
+to the tap, which puts the tank common mode at 1.01 V at typical, 0.94 V at
+slow and 1.08 V at fast, and the bank inverters run from 0.7 of vdd. The
+largest terminal voltage is now 1.56 V at fast (vco bench, schematic).
+
+1.7 A start-up kick about vdd skewed the band curves
+----------------------------------------------------
+
+Once the tank sat 0.2 V below vdd, an initial condition of vdd plus and minus
+16 mV made the tank fall 0.2 V after release. The varactor coupling
+capacitors passed about -0.18 V to the gates, which the 19 kohm gate
+resistors restore only in about 30 ns. In the 4.8 ns runs band 9 read 31 MHz
+high at 0.6 V and centring read 78% instead of 56% (tt). The oscillator and
+drift benches and the model's fit decks now read the tank common mode from an
+operating point and set the kick about it.
+
+1.8 Kvco cannot be held flat to 0.75 V under the device limit (open)
+--------------------------------------------------------------------
+
+The upper part of the window needs a varactor section whose C-V step sits near
+0.72 V, which needs a gate bias near 1.3 V. A 1.14 V supply cannot give that
+at slow, and at fast the gate peak would pass 1.6 V. Three sections from ideal
+sources gave 21.6% at tt, a third section at vdd behind 140 fF gave 26.2% at
+slow with the control node at 0.31 to 0.36 pF, and a top section behind
+300 fF gave 37.7%. The bands are centred at 46 to 57% at every corner, and
+Kvco still falls 29 to 33% from 0.6 to 0.75 V (vco bench, schematic), so the
+pump trim has to cover the local Kvco at the lock point.
+
 2. Divider
 ==========
 
@@ -113,14 +147,143 @@ latch 1, which moves the window to 0.9 to 1.9 input periods.
 The retime flop's reset device was driven by the inverted reset. Its gate now
 takes rst.
 
-2.8 Ratio 21 at 4.8 GHz counts 20 (open)
------------------------------------------
+2.8 Ratio 21 at 4.8 GHz counted 20
+----------------------------------
 
-Latch 3 of cell 1 samples fo1 in the same half period in which fo1 rises, and
-each end-of-cycle latch takes about 100 ps, half a period at 4.8 GHz. A faster
-CMOS copy of mod2, a late-falling lp, and more current in the end-of-cycle
-latches were tried and failed. The next step is an end-of-cycle path that
-gives each latch a full half period.
+Latch 3 of cell 1 took mi from the CMOS copy of mod2, which crossed 0.6 V at
+12.96 ns while the sampling window closed at 13.07 ns (tt, 4.8 GHz), so the
+latch only began to flip. Cell 1 now takes mi straight from cell 2's latch 3
+as a CML pair, and the stacked set path of the gated AND latch is twice as
+wide. Ratio 21 counts 21 from 3.5 to 4.8 GHz at tt and fast (divider sweep,
+schematic).
+
+2.9 Cell 2 stalled at slow behind its coupling capacitors
+---------------------------------------------------------
+
+At slow the 100 fF coupling capacitors passed 0.13 V of the buffer's 0.19 V a
+side to cell 1, whose output then swung 0.23 V instead of 0.4 V. Cell 2 got
+about 0.1 V of clock and stopped, so the divider gave no edge at 4.0 GHz. The
+capacitors are now 300 fF for the prescaler clock and 150 fF for the
+end-of-cycle clock, which pass about 85% and 80% of the swing.
+
+2.10 A clock taken straight from the buffer left the gated latches transparent at fast
+--------------------------------------------------------------------------------------
+
+Clocking both cells without coupling capacitors mended slow at 4.0 GHz, but at
+fast the buffer's common mode of 1.05 V put the clock pairs in triode. Latch 4
+of cell 1 then followed its input while holding, and ratio 21 counted 20 at
+3.5 and 4.8 GHz. The clocks stay capacitor-coupled onto the 0.8 V common mode
+of the ibias pin.
+
+2.11 The idle mask cut mod2 short
+---------------------------------
+
+The CMOS copy of mod2 was pulled high as soon as its cell's lp fell, so mod2
+fell about 100 ps after mod3 and removed cell 1's swallow enable while q4 was
+still on its way to latch 1 (fast, 3.5 GHz, ratio 21 counted 20). The mask and
+the idle park are now two PMOS in series on lc and lp, so they act only when
+both are low.
+
+2.12 The mod2 delay inverters suited no corner
+----------------------------------------------
+
+With two slow inverters in the copy, mod2 came 640 ps (2.2 input periods)
+after mod3 at slow and 3.5 GHz, and the tails turned off before the swallow
+reached latch 1. Without them mod2 came too early at fast. No fixed delay fits
+both corners, so the copy has none and now only gates the tails of cell 1 and
+feeds the retime flop.
+
+2.13 fo2 duty 40% at slow
+-------------------------
+
+The mirror output of cml2cmos rises slower than it falls, so with the first
+inverter tripping at mid-swing fo2 was high for 40 to 43% of its period at
+slow. Its NMOS was widened from 0.8 to 2 um, which lowers the trip point. The
+divider bench gives 48.1 to 50.2% at tt and 51.3 to 54.6% at fast
+(schematic).
+
+2.14 Slow corner at the ends of the range (open)
+------------------------------------------------
+
+At slow the divider stalls at 3.5, 3.6, 4.7 and 4.8 GHz and miscounts ratio 21
+from 4.4 to 4.6 GHz (divider sweep, schematic). At 4.8 GHz mod3 from the TSPC
+cells crosses 0.6 V only about 100 ps before cell 2's latch-3 window closes,
+and below 3.9 GHz at ratio 20 the retime flop misses fdiv edges. Faster
+converters (down to 137 ps at slow) did not recover 4.8 GHz and distorted the
+fo2 duty. The divider counts exactly from 3.9 to 4.3 GHz there, which covers
+the loop's two targets but not the band search at the ends of the range.
+
+2.15 First divider edge one fo2 period early or late after align
+----------------------------------------------------------------
+
+Cells 3 and 4 were parked with every latch low, which is the state one fo2
+period after the edge that takes mod2 into fdiv, and align reached them at any
+phase of fo2. A release in the high phase let latch 1 rise at once, so the
+first fdiv edge spread over one and a half fo2 periods (0.34 ns at typical and
+4.74 ns at fast in the loop bench). The start state now has q4 high, latch 4
+lets go of it only in the first low phase of fo2, align is taken again by a
+start flop on a delayed fo2 edge, and release_tspc releases hold and align on
+one reference edge. The release bench gives a first edge 0.02 to 1.14 ns after
+its own reference edge at fast, 0.16 to 1.27 ns at typical and 0.25 to 1.35 ns
+at slow (schematic, 8 phases, ratios 20 and 21).
+
+2.16 Release buffer added to the first phase error
+--------------------------------------------------
+
+A two-inverter buffer on ref inside release_tspc put hold 0.28 ns after the
+reference edge at typical, and the first divider edge then reached 1.54 ns.
+Both flops now take ref directly, and hold follows the edge by 0.13 ns at
+typical (0.10 ns at fast, 0.18 ns at slow).
+
+2.17 Start flop clock delay swallowed fo2 at slow
+-------------------------------------------------
+
+Four small inverters delayed the start flop's clock. At slow fo2 is high for
+only 0.25 ns, the chain swallowed that pulse, the flop took the next edge and
+the first divider edge came 2.49 ns after its reference edge. Four equal
+1/0.5 um stages pass a 0.23 ns pulse.
+
+2.18 Latch 4 released at the wrong time
+---------------------------------------
+
+With eight delay stages the release came 0.74 ns after the fo2 edge at slow,
+and q4 did not drop before the next edge, so the first edge came one fo2
+period late. A set on the output stage dropped q4 at once instead, but at fast
+the release then fell in the high phase of fo2 and every first edge came one
+fo2 period early (down to -0.60 ns). Latch 4 now takes rst in its clocked
+first stage, so q4 falls in the first low phase after release whatever the
+phase.
+
+2.19 First edge just ahead of its reference edge at fast, ratio 21 (open)
+-------------------------------------------------------------------------
+
+The release bench samples eight phases and passes at every corner, but three
+extra phases at fast and ratio 21 gave a first edge 7 to 36 ps before its own
+reference edge. The window that the release must cover is one fo2 period, plus
+the 0.24 ns that ratio 21 loses in its first cycle, plus about 0.25 ns of
+spread in the release path from fast to slow, which fills 0 to 1.5 ns almost
+exactly. The PFD still pairs that edge with its own reference edge. A shorter
+retime flop delay with the same amount taken out of the start flop's delay
+would give margin on both sides.
+
+2.20 Clock gating from a falling-edge resample lost a count at slow
+-------------------------------------------------------------------
+
+The first search counter resampled enable on the falling fo2 edge and gated
+the first stage's clock. At slow the path from the falling edge to the gate
+takes most of the low half-period, so the gate could change next to the
+following rising edge, and with a 1.2 GHz clock the counter read 24 against 25
+edges in its window. Enable is now resampled on the rising edge and selects the
+first stage's data. The count is exact at every corner, at the cost of 93 uA
+idle current at tt against 37 uA before.
+
+2.21 The count was read before the ripple had settled
+-----------------------------------------------------
+
+The counter bench first read the outputs 3 ns after enable fell. At slow the
+last counted edge came 0.8 ns after enable fell and a carry through four
+stages took another 1.8 ns, so the bench read 0 against 16 edges. The bench
+reads 7 ns after the window, and the controller reads 20 ns after it.
 
 3. Phase detector, pump and bias
 ================================
@@ -205,6 +368,36 @@ in 118 ns. The replica amplifier followed out, which carries the pulse kicks,
 so it moved the down current within each cycle. It now follows c1, which
 holds the lock voltage, and the settling run settles.
 
+3.11 Wide-flag threshold followed both passive corners
+------------------------------------------------------
+
+With the ramp resistor on rppd and its capacitor on cap_cmim, the first
+detector's threshold was 1.00 ns at tt, 1.24 ns at slow and 0.78 ns at fast,
+because both passives move 10% the same way. The 0.8 and 1.3 ns test points
+allow only 1.625 to 1. With the capacitor made as an NMOS gate the threshold
+is 1.04, 1.15 and 0.90 ns (pfd bench, schematic).
+
+3.12 Wide-flag tap slowed the PFD drivers
+-----------------------------------------
+
+A first NAND with 1 um devices on upq and dnq raised the slow width error from
+46 to 53.6 ps, past the bench's 50 ps, and pfd_clean_reset counted 31 cases at
+slow. A 0.3 um NAND driving the ramp switches through two inverters gives
+48.2 ps and no spurious case.
+
+3.13 Pump mismatch set by the replica loop (open at slow)
+---------------------------------------------------------
+
+While the trim segments shared one steering switch, the replica's one-unit
+switch matched it at one code only. With a switch for each segment every code
+shows the same mismatch. Near 1.0 V at slow the up stack has 0.14 V and loses
+about 15% of its current, and the replica ends about 44 mV below c1. An output
+mirror gain of 12 with a 3 pF replica capacitor gives 2.2% at tt, 0.32% at
+fast and 10.8% at slow (pump bench). The same gain on 1 pF gave a limit cycle,
+a gain of 24 with 6 pF gave 7.4% at slow but rang for about 200 ns, and gains
+of 48 and 96 would need a 12 to 24 pF capacitor. An integrating replica
+amplifier is the next step.
+
 4. Loop runs
 ============
 
@@ -231,5 +424,78 @@ In the ten-cycle transistor run fdiv toggled at the fo2 rate while align was
 high, although align should hold it low. The retime flop parked mx low, which
 left master high, and the slave's data stack then beat the small park device
 on sx whenever the clock was high. A second park device now holds master low
-during reset, and fdiv stays low. The first fdiv edge after release still
-comes early, which stays open.
+during reset, and fdiv stays low. The early first edge after release was
+mended later (2.15).
+
+5. Model
+========
+
+5.1 The event loop stalled at a period end
+------------------------------------------
+
+Time summed from substeps fell 0.9e-18 s short of the period end, and the loop
+only stepped when the next event was more than 1e-18 s away, so after 280
+locked periods the run hung. Events closer than 0.1 fs are now taken together,
+and the time is set to each event as it is reached.
+
+5.2 A negative reference step put an edge in the wrong period
+-------------------------------------------------------------
+
+Each reference edge was placed at the period start plus the offset, wrapped
+into the period, so a step of -0.3 ns gave a 4.7 ns dn pulse of the wrong
+sign. Reference edges are now numbered, and an edge that a step moves into the
+past is taken at once. A test checks the sign in both directions.
+
+5.3 The relock run ended before the loop settled
+------------------------------------------------
+
+The relock run lasted a fixed 1.3 us, and in a low-bandwidth case the 21 to 20
+change had not settled by then, so relock_ns came out infinite and failed the
+bench. The run now continues until the loop is locked and has stayed within
+100 ppm for 300 ns, up to 6 us.
+
+5.4 Decks wired by port name hid a wiring slip
+----------------------------------------------
+
+With the trim fault applied, which reverses the trim ports of cp, a fit deck
+connected by port names still drove the right current segments, while the loop
+connects by position. The fit decks now take each block's nets in the order of
+the level files, and a test checks this with a reversed port list.
+
+5.5 Subcircuits outside the netlist of a listed cell
+----------------------------------------------------
+
+The divider's start flop was first written as a second subcircuit in the file
+of div23_tspc. The sign-off netlist of a cell holds that cell and the
+subcircuits under it, so the start flop was missing and every bench that
+includes the divider level stopped. It is now a leaf block of its own,
+div23_tspc_start, listed among the cells.
+
+6. Controller
+=============
+
+6.1 A lost lock with vctrl on the rail ran lock wait out
+--------------------------------------------------------
+
+The cocotb loss-of-lock case steps the oscillator by four bands and holds the
+step until the loss is seen. After the step was removed vctrl stayed near
+1.15 V, where the band is flat, and the 3.5 ns phase error walked back at about
+10 ps a reference period, so four lock windows passed and cal_fail rose. A loss
+of lock now holds and aligns the loop from the stored band and trim for 8
+cycles before lock wait, and the case locks again 630 ns after the loss. The
+model's sequence still returns straight to lock wait, which its cold-start and
+relock figures never reach.
+
+6.2 Icarus rejected a variable index into a two-dimensional trim array
+----------------------------------------------------------------------
+
+The trim registers were first one packed array indexed by ratio and band, and
+Icarus Verilog 13 stopped with "Array index expressions must be constant
+here". The table is now two arrays, one for each ratio, chosen by a
+multiplexer.
+
+6.3 The restart bit read back as set
+------------------------------------
+
+CTRL returned the internal restart pulse in bit 2, and a read on the cycle
+after a restart write saw it set. Bit 2 now always reads 0.

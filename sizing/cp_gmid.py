@@ -52,10 +52,10 @@ def width_for(table, gm_over_id, current):
 
 CHOICES = [
     # name              device  L      gm/ID  current
-    ("source up",       "pmos", 0.4e-6, 16,  1.35e-3),
-    ("cascode up",      "pmos", 0.2e-6, 18,  1.35e-3),
-    ("source down",     "nmos", 0.4e-6, 16,  1.35e-3),
-    ("cascode down",    "nmos", 0.2e-6, 18,  1.35e-3),
+    ("source up",       "pmos", 0.4e-6, 16,  1.70e-3),
+    ("cascode up",      "pmos", 0.2e-6, 18,  1.70e-3),
+    ("source down",     "nmos", 0.4e-6, 16,  1.70e-3),
+    ("cascode down",    "nmos", 0.2e-6, 18,  1.70e-3),
 ]
 
 

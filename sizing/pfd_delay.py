@@ -9,6 +9,7 @@ import spice
 
 WIDTHS = [4, 6, 8, 10, 12]            # um, each device of the series pull-up
 LEADS = [0, -1e-9, 1e-9]              # s, div ahead of ref
+RW_LENGTHS = [12, 13.8, 16]           # um, wide-flag resistor at 0.5 um width
 FOLDER = spice.ROOT / "build" / "pfd" / "sizing"
 
 # load and stimulus of benches/pfd.sp, one case a run
@@ -17,7 +18,7 @@ FOLDER = spice.ROOT / "build" / "pfd" / "sizing"
 # is not the lagging output, which can be a runt.
 SKEW = """meas tran up_rise  when v(up)={half}  rise=1 td=3.5n
 meas tran upb_fall when v(upb)={half} fall=1 td=3.5n"""
-BENCH = """
+STIMULUS = """
 vdd_pfd   vdd_s    0        {vdd}
 rdd_pfd   vdd_s    vdd      0.5
 vref      refs     0        pulse(0 {vdd} 1n 30p 30p 2.47n 5n)
@@ -26,7 +27,10 @@ vdiv      divs     0        pulse(0 {vdd} %(start)g 30p 30p 0.97n 10n)
 rdiv      divs     div      200
 vhold     holds    0        pwl(0 {vdd} 1.2n {vdd} 1.23n 0)
 rhold     holds    hold     100
-xpfd      ref div hold up upb dn dnb vdd 0 pfd
+vclear    clears   0        pwl(0 {vdd} 1.0n {vdd} 1.03n 0)
+rclear    clears   clear    200
+xpfd      ref div hold clear up upb dn dnb wide vdd 0 pfd
+cw_wide   wide     0  10f
 vdd_load  vdd_load 0        {vdd}
 vout      out      0        0.6
 rpd       vdd_load pd       400
@@ -40,7 +44,8 @@ cw_upb    upb      0  10f
 cw_dn     dn       0  10f
 cw_dnb    dnb      0  10f
 .option method=trap
-.control
+"""
+BENCH = STIMULUS + """.control
 tran 1p 9.5n 0 20p
 %(skew)s
 linearize v(up) v(dn)
@@ -62,6 +67,56 @@ def circuit(width):
     return text
 
 
+# ------------------------------------------------------------------ wide flag
+
+# clear is released before hold, and the flag is read 2 ns after the pulse
+WIDE = STIMULUS + """.control
+tran 1p 9.5n 0 20p
+meas tran width_up trig v(up) val={half} rise=1 td=3.5n targ v(up) val={half} fall=1 td=3.5n
+meas tran flag find v(wide) at=8.9n
+.endc
+.end
+"""
+
+
+def wide_circuit(length):
+    """The PFD with the wide-flag resistor set to one length."""
+    text = (spice.ROOT / "circuits" / "pfd.sp").read_text()
+    return re.sub(r"(?m)^(xrw\s.*?)l=[0-9.]+u", rf"\g<1>l={length}u", text)
+
+
+def wide_threshold(corner, length):
+    """Shortest up pulse that sets the flag, by bisection on the lead to 17 ps."""
+    half = spice.CORNERS[corner]["vdd"] / 2
+    folder = FOLDER / "wide" / corner
+
+    def case(lead):
+        deck = "pfd wide flag threshold\n" + spice.header(corner) + wide_circuit(length)
+        deck += (WIDE % {"start": 6e-9 + lead}).replace("{half}", str(half))
+        return spice.measures(spice.run(deck, folder, f"rw{length}_l{lead * 1e12:.0f}"))
+
+    short, long = 0.2e-9, 2.4e-9
+    for _ in range(7):
+        lead = (short + long) / 2
+        if case(lead)["flag"] > half:
+            long = lead
+        else:
+            short = lead
+    return case(long)["width_up"]
+
+
+def wide_table():
+    rows = ["rw_um " + " ".join(f"{corner + '_ns':>8}" for corner in spice.CORNERS)]
+    for length in RW_LENGTHS:
+        thresholds = [wide_threshold(corner, length) * 1e9 for corner in spice.CORNERS]
+        rows.append(f"{length:5g} " + " ".join(f"{value:8.3f}" for value in thresholds))
+    table = "\n".join(rows) + "\n"
+    (FOLDER / "wide_threshold.txt").write_text(table)
+    print(table)
+
+
+# ------------------------------------------------------------------ main
+
 def main(corner="tt"):
     half = spice.CORNERS[corner]["vdd"] / 2
     rows = ["width_um lead_ns up_ps dn_ps up_peak_v dn_peak_v skew_ps"]
@@ -79,6 +134,7 @@ def main(corner="tt"):
     table = "\n".join(rows) + "\n"
     (FOLDER / f"pfd_delay_{corner}.txt").write_text(table)
     print(table)
+    wide_table()
 
 
 if __name__ == "__main__":

@@ -21,6 +21,17 @@ DEVICES = [
 ]
 
 
+# rppd bars: name, resistance (ohm), width (m)
+RESISTORS = [
+    ("centre-tap feed",      50.0,   30e-6),
+    ("plate divider top",    20e3,   0.5e-6),
+    ("plate divider bottom", 47e3,   0.5e-6),
+    ("varactor bias lift",   3.94e3, 0.5e-6),
+]
+SHEET = 260.0       # ohm/sq, typical
+END = 35e-6         # ohm m at each end
+
+
 # ------------------------------------------------------------------ sweep
 
 def sweep(length, corner="tt"):
@@ -58,11 +69,18 @@ def density_at(rows, gmid):
 
 # ------------------------------------------------------------------ sizes
 
+def rppd_length(ohms, width):
+    """Length (m) of an rppd bar of the given width that gives ohms at typical."""
+    return (ohms - 2 * END / width) * width / SHEET
+
+
 def main():
     tables = {length: sweep(length) for length in LENGTHS}
     for name, length, current, gmid in DEVICES:
         width = current / density_at(tables[length], gmid)
         print(f"{name:12s} L {length:6s} ID {current * 1e3:4.1f} mA  gm/ID {gmid:2d}  W {width:6.1f} um")
+    for name, ohms, width in RESISTORS:
+        print(f"{name:20s} {ohms:8.0f} ohm  W {width * 1e6:4.1f} um  L {rppd_length(ohms, width) * 1e6:5.1f} um")
 
 
 if __name__ == "__main__":

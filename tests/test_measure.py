@@ -73,6 +73,45 @@ def test_settling_never_reached():
     assert measure.settling_time(times, numpy.full_like(times, 200.0), 100.0, 0.0) == math.inf
 
 
+def test_settling_inside_a_window():
+    times = numpy.linspace(0, 1e-6, 1001)
+    errors = numpy.where((times > 300e-9) & (times < 400e-9), 500.0, 0.0)
+    errors = numpy.where(times > 600e-9, -800.0, errors)
+    assert measure.settling_time(times, errors, 100.0, 250e-9, 500e-9) == pytest.approx(149e-9, abs=1.5e-9)
+    assert measure.settling_time(times, errors, 100.0, 250e-9, 700e-9) == math.inf
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, errors, 100.0, 2e-6, 3e-6)
+
+
+def test_divider_error_sign_and_size():
+    fast = numpy.arange(40) * 5e-9 / (1 + 100e-6)
+    slow = numpy.arange(40) * 5e-9 * 1.002
+    times, errors = measure.divider_error_ppm(fast, 5e-9, 4)
+    assert errors == pytest.approx(100.0, abs=0.01)
+    assert times[0] == pytest.approx(fast[4])
+    _, errors = measure.divider_error_ppm(slow, 5e-9, 4)
+    assert errors == pytest.approx(1e6 / 1.002 - 1e6, abs=0.01)
+
+
+def test_divider_error_of_bad_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.divider_error_ppm(numpy.arange(4) * 5e-9, 5e-9, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_error_ppm(numpy.arange(10)[::-1] * 5e-9, 5e-9, 4)
+
+
+def test_agreement_in_both_orders():
+    assert measure.agreement_pct(300.0, 250.0) == pytest.approx(20.0)
+    assert measure.agreement_pct(250.0, 300.0) == pytest.approx(100 * 50 / 300)
+    assert measure.agreement_pct(125.0, 250.0) == pytest.approx(50.0)
+
+
+def test_agreement_needs_two_settled_runs():
+    for model, transistor in ((math.inf, 250.0), (250.0, math.inf), (250.0, 0.0), (math.nan, 250.0), (-1.0, 250.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.agreement_pct(model, transistor)
+
+
 def test_largest_error_either_order():
     times = numpy.array([1.0, 2.0, 3.0])
     assert measure.largest_error(times, numpy.array([-30.0, 10.0, 0.0]), 0, 4) == 30.0

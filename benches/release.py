@@ -1,0 +1,238 @@
+# ==============================================================================
+# release.py  first divider edge after the release of align
+# ==============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------ run plan
+TREF     = 5e-9        # reference period
+EDGE     = 50e-12      # reference and control edges
+FIRST    = 0.25e-9     # first reference edge, loads hold and align high
+RELEASE  = 10.25e-9    # release edge, after the divider's start-up at slow
+PHASES   = 8           # release phases over one fo2 period
+RATIOS   = (20, 21)
+SWING    = 0.2         # buffer output, V peak on each side
+RSOURCE  = 200         # buffer load resistor
+TSTEP    = 10e-12      # 25 points a cycle at 4.0 GHz
+EDGES    = 2           # divider edges measured after the release
+LONG     = 3           # the same in the first phase, for the next period
+
+
+class ReleaseError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------ measurement
+
+def rising_edges(time, values, threshold):
+    """Times where values cross threshold upwards, by linear interpolation."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not numpy.all(numpy.isfinite(values)):
+        raise ReleaseError("waveform is empty, short or not finite")
+    above = values > threshold
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycles(start, stop, frequency):
+    """Whole input cycles between two divider edges of an exact-frequency input."""
+    count = (stop - start) * frequency
+    if abs(count - round(count)) > 0.25:
+        raise ReleaseError(f"divider period of {count:.2f} input cycles is not tied to the input")
+    return int(round(count))
+
+
+def first_edge(reference, divider, release, ratio, frequency, edges=EDGES):
+    """First divider edge against the reference edge after the release edge, and the periods after it."""
+    reference = numpy.asarray(reference, dtype=float)
+    divider = numpy.asarray(divider, dtype=float)
+    later = reference[reference >= release]
+    if later.size < 2:
+        raise ReleaseError("no reference edge after the release edge")
+    own = later[1]
+    after = divider[divider > release]
+    if after.size < edges:
+        raise ReleaseError(f"{after.size} divider edges after the release edge, {edges} needed")
+    periods = [cycles(a, b, frequency) - ratio for a, b in zip(after[:edges - 1], after[1:edges])]
+    figures = {"first_ns": (after[0] - own) * 1e9, "first_period_error": abs(periods[0])}
+    if len(periods) > 1:
+        figures["next_period_error"] = max(abs(error) for error in periods[1:])
+    return figures
+
+
+def worst(cases):
+    """Worst figures over every release case."""
+    if not cases:
+        raise ReleaseError("no release case ran")
+    return {
+        "divider_first_max_ns": max(case["first_ns"] for case in cases),
+        "divider_first_min_ns": min(case["first_ns"] for case in cases),
+        "first_period_error": max(case["first_period_error"] for case in cases),
+        "next_period_error": max(case["next_period_error"] for case in cases if "next_period_error" in case),
+    }
+
+
+# ------------------------------------------------------------------ decks
+
+def level(name):
+    """A level file without its includes, so that every leaf cell comes from the netlist."""
+    lines = (ROOT / "circuits" / f"{name}.sp").read_text().split("\n")
+    return "\n".join(line for line in lines if not re.match(r"(?i)\s*\.include\b", line))
+
+
+def reference(release, stop):
+    """One early pulse that loads hold and align, then 200 MHz from the release edge on."""
+    points = [(0, "0"), (FIRST, "0"), (FIRST + EDGE, "{vdd}"), (FIRST + 1e-9, "{vdd}"), (FIRST + 1e-9 + EDGE, "0")]
+    edge = release - EDGE / 2
+    while edge < stop:
+        points += [(edge, "0"), (edge + EDGE, "{vdd}"), (edge + TREF / 2, "{vdd}"), (edge + TREF / 2 + EDGE, "0")]
+        edge += TREF
+    return "vref  d_ref  0  pwl\n" + "\n".join(f"+ {time:.6e} {value}" for time, value in points)
+
+
+def deck(header, netlist, ratio, shift, edges, table):
+    frequency = ratio / TREF
+    release = RELEASE + shift
+    control = release - TREF / 2
+    stop = release + edges * TREF + 1.6e-9
+    return f"""release of align and hold, ratio {ratio}, reference {shift * 1e12:.1f} ps late
+.include {header}
+.include {netlist}
+.include divider_level.spice
+
+vsupply  vdd  0  {{vdd}}
+
+* ------------------------------------------------------------------ reference and controller
+{reference(release, stop)}
+rref      d_ref    ref  50
+vhold     d_hold   0  pwl(0 {{vdd}} {control:.6e} {{vdd}} {control + EDGE:.6e} 0)
+rhold     d_hold   hold_in  50
+valign    d_align  0  pwl(0 {{vdd}} {control:.6e} {{vdd}} {control + EDGE:.6e} 0)
+ralign    d_align  align_in  50
+xrelease  ref hold_in align_in hold align vdd 0 release_tspc
+
+* ------------------------------------------------------------------ oscillator buffer stand-in
+vbuf_p  buf_p  0  sin({{vdd-{SWING}}} {SWING} {frequency:.6e} 0 0 0)
+vbuf_n  buf_n  0  sin({{vdd-{SWING}}} {SWING} {frequency:.6e} 0 0 180)
+rbuf_p  buf_p  fi_p  {RSOURCE}
+rbuf_n  buf_n  fi_n  {RSOURCE}
+
+* ------------------------------------------------------------------ divider
+ib_cml1  vdd  ib_cml1  50u
+ib_cml2  vdd  ib_cml2  50u
+ib_c2c   vdd  ib_c2c   50u
+vp3  p3  0  0
+vp2  p2  0  {{vdd}}
+vp1  p1  0  0
+vp0  p0  0  {{vdd*{ratio - 20}}}
+xdivider  fi_p fi_n p3 p2 p1 p0 align fdiv fo2 ib_cml1 ib_cml2 ib_c2c vdd 0 divider
+
+* ------------------------------------------------------------------ loads
+* PFD divider input and hold input, pump hold input
+xl_div_p   l_div   fdiv  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xl_div_n   l_div   fdiv  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
+xl_pfd_p   l_pfd   hold  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xl_pfd_n   l_pfd   hold  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
+xl_cp_p    l_cp    hold  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
+xl_cp_n    l_cp    hold  0    0    sg13_lv_nmos  w=1u    l=0.13u
+cw_ref     ref     0  10f
+cw_hold    hold    0  10f
+cw_align   align   0  10f
+cw_fdiv    fdiv    0  10f
+cw_fi_p    fi_p    0  10f
+cw_fi_n    fi_n    0  10f
+
+* start-up kick, so the balanced CML latches leave their metastable point
+.ic v(xdivider.fo1_p)=1.2 v(xdivider.fo1_n)=0.8
+
+* Gmin stepping fails on the CML latches and costs a third of the run before
+* source stepping takes over, so the operating point goes to it directly.
+.option method=trap gminsteps=0
+.control
+set num_threads=1
+tran {TSTEP} {stop:.6e}
+wrdata {table} v(ref) v(fdiv) v(hold) v(align)
+.endc
+.end
+"""
+
+
+def run_case(folder, header, netlist, ratio, phase):
+    frequency = ratio / TREF
+    shift = phase / PHASES * 4 / frequency
+    edges = LONG if phase == 0 else EDGES
+    name = f"release{ratio}_{phase}"
+    (folder / f"{name}.sp").write_text(deck(header, netlist, ratio, shift, edges, f"{name}.txt"))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|aborted", log):
+        raise ReleaseError(f"ngspice failed on {name}.sp")
+    return case_figures(folder / f"{name}.txt", RELEASE + shift, ratio, edges)
+
+
+def case_figures(path, release, ratio, edges):
+    """Figures of one run from its table of time and value pairs: ref, fdiv, hold and align."""
+    table = numpy.loadtxt(path, ndmin=2)
+    if table.shape[1] != 8 or table.shape[0] < 2:
+        raise ReleaseError(f"{path.name} does not hold four waveforms")
+    time, ref, fdiv, hold, align = (table[:, column] for column in (0, 1, 3, 5, 7))
+    vdd = ref.max()
+    reference = rising_edges(time, ref, vdd / 2)
+    if reference.size == 0:
+        raise ReleaseError(f"{path.name} has no reference edge")
+    release = reference[numpy.argmin(abs(reference - release))]
+    figures = first_edge(reference, rising_edges(time, fdiv, vdd / 2), release, ratio, ratio / TREF, edges)
+    for name, wave in (("hold_ns", hold), ("align_ns", align)):
+        falls = rising_edges(time, -wave, -vdd / 2)
+        if falls.size == 0:
+            raise ReleaseError(f"{path.name}: {name[:-3]} never falls")
+        figures[name] = (falls[0] - release) * 1e9
+    return figures
+
+
+# ------------------------------------------------------------------ main
+
+def main():
+    parser = argparse.ArgumentParser(description="first divider edge after the release of align")
+    parser.add_argument("--phases", type=int, default=PHASES)
+    arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ReleaseError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cell netlist")
+    (folder / "divider_level.spice").write_text(level("divider"))
+
+    cases = []
+    for ratio in RATIOS:
+        for phase in range(arguments.phases):
+            case = run_case(folder, header, netlist, ratio, phase)
+            print(f"ratio {ratio} phase {phase}: first {case['first_ns']:.3f} ns, "
+                  f"hold {case['hold_ns']:.3f} ns, align {case['align_ns']:.3f} ns, "
+                  f"first period error {case['first_period_error']}", flush=True)
+            cases.append(case)
+
+    figures = worst(cases)
+    figures["hold_align_skew_ps"] = max(abs(case["hold_ns"] - case["align_ns"]) for case in cases) * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ReleaseError, OSError, ValueError) as error:
+        print(f"release bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
