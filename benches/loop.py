@@ -292,7 +292,9 @@ rdivout d_fdiv fdiv 200
 
 .ic v(out)={parameters.vmid:.4f} v(c1)={parameters.vmid:.4f} v(vctrl)={parameters.vmid:.4f}
 .ic v(fo2phase)=0 v(start)=0
-.option method=trap
+* Without a shunt the run stopped at 1.12 us with "timestep too small" on ref_in at typical.
+* A 1 Gohm shunt on every node clears it and draws under 1.3 nA a node.
+.option method=trap rshunt=1e9
 .tran 20p {STOP:.4e} 0 {SETTLING_STEP:.3e}
 
 .control
@@ -475,11 +477,16 @@ def model_edges(parameters, table, start_band, start_trim):
 
 
 def agreement(figures):
-    """Model against transistors on the settling time after each step."""
-    return {
-        "phase_step_error_pct": measure.agreement_pct(figures["model_phase_settle_ns"], figures["phase_settle_ns"]),
-        "ratio_step_error_pct": measure.agreement_pct(figures["model_ratio_settle_ns"], figures["ratio_settle_ns"]),
-    }
+    """Model against transistors on the settling time after each step. A step that either
+    side has not settled from leaves its figure out, so that its row fails as not measured
+    while the run's other rows are still judged."""
+    result = {}
+    for step in ("phase", "ratio"):
+        try:
+            result[f"{step}_step_error_pct"] = measure.agreement_pct(figures[f"model_{step}_settle_ns"], figures[f"{step}_settle_ns"])
+        except measure.MeasureError as error:
+            print(f"loop: {step} step: {error}", file=sys.stderr)
+    return result
 
 
 # ------------------------------------------------------------------ runs

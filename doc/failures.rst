@@ -483,8 +483,7 @@ step until the loss is seen. After the step was removed vctrl stayed near
 10 ps a reference period, so four lock windows passed and cal_fail rose. A loss
 of lock now holds and aligns the loop from the stored band and trim for 8
 cycles before lock wait, and the case locks again 630 ns after the loss. The
-model's sequence still returns straight to lock wait, which its cold-start and
-relock figures never reach.
+model's copy of the sequence follows the same path.
 
 6.2 Icarus rejected a variable index into a two-dimensional trim array
 ----------------------------------------------------------------------

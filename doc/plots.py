@@ -36,21 +36,22 @@ def tuning(curve, output, run):
     figure.savefig(output)
 
 
-def lock(table, output, run, ratio, target, step):
-    """Control voltage and counted frequency error of a loop run."""
+def lock(table, output, run, steps):
+    """Control voltage and divider frequency error of a settling run."""
     data = measure.read_table(table, ["v(fdiv)", "v(vctrl)"])
     edges = measure.crossings(data["time"], data["v(fdiv)"], 0.6)
-    times, counted = measure.frequency(edges, ratio, 4)
+    times, errors = measure.divider_error_ppm(edges, 5e-9, 4)
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     upper.plot(data["time"] * 1e9, data["v(vctrl)"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title("Settling run at 4.0 GHz, reference 0.5 ns late from 250 ns")
-    lower.plot(times * 1e9, (counted - target) / target * 1e6, linewidth=0.8)
+    upper.set_title("Settling run, reference 0.5 ns late from 600 ns, ratio 21 from 900 ns")
+    lower.plot(times * 1e9, errors, linewidth=0.8)
     lower.axhspan(-100, 100, color="0.9", zorder=0)
-    lower.axvline(step * 1e9, color="0.5", linestyle=":")
+    for step in steps:
+        lower.axvline(step * 1e9, color="0.5", linestyle=":")
     lower.set_ylim(-3000, 3000)
     lower.set_xlabel("time (ns)")
-    lower.set_ylabel("frequency error (ppm)")
+    lower.set_ylabel("divider frequency error (ppm)")
     figure.text(0.01, 0.01, NOTE.format(run=run), fontsize=6, color="0.4")
     figure.tight_layout()
     figure.savefig(output)
@@ -65,7 +66,7 @@ def main():
     if options.curve:
         tuning(options.curve, ROOT / "doc" / "tuning_curves.png", options.run)
     if options.settling:
-        lock(options.settling, ROOT / "doc" / "lock_transient.png", options.run, 20, 4.0e9, 250e-9)
+        lock(options.settling, ROOT / "doc" / "lock_transient.png", options.run, [600e-9, 900e-9])
 
 
 if __name__ == "__main__":

@@ -215,7 +215,10 @@ class Controller:
                 else:
                     self.wide_last = wide
                     if error >= LOSS_ERROR or (wide and now["wide_last"]):
-                        self.state, self.locked, self.windows, self.good_run = LOCK_WAIT, False, 0, False
+                        # A loss holds and aligns from the stored band and trim before lock wait,
+                        # because a vctrl left on a rail walks back too slowly to lock in time.
+                        self.state, self.hold, self.align, self.reload = ALIGN, True, True, True
+                        self.locked, self.count_enable, self.count_clear = False, False, True
                         self.lost_count = min(now["lost_count"] + 1, 255)
 
         else:

@@ -175,8 +175,14 @@ def test_agreement_in_both_orders():
 
 def test_agreement_of_a_run_that_never_settled():
     figures = {"model_phase_settle_ns": 200.0, "phase_settle_ns": math.inf, "model_ratio_settle_ns": 300.0, "ratio_settle_ns": 310.0}
-    with pytest.raises(loop.measure.MeasureError):
-        loop.agreement(figures)
+    result = loop.agreement(figures)
+    assert "phase_step_error_pct" not in result
+    assert result["ratio_step_error_pct"] == pytest.approx(100 * 10 / 310)
+
+
+def test_agreement_needs_both_settling_times():
+    with pytest.raises(KeyError):
+        loop.agreement({"phase_settle_ns": 200.0, "ratio_settle_ns": 300.0})
 
 
 # ------------------------------------------------------------------ controls and presets

@@ -8,7 +8,10 @@ cells whose end-of-cycle latches are powered only while the divider's own mod
 signals need them (Huang et al., *A 1.78–3.05 GHz fractional-N frequency
 synthesizer with power reduced multi-modulus divider*, sections 3.3 and 3.4).
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices,
-rppd and cap_cmim.
+rppd and cap_cmim. A SystemVerilog controller searches the bank by counting,
+trims the pump for each band and ratio and relocks when the ratio changes, and
+an edge-by-edge Python model, fitted to the block benches at each corner,
+gives the loop's bandwidth, phase margin, relock and cold-start figures.
 
 ## 1. Block diagram
 
@@ -59,15 +62,20 @@ kind, from the repository's root:
 | tests | `make test` |
 
 The project needs the sign-off command `signoff`, ngspice with the kit's OSDI
-models, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages of
-`requirements.txt` (`make plots` also needs matplotlib). `signoff run
+models, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3 with the packages of `requirements.txt` (numpy,
+scipy, pytest and cocotb; `make plots` also needs matplotlib). `signoff run
 signoff/coeur_lock.toml` judges every row of the specification. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item
 still missed stands in `signoff/pending` with its reason.
 
-Single benches run at one corner with `make vco`, `make divider`, `make pump`,
-`make bias`, `make settling`, `make loop` or `make loop-slice`, each with
-`CORNER=tt`, `slow` or `fast`.
+Single benches run at one corner with `make vco`, `make drift`, `make divider`,
+`make pfd`, `make pump`, `make bias`, `make search_counter`, `make release`,
+`make model`, `make loop`, `make loop-controller`, `make loop-slice` or
+`make logic`, each with `CORNER=tt`, `slow` or `fast`. Longer runs outside CI
+are `make divider-sweep` (the divider from 3.5 to 4.8 GHz at every corner,
+recorded in doc/divider_sweep.rst) and `make params` (the fitted model
+parameters in tests/cases and the generated trim table rtl/trim_table.svh).
 
 ## 4. Repository
 
@@ -79,6 +87,9 @@ The folders follow the blocks and their views.
 | models/ | the coil's pi model |
 | benches/ | ngspice benches, the loop run and its measurements |
 | sizing/ | gm/ID and delay sweeps that size the blocks |
+| rtl/ | the controller and its generated trim table |
+| tb/ | the controller's Icarus reset test and cocotb bench |
+| model/ | the edge-by-edge model, its fit and its trim table generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, review log, failure notes and plots |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code and the model, cases/ with the fitted parameters, faults/ with the planted faults |
