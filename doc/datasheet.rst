@@ -14,7 +14,11 @@ reference by 20 or 21 to give 4.0 or 4.2 GHz in IHP SG13G2. An NMOS
 cross-coupled LC oscillator with a 4-bit MIM bank and AC-coupled MOS
 varactors drives a CML buffer. A divider of two gated CML 2/3 cells and two
 TSPC 2/3 cells closes the loop through a tristate PFD, a cascode steering
-pump with a 3-bit trim and a passive fourth-order filter. The end-of-cycle
+pump with a 3-bit trim and a passive fourth-order filter. A SystemVerilog
+controller, clocked at 100 MHz from the reference halved, finds one band for
+each ratio by counting the divider's fo2 output in a transistor counter,
+trims the pump from a table for each band and ratio, detects lock and relocks
+from the stored band when the ratio changes. The end-of-cycle
 latches of the CML cells are powered only while the divider's own mod
 signals need them (Huang et al., *A 1.78–3.05 GHz fractional-N frequency
 synthesizer with power reduced multi-modulus divider*, sections 3.3 and 3.4).
@@ -52,13 +56,25 @@ The pll_core level has the following ports.
      - divide ratio, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0
    * - trim2 to trim0
      - in
-     - pump current, 0.65 mA + 0.1 mA a step
-   * - hold
+     - pump current, 1.0 mA + 0.1 mA a step
+   * - hold_in
      - in
-     - PFD reset and preset of the filter to vmid
-   * - align
+     - controller's hold: PFD reset and preset of the filter to vmid, taken on
+       a reference edge
+   * - align_in
      - in
-     - holds cells 3 and 4 and the retime flop in their start state
+     - controller's align: cells 3 and 4 and the retime flop held in their
+       start state, taken on the same reference edge
+   * - count_enable, count_clear
+     - in
+     - counting window of the search counter and its asynchronous clear, which
+       also clears the PFD's wide flag
+   * - count10 to count0
+     - out
+     - fo2 edges counted in the last window, count10 a sticky overflow bit
+   * - wide
+     - out
+     - set when up or dn stays high past about 1 ns, held until count_clear
    * - fdiv
      - out
      - divider output, one pulse a reference period
@@ -98,10 +114,10 @@ Every bench runs at the three corners of the following table.
 4. Results against the specification
 =====================================
 
-The following table holds each row of the specification that has a bench
-today. The figures come from the sign-off run ``signoff run
-signoff/coeur_lock.toml`` of commit be93e10 on a fresh clone, and the worst
-corner is given. Rows without a bench yet are listed in section 8.
+The following table holds every row of the specification. The figures come
+from the sign-off run ``signoff run signoff/coeur_lock.toml`` of commit
+88b453e on a fresh clone, and the worst corner is given. No block is drawn,
+so every transistor figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -113,59 +129,132 @@ corner is given. Rows without a bench yet are listed in section 8.
      - Source
    * - range_low
      - at most 4.0 GHz
-     - 3.897 GHz at fast
+     - 3.903 GHz at fast
      - vco bench
      - schematic
    * - range_high
      - at least 4.2 GHz
-     - 4.290 GHz at slow
+     - 4.287 GHz at slow
      - vco bench
      - schematic
    * - band_overlap
      - at least 20%
-     - 99.0% at slow
+     - 81.8% at slow
      - vco bench
      - schematic
+   * - bandwidth_min
+     - at least 6 MHz
+     - 7.68 MHz at tt, 7.45 MHz at fast; not measured at slow
+     - model bench
+     - model
+   * - bandwidth_max
+     - at most 10 MHz
+     - 7.87 MHz at tt, 8.16 MHz at fast; not measured at slow
+     - model bench
+     - model
+   * - phase_margin
+     - at least 50 degrees
+     - 58.3 degrees at tt, 57.8 at fast; not measured at slow
+     - model bench
+     - model
+   * - relock
+     - at most 600 ns
+     - 520 ns at tt, 445 ns at fast; not measured at slow
+     - model bench
+     - model
+   * - cold_start
+     - at most 8 us
+     - 5.31 us at tt, 5.58 us at fast; not measured at slow
+     - model bench
+     - model
+   * - jitter
+     - at most 1.5 ps at slow
+     - not built
+     - not built
+     - model estimate
+   * - jitter_stretch
+     - at most 1.2 ps at slow (stretch)
+     - not measured
+     - not built
+     - model estimate
+   * - reference_spur
+     - at most -42 dBc at slow
+     - not built
+     - not built
+     - schematic
+   * - reference_spur_mismatch
+     - at most -42 dBc, 8 samples
+     - not built
+     - not built
+     - schematic
    * - lock_typical
-     - at most 100 ppm
-     - 9.6 ppm at tt, settled 213 ns after the step
+     - at most 100 ppm at tt
+     - 11.4 ppm at tt
      - loop bench, settling run
-     - schematic pump, PFD, filter and bias, behavioural oscillator and divider
+     - schematic PFD, pump, filter, bias and release, behavioural oscillator and divider
    * - lock_every_corner
      - at most 100 ppm
-     - missed: 7600 ppm at fast, no divider output at slow
+     - 11.4 ppm at tt, 10.7 ppm at fast; not measured at slow
      - loop bench, settling run
      - as above
    * - power
-     - at most 30 mW
-     - 12.99 mW at tt
-     - loop bench, ten-cycle transistor run
+     - at most 30 mW at tt
+     - 12.93 mW at tt
+     - loop bench, ten-cycle run
      - schematic
-   * - tuning_drift (own)
-     - at least 0 V
-     - 0.185 V at tt
-     - drift bench
-     - schematic
-   * - pfd_clean_reset (own)
-     - 0 pulses
-     - 0 at every corner
-     - pfd bench
-     - schematic
-   * - divider_count (own)
-     - 0
-     - missed: 1 at tt and fast, 99 at slow
-     - divider bench
-     - schematic
-   * - loop_count (own)
-     - 0
-     - 0 at tt and fast, no run at slow
-     - loop bench, ten-cycle transistor run
-     - schematic
-   * - loop_correction (own)
-     - 1
-     - 1 at tt and fast, no run at slow
-     - loop bench, ten-cycle transistor run
-     - schematic
+   * - agreement_ratio_step
+     - at most 20%
+     - 16.8% at tt, 14.2% at fast; not measured at slow
+     - loop bench, settling run and model replay
+     - schematic against model
+   * - agreement_phase_step
+     - at most 20%
+     - missed: 29.2% at tt, 61.4% at fast; not measured at slow
+     - loop bench, settling run and model replay
+     - schematic against model
+   * - gating_saving
+     - at least 10% (stretch)
+     - not measured
+     - not built on layout
+     - extracted layout
+   * - logic_bench
+     - 0 failures
+     - missed: 1 case (cold start at slow, no fitted slow parameters)
+     - logic bench
+     - model
+   * - logic_reset
+     - 0 unknown outputs
+     - 0 at tt
+     - logic bench
+     - RTL
+   * - flow_routing
+     - 0 violations
+     - not built
+     - not built
+     - flow
+   * - flow_setup_slow
+     - at least 0 ns
+     - not built
+     - not built
+     - flow
+   * - flow_hold_slow
+     - at least 0 ns
+     - not built
+     - not built
+     - flow
+   * - flow_setup_fast
+     - at least 0 ns
+     - not built
+     - not built
+     - flow
+   * - flow_hold_fast
+     - at least 0 ns
+     - not built
+     - not built
+     - flow
+
+The rows that the project adds for its own blocks are given in section 5 with
+each block, and every row still open is listed in section 10.
 
 5. Blocks
 =========
@@ -173,15 +262,14 @@ corner is given. Rows without a bench yet are listed in section 8.
 5.1 Oscillator
 --------------
 
-The core is an NMOS cross-coupled pair of 60 um / 0.13 um on a 4.0 mA tail
-mirrored from the flat 50 uA bias current. The 1.2 nH coil is a pi model with
-Q = 10 at 4.1 GHz. The bank has four binary MIM-switch-MIM bits and band code
-0 is the highest frequency. The varactors are sg13_lv_nmos devices with
-rfmode=1 at L = 0.5 um in two sections. Their gates are AC-coupled to the tank
-and biased from the flat current through two stacked NMOS diodes, so the
-tuning curve follows neither vdd nor temperature. The control node carries
-0.27 pF, so the filter's own C3 is 0.13 pF. The oscillator bench gives the
-following figures (schematic).
+The core is an NMOS cross-coupled pair on a 4.0 mA tail mirrored from the
+flat 50 uA bias current, fed from vdd through 50 ohm of rppd at the coil's
+centre tap, so the tank sits about 0.2 V below vdd. The 1.2 nH coil is a pi
+model with Q = 10 at 4.1 GHz. The bank has four binary MIM-switch-MIM bits,
+band code 0 is the highest frequency, and the off-state plates are biased from
+0.7 of vdd. The varactors are sg13_lv_nmos devices with rfmode=1 in two
+sections with offset gate bias, AC-coupled to the tank. The oscillator bench
+gives the following figures (sign-off run above, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -191,62 +279,78 @@ following figures (schematic).
      - slow
      - fast
    * - fmin_ghz
-     - 3.725
-     - 3.572
-     - 3.897
+     - 3.734
+     - 3.582
+     - 3.903
    * - fmax_ghz
-     - 4.452
-     - 4.290
-     - 4.624
+     - 4.447
+     - 4.287
+     - 4.617
    * - overlap_pct
-     - 119.7
-     - 99.0
-     - 130.2
+     - 102.9
+     - 81.8
+     - 123.7
+   * - centring_min_pct
+     - 48.3
+     - 47.2
+     - 53.9
+   * - centring_max_pct
+     - 54.7
+     - 55.0
+     - 57.0
+   * - kvco_spread_pct
+     - 29.6
+     - 32.7
+     - 32.1
+   * - Kvco at 0.6 V, band for 4.0 GHz (MHz/V)
+     - 247
+     - 240
+     - 243
+   * - vmax_device_v
+     - 1.499
+     - 1.416
+     - 1.564
    * - swing_min_v, tank peak
-     - 0.541
-     - 0.408
-     - 0.644
-   * - swing_max_v, tank peak
-     - 0.887
-     - 0.784
-     - 0.980
+     - 0.515
+     - 0.377
+     - 0.614
    * - buffer output, smallest peak (V)
-     - 0.371
-     - 0.349
-     - 0.373
-   * - kvco_mhz_per_v at 4.0 GHz
-     - 239.5
-     - 256.1
-     - 197.3
+     - 0.363
+     - 0.334
+     - 0.363
    * - control node (pF)
-     - 0.269
-     - 0.261
-     - 0.270
-   * - core and buffer current (mA)
-     - 4.27, 1.94
-     - 4.07, 1.87
-     - 4.49, 2.04
+     - 0.273
+     - 0.254
+     - 0.276
+   * - core current (mA)
+     - 4.01
+     - 3.77
+     - 4.24
+   * - buffer current (mA)
+     - 1.94
+     - 1.86
+     - 2.04
 
-Kvco is 197 to 256 MHz/V at 4.0 GHz (table above), below the plan's 300 MHz/V, because the
-control node must stay under 0.3 pF at this swing. The trim code makes up the
-loop gain (section 6). The curve is steeper below vctrl 0.6 V (about
-270 MHz/V) than above it (about 150 MHz/V). The tuning curves at typical are
-shown in ``tuning_curves.png`` (vco bench at tt, schematic).
-
-The drift bench keeps the band and vctrl found at 1.14 V and −40 °C and moves
-to 1.26 V and 125 °C, and the reverse. vctrl then moves by at most 0.033 V,
-and the smallest margin to the 0.35 to 0.85 V window is 0.185 V (drift
-bench at tt, schematic).
+Each band's frequency at vctrl 0.6 V lies at 47 to 57% of its span from 0.35
+to 0.85 V, so a band stored at vmid can lock either side of it. Kvco still
+falls 29 to 33% from its 0.6 V value by 0.75 V, against the 15% that the plan
+asks (section 10). The largest voltage between two terminals of any core,
+bank or buffer device is 1.56 V at fast, under the 1.6 V of the kit's lv model
+cards. The drift bench keeps the band and vctrl found at one extreme of
+supply and temperature and moves to the other, and leaves 0.17 V of margin to
+the tuning window (drift bench at tt, schematic).
 
 5.2 Divider
 -----------
 
 Cells 1 and 2 are CML 2/3 cells whose end-of-cycle latches take their tail
-current only while lc = mod(i+2) and lp = mod(i+1) are high. Cell 1 runs at
-twice the unit current and cell 2 at half. cml2cmos converts cell 2's output,
-and cells 3 and 4 and the retime flop are TSPC. The divider bench counts the
-input cycles between fdiv edges at 3.5 and 4.8 GHz for both ratios
-(schematic, divider bench run in the sign-off run above).
+current only while lc = mod(i+2) or lp = mod(i+1) is high. Cell 1 takes its mi
+from cell 2's latch 3 as a CML pair, and the clocks are coupled through
+300 fF and 150 fF onto a 0.8 V common mode. cml2cmos converts cell 2's
+output to fo2, and cells 3 and 4 and the retime flop are TSPC. The divider
+bench drives the divider from the transistor buffer at the smallest tank
+swing and counts the input cycles between fdiv edges at 3.5 and 4.8 GHz for
+both ratios (sign-off run above, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -255,183 +359,389 @@ input cycles between fdiv edges at 3.5 and 4.8 GHz for both ratios
      - tt
      - slow
      - fast
-   * - count20_f35, count21_f35
-     - 20, 21
-     - 20, 20
-     - 20, 21
-   * - count20_f48, count21_f48
-     - 20, 20
-     - none, none
-     - 20, 20
    * - count_error
-     - 1
+     - 0
      - 99
-     - 1
+     - 0
+   * - fo2_duty_min_pct
+     - 48.1
+     - 0.0
+     - 51.3
+   * - fo2_duty_max_pct
+     - 50.3
+     - 100.0
+     - 54.7
    * - gated cells, ratio 20 (mA)
-     - 1.98
-     - 1.85
-     - 2.04
+     - 2.00
+     - 2.06
+     - 1.94
    * - same cells held on (mA)
      - 3.02
-     - 2.82
-     - 3.14
+     - 3.11
+     - 2.95
    * - saving_pct
-     - 34.5
+     - 33.7
+     - 33.8
      - 34.3
-     - 35.1
 
-At ratio 20 the two gated cells draw 1.98 mA against 3.02 mA with every tail
-held on, a saving of 34.5% at typical (divider bench, schematic). The
-specification judges this saving on the extracted layout, which is not drawn
-yet. Ratio 21 counts 20 at 4.8 GHz, and at slow the divider stops at 4.8 GHz.
-Both are open (section 8).
+At ratio 20 the two gated cells draw nan mA against nan mA with
+every tail held on, a saving of 33.7% at typical (divider bench,
+schematic). The specification judges this saving on the extracted layout,
+which is not drawn yet. The sweep from 3.5 to 4.8 GHz in 0.1 GHz steps counts
+exactly at tt and fast. At slow the divider counts exactly only from 3.9 to
+4.3 GHz (ratio 21 from 3.7 GHz), which holds both lock targets but not the
+ends of the band search (doc/divider_sweep.rst, ``make divider-sweep``,
+schematic).
 
-5.3 Phase detector and pump
----------------------------
+5.3 Release of hold and align
+-----------------------------
 
-The PFD uses two set flops whose master and slave are reset directly, with a
-reset that is latched until both flops read cleared, so a divider pulse that
-ends inside the reset cannot leave a flop half set. The pump steers 50 uA
-units, 13 always on and 2, 4 and 8 by trim, through cascodes into out or a
-dummy node held at out. A replica of one unit, trimmed by an amplifier to the
-c1 voltage, sets the down current. In hold a unity-gain buffer drives out and
-c1 to vmid. The pump bench gives the following figures at typical
-(``signoff sim signoff/coeur_lock.toml pump --corner tt``, schematic).
+release_tspc takes the controller's hold and align on one rising reference
+edge. A start flop in the divider takes align again on a delayed fo2 edge,
+and cells 3 and 4 wait in the state that follows an fdiv edge, so a release
+anywhere between two fo2 edges gives the same count and a missed fo2 edge
+costs one fo2 period. The PFD then pairs the first divider edge with the
+reference edge after the release edge. The release bench sweeps the release
+over eight phases of fo2 at both ratios (sign-off run above, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Icp, trim codes 0 to 7
-     - 0.659, 0.760, 0.861, 0.961, 1.062, 1.162, 1.262, 1.362 mA
-   * - up against down, out 0.15 to 1.0 V
-     - 4.7% at worst (0.15 V), 2.4% from 0.2 to 1.0 V
-   * - reset delay
-     - 151 ps
-   * - hold preset to vmid within 10 mV
-     - 23.5 ns
-   * - pump supply current, running and in hold
-     - 1.29 mA, 2.44 mA
-   * - PFD and ref_div2 supply current
-     - 0.58 mA
-   * - clk100 duty
-     - 49.2%
+     - tt
+     - slow
+     - fast
+   * - divider_first_max_ns
+     - 1.267
+     - 1.347
+     - 1.137
+   * - divider_first_min_ns
+     - 0.154
+     - 0.248
+     - 0.022
+   * - first_period_error
+     - 0
+     - 0
+     - 0
 
-The PFD bench sweeps the divider's lead from −2 to 2 ns with divider pulses
-of 0.6, 1.0 and 1.5 ns and counts output pulses that are not one a period of
-the expected width. It finds none at any corner (row pfd_clean_reset).
+5.4 Search counter
+------------------
 
-5.4 Bias
---------
-
-A 10 uA beta multiplier on rppd with start-up sets every current. The pump
-and oscillator references are a temperature-weighted gate voltage forced
-across an rppd resistor of R1's width, so Icp*R1 does not follow the sheet
-resistance. The bias bench gives 50.0 uA on iref_cp and ibias_vco, 50.4 to
-50.5 uA on the other outputs, vmid 0.600 V and 382 uA from the supply at
-typical, and Icp*R1 moves +6.0% at slow and −5.2% at fast against the plan's
-±5% (bias bench, schematic).
-
-6. Loop
-=======
-
-The filter is R1 3.5 kohm, C1 30 pF, C2 0.6 pF, R3 2.2 kohm and C3 0.4 pF
-with the varactor node. With the measured Kvco of 235 MHz/V at typical (oscillator fit of the loop
-bench, schematic) the trim code is 6 (1.26 mA), which gives 7.8 MHz and
-60 degrees on the linear loop with the Tref/2 sampling delay (a hand
-calculation of the open-loop gain, model). The preset codes of the loop bench are
-the following.
+The search counter is a ripple counter of static master-slave flops with an
+asynchronous clear. Enable is resampled on the rising fo2 edge and selects the
+first stage's data, so only whole fo2 periods count. count10 sets when the
+10-bit count wraps and holds until clear. The bench counts the real fo2 of
+the transistor divider at 4.0 and 4.8 GHz in a 20 ns window, and a 1.2 GHz
+bench clock across the wrap (sign-off run above, schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Band code
-     - Trim code
-   * - tt
-     - 9
-     - 6
-   * - slow
-     - 5
-     - 5
-   * - fast
-     - 14
-     - 7
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - count_error
+     - 0
+     - 0
+     - 0
+   * - overflow_ok
+     - 1
+     - 1
+     - 1
+   * - current while counting (uA)
+     - 218
+     - 131
+     - 236
+   * - current with enable low (uA)
+     - 93
+     - 87
+     - 101
 
-6.1 Loop runs
--------------
+5.5 Phase detector and pump
+---------------------------
 
-A 20 ns slice of the whole transistor loop took 99 s of CPU at typical,
-about 24 ms a time point at 5 ps steps (bench loop-slice, schematic). The
-planned run of 800 ns would then take about 66 minutes a corner, over the
-30 minutes that the specification allows, so the loop bench uses the
-specification's two-run form. The slice was run at typical only, so the
-projections for slow and fast are not measured. Both runs start with hold and
-align high and with the codes above.
+The PFD uses two set flops with a latched reset and a wide-pulse detector: a
+ramp on an rppd resistor and an NMOS gate capacitor sets a NOR latch when up
+or dn stays high past about 1 ns, and count_clear resets it. The pump steers
+20 base units of 50 uA and 2, 4 and 8 units by trim, each segment with its own
+cascode and switches, into out or a dummy node that a replica amplifier holds
+at c1. In hold a unity-gain buffer drives out and c1 to vmid. The pump and PFD
+benches give the following figures (sign-off run above, schematic).
 
-1. The settling run. The PFD, pump, filter, bias and ref_div2 are
-   transistors, and the oscillator and divider are behavioural, fitted at the
-   same corner. The fit runs the oscillator at the preset band with the bias
-   block and the transistor divider as its load at five vctrl points and
-   takes a cubic. The divider's first edge after align is taken from run 2.
-   hold and align fall just after the reference edge at 20 ns, the reference
-   is 0.5 ns late from 250 ns, and the run ends at 800 ns. freq_error_ppm is
-   the largest error of the frequency counted over four divider periods in
-   the last 100 ns, and settle_ns is the time from the step to the last count
-   outside 100 ppm.
-2. Ten reference cycles on transistors alone. The whole pll_core starts with
-   vctrl at the fitted lock voltage and is released just after the reference
-   edge at 7.5 ns. The reference is 0.5 ns late from 22.5 ns. The run gives
-   the oscillator cycles in each divider period after the first
-   (count_error), whether vctrl falls and the divider's lead shrinks
-   (correction_ok), and the supply power over the last four cycles
-   (power_mw). It covers about 62 ns and takes about 5 minutes of CPU.
+.. list-table::
+   :header-rows: 1
 
-At typical the settling run settles 213 ns after the step and ends 9.6 ppm
-from 4.0 GHz, and the ten-cycle run counts 20 in every period after the first
-and lowers vctrl by 62 mV after the late reference (loop bench in the sign-off
-run above). The first period after align counts 16, because the retime flop
-passes one early edge when align falls. At fast the settling run does not
-settle and ends 7600 ppm off, and at slow the transistor divider gives no
-output, so the bench stops there.
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - icp_top_ma
+     - 1.704
+     - 1.666
+     - 1.760
+   * - trim_step_min_pct
+     - 6.25
+     - 6.25
+     - 6.25
+   * - mismatch_pct, out 0.15 to 1.0 V
+     - 2.20
+     - 10.80
+     - 0.32
+   * - reset_delay_ps
+     - 152
+     - 204
+     - 106
+   * - wide_threshold_ns
+     - 1.043
+     - 1.155
+     - 0.911
+   * - wide_errors
+     - 0
+     - 0
+     - 0
+   * - spurious_pulses
+     - 0
+     - 0
+     - 0
 
-The plan's filter values were first checked on an all-behavioural loop
-(bench settling, ideal pump, Kvco 300 MHz/V, Icp 1.0 mA). It settles 343 ns
-after the 0.5 ns step and ends 4.3 ppm from 4.0 GHz
-(``signoff sim signoff/coeur_lock.toml settling --corner tt``, model).
+The trim codes give 1.01 to 1.71 mA at typical in steps of 6.2 to 10%, and
+the pump table of up and down current against the pump output from 0 to vdd
+for every code is written by the pump bench (icp_table.txt).
 
-The whole transistor run stays available as ``make loop-whole`` (about an
-hour of CPU a corner). It was not run to its end for this datasheet.
+5.6 Bias
+--------
 
-``lock_transient.png`` shows vctrl and the counted frequency error of the
-settling run at typical.
+A 10 uA beta multiplier on rppd with start-up sets every current. The pump
+and oscillator references are a temperature-weighted gate voltage forced
+across an rppd resistor of R1's width, so Icp*R1 follows the sheet
+resistance only weakly. The bias bench gives Icp*R1 0.175 V at typical,
++6.0% at slow and −5.2% at fast against the plan's ±5% (bias bench,
+schematic). The model takes the measured pump current at each corner.
 
-7. Power
-========
-
-At typical the ten-cycle transistor run draws 12.99 mW from the 1.2 V
-supply in lock, against 30 mW. The controller is not built yet and is not in
-this figure. The block currents at typical are 4.3 mA for the oscillator
-core and 1.9 mA for the buffer (oscillator bench), about 3.0 mA for the
-divider (divider bench), 1.3 mA for the pump and 0.58 mA for the PFD and
-ref_div2 (pump bench) and 0.38 mA for the bias (bias bench), all schematic.
-
-8. Open items
+6. Controller
 =============
 
-Every item below stands in ``signoff/pending`` with its reason.
+The controller (rtl/coeur_lock_controller.sv) runs on clk100. A cold start
+holds the loop for 32 cycles, searches the bank for ratio 20 and then 21 by
+counting fo2 in windows of WINDOW cycles, MSB first, stores for each ratio
+the nearer of the final code and its last-tested neighbour, loads the trim of
+that band and ratio, releases hold and align together and waits for lock.
+Lock is declared after two lock windows within one count of the target with
+no wide flag, and lost after a window three counts off or two with the flag.
+A search that misses by more than four counts, or a lock wait of four
+windows, ends in cal_fail with hold on. After the search any difference
+between CTRL's ratio and p0 loads the stored band and trim of the new ratio
+and holds and aligns for 8 cycles. The registers are the following.
 
-- The model bench (bandwidth, phase margin, relock, cold start and jitter),
-  the spur bench, the controller with its cocotb bench, reset test and
-  OpenROAD flow, the drawn gated cell and the planted faults are not built.
-- Lock at every corner is missed. At slow the divider stops at 4 GHz, and at
-  fast the settling run does not settle.
-- The divider counts 20 for ratio 21 at 4.8 GHz, and stops at 4.8 GHz at
-  slow. It draws about 3.0 mA against the plan's 2.3 mA.
-- The first fdiv edge after align comes early, so the divider does not yet
-  start one divider delay after the reference.
-- The pump's up and down currents differ by 4.7% at 0.15 V at typical and by
-  14% near 1.0 V at slow, against the plan's 3%.
-- The agreement rows wait for the model. The reference phase step is applied
-  after release and settling in both loop runs, so align cannot remove it.
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - rw
+     - bit 0 enable, bit 1 ratio (0 for 20, 1 for 21), bit 2 restart (reads
+       0), bit 3 preset
+   * - 0x01
+     - STATUS
+     - ro
+     - bits 3:0 state, bit 4 locked, bit 5 cal_fail
+   * - 0x02
+     - LOSTCOUNT
+     - ro
+     - losses of lock, saturating at 255
+   * - 0x03, 0x04
+     - BAND20, BAND21
+     - rw
+     - stored bands, bits 3:0
+   * - 0x05
+     - WINDOW
+     - rw
+     - search window in clk100 cycles, default 48, writes above 80 read 80
+   * - 0x06
+     - LOCKWIN
+     - rw
+     - lock window in clk100 cycles, default 24, clamped the same way
+   * - 0x10 to 0x1F, 0x20 to 0x2F
+     - TRIM20_0 to TRIM20_15, TRIM21_0 to TRIM21_15
+     - rw
+     - pump trim for each band, reset values from rtl/trim_table.svh
+
+The state field reads 0 idle, 1 settle, 2 search at 20, 3 search at 21,
+4 align, 5 lock wait, 6 locked and 7 fail. The trim reset values are
+generated by model/trim_table.py from the fitted parameters at tt and fast.
+The Icarus reset test finds no unknown output after reset, and the cocotb
+bench closes the controller around the model in 14 cases
+(logic bench, model). The cold start at slow stays open, because the model's
+fit stops at slow.
+
+7. Model
+========
+
+The edge-by-edge model (model/) integrates the fourth-order filter exactly
+between edges and applies the pump current measured against the pump output
+at each PFD event, with the measured reset and divider delays and the band
+curves with their local Kvco. Its parameters come from block runs that the
+model bench makes in the same run at each corner. Bandwidth and phase margin
+are taken from the open-loop gain at each lock point after trim with the
+Tref/2 sampling delay and the divider delay. Relock is the slower of 20 to 21
+and 21 to 20 over eight release phases of fo2, and cold start runs the
+controller's sequence against the loop. The model bench gives the following
+figures (sign-off run above, model fitted to the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - bw_min_mhz
+     - 7.68
+     - not measured
+     - 7.45
+   * - bw_max_mhz
+     - 7.87
+     - not measured
+     - 8.16
+   * - pm_min_deg
+     - 58.3
+     - not measured
+     - 57.8
+   * - relock_ns
+     - 520
+     - not measured
+     - 445
+   * - cold_start_us
+     - 5.31
+     - not measured
+     - 5.58
+   * - lock_offset_max_v
+     - 0.111
+     - not measured
+     - 0.083
+   * - band stored for ratio 20
+     - 9
+     - not measured
+     - 14
+   * - trim code for ratio 20
+     - 2
+     - not measured
+     - 3
+
+8. Loop runs
+============
+
+The whole transistor loop would take about 66 minutes of CPU a corner (a
+20 ns slice took 99 s, bench loop-slice), so the loop bench uses the
+specification's two-run form. The preset codes of both runs come from the
+model's band search in the same run.
+
+1. Ten reference cycles on transistors alone. The whole pll_core starts at
+   the model's lock voltage and is released on the reference edge after
+   7.6 ns, and the reference is 0.5 ns late from 42.5 ns. The run gives the
+   oscillator cycles in each divider period (count_error), the first divider
+   edge less its own reference edge (divider_first_ns), the change of
+   vctrl's slope after the late reference (correction_ok) and the supply
+   power over the last four cycles.
+2. The settling run. The PFD, pump, filter, bias, ref_div2 and release_tspc
+   are transistors, and the oscillator and divider are behavioural, fitted by
+   the model at the same corner. The controller's preset start and its relock
+   after a ratio change are driven by deck sources through 1 kohm: release at
+   20 ns from vmid, the reference 0.5 ns late from 600 ns, and at 900 ns the
+   stored band and trim of ratio 21 with 80 ns of hold and align. The run ends
+   at 1.6 us, and the same controls on the same reference edges are replayed
+   on the model for the agreement rows.
+
+The loop bench gives the following figures (sign-off run above; the ten-cycle
+run and the settling run are schematic with the behavioural oscillator and
+divider of the settling run fitted by the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - count_error
+     - 0
+     - not measured
+     - 0
+   * - divider_first_ns
+     - 1.23
+     - not measured
+     - 1.12
+   * - correction_mv
+     - -20.6
+     - not measured
+     - -76.3
+   * - power_mw
+     - 12.93
+     - not measured
+     - 14.64
+   * - phase_settle_ns
+     - 223
+     - not measured
+     - 163
+   * - ratio_settle_ns
+     - 388
+     - not measured
+     - 353
+   * - freq_error_ppm
+     - 11.4
+     - not measured
+     - 10.7
+   * - model phase_settle_ns
+     - 288
+     - not measured
+     - 263
+   * - model ratio_settle_ns
+     - 453
+     - not measured
+     - 403
+   * - phase_step_error_pct
+     - 29.2
+     - not measured
+     - 61.4
+   * - ratio_step_error_pct
+     - 16.8
+     - not measured
+     - 14.2
+
+The settling run with the controller RTL acting through d_cosim is the bench
+``loop-controller`` (``make loop-controller``). Its first runs took about
+31 CPU-minutes at typical and lost lock to small pulses that the reference
+edge couples onto the released align, so it is kept outside the sign-off run
+and stands open in section 10.
+
+9. Power
+========
+
+At typical the ten-cycle transistor run draws 12.93 mW from the 1.2 V supply
+in lock, against 30 mW. The controller is not in this run. Its share is
+estimated in the plan at 0.5 mA (0.6 mW), which leaves the total near
+13.5 mW.
+
+10. Open items
+==============
+
+Every open item stands in ``signoff/pending`` with its reason. In short:
+
+- The jitter estimate, the reference spur bench, the controller's OpenROAD
+  flow and the drawn gated cells are not built.
+- At slow the model's fit gets no fo2 from the divider driven by the
+  oscillator's own buffer, so the model rows, the loop rows, the cocotb cold
+  start at slow and the search fault's judgement stay open there. The divider
+  counts exactly at slow only from 3.9 to 4.3 GHz.
+- Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
+  with the row).
+- The pump's up and down currents differ by 10.8% near 1.0 V at slow.
+- The trim-weight fault does not push bw_max_mhz past 10 MHz with the trim
+  codes that the table stores.
+- The controller in the settling run through d_cosim is not in the sign-off
+  run.

@@ -427,6 +427,53 @@ on sx whenever the clock was high. A second park device now holds master low
 during reset, and fdiv stays low. The early first edge after release was
 mended later (2.15).
 
+4.4 The whole core found no operating point
+-------------------------------------------
+
+With the release flops, the search counter and the new divider in pll_core,
+the ten-cycle run's operating point with the preset voltages held failed
+gmin and source stepping (tt). A plain operating point converged, and so did
+every block pair on its own. A 1 Gohm shunt on every node lets the held
+operating point converge and draws under 1.3 nA a node.
+
+4.5 The correction check read the release error
+-----------------------------------------------
+
+The first divider edge after release comes up to 1.4 ns after its reference
+edge by design, so the ten-cycle run starts with up pulses. With the late
+reference 15 ns after release, vctrl still rose 130 mV over the run at tt and
+the check that a late reference lowers vctrl failed, although the loop
+corrected in the right sense. The reference now steps 35 ns after release and
+the check compares vctrl's slope over the three periods after the step with
+the three before it (-20.6 mV a period at tt and -76.3 mV at fast).
+
+4.6 The settling run stopped with timestep too small
+----------------------------------------------------
+
+The settling run with the controller's sequence from sources stopped at
+1.12 us at typical with "timestep too small" on ref_in. A 1 Gohm shunt on
+every node cleared it. Gear integration and a 50 ps largest step were tried
+beside it and had not finished when the shunted run ended.
+
+4.7 XSPICE bridges slowed the run with the controller
+-----------------------------------------------------
+
+Any deck with XSPICE bridges gets trtol lowered to 1, and .option trtol does
+not undo it. On a 20 ns slice of the settling run at tt this took 61.4 CPU-s
+against 34.4 s with ``set xtrtol=7`` at the same largest step, and the whole
+run with the controller in d_cosim still took about 31 CPU-minutes.
+
+4.8 Released align carried pulses from the reference edge
+---------------------------------------------------------
+
+At tt the released align from release_tspc carries pulses of up to 0.24 V on
+each reference edge while it is low. The start tracker of the behavioural
+divider followed them and put a second fdiv edge on every reference edge, so
+vctrl ran to 1.2 V and the controller raised cal_fail at about 1.05 us. The
+tracker now follows align only above 0.3 of vdd. The same pulses reach the
+transistor divider's start flop, whose threshold is well above them, but the
+coupling itself is not mended.
+
 5. Model
 ========
 
