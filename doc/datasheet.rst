@@ -516,8 +516,9 @@ A 10 uA beta multiplier on rppd with start-up sets every current. The pump
 and oscillator references are a temperature-weighted gate voltage forced
 across an rppd resistor of R1's width, so Icp*R1 follows the sheet
 resistance only weakly. The bias bench gives Icp*R1 0.175 V at typical,
-+6.0% at slow and −5.2% at fast against the plan's ±5% (bias bench,
-schematic). The model takes the measured pump current at each corner.
++6.0% at slow and −5.2% at fast against the plan's ±5% (``signoff sim
+signoff/coeur_lock.toml bias`` at each corner, schematic; the sign-off run
+does not run this bench, because no row uses it). The model takes the measured pump current at each corner.
 
 6. Controller
 =============
@@ -637,7 +638,9 @@ figures (sign-off run above, model fitted to the schematic).
 ============
 
 The whole transistor loop would take about 66 minutes of CPU a corner (a
-20 ns slice took 99 s, bench loop-slice), so the loop bench uses the
+20 ns slice took 99 s in bench loop-slice at typical with the blocks of commit
+be93e10, schematic, and was not measured again with the counter and release
+flops added), so the loop bench uses the
 specification's two-run form. The preset codes of both runs come from the
 model's band search in the same run.
 

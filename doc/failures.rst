@@ -445,7 +445,8 @@ reference 15 ns after release, vctrl still rose 130 mV over the run at tt and
 the check that a late reference lowers vctrl failed, although the loop
 corrected in the right sense. The reference now steps 35 ns after release and
 the check compares vctrl's slope over the three periods after the step with
-the three before it (-20.6 mV a period at tt and -76.3 mV at fast).
+the three before it (-20.6 mV a period at tt and -76.3 mV at fast, loop bench
+in the sign-off run of 88b453e, schematic).
 
 4.6 The settling run stopped with timestep too small
 ----------------------------------------------------

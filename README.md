@@ -54,7 +54,8 @@ runs in full.
 | jitter, spur, flow, gated saving on layout | | not built yet | | |
 
 The whole transistor loop would take about 66 minutes of CPU a corner (a
-20 ns slice took 99 s, bench loop-slice), so the loop bench uses the
+20 ns slice took 99 s in bench loop-slice with the blocks of commit be93e10,
+not measured again since), so the loop bench uses the
 specification's two-run form: a settling run with the oscillator and divider
 behavioural, and ten reference cycles on transistors alone. The gated CML
 cells draw 33.7% less than the same cells held on at ratio 20 (divider bench,
