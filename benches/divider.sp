@@ -86,8 +86,8 @@ cw_fdiv   fdiv      0  10f
 * The chain of the level from its leaf cells, with cells 1 and 2 on their own
 * supply. held ties their lc and lp to that supply through 1 ohm, so the same
 * cells give the current with every tail on.
-xgcell1   gfi_p   gfi_n   gfo1_p  gfo1_n  gmo2_p  gmo2_n  gmod1  gmo1_p  gmo1_n  0  glc1  glp1  gib_cml1  vcml  0  div23_cml_core  scale=2    boost=1
-xgcell2   gfo1_n  gfo1_p  gfo2_n  gfo2_p  gmod3   gmod2   gmo2_p  gmo2_n  0      glc2    glp2  gib_cml2  vcml  0  div23_cml_cmos  scale=0.5  boost=2
+xgcell1   gfi_p   gfi_n   gfo1_p  gfo1_n  gmo2_p  gmo2_n  gmod1  gmo1_p  gmo1_n  0  glc1  glp1  gib_cml1  vcml  0  div23_cml_core  scale=2    boost=1  regen=1.5
+xgcell2   gfo1_n  gfo1_p  gfo2_n  gfo2_p  gmod3   gmod2   gmo2_p  gmo2_n  0      glc2    glp2  gib_cml2  vcml  0  div23_cml_cmos  scale=0.5  boost=2  regen=1.5
 xgconv    gfo2_p  gfo2_n  gfo2    gib_c2c vdd    0      cml2cmos
 xgcell3   gfo2    gfo3    gmod4   gmod3   vdd    align  vdd  0  div23_tspc
 xgcell4   gfo3    gfo4    vdd     gmod4   0      align  vdd  0  div23_tspc
@@ -117,8 +117,8 @@ cgw_mod3   gmod3   0  10f
 cgw_mod4   gmod4   0  10f
 cgw_fdiv   gfdiv   0  10f
 
-* start-up kick, so the balanced CML latches leave their metastable point
-.ic v(xdivider.fo1_p)=1.2 v(xdivider.fo1_n)=0.8 v(gfo1_p)=1.2 v(gfo1_n)=0.8
+* No start-up kick: the CML cells start from their balanced operating point,
+* as on the die.
 
 .option method=trap
 

@@ -175,7 +175,6 @@ xcount_p  count fo2   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 xcount_n  count fo2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u
 cw_fdiv   fdiv  0  10f
 
-.ic v(xdivider.fo1_p)={{vdd}} v(xdivider.fo1_n)={{vdd-0.4}}
 .option method=trap
 
 .control

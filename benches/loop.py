@@ -376,9 +376,20 @@ def counts(table):
     released, _ = release_edges(table)
     edges = measure.crossings(time, table["v(fdiv)"], 0.6)
     edges = edges[edges > released]
-    cycles = measure.crossings(time, table["vco_out"], 0.0)
     if len(edges) < 4:
         raise LoopError(f"the transistor divider gave {len(edges)} edges after align was released")
+
+    # The first divider edge after release comes a few ps earlier than the later ones, so
+    # the oscillator's edges of the sense that lie farther from every divider edge are counted.
+    def margin(cycles):
+        nearest = numpy.searchsorted(cycles, edges).clip(1, len(cycles) - 1)
+        return numpy.minimum(numpy.abs(cycles[nearest] - edges), numpy.abs(cycles[nearest - 1] - edges)).min()
+
+    rising = measure.crossings(time, table["vco_out"], 0.0)
+    falling = measure.crossings(time, table["vco_out"], 0.0, rising=False)
+    if len(rising) < 2 or len(falling) < 2:
+        raise LoopError("the oscillator output has no edges")
+    cycles = rising if margin(rising) >= margin(falling) else falling
     return [numpy.count_nonzero((cycles > begin) & (cycles <= end)) for begin, end in zip(edges[:-1], edges[1:])]
 
 
@@ -404,22 +415,22 @@ def phase_errors(table, begin):
     return divider - nearest
 
 
-def slope(table, begin, end):
+def slope(table, begin, end, node="v(xcore.vctrl)"):
     """Least-squares slope of vctrl in V/s over whole reference periods from begin to end."""
-    time, vctrl = table["time"], table["v(xcore.vctrl)"]
+    time, vctrl = table["time"], table[node]
     inside = (time >= begin) & (time <= end)
     if numpy.count_nonzero(inside) < 10:
         raise LoopError(f"too few points of vctrl from {begin * 1e9:g} to {end * 1e9:g} ns")
     return numpy.polyfit(time[inside], vctrl[inside], 1)[0]
 
 
-def correction(table):
-    """A late reference must turn vctrl's slope downward. The run starts with the release's own
-    phase error, so the slope over the three periods before the step is the reference."""
-    before = slope(table, SHORT_STEP - 3 * TREF, SHORT_STEP)
-    after = slope(table, SHORT_STOP - 3 * TREF, SHORT_STOP)
+def correction(table, step, end, node="v(xcore.vctrl)"):
+    """A late reference must turn vctrl's slope downward: the slope over the three periods
+    before end against the three before the step."""
+    before = slope(table, step - 3 * TREF, step, node)
+    after = slope(table, end - 3 * TREF, end, node)
     moved = (after - before) * TREF
-    errors = phase_errors(table, SHORT_STEP + TREF / 2)
+    errors = phase_errors(table, step + TREF / 2)
     return {"correction_mv": moved * 1e3, "phase_error_first_ps": errors[0] * 1e12,
             "phase_error_last_ps": errors[-1] * 1e12, "correction_ok": 1.0 if moved < -1e-3 else 0.0}
 
@@ -514,7 +525,6 @@ def ten_cycles(header, netlist, folder, search):
         counted = counts(table)
         figures |= {"count_error": max(abs(count - 20) for count in counted), "counted_periods": len(counted),
                     "divider_first_ns": first_edge(table) * 1e9}
-        figures |= correction(table)
     except (LoopError, measure.MeasureError) as error:
         print(f"loop: ten-cycle run: {error}", file=sys.stderr)
     return figures
@@ -523,7 +533,7 @@ def ten_cycles(header, netlist, folder, search):
 def settling(header, netlist, folder, search, parameters, varactor, vdd, controller=False):
     """Settling run, with the controller's sequence from sources or from the RTL in d_cosim,
     and the same run on the model."""
-    names = ["v(fdiv)", "v(ref_in)", "v(hold)", "v(align)", "v(fo2phase)", "v(p0)"]
+    names = ["v(fdiv)", "v(ref_in)", "v(vctrl)", "v(hold)", "v(align)", "v(fo2phase)", "v(p0)"]
     names += [f"v(band{bit})" for bit in range(4)] + [f"v(trim{bit})" for bit in range(3)]
     if controller:
         compile_controller(folder, search)
@@ -536,6 +546,13 @@ def settling(header, netlist, folder, search, parameters, varactor, vdd, control
     transistor = settling_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), end)
     model = settling_figures(model_edges(parameters, table, search["band20"], search["trim20"]), end)
     figures = dict(transistor)
+
+    # The ten-cycle run starts with the release's phase error of up to 1.5 ns, whose
+    # transient outweighed the step at slow, so the locked loop of this run is judged.
+    try:
+        figures |= correction(table, STEP, STEP + 4 * TREF, "v(vctrl)")
+    except (LoopError, measure.MeasureError) as error:
+        print(f"loop: settling run: {error}", file=sys.stderr)
     if controller:
         figures["locked"] = 1.0 if table["v(locked)"][-1] > 0.6 else 0.0
         figures["cal_fail"] = 1.0 if table["v(cal_fail)"][-1] > 0.6 else 0.0

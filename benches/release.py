@@ -153,9 +153,6 @@ cw_fdiv    fdiv    0  10f
 cw_fi_p    fi_p    0  10f
 cw_fi_n    fi_n    0  10f
 
-* start-up kick, so the balanced CML latches leave their metastable point
-.ic v(xdivider.fo1_p)=1.2 v(xdivider.fo1_n)=0.8
-
 * Gmin stepping fails on the CML latches and costs a third of the run before
 * source stepping takes over, so the operating point goes to it directly.
 .option method=trap gminsteps=0

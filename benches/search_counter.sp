@@ -110,11 +110,10 @@ cw_count10  count10  0  10f
 * ------------------------------------------------------------------------------
 * start state
 * ------------------------------------------------------------------------------
-* Kick for the balanced CML latches. The counter is preset to 1020 for the
+* The counter is preset to 1020 for the
 * overflow run, each master to the level that its clock shows (d while the
 * clock is low, q while it is high) and each slave to NOT q. The divider runs
 * start in clear.
-.ic v(xdivider.fo1_p)=1.2 v(xdivider.fo1_n)=0.8
 .ic v(xcounter.xsample.a)=0      v(xcounter.xsample.b)=1.2
 .ic v(xcounter.xbit0.a)=0        v(xcounter.xbit0.b)=1.2
 .ic v(xcounter.xbit1.a)=0        v(xcounter.xbit1.b)=1.2

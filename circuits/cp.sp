@@ -5,29 +5,29 @@
 * ------------------------------------------------------------------------------
 * rail-to-rail transconductor, output current b * gm * (inp - inn)
 * ------------------------------------------------------------------------------
-.subckt cp_amp inp inn outp nbias pbias vdd vss tn=1u tp=4u b=1
+.subckt cp_amp inp inn outp nbias pbias vdd vss tn=1u tp=4u b=1 lm=0.5u wp=2u wn=1u
 
 * n pair
 xn_tail   nt     nbias  vss    vss  sg13_lv_nmos  w={tn}   l=4u     ng=1
 xn_1      n1     inp    nt     vss  sg13_lv_nmos  w=4u     l=0.3u   ng=1  $ weak inversion
 xn_2      n2     inn    nt     vss  sg13_lv_nmos  w=4u     l=0.3u   ng=1
-xn_l1     n1     n1     vdd    vdd  sg13_lv_pmos  w=2u     l=0.5u   ng=1
-xn_l2     n2     n2     vdd    vdd  sg13_lv_pmos  w=2u     l=0.5u   ng=1
-xn_m1     outp   n1     vdd    vdd  sg13_lv_pmos  w=2u     l=0.5u   ng=1  m={b}
-xn_m2     n3     n2     vdd    vdd  sg13_lv_pmos  w=2u     l=0.5u   ng=1
-xn_d3     n3     n3     vss    vss  sg13_lv_nmos  w=1u     l=0.5u   ng=1
-xn_m3     outp   n3     vss    vss  sg13_lv_nmos  w=1u     l=0.5u   ng=1  m={b}
+xn_l1     n1     n1     vdd    vdd  sg13_lv_pmos  w={wp}   l={lm}   ng=1
+xn_l2     n2     n2     vdd    vdd  sg13_lv_pmos  w={wp}   l={lm}   ng=1
+xn_m1     outp   n1     vdd    vdd  sg13_lv_pmos  w={wp}   l={lm}   ng=1  m={b}
+xn_m2     n3     n2     vdd    vdd  sg13_lv_pmos  w={wp}   l={lm}   ng=1
+xn_d3     n3     n3     vss    vss  sg13_lv_nmos  w=1u     l={lm}   ng=1
+xn_m3     outp   n3     vss    vss  sg13_lv_nmos  w=1u     l={lm}   ng=1  m={b}
 
 * p pair
 xp_tail   pt     pbias  vdd    vdd  sg13_lv_pmos  w={tp}   l=0.4u   ng=1
 xp_1      p1     inp    pt     vdd  sg13_lv_pmos  w=8u     l=0.3u   ng=1  $ weak inversion
 xp_2      p2     inn    pt     vdd  sg13_lv_pmos  w=8u     l=0.3u   ng=1
-xp_l1     p1     p1     vss    vss  sg13_lv_nmos  w=1u     l=0.5u   ng=1
-xp_l2     p2     p2     vss    vss  sg13_lv_nmos  w=1u     l=0.5u   ng=1
-xp_m1     outp   p1     vss    vss  sg13_lv_nmos  w=1u     l=0.5u   ng=1  m={b}
-xp_m2     p3     p2     vss    vss  sg13_lv_nmos  w=1u     l=0.5u   ng=1
-xp_d3     p3     p3     vdd    vdd  sg13_lv_pmos  w=2u     l=0.5u   ng=1
-xp_m3     outp   p3     vdd    vdd  sg13_lv_pmos  w=2u     l=0.5u   ng=1  m={b}
+xp_l1     p1     p1     vss    vss  sg13_lv_nmos  w={wn}   l={lm}   ng=1
+xp_l2     p2     p2     vss    vss  sg13_lv_nmos  w={wn}   l={lm}   ng=1
+xp_m1     outp   p1     vss    vss  sg13_lv_nmos  w={wn}   l={lm}   ng=1  m={b}
+xp_m2     p3     p2     vss    vss  sg13_lv_nmos  w={wn}   l={lm}   ng=1
+xp_d3     p3     p3     vdd    vdd  sg13_lv_pmos  w=2u     l={lm}   ng=1
+xp_m3     outp   p3     vdd    vdd  sg13_lv_pmos  w=2u     l={lm}   ng=1  m={b}
 
 * estimated wire load
 cw_nt     nt     vss  2f
@@ -71,8 +71,8 @@ xpref_c   vbp    vcasp  pref   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  $ unit
 xpcas     vcasp  vcasp  vdd    vdd  sg13_lv_pmos  w=8u     l=0.2u   ng=1  $ VSG 0.15 V above the cascode's
 
 * down reference, fed from the up side so the halves track
-xpn_s     pn     vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  $ unit, so both halves share one reference
-xpn_c     vbn    vcasp  pn     vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8
+xpn_s     pn     vbp    vdd    vdd  sg13_lv_pmos  w=83.2u  l=0.4u   ng=8  $ 1.3 units from the up side, the balance pair takes back the excess
+xpn_c     vbn    vcasp  pn     vdd  sg13_lv_pmos  w=72.8u  l=0.2u   ng=8
 xnref_c   vbn    vcasn  nref   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  $ unit, gm/ID 18
 xnref_s   nref   vbn    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4
 xpnc_s    pnc    vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  $ unit, feeds the down cascode bias
@@ -157,13 +157,19 @@ xnsw_dum2 dummy  dnb    nd2    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=8
 * ------------------------------------------------------------------------------
 * The replica is one unit of each half with its switches on. Its amplifier
 * trims the down reference until the replica node sits at c1, so the halves
-* match at the lock voltage. Near the rails one half leaves saturation and
-* the match rests on the amplifier's gain, so the output mirrors run at 12
-* times the tails and the replica capacitor grows with them to keep the loop
-* stable. It follows c1 and not out, because out carries the pulse kicks,
-* and a replica that chased them moved the down current within each cycle
-* and made the closed loop ring. The dummy amplifier holds the steered-off
-* node at out.
+* match at the lock voltage. It follows c1 and not out, because out carries
+* the pulse kicks, and a replica that chased them moved the down current
+* within each cycle and made the closed loop ring. The dummy amplifier holds
+* the steered-off node at out.
+*
+* Near the rails one half leaves saturation, the replica node loses its
+* output resistance and the proportional amplifier alone leaves a large
+* error at slow. A second, integrating amplifier on cint steers a balance
+* pair that takes current back from the down reference, so the replica
+* settles on c1 at any output voltage. The integrator is slow beside the
+* proportional loop, which still sets the fast response. With c1 held
+* outside the output range it winds to a rail and takes about 1.5 us to
+* return.
 xrp_s     rps    vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  $ one unit of the up source
 xrp_c     rpc    vcasp  rps    vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8
 xrp_sw    replica vss   rpc    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  $ one unit of the steering switch
@@ -172,6 +178,11 @@ xrn_c     rnc    vcasn  rns    vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4
 xrn_s     rns    vbn    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  $ one unit of the down sink
 xcrep     replica vss          cap_cmim  w=45u  l=45u                       $ 3 pF, dominant pole of the replica loop
 xamp_rep  replica c1    vbn    iref  vbp  vdd  vss  cp_amp  tn=0.4u  tp=1.28u b=12  $ 1 uA tails, 12 uA out
+xamp_int  c1     replica vint iref  vbp  vdd  vss  cp_amp  tn=0.4u  tp=1.28u b=1  lm=4u  wp=16u  wn=8u  $ 1 uA out, wide long loads keep the n pair saturated at 1.0 V
+xcint     vint   vss           cap_cmim  w=40u  l=40u                       $ 2.4 pF, integrator
+xbl_tail  blt    iref   vss    vss  sg13_lv_nmos  w=24u    l=4u     ng=4  $ 60 uA, sets the trim range of the down reference
+xbl_1     vbn    vint   blt    vss  sg13_lv_nmos  w=8u     l=0.5u   ng=2  $ moderate inversion for gain from vint
+xbl_2     vdd    vmid   blt    vss  sg13_lv_nmos  w=8u     l=0.5u   ng=2  $ matches xbl_1, balanced at vmid
 xamp_dum  out    dummy  dummy  iref  vbp  vdd  vss  cp_amp  tn=6u    tp=19.2u b=4   $ 15 uA tails, 60 uA out
 xcdum     dummy  vss           cap_cmim  w=50u  l=50u                       $ 3.7 pF, holds the node through a pulse
 
@@ -246,6 +257,8 @@ cw_rpc    rpc    vss  2f
 cw_rnc    rnc    vss  2f
 cw_rns    rns    vss  2f
 cw_replica replica vss 2f
+cw_vint   vint   vss  2f
+cw_blt    blt    vss  2f
 cw_bts    bts    vss  2f
 cw_bt     bt     vss  2f
 cw_b1     b1     vss  2f

@@ -14,12 +14,16 @@
 * end-of-cycle latches alone, and cell 2 runs them at 2 because its latch 3
 * output drives the mi pair of cell 1.
 
+* regen scales the hold pairs alone. It sets each latch's regeneration gain,
+* which must stay above 1 at slow, or a cell can settle into a balanced state
+* in which its outputs toggle by only 0.08 V under a full clock.
+
 * ------------------------------------------------------------------------------
 * output latch, transparent while ck_p is high
 * ------------------------------------------------------------------------------
 * It runs at 1.5 times the current of the others: its output clocks the next
 * cell through a coupling capacitor and needs the swing at 4.8 GHz.
-.subckt div23_cml_latch ck_p ck_n d_p d_n q_p q_n bias vdd vss params: scale=1
+.subckt div23_cml_latch ck_p ck_n d_p d_n q_p q_n bias vdd vss params: scale=1 regen=1
 
 * loads
 xload_p  vdd  q_p   vss  rppd          w=1u          l={4.8u/scale} b=0     $ 1.3 kohm, 0.4 V swing at 0.3 mA
@@ -28,8 +32,8 @@ xload_n  vdd  q_n   vss  rppd          w=1u          l={4.8u/scale} b=0     $ 1.
 * sample and hold
 xsample_p  q_n  d_p  sample  vss  sg13_lv_nmos  w={6u*scale}  l=0.13u  ng=2   $ delay table, 4 um per 0.2 mA
 xsample_n  q_p  d_n  sample  vss  sg13_lv_nmos  w={6u*scale}  l=0.13u  ng=2   $ as xsample_p
-xhold_p    q_n  q_p  hold    vss  sg13_lv_nmos  w={6u*scale}  l=0.13u  ng=2   $ delay table, holds at 1.75 GHz slow
-xhold_n    q_p  q_n  hold    vss  sg13_lv_nmos  w={6u*scale}  l=0.13u  ng=2   $ as xhold_p
+xhold_p    q_n  q_p  hold    vss  sg13_lv_nmos  w={6u*scale*regen} l=0.13u  ng=2  $ regen sets the hold gain, see the cell
+xhold_n    q_p  q_n  hold    vss  sg13_lv_nmos  w={6u*scale*regen} l=0.13u  ng=2  $ as xhold_p
 
 * clock and tail
 xclock_p  sample  ck_p  tail  vss  sg13_lv_nmos  w={9u*scale}   l=0.13u  ng=2  $ delay table, steers fully on a 0.3 V clock
@@ -45,7 +49,7 @@ cw_tail    tail    vss  2f
 * ------------------------------------------------------------------------------
 * prescaler AND latch, d AND NOT swallow, transparent while ck_p is high
 * ------------------------------------------------------------------------------
-.subckt div23_cml_latch_swallow ck_p ck_n d_p d_n sw_p sw_n enable q_p q_n bias vdd vss params: scale=1
+.subckt div23_cml_latch_swallow ck_p ck_n d_p d_n sw_p sw_n enable q_p q_n bias vdd vss params: scale=1 regen=1
 
 * loads
 xload_p  vdd  q_p   vss  rppd          w=1u          l={7.2u/scale} b=0     $ 2 kohm, 0.4 V swing at 0.2 mA
@@ -61,8 +65,8 @@ xkeep      series  sw_n    sample  vss  sg13_lv_nmos  w={8u*scale}   l=0.13u  ng
 xsample_n  q_p     d_n     sample  vss  sg13_lv_nmos  w={4u*scale}   l=0.13u  ng=2  $ as xsample_p
 xswallow   q_p     sw_p    gate    vss  sg13_lv_nmos  w={4u*scale}   l=0.13u  ng=2  $ as xsample_n
 xenable    gate    enable  sample  vss  sg13_lv_nmos  w={4u*scale}   l=0.13u  ng=2  $ triode switch, light load on lp
-xhold_p    q_n     q_p     hold    vss  sg13_lv_nmos  w={4u*scale}   l=0.13u  ng=2  $ delay table, holds at 1.75 GHz slow
-xhold_n    q_p     q_n     hold    vss  sg13_lv_nmos  w={4u*scale}   l=0.13u  ng=2  $ as xhold_p
+xhold_p    q_n     q_p     hold    vss  sg13_lv_nmos  w={4u*scale*regen} l=0.13u  ng=2  $ regen sets the hold gain, see the cell
+xhold_n    q_p     q_n     hold    vss  sg13_lv_nmos  w={4u*scale*regen} l=0.13u  ng=2  $ as xhold_p
 
 * clock and tail
 xclock_p  sample  ck_p  tail  vss  sg13_lv_nmos  w={6u*scale}   l=0.13u  ng=2  $ delay table, steers fully on a 0.3 V clock
@@ -80,7 +84,7 @@ cw_gate    gate    vss  2f
 * ------------------------------------------------------------------------------
 * end-of-cycle AND latch, d AND a, gated by lc and lp
 * ------------------------------------------------------------------------------
-.subckt div23_cml_latch_gated ck_p ck_n d_p d_n a a_b lc lp q_p q_n bias vdd vss params: scale=1
+.subckt div23_cml_latch_gated ck_p ck_n d_p d_n a a_b lc lp q_p q_n bias vdd vss params: scale=1 regen=1
 
 * loads and idle pull-up
 * The pull-up is two devices in series, so it parks q only while both gates
@@ -96,8 +100,8 @@ xsample_p  q_n    d_p  and     vss  sg13_lv_nmos  w={8u*scale}  l=0.13u  ng=2  $
 xand       and    a    sample  vss  sg13_lv_nmos  w={8u*scale}  l=0.13u  ng=2  $ as xsample_p
 xsample_n  q_p    d_n  sample  vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ as xsample_p
 xand_b     q_p    a_b  sample  vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ takes the whole current while a is low
-xhold_p    q_n    q_p  hold    vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ delay table, holds at 1.75 GHz slow
-xhold_n    q_p    q_n  hold    vss  sg13_lv_nmos  w={4u*scale}  l=0.13u  ng=2  $ as xhold_p
+xhold_p    q_n    q_p  hold    vss  sg13_lv_nmos  w={4u*scale*regen}  l=0.13u  ng=2  $ regen sets the hold gain, see the cell
+xhold_n    q_p    q_n  hold    vss  sg13_lv_nmos  w={4u*scale*regen}  l=0.13u  ng=2  $ as xhold_p
 
 * clock, tail and gate
 * The switches sit on the tail drain, so the tail source and its gate charge
@@ -121,7 +125,7 @@ cw_parked  parked  vss  2f
 * cell with a differential mi
 * ------------------------------------------------------------------------------
 * mo_p and mo_n are latch 3 itself, and mo is its CMOS copy.
-.subckt div23_cml_core fi_p fi_n fo_p fo_n mi mi_b mo mo_p mo_n p lc lp ibias vdd vss params: scale=1 boost=1
+.subckt div23_cml_core fi_p fi_n fo_p fo_n mi mi_b mo mo_p mo_n p lc lp ibias vdd vss params: scale=1 boost=1 regen=1
 
 * bias
 * The clock common mode sits on the ibias pin, one diode plus 6.6 kohm above
@@ -148,12 +152,12 @@ xbias_ep   ibias  eck_p  vss  rppd  w=0.5u  l=10u  b=0                        $ 
 xbias_en   ibias  eck_n  vss  rppd  w=0.5u  l=10u  b=0                        $ as xbias_ep
 
 * prescaler latches, always on
-xlatch1  ck_p  ck_n  fo_n  fo_p  q4_p  q4_n  lp  q1_p  q1_n  bias  vdd  vss  div23_cml_latch_swallow  scale={scale}
-xlatch2  ck_n  ck_p  q1_p  q1_n  fo_p  fo_n  bias  vdd  vss  div23_cml_latch  scale={scale}
+xlatch1  ck_p  ck_n  fo_n  fo_p  q4_p  q4_n  lp  q1_p  q1_n  bias  vdd  vss  div23_cml_latch_swallow  scale={scale}  regen={regen}
+xlatch2  ck_n  ck_p  q1_p  q1_n  fo_p  fo_n  bias  vdd  vss  div23_cml_latch  scale={scale}  regen={regen}
 
 * end-of-cycle latches, gated
-xlatch3  eck_p  eck_n  fo_p  fo_n  mi  mi_b  lc  lp  mo_p  mo_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}
-xlatch4  eck_n  eck_p  mo_p  mo_n  p   p_b   lc  lp  q4_p  q4_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}
+xlatch3  eck_p  eck_n  fo_p  fo_n  mi  mi_b  lc  lp  mo_p  mo_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}  regen={regen}
+xlatch4  eck_n  eck_p  mo_p  mo_n  p   p_b   lc  lp  q4_p  q4_n  bias  vdd  vss  div23_cml_latch_gated  scale={scale*boost}  regen={regen}
 
 * program inverse
 xp_p    p_b   p   vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u                      $ static input
@@ -196,13 +200,13 @@ cw_masked   masked   vss  2f
 * ------------------------------------------------------------------------------
 * cell with a CMOS mi and the CML mo
 * ------------------------------------------------------------------------------
-.subckt div23_cml_cmos fi_p fi_n fo_p fo_n mi mo mo_p mo_n p lc lp ibias vdd vss params: scale=1 boost=1
+.subckt div23_cml_cmos fi_p fi_n fo_p fo_n mi mo mo_p mo_n p lc lp ibias vdd vss params: scale=1 boost=1 regen=1
 
 * mi inverse
-xmi_p   mi_b  mi  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u                      $ fanout 2 inverter
-xmi_n   mi_b  mi  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u                      $ fanout 2 inverter
+xmi_p   mi_b  mi  vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2                $ mi_b within 50 ps of mi at slow
+xmi_n   mi_b  mi  vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u                      $ mi_b within 50 ps of mi at slow
 
-xcore  fi_p fi_n fo_p fo_n mi mi_b mo mo_p mo_n p lc lp ibias vdd vss div23_cml_core scale={scale} boost={boost}
+xcore  fi_p fi_n fo_p fo_n mi mi_b mo mo_p mo_n p lc lp ibias vdd vss div23_cml_core scale={scale} boost={boost} regen={regen}
 
 * estimated wire load
 cw_mi_b  mi_b  vss  2f
@@ -211,9 +215,9 @@ cw_mi_b  mi_b  vss  2f
 * ------------------------------------------------------------------------------
 * cell with a CMOS mi
 * ------------------------------------------------------------------------------
-.subckt div23_cml fi_p fi_n fo_p fo_n mi mo p lc lp ibias vdd vss params: scale=1 boost=1
+.subckt div23_cml fi_p fi_n fo_p fo_n mi mo p lc lp ibias vdd vss params: scale=1 boost=1 regen=1
 
-xcell  fi_p fi_n fo_p fo_n mi mo mo_p mo_n p lc lp ibias vdd vss div23_cml_cmos scale={scale} boost={boost}
+xcell  fi_p fi_n fo_p fo_n mi mo mo_p mo_n p lc lp ibias vdd vss div23_cml_cmos scale={scale} boost={boost} regen={regen}
 
 * estimated wire load
 cw_mo_p  mo_p  vss  2f

@@ -23,19 +23,25 @@
 * inverter pairs: mod3 and mod4 drive the gating switches of the CML cells,
 * whose drain edges would kick a floating node.
 
+* Latch 3 and the mo buffers are sized for speed. In cell 3 the rising edge
+* of mo and its inverse in cell 2 must reach cell 2's latch 3 before its
+* window opens, 2.55 input periods after the cell 2 edge. At slow and 4.8 GHz
+* they take 2.46 periods (divider bench case, schematic).
+
 * ------------------------------------------------------------------------------
 * latch transparent while clk is high, q forced low by rst
 * ------------------------------------------------------------------------------
-.subckt div23_tspc_high d clk rst rst_b q vdd vss
+* drive widens the clocked pull-down and the output pull-up.
+.subckt div23_tspc_high d clk rst rst_b q vdd vss params: drive=1
 
 * first stage
 xup1    x     d      vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2         $ 2x the nmos for equal edges
-xclk1   x     clk    mid1  vss  sg13_lv_nmos  w=1.2u  l=0.13u               $ stacked pair, fanout 2
-xdown1  mid1  d      vss   vss  sg13_lv_nmos  w=1.2u  l=0.13u               $ stacked pair, fanout 2
+xclk1   x     clk    mid1  vss  sg13_lv_nmos  w={1.2u*drive}  l=0.13u        $ stacked pair, fanout 2
+xdown1  mid1  d      vss   vss  sg13_lv_nmos  w={1.2u*drive}  l=0.13u        $ stacked pair, fanout 2
 xpark1  x     rst_b  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u               $ parks x high, d is low meanwhile
 
 * second stage
-xup2    q     x      vdd   vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2         $ buffer and gate inputs, about 12 fF
+xup2    q     x      vdd   vdd  sg13_lv_pmos  w={3u*drive}    l=0.13u  ng=2  $ buffer and gate inputs, about 12 fF
 xclk2   q     clk    mid2  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2         $ stacked pair, about 12 fF
 xdown2  mid2  x      vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2         $ stacked pair, about 12 fF
 xpark2  q     rst    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u               $ parks q low while clk is low
@@ -133,7 +139,7 @@ xand4_f  d4    d4_b  vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u               $ i
 * latches
 xlatch1  d1  fi  rst  rst_b  q1  vdd  vss  div23_tspc_high
 xlatch2  q1  fi  rst_b  q2  vdd  vss  div23_tspc_low
-xlatch3  d3  fi  rst  rst_b  q3  vdd  vss  div23_tspc_high
+xlatch3  d3  fi  rst  rst_b  q3  vdd  vss  div23_tspc_high  drive=2.2
 xlatch4  d4  fi  rst    q4  vdd  vss  div23_tspc_set
 
 * output buffers
@@ -141,10 +147,10 @@ xfo1_p  fo_b  q1    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u                 $ ta
 xfo1_n  fo_b  q1    vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u                 $ taper 3 from the latch
 xfo2_p  fo    fo_b  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2           $ 16 clock gates and 10 fF wire
 xfo2_n  fo    fo_b  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2           $ 16 clock gates and 10 fF wire
-xmo1_p  mo_b  q3    vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2           $ taper 3 from the latch
-xmo1_n  mo_b  q3    vss  vss  sg13_lv_nmos  w=1u    l=0.13u                 $ taper 3 from the latch
-xmo2_p  mo    mo_b  vdd  vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4           $ 70 fF of gating switches in two CML cells
-xmo2_n  mo    mo_b  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2           $ 70 fF of gating switches in two CML cells
+xmo1_p  mo_b  q3    vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=2           $ taper 3 to the output stage
+xmo1_n  mo_b  q3    vss  vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2           $ taper 3 to the output stage
+xmo2_p  mo    mo_b  vdd  vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8           $ 80 fF of gating switches, mi inverter and wire
+xmo2_n  mo    mo_b  vss  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4           $ 80 fF of gating switches, mi inverter and wire
 
 * estimated wire load
 cw_rst_b   rst_b   vss  2f

@@ -26,7 +26,7 @@ xck2_n  ck    ck_b  vss  vss  sg13_lv_nmos  w=1u    l=0.13u                 $ si
 xm_rst1   mtop   rst    vdd    vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2     $ three in series, fanout 2
 xm_up1    mmid1  d      mtop   vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2     $ three in series, fanout 2
 xm_clk1   mx     ck     mmid1  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2     $ three in series, fanout 2
-xm_down1  mx     d      vss    vss  sg13_lv_nmos  w=1u    l=0.13u           $ a third of the stacked pmos
+xm_down1  mx     d      vss    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2     $ short setup, mod2 comes 0.17 ns ahead of fo2 at slow
 xm_park1  mx     rst    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u           $ parks mx low, master high
 xm_up2    mmid2  mx     vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ stacked pair
 xm_clk2   master ck     mmid2  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ stacked pair

@@ -2,9 +2,9 @@
 .. failures.rst  design failures met, with cause and fix
 .. ==============================================================================
 
-=====================
+======================
 coeur-lock failure log
-=====================
+======================
 
 Each entry gives a design failure that was met, its cause and its fix. The
 figures in the entries come from the block benches and loop runs of the
@@ -15,7 +15,7 @@ while the fault was present.
 =============
 
 1.1 Varactors sized to the plan overloaded the control node
-------------------------------------------------------------
+-----------------------------------------------------------
 
 Varactors sized for the planned 150 MHz band (L 0.25 um, 76 um a section)
 loaded vctrl with 0.64 pF against the 0.3 pF limit. At the tank swing the
@@ -25,7 +25,7 @@ which gives the most tuning per control-node capacitance, and Kvco came down
 to about 240 MHz/V at typical.
 
 1.2 Varactor gates on the tank made the frequency follow vdd
--------------------------------------------------------------
+------------------------------------------------------------
 
 With the gates at vdd through the coil's centre tap, the vctrl that the loop
 needs moved 0.17 to 0.19 V between 1.14 V at -40 C and 1.26 V at 125 C, which
@@ -35,7 +35,7 @@ longer depends on vdd. The shift fell to 0.033 V and the margin rose to
 0.185 V (drift bench, schematic, typical models).
 
 1.3 The first varactor bias did not follow temperature
--------------------------------------------------------
+------------------------------------------------------
 
 One NMOS diode over 32 kohm of rppd gave a flat bias, because the resistor's
 +170 ppm/K on the drop cancelled the diode's slope, and the varactor
@@ -43,14 +43,14 @@ threshold drift of about 25 MHz stayed. Two stacked diodes with 8.8 kohm
 between the taps give the -0.6 mV/K that cancels it.
 
 1.4 The buffer tail was short of current at slow
--------------------------------------------------
+------------------------------------------------
 
 At ss, 125 C and 1.14 V the buffer's tail node sat at 0.165 V and gave
 1.57 mA instead of 2.0 mA. The pair and the tail were resized to gm/ID 12 and
 the input bias was raised to 0.9 V, which gives 1.87 mA at slow.
 
 1.5 Bench faults that gave wrong figures without an error
-----------------------------------------------------------
+---------------------------------------------------------
 
 In an ngspice control block, ``<`` and ``>`` on ``let`` and ``if`` lines are
 read as redirections, so comparisons gave wrong overlap and margin figures
@@ -98,7 +98,7 @@ pump trim has to cover the local Kvco at the lock point.
 ==========
 
 2.1 Prescaler collapse when the tails were switched
-----------------------------------------------------
+---------------------------------------------------
 
 Switching the end-of-cycle tails at their source pulled the shared bias line
 and collapsed the always-on prescaler latches. The switches were moved to the
@@ -106,27 +106,27 @@ tail drain, the bias line got 400 fF, and the end-of-cycle latches got their
 own clock coupling capacitors.
 
 2.2 TSPC outputs kicked to mid-rail
-------------------------------------
+-----------------------------------
 
 The mod outputs of the TSPC cells float for half a period, and the drain
 edges of the gating switches that they drive pulled mod3 to 0.35 V. Inverter
 pairs now buffer the mod outputs.
 
 2.3 Swallow input too weak at slow
------------------------------------
+----------------------------------
 
 A wider device in parallel with latch 1's input could not override a weak
 swallow signal at slow and 3.5 GHz. It was replaced by a series device on the
 set side.
 
 2.4 Swallow enable raced the tail turn-off
--------------------------------------------
+------------------------------------------
 
 With the swallow enabled by lc, cell 2's prescaler glitched each time lc fell
 and its tail turned off. The enable now comes from lp.
 
 2.5 Cell 2 clock too weak
---------------------------
+-------------------------
 
 Clocked through coupling capacitors at about 0.1 V a side, cell 2 lost
 regeneration at the gating edges and went metastable. Cell 1 now runs at
@@ -134,7 +134,7 @@ twice the unit current with its output latch at 1.5 times its other
 latches, which is why the divider draws more than its budget.
 
 2.6 mod2 return window
------------------------
+----------------------
 
 A half-cycle timing model showed that the CMOS copy of mod2 had to return
 within 0.8 input periods, which the converter cannot meet. Cell 2 runs on the
@@ -142,7 +142,7 @@ inverted clock with its output inverted, and the TSPC cells take fo from
 latch 1, which moves the window to 0.9 to 1.9 input periods.
 
 2.7 Retime flop never captured
--------------------------------
+------------------------------
 
 The retime flop's reset device was driven by the inverted reset. Its gate now
 takes rst.
@@ -202,8 +202,8 @@ slow. Its NMOS was widened from 0.8 to 2 um, which lowers the trip point. The
 divider bench gives 48.1 to 50.2% at tt and 51.3 to 54.6% at fast
 (schematic).
 
-2.14 Slow corner at the ends of the range (open)
-------------------------------------------------
+2.14 Slow corner at the ends of the range
+-----------------------------------------
 
 At slow the divider stalls at 3.5, 3.6, 4.7 and 4.8 GHz and miscounts ratio 21
 from 4.4 to 4.6 GHz (divider sweep, schematic). At 4.8 GHz mod3 from the TSPC
@@ -212,6 +212,8 @@ and below 3.9 GHz at ratio 20 the retime flop misses fdiv edges. Faster
 converters (down to 137 ps at slow) did not recover 4.8 GHz and distorted the
 fo2 duty. The divider counts exactly from 3.9 to 4.3 GHz there, which covers
 the loop's two targets but not the band search at the ends of the range.
+The hold pairs of 2.22 mended 3.5 GHz, and the mod3 return of 2.23 mended
+4.8 GHz, so the divider sweep is now exact from 3.5 to 4.8 GHz at slow.
 
 2.15 First divider edge one fo2 period early or late after align
 ----------------------------------------------------------------
@@ -285,18 +287,50 @@ last counted edge came 0.8 ns after enable fell and a carry through four
 stages took another 1.8 ns, so the bench read 0 against 16 edges. The bench
 reads 7 ns after the window, and the controller reads 20 ns after it.
 
+2.22 A balanced state of the CML cells at slow, hidden by a start-up kick
+-------------------------------------------------------------------------
+
+The model's divider deck clocks the divider from the oscillator's own buffer,
+and at slow it gave no fo2 edge at all. Cell 1 toggled at half the input, but
+by only 0.08 V, and cell 2 stood still. The hold pairs gave each latch a
+regeneration gain below 1 at ss, 1.14 V and 125 C, so a balanced pair under a
+full clock was a steady state. The divider, release and counter benches had
+started cell 1 with an initial condition on fo1, which hid the fault. A reset
+switch on fo1 during align started cell 1, but cell 2 fell back to its balanced
+state. The hold pairs were widened by a new cell parameter, regen. At 2 both
+cells started, but cell 1 lost counts at 4.8 GHz at slow; at 1.5 the divider
+starts from its operating point at every corner and counts 3.5 GHz at slow,
+which had stalled before. The kicks are gone from every bench.
+
+2.23 mod3 reached cell 2's end-of-cycle window late at slow
+-----------------------------------------------------------
+
+At slow and 4.8 GHz cells 1 and 2 divided by 2, but mod2 never rose and fdiv
+stayed low. The return through cml2cmos (0.24 ns), cell 3 (0.33 ns) and cell
+2's mi inverter (0.11 ns) put mi_b 3.28 input periods after the cell 2 edge,
+while cell 2's latch 3 is transparent only from 2.55 to 3.54 periods, so its
+output reached -0.03 V and fell back (one-case copy of the divider bench,
+schematic). Widening only the mo buffers and the mi inverter brought mi_b to
+2.84 periods, but mod2 then came 96 ps before the retime flop's fo2 edge and
+its master missed it. With latch 3 of the TSPC cell at 2.2 times drive, mo
+buffers of 6/3 and 16/8 um, a 3/1.5 um mi inverter and a 2 um retime master
+pull-down, mi_b arrives at 2.46 periods, 19 ps before the window opens, and
+mod2 168 ps ahead of fo2. The divider counts exactly at every corner for
+0.11 mA more at tt. A faster cml2cmos (300 uA) gained only 12 ps and lowered
+the fo2 duty, so it was not kept.
+
 3. Phase detector, pump and bias
 ================================
 
 3.1 Truncated up and dn pulses
--------------------------------
+------------------------------
 
 The first PFD drivers could not swing the 0.3 pF gates of the pump's steering
 pair within the reset window, so up pulses stayed under 0.6 V and the filter
 drifted with aligned edges. The drivers were sized to each gate load.
 
 3.2 Reference copies 30% high
-------------------------------
+-----------------------------
 
 The pump's reference diode at L = 1 um sat in weak inversion, where the
 drain-voltage difference between the diode and its copies raised the copies'
@@ -304,28 +338,28 @@ current by about 30%. A 4 um diode with copies in moderate inversion fixed
 it, with the up copy 4% narrower.
 
 3.3 Cascode shut-off in hold recovered slowly
-----------------------------------------------
+---------------------------------------------
 
 Switching the cascode gates off in hold left 3 to 4 pF to recharge from a
 50 uA bias, about 40 ns after release. The shut-off was removed. In hold the
 PFD reset keeps the pump current on the dummy node.
 
 3.4 Replica loop ran away after hold
--------------------------------------
+------------------------------------
 
 With 4 to 8 pF on the replica node, following out took a mismatch current of
 C dV/dt, which the 27:1 scaling turned into up to 1 mA of main-pump mismatch
 after release. A 1 pF replica capacitor and 1 uA amplifier tails fixed it.
 
 3.5 Hold preset too slow
--------------------------
+------------------------
 
 A 400 ohm switch into C1 and short mirrors left C1 at 0.586 V after 60 ns.
 A wider C1 switch, 0.7 um mirrors and a 150 uA buffer tail settle it in
 24 ns at typical and 39 ns at slow.
 
 3.6 Bias amplifier out of headroom
------------------------------------
+----------------------------------
 
 With the flat pass device in weak inversion its gate sat at 0.7 V and pushed
 the PMOS input pair into triode, which left an offset of 15 to 30 mV and 5.6%
@@ -333,14 +367,14 @@ drift of Icp*R1 over temperature. A strong-inversion pass device left about
 8 mV of offset and 1% drift.
 
 3.7 Bias start-up leak when cold
----------------------------------
+--------------------------------
 
 At slow and -40 C the start-up sense node stayed at 0.39 V, so the kick
 device stayed partly on. The sense device was widened and the pull-up
 lengthened.
 
 3.8 PFD flop left half-reset
------------------------------
+----------------------------
 
 In the closed transistor loop a divider pulse whose falling edge landed
 inside the reset left the dn flop half cleared, and it set itself again for a
@@ -352,7 +386,7 @@ cleared. The PFD bench sweeps the divider's lead with a pulsed divider
 output and counts spurious pulses.
 
 3.9 Drivers too slow for a short reset
----------------------------------------
+--------------------------------------
 
 With a plain 150 ps reset loop the lagging output became a runt of 0.72 V,
 and the leading output was 55 to 65 ps longer than the lead plus the reset
@@ -360,7 +394,7 @@ delay. A faster NOR pull-up in the flop and a rebalanced first driver stage
 fixed both.
 
 3.10 Replica amplifier made the closed loop ring
--------------------------------------------------
+------------------------------------------------
 
 With the transistor pump in the settling run the loop rang at about 16 MHz
 and did not settle to 100 ppm, while the same run with an ideal pump settled
@@ -385,8 +419,8 @@ A first NAND with 1 um devices on upq and dnq raised the slow width error from
 slow. A 0.3 um NAND driving the ramp switches through two inverters gives
 48.2 ps and no spurious case.
 
-3.13 Pump mismatch set by the replica loop (open at slow)
----------------------------------------------------------
+3.13 Pump mismatch set by the replica loop
+------------------------------------------
 
 While the trim segments shared one steering switch, the replica's one-unit
 switch matched it at one code only. With a switch for each segment every code
@@ -395,14 +429,52 @@ about 15% of its current, and the replica ends about 44 mV below c1. An output
 mirror gain of 12 with a 3 pF replica capacitor gives 2.2% at tt, 0.32% at
 fast and 10.8% at slow (pump bench). The same gain on 1 pF gave a limit cycle,
 a gain of 24 with 6 pF gave 7.4% at slow but rang for about 200 ns, and gains
-of 48 and 96 would need a 12 to 24 pF capacitor. An integrating replica
-amplifier is the next step.
+of 48 and 96 would need a 12 to 24 pF capacitor. The replica amplifier itself
+had no headroom there either. With its inputs at 1.0 V and a 1.14 V supply,
+its n pair had about 40 mV from drain to source across 2 um PMOS diode loads,
+and it left about 16 mV of offset at a gain near 25. A second amplifier with
+16 um by 4 um loads now integrates the replica error on 2.4 pF and steers a
+60 uA balance pair that takes current back from the down reference, which is
+fed at 1.3 units. Mismatch is 0.31% at tt, 1.45% at slow and 0.29% at fast
+(pump bench, schematic). With the original loads the integrator gave 5.0% at
+slow, and balance tails of 20 and 30 uA gave 4.0 and 2.8%, because a smaller
+tail gives the loop less gain.
+
+3.14 Integrator start from an empty filter
+------------------------------------------
+
+The pump bench starts with c1 at 0 V, where the replica cannot follow, so the
+integrating replica amplifier starts at a rail. It returns in about 1.5 us,
+and until then the proportional loop holds the mismatch below about 75 uA at
+tt. The aligned-edge offset at slow therefore reads 22.3 uA against 17.0 uA
+before the integrator, and 14.0 uA when the integrator starts at its settled
+value (pump bench copy, schematic). A three times faster integrator returned
+in 0.5 us but overshot 147 uA against 43 uA after a 0.4 V step of c1 at tt,
+so the slow one was kept.
+
+3.15 The pump's switched node takes the compare's charge (open)
+---------------------------------------------------------------
+
+The cascode drains and steering switches of the half that is on ride on the
+pump output during a compare, about 1.5 pF against 0.8 pF on C2. A 1 ns up
+compare therefore delivers 0.39 of its width times Icp at tt, a 0.3 ns
+compare 0.49 to 0.85 depending on the compares before it, and a compare of
+the reset overlap alone +205 to +242 fC (pulse deck with ideal-edged control
+through real inverters and the loop filter, schematic). A dummy follower with
+0.8 mA of output instead of 60 uA made the 1 ns figure steady at 0.41 and cut
+the overlap charge to +62 to +96 fC, but a 0.3 ns compare after idle fell to
+0.58, because the charge taken by the switched node goes to the dummy node
+however closely it follows the output. A follower with 1.6 mA on a 1.5 pF
+dummy capacitor gave the same, and neither was kept. Holding the charge
+within 10% needs a switched node under about 0.1 pF, so the cascodes must
+stay on the output with the switches at the source side, or become several
+times narrower.
 
 4. Loop runs
 ============
 
 4.1 Whole transistor run too long for a corner
------------------------------------------------
+----------------------------------------------
 
 A 20 ns slice of the whole transistor loop took 99 s of CPU, about 24 ms a
 time point at 5 ps steps, so the planned run would take over an hour a
@@ -410,7 +482,7 @@ corner. The loop bench uses the two-run form of the specification instead,
 and the whole run is kept as a make target.
 
 4.2 Oscillator fit without its load
-------------------------------------
+-----------------------------------
 
 The first fit of the oscillator for the settling run used the oscillator
 alone with ideal bias currents, and its lock voltage gave 3.93 GHz in the
@@ -418,7 +490,7 @@ transistor run. The fit now runs the oscillator with the bias block and the
 transistor divider as its load.
 
 4.3 fdiv toggled while align was high
---------------------------------------
+-------------------------------------
 
 In the ten-cycle transistor run fdiv toggled at the fo2 rate while align was
 high, although align should hold it low. The retime flop parked mx low, which
@@ -447,6 +519,13 @@ corrected in the right sense. The reference now steps 35 ns after release and
 the check compares vctrl's slope over the three periods after the step with
 the three before it (-20.6 mV a period at tt and -76.3 mV at fast, loop bench
 in the sign-off run of 88b453e, schematic).
+At slow the first divider edge came 1.46 ns after its reference edge, the
+release transient still bent vctrl when the step came, and the same check
+read +3.4 mV a period although the settling run corrected in the right sense
+(loop bench, slow, schematic). The check now reads the settling run, whose loop
+is locked when the reference steps at 600 ns, and compares the slope over the
+three periods after the step with the three before it. On the waveforms of the
+runs above it gives -15.1 mV at tt, -12.2 mV at slow and -25.8 mV at fast.
 
 4.6 The settling run stopped with timestep too small
 ----------------------------------------------------
@@ -474,6 +553,19 @@ vctrl ran to 1.2 V and the controller raised cal_fail at about 1.05 us. The
 tracker now follows align only above 0.3 of vdd. The same pulses reach the
 transistor divider's start flop, whose threshold is well above them, but the
 coupling itself is not mended.
+
+4.9 A first divider edge on an oscillator edge read as a count of 21
+--------------------------------------------------------------------
+
+The ten-cycle run at slow gave count_error 1: its first divider period held 21
+rising oscillator edges and the others 20. The first divider edge after the
+release came 0.7 ps before a rising edge of the oscillator and the later ones
+7 ps after it, because the first edge leaves the start state by a slightly
+faster path, so one rising edge fell inside the first period and none was
+lost at its end (loop bench, slow, schematic). The divider had divided by 20.
+The count now takes whichever sense of oscillator edge lies farther from
+every divider edge, as the divider bench does, and the same run reads 20 in
+every period.
 
 5. Model
 ========
@@ -518,6 +610,28 @@ of div23_tspc. The sign-off netlist of a cell holds that cell and the
 subcircuits under it, so the start flop was missing and every bench that
 includes the divider level stopped. It is now a leaf block of its own,
 div23_tspc_start, listed among the cells.
+
+5.6 The pump's charge per compare departs from its DC table (open)
+------------------------------------------------------------------
+
+After the 0.5 ns reference step the model settled in 288 ns against 223 ns on
+transistors at tt, and in 263 against 163 ns at fast (loop bench, sign-off run
+of 88b453e, schematic). With the integrating replica amplifier of 3.13 the
+transistors settle in 173 ns at tt and the model still in 288 ns (66%). A
+PFD, pump and filter deck shows that a 1 ns compare delivers 0.59 pC up and
+0.43 pC down against 1.21 pC from the DC table, while compares of 30 ps held
+for ten periods give a charge gain of 2.6 mA against 1.21 mA. The half that is
+on puts its cascode and switch nodes on the output (1.37 pF down, 1.22 pF up,
+against 0.19 pF idle), and they are precharged from a dummy node that recovers
+in tens of nanoseconds, so each compare shares charge with nodes that
+remember the last pulses. Three changes to the model were replayed on the
+kept waveforms: the pulse droop (27% at tt, 61% at fast), the measured charge
+per compare (29% and 64%) and a switched output capacitance (no settling).
+Only the idle output capacitance on C2 was kept, because it is physically
+there. The pump's pulse response must come close to its DC table, for
+example with a dummy follower fast enough for a 0.5 ns pulse or with the
+switches at the source side, or the model must carry these nodes as states
+(3.15).
 
 6. Controller
 =============

@@ -22,6 +22,7 @@ OSC_CYCLES   = 5
 LOAD_OUT     = 100e-15     # buffer output load a side, as in the loop
 WIRE_BETWEEN = 10e-15      # estimated load of a net between blocks
 FILTER_FREQ  = 1e6         # AC point for the filter capacitors
+PUMP_FREQ    = 100e6       # AC point for the pump output, near the pulse kicks' decay
 CHECK_RATIO  = 20
 
 
@@ -373,6 +374,43 @@ def pump_tables(log, vdd):
 
 
 # ------------------------------------------------------------------------------
+# pump output capacitance
+# ------------------------------------------------------------------------------
+
+def pump_output_deck(header, netlist, text):
+    """Capacitance that the idle pump puts on its output, both halves steered to the dummy node."""
+    pump = instance(text, "cp", "xcp", {
+        "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "trim2": "vdd", "trim1": "0", "trim0": "0",
+        "hold": "0", "iref_cp": "iref_cp", "vmid": "vmid", "out": "out", "c1": "c1", "vdd": "vdd", "vss": "0"},
+        level=("pll_core", "xcp"))
+    omega = 2 * numpy.pi * PUMP_FREQ
+    return f"""model fit: pump output capacitance
+.include {header}
+.include {netlist}
+vsupply vdd    0      {{vdd}}
+{bias(text, ("iref_cp",))}
+{pump}
+vout  out   0    dc 0.6 ac 1
+vc1   c1    0    0.6
+
+.control
+set num_threads=1
+ac lin 1 {PUMP_FREQ:.4e} {PUMP_FREQ:.4e}
+let pump_output = -imag(i(vout))/{omega:.6e}
+echo "pump_output = $&pump_output"
+.endc
+.end
+"""
+
+
+def node_capacitances(elements, varactor, pump_output):
+    """C1, C2 and C3 as the loop loads them: each with its wire, the pump's own output on C2
+    and the oscillator's control node on C3."""
+    return (elements["c1"] + WIRE_BETWEEN, elements["c2"] + WIRE_BETWEEN + pump_output,
+            elements["c3"] + WIRE_BETWEEN + varactor)
+
+
+# ------------------------------------------------------------------------------
 # PFD reset delay
 # ------------------------------------------------------------------------------
 
@@ -614,6 +652,10 @@ def measure(header, netlist, folder, corner, vdd):
 
     # pump
     vout, icp_up, icp_dn = pump_tables(ngspice(folder, "fit_pump", pump_deck(header, netlist, text)), vdd)
+    pump_output = figures(ngspice(folder, "fit_pump_output", pump_output_deck(header, netlist, text)),
+                          ["pump_output"])["pump_output"]
+    if not 0 < pump_output < 2e-12:
+        raise FitError(f"pump output capacitance {pump_output:g} F is out of any sense")
 
     # detector and divider
     ngspice(folder, "fit_pfd", pfd_deck(header, netlist, text))
@@ -630,12 +672,12 @@ def measure(header, netlist, folder, corner, vdd):
         if not value > 0:
             raise FitError(f"filter element {name} measured {value:g}")
 
-    record = {"varactor_node_pf": varactor * 1e12, "divider_retime_ps": retime * 1e12,
+    c1, c2, c3 = node_capacitances(elements, varactor, pump_output)
+    record = {"varactor_node_pf": varactor * 1e12, "pump_output_pf": pump_output * 1e12, "divider_retime_ps": retime * 1e12,
               "divider_chain_ps": chain * 1e12, "reset_up_ps": reset_up * 1e12, "reset_dn_ps": reset_dn * 1e12}
     parameters = Parameters(
         corner=corner, vdd=vdd, tref=5e-9, vmid=0.6, vctrl=list(VCTRL_GRID), band_hz=band_hz,
         vout=vout, icp_up=icp_up, icp_dn=icp_dn,
         reset_delay=0.5 * (reset_up + reset_dn), divider_delay=retime + chain,
-        r1=elements["r1"], c1=elements["c1"] + WIRE_BETWEEN, c2=elements["c2"] + WIRE_BETWEEN,
-        r3=elements["r3"], c3=elements["c3"] + WIRE_BETWEEN + varactor)
+        r1=elements["r1"], c1=c1, c2=c2, r3=elements["r3"], c3=c3)
     return parameters, record

@@ -57,6 +57,17 @@ def test_counts_see_an_early_edge():
     assert counted[0] < 20
 
 
+def test_counts_with_the_first_edge_past_an_oscillator_edge():
+    # rising oscillator edges 1 ps after each divider edge, the first divider edge 2 ps late
+    table = transistor_table(divider_offset=0.4e-9)
+    time, first = table["time"], 12.5e-9 + loop.TREF + 0.4e-9
+    table["vco_out"] = numpy.sin(2 * math.pi * 4.0e9 * (time - first - 1e-12))
+    late = numpy.where(time > first, square(time, loop.TREF, first + 2e-12, 1e-9), 0.0)
+    table["v(fdiv)"] = numpy.where(time < first + 1e-9, late, table["v(fdiv)"])
+    counted = loop.counts(table)
+    assert counted == [20] * len(counted)
+
+
 def test_counts_need_edges():
     table = transistor_table()
     table["v(fdiv)"] = numpy.zeros_like(table["time"])
@@ -105,22 +116,31 @@ def bent(change):
 
 
 def test_correction_of_a_late_reference():
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3)))
+    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3)), loop.SHORT_STEP, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
     assert figures["correction_ok"] == 1.0
 
 
 def test_correction_of_the_wrong_sign():
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(5e-3)))
+    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(5e-3)), loop.SHORT_STEP, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(5, abs=0.05)
     assert figures["correction_ok"] == 0.0
 
 
 def test_correction_sees_the_slope_not_the_level():
     # vctrl still rising after the step, but 1.5 mV a period slower: a correction of the right sign
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-1.5e-3)))
+    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-1.5e-3)), loop.SHORT_STEP, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(-1.5, abs=0.05)
     assert figures["correction_ok"] == 1.0
+
+
+def test_correction_reads_the_named_node():
+    table = transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3))
+    table["v(vctrl)"] = table.pop("v(xcore.vctrl)")
+    figures = loop.correction(table, loop.SHORT_STEP, loop.SHORT_STOP, "v(vctrl)")
+    assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
+    with pytest.raises(KeyError):
+        loop.correction(table, loop.SHORT_STEP, loop.SHORT_STOP)
 
 
 # ------------------------------------------------------------------ settling figures

@@ -334,6 +334,24 @@ def test_blocks_are_wired_as_in_the_loop():
         fit.instance(text.replace(" c1 vdd", " vdd"), "cp", "xcp", nets, level=("pll_core", "xcp"))
 
 
+def test_node_capacitances_take_the_pump_and_the_varactor():
+    elements = {"c1": 30e-12, "c2": 0.6e-12, "c3": 0.13e-12}
+    c1, c2, c3 = fit.node_capacitances(elements, 0.27e-12, 0.18e-12)
+    assert c1 == pytest.approx(30.01e-12)
+    assert c2 == pytest.approx(0.79e-12)
+    assert c3 == pytest.approx(0.41e-12)
+
+
+def test_pump_output_deck_holds_both_halves_off():
+    text = "\n".join((fit.ROOT / "circuits" / f"{name}.sp").read_text() for name in ("bias", "cp"))
+    lines = fit.pump_output_deck("header.spice", "cells.spice", text).splitlines()
+    pump = next(line for line in lines if line.startswith("xcp ")).split()
+    assert pump[1:5] == ["0", "vdd", "0", "vdd"]
+    assert next(line for line in lines if line.startswith("vout ")).split()[3:] == ["dc", "0.6", "ac", "1"]
+    with pytest.raises(fit.FitError):
+        fit.figures("pump_output = \n", ["pump_output"])
+
+
 def test_pump_tables_by_side_and_code():
     grid = [0.05 * index for index in range(25)]
     lines = [f"pump {side} {code} {v:.2f} {(1e-3 + 1e-4 * code) * (1 if side == 'up' else 0.9)}"
