@@ -116,7 +116,7 @@ Every bench runs at the three corners of the following table.
 
 The following table holds every row of the specification. The figures come
 from the sign-off run ``signoff run signoff/coeur_lock.toml`` of commit
-88b453e on a fresh clone, and the worst corner is given. No block is drawn,
+3bc709a on a fresh clone, and the worst corner is given. No block is drawn,
 so every transistor figure is from the schematic.
 
 .. list-table::
@@ -144,27 +144,27 @@ so every transistor figure is from the schematic.
      - schematic
    * - bandwidth_min
      - at least 6 MHz
-     - 7.68 MHz at tt, 7.45 MHz at fast; not measured at slow
+     - 7.38 MHz at fast (7.60 at tt, 7.79 at slow)
      - model bench
      - model
    * - bandwidth_max
      - at most 10 MHz
-     - 7.87 MHz at tt, 8.16 MHz at fast; not measured at slow
+     - 8.11 MHz at slow (7.79 at tt, 8.08 at fast)
      - model bench
      - model
    * - phase_margin
      - at least 50 degrees
-     - 58.3 degrees at tt, 57.8 at fast; not measured at slow
+     - 56.1 degrees at slow (56.7 at tt, 56.3 at fast)
      - model bench
      - model
    * - relock
      - at most 600 ns
-     - 520 ns at tt, 445 ns at fast; not measured at slow
+     - 555 ns at slow (485 at tt, 415 at fast)
      - model bench
      - model
    * - cold_start
      - at most 8 us
-     - 5.31 us at tt, 5.58 us at fast; not measured at slow
+     - 6.12 us at slow (5.31 at tt, 5.58 at fast)
      - model bench
      - model
    * - jitter
@@ -189,27 +189,27 @@ so every transistor figure is from the schematic.
      - schematic
    * - lock_typical
      - at most 100 ppm at tt
-     - 11.4 ppm at tt
+     - 11.8 ppm at tt
      - loop bench, settling run
      - schematic PFD, pump, filter, bias and release, behavioural oscillator and divider
    * - lock_every_corner
      - at most 100 ppm
-     - 11.4 ppm at tt, 10.7 ppm at fast; not measured at slow
+     - 25.1 ppm at slow (11.8 at tt, 11.0 at fast)
      - loop bench, settling run
      - as above
    * - power
      - at most 30 mW at tt
-     - 12.93 mW at tt
+     - 13.05 mW at tt
      - loop bench, ten-cycle run
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - 16.8% at tt, 14.2% at fast; not measured at slow
+     - 19.9% at slow (16.8% at tt, 12.6% at fast)
      - loop bench, settling run and model replay
      - schematic against model
    * - agreement_phase_step
      - at most 20%
-     - missed: 29.2% at tt, 61.4% at fast; not measured at slow
+     - missed: 66.5% at tt, 58.3% at fast; at slow the model does not settle before the ratio step
      - loop bench, settling run and model replay
      - schematic against model
    * - gating_saving
@@ -219,7 +219,7 @@ so every transistor figure is from the schematic.
      - extracted layout
    * - logic_bench
      - 0 failures
-     - missed: 1 case (cold start at slow, no fitted slow parameters)
+     - 0 failures, cold starts at tt, slow and fast
      - logic bench
      - model
    * - logic_reset
@@ -346,8 +346,12 @@ the tuning window (drift bench at tt, schematic).
 Cells 1 and 2 are CML 2/3 cells whose end-of-cycle latches take their tail
 current only while lc = mod(i+2) or lp = mod(i+1) is high. Cell 1 takes its mi
 from cell 2's latch 3 as a CML pair, and the clocks are coupled through
-300 fF and 150 fF onto a 0.8 V common mode. cml2cmos converts cell 2's
-output to fo2, and cells 3 and 4 and the retime flop are TSPC. The divider
+300 fF and 150 fF onto a 0.8 V common mode. The hold pairs of both cells
+are 1.5 times their base width, which keeps each latch's regeneration gain
+above 1 at slow, so the cells leave their balanced operating point on the
+clock alone. cml2cmos converts cell 2's output to fo2, and cells 3 and 4 and
+the retime flop are TSPC, with the mod3 path of cell 3 sized to reach cell
+2's end-of-cycle window at 4.8 GHz at slow. The divider
 bench drives the divider from the transistor buffer at the smallest tank
 swing and counts the input cycles between fdiv edges at 3.5 and 4.8 GHz for
 both ratios (sign-off run above, schematic).
@@ -361,37 +365,34 @@ both ratios (sign-off run above, schematic).
      - fast
    * - count_error
      - 0
-     - 99
+     - 0
      - 0
    * - fo2_duty_min_pct
-     - 48.1
-     - 0.0
-     - 51.3
+     - 48.5
+     - 46.4
+     - 51.2
    * - fo2_duty_max_pct
-     - 50.3
-     - 100.0
-     - 54.7
+     - 50.4
+     - 48.7
+     - 54.1
    * - gated cells, ratio 20 (mA)
-     - 2.00
      - 2.06
-     - 1.94
+     - 2.18
+     - 1.95
    * - same cells held on (mA)
-     - 3.02
-     - 3.11
-     - 2.95
+     - 3.09
+     - 3.28
+     - 2.92
    * - saving_pct
-     - 33.7
-     - 33.8
-     - 34.3
+     - 33.4
+     - 33.5
+     - 33.3
 
-At ratio 20 the two gated cells draw nan mA against nan mA with
-every tail held on, a saving of 33.7% at typical (divider bench,
-schematic). The specification judges this saving on the extracted layout,
-which is not drawn yet. The sweep from 3.5 to 4.8 GHz in 0.1 GHz steps counts
-exactly at tt and fast. At slow the divider counts exactly only from 3.9 to
-4.3 GHz (ratio 21 from 3.7 GHz), which holds both lock targets but not the
-ends of the band search (doc/divider_sweep.rst, ``make divider-sweep``,
-schematic).
+No bench starts the divider with an initial condition. The specification
+judges the gated saving on the extracted layout, which is not drawn yet, so
+the figures above are from the schematic. The sweep from 3.5 to 4.8 GHz in
+0.1 GHz steps counts exactly for both ratios at every corner
+(doc/divider_sweep.rst, ``make divider-sweep``, schematic).
 
 5.3 Release of hold and align
 -----------------------------
@@ -412,13 +413,13 @@ over eight phases of fo2 at both ratios (sign-off run above, schematic).
      - slow
      - fast
    * - divider_first_max_ns
-     - 1.267
-     - 1.347
-     - 1.137
+     - 1.286
+     - 1.352
+     - 1.158
    * - divider_first_min_ns
-     - 0.154
-     - 0.248
-     - 0.022
+     - 0.173
+     - 0.244
+     - 0.044
    * - first_period_error
      - 0
      - 0
@@ -450,8 +451,8 @@ bench clock across the wrap (sign-off run above, schematic).
      - 1
      - 1
    * - current while counting (uA)
-     - 218
-     - 131
+     - 219
+     - 206
      - 236
    * - current with enable low (uA)
      - 93
@@ -466,7 +467,10 @@ ramp on an rppd resistor and an NMOS gate capacitor sets a NOR latch when up
 or dn stays high past about 1 ns, and count_clear resets it. The pump steers
 20 base units of 50 uA and 2, 4 and 8 units by trim, each segment with its own
 cascode and switches, into out or a dummy node that a replica amplifier holds
-at c1. In hold a unity-gain buffer drives out and c1 to vmid. The pump and PFD
+at c1. A second amplifier integrates the replica error on 2.4 pF and steers
+a 60 uA balance pair against the down reference, which holds the mismatch
+where the up stack runs out of headroom near 1.0 V at slow. In hold a
+unity-gain buffer drives out and c1 to vmid. The pump and PFD
 benches give the following figures (sign-off run above, schematic).
 
 .. list-table::
@@ -485,9 +489,9 @@ benches give the following figures (sign-off run above, schematic).
      - 6.25
      - 6.25
    * - mismatch_pct, out 0.15 to 1.0 V
-     - 2.20
-     - 10.80
-     - 0.32
+     - 0.31
+     - 1.45
+     - 0.29
    * - reset_delay_ps
      - 152
      - 204
@@ -507,7 +511,10 @@ benches give the following figures (sign-off run above, schematic).
 
 The trim codes give 1.01 to 1.71 mA at typical in steps of 6.2 to 10%, and
 the pump table of up and down current against the pump output from 0 to vdd
-for every code is written by the pump bench (icp_table.txt).
+for every code is written by the pump bench (icp_table.txt). The charge of a short
+compare falls well short of its width times the DC current, because the
+cascode and switch nodes of the half that is on ride on the output (failure
+log, 3.15).
 
 5.6 Bias
 --------
@@ -574,11 +581,11 @@ and holds and aligns for 8 cycles. The registers are the following.
 
 The state field reads 0 idle, 1 settle, 2 search at 20, 3 search at 21,
 4 align, 5 lock wait, 6 locked and 7 fail. The trim reset values are
-generated by model/trim_table.py from the fitted parameters at tt and fast.
-The Icarus reset test finds no unknown output after reset, and the cocotb
-bench closes the controller around the model in 14 cases
-(logic bench, model). The cold start at slow stays open, because the model's
-fit stops at slow.
+generated by model/trim_table.py from the fitted parameters at tt, slow and
+fast. The Icarus reset test finds no unknown output after reset, and the
+cocotb bench closes the controller around the model in 14 cases without a
+failure, among them a cold start at each corner's fitted parameters (logic
+bench, model).
 
 7. Model
 ========
@@ -602,36 +609,36 @@ figures (sign-off run above, model fitted to the schematic).
      - slow
      - fast
    * - bw_min_mhz
-     - 7.68
-     - not measured
-     - 7.45
+     - 7.60
+     - 7.79
+     - 7.38
    * - bw_max_mhz
-     - 7.87
-     - not measured
-     - 8.16
+     - 7.79
+     - 8.11
+     - 8.08
    * - pm_min_deg
-     - 58.3
-     - not measured
-     - 57.8
+     - 56.7
+     - 56.1
+     - 56.3
    * - relock_ns
-     - 520
-     - not measured
-     - 445
+     - 485
+     - 555
+     - 415
    * - cold_start_us
      - 5.31
-     - not measured
+     - 6.12
      - 5.58
    * - lock_offset_max_v
      - 0.111
-     - not measured
+     - 0.116
      - 0.083
    * - band stored for ratio 20
      - 9
-     - not measured
+     - 5
      - 14
    * - trim code for ratio 20
      - 2
-     - not measured
+     - 2
      - 3
 
 8. Loop runs
@@ -648,9 +655,9 @@ model's band search in the same run.
    the model's lock voltage and is released on the reference edge after
    7.6 ns, and the reference is 0.5 ns late from 42.5 ns. The run gives the
    oscillator cycles in each divider period (count_error), the first divider
-   edge less its own reference edge (divider_first_ns), the change of
-   vctrl's slope after the late reference (correction_ok) and the supply
-   power over the last four cycles.
+   edge less its own reference edge (divider_first_ns) and the supply power
+   over the last four cycles. Each period's count takes whichever sense of
+   oscillator edge lies farther from every divider edge.
 2. The settling run. The PFD, pump, filter, bias, ref_div2 and release_tspc
    are transistors, and the oscillator and divider are behavioural, fitted by
    the model at the same corner. The controller's preset start and its relock
@@ -658,7 +665,9 @@ model's band search in the same run.
    20 ns from vmid, the reference 0.5 ns late from 600 ns, and at 900 ns the
    stored band and trim of ratio 21 with 80 ns of hold and align. The run ends
    at 1.6 us, and the same controls on the same reference edges are replayed
-   on the model for the agreement rows.
+   on the model for the agreement rows. The change of vctrl's slope over the
+   three periods after the late reference (correction_ok) is read here,
+   where the loop is locked when the reference steps.
 
 The loop bench gives the following figures (sign-off run above; the ten-cycle
 run and the settling run are schematic with the behavioural oscillator and
@@ -673,62 +682,64 @@ divider of the settling run fitted by the model).
      - fast
    * - count_error
      - 0
-     - not measured
+     - 0
      - 0
    * - divider_first_ns
-     - 1.23
-     - not measured
-     - 1.12
+     - 1.25
+     - 1.43
+     - 1.14
    * - correction_mv
-     - -20.6
-     - not measured
-     - -76.3
+     - -16.1
+     - -14.0
+     - -25.1
    * - power_mw
-     - 12.93
-     - not measured
-     - 14.64
+     - 13.05
+     - 12.12
+     - 15.00
    * - phase_settle_ns
-     - 223
-     - not measured
+     - 173
+     - 203
      - 163
    * - ratio_settle_ns
      - 388
-     - not measured
-     - 353
+     - 453
+     - 358
    * - freq_error_ppm
-     - 11.4
-     - not measured
-     - 10.7
+     - 11.8
+     - 25.1
+     - 11.0
    * - model phase_settle_ns
      - 288
-     - not measured
-     - 263
+     - not settled before the ratio step
+     - 258
    * - model ratio_settle_ns
      - 453
-     - not measured
+     - 543
      - 403
    * - phase_step_error_pct
-     - 29.2
+     - 66.5
      - not measured
-     - 61.4
+     - 58.3
    * - ratio_step_error_pct
      - 16.8
-     - not measured
-     - 14.2
+     - 19.9
+     - 12.6
 
 The settling run with the controller RTL acting through d_cosim is the bench
-``loop-controller`` (``make loop-controller``). Its first runs took about
-31 CPU-minutes at typical and lost lock to small pulses that the reference
-edge couples onto the released align, so it is kept outside the sign-off run
-and stands open in section 10.
+``loop-controller`` (``make loop-controller``). It takes about 31
+CPU-minutes at typical. In a run at typical made before the divider and pump
+changes of commit 3bc709a (schematic), the loop settled by 400 ns, but lock
+wait saw no lock and
+cal_fail rose near 650 ns, so it is kept outside the sign-off run and stands
+open in section 10.
 
 9. Power
 ========
 
-At typical the ten-cycle transistor run draws 12.93 mW from the 1.2 V supply
-in lock, against 30 mW. The controller is not in this run. Its share is
-estimated in the plan at 0.5 mA (0.6 mW), which leaves the total near
-13.5 mW.
+At typical the ten-cycle transistor run draws 13.05 mW from the 1.2 V supply
+in lock, against 30 mW (12.12 mW at slow and 15.00 mW at fast). The
+controller is not in this run. Its share is estimated in the plan at 0.5 mA
+(0.6 mW), which leaves the total near 13.7 mW.
 
 10. Open items
 ==============
@@ -737,14 +748,11 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
 
 - The jitter estimate, the reference spur bench, the controller's OpenROAD
   flow and the drawn gated cells are not built.
-- At slow the model's fit gets no fo2 from the divider driven by the
-  oscillator's own buffer, so the model rows, the loop rows, the cocotb cold
-  start at slow and the search fault's judgement stay open there. The divider
-  counts exactly at slow only from 3.9 to 4.3 GHz.
+- The phase-step agreement is missed at every corner, because the pump's
+  charge per compare departs from its DC table (failure log, 3.15 and 5.6).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
-- The pump's up and down currents differ by 10.8% near 1.0 V at slow.
-- The trim-weight fault does not push bw_max_mhz past 10 MHz with the trim
-  codes that the table stores.
 - The controller in the settling run through d_cosim is not in the sign-off
   run.
+- The divider draws 3.3 to 3.45 mA at typical against the plan's 2.3 mA, and
+  the search counter 87 to 101 uA with enable low.

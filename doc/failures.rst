@@ -519,13 +519,15 @@ corrected in the right sense. The reference now steps 35 ns after release and
 the check compares vctrl's slope over the three periods after the step with
 the three before it (-20.6 mV a period at tt and -76.3 mV at fast, loop bench
 in the sign-off run of 88b453e, schematic).
+
 At slow the first divider edge came 1.46 ns after its reference edge, the
 release transient still bent vctrl when the step came, and the same check
 read +3.4 mV a period although the settling run corrected in the right sense
 (loop bench, slow, schematic). The check now reads the settling run, whose loop
 is locked when the reference steps at 600 ns, and compares the slope over the
-three periods after the step with the three before it. On the waveforms of the
-runs above it gives -15.1 mV at tt, -12.2 mV at slow and -25.8 mV at fast.
+three periods after the step with the three before it. The sign-off run of
+3bc709a gives -16.1 mV at tt, -14.0 mV at slow and -25.1 mV at fast (loop
+bench, schematic).
 
 4.6 The settling run stopped with timestep too small
 ----------------------------------------------------
