@@ -727,11 +727,11 @@ divider of the settling run fitted by the model).
 
 The settling run with the controller RTL acting through d_cosim is the bench
 ``loop-controller`` (``make loop-controller``). It takes about 31
-CPU-minutes at typical. In a run at typical made before the divider and pump
-changes of commit 3bc709a (schematic), the loop settled by 400 ns, but lock
-wait saw no lock and
-cal_fail rose near 650 ns, so it is kept outside the sign-off run and stands
-open in section 10.
+CPU-minutes at typical. In its run at typical on commit 3bc709a (schematic
+blocks), the loop settled by 400 ns, but count_clear reached only 0.17 V
+before two of the first four lock windows, so the counter read 241 against
+120 and cal_fail rose. The cause is not traced yet, so the bench is kept
+outside the sign-off run and stands open in section 10.
 
 9. Power
 ========
