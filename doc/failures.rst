@@ -291,7 +291,7 @@ reads 7 ns after the window, and the controller reads 20 ns after it.
 -------------------------------------------------------------------------
 
 The model's divider deck clocks the divider from the oscillator's own buffer,
-and at slow it gave no fo2 edge at all. Cell 1 toggled at half the input, but
+and at slow it gave no fo2 edge at all (model bench at slow, schematic). Cell 1 toggled at half the input, but
 by only 0.08 V, and cell 2 stood still. The hold pairs gave each latch a
 regeneration gain below 1 at ss, 1.14 V and 125 C, so a balanced pair under a
 full clock was a steady state. The divider, release and counter benches had
