@@ -76,8 +76,8 @@ xdivider  fi_p fi_n p3 p2 p1 p0 align fdiv fo2 ib_cml1 ib_cml2 ib_c2c vdd 0 divi
 * PFD and search counter inputs
 xpfd_p    pfd_in    fdiv  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 xpfd_n    pfd_in    fdiv  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
-xcount_p  count_in  fo2   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
-xcount_n  count_in  fo2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u
+xcount_p  count_in  fo2   vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u  $ the search counter's fo2 gates
+xcount_n  count_in  fo2   0    0    sg13_lv_nmos  w=2u    l=0.13u  $ the search counter's fo2 gates
 cw_fdiv   fdiv      0  10f
 
 * ------------------------------------------------------------------------------

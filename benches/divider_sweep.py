@@ -171,8 +171,8 @@ xdivider  out_p out_n p3 p2 p1 p0 align fdiv fo2 cml1 cml2 c2c vdd 0 divider
 * PFD and search counter inputs
 xpfd_p    pfd   fdiv  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 xpfd_n    pfd   fdiv  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
-xcount_p  count fo2   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
-xcount_n  count fo2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u
+xcount_p  count fo2   vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u  $ the search counter's fo2 gates
+xcount_n  count fo2   0    0    sg13_lv_nmos  w=2u    l=0.13u  $ the search counter's fo2 gates
 cw_fdiv   fdiv  0  10f
 
 .option method=trap

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -28,16 +29,13 @@ TSTEP         = 5e-12       # 50 points a cycle at 4.0 GHz
 
 # ten reference cycles on transistors, started in lock
 SHORT_RELEASE = 7.6e-9      # controller's hold and align fall here
-SHORT_STEP    = 42.5e-9     # reference 0.5 ns late from here on
 SHORT_STOP    = SHORT_RELEASE + 12 * TREF
 
-# settling run, controller's sequence from deck sources or from the RTL
-RELEASE       = 20e-9       # hold and align fall, taken on the next reference edge
-RELOCK_HOLD   = 80e-9       # hold and align of a relock, 8 clk100 cycles
+# settling run, controller RTL in d_cosim
 RESET_END     = 12e-9       # rst_n rises
-STEP          = 600e-9      # reference 0.5 ns late from here on, after acquisition from vmid
-RATIO_TIME    = 900e-9      # ratio changes to 21
-STOP          = 1600e-9
+STEP          = 700e-9      # reference 0.5 ns late from here on, after acquisition from vmid
+RATIO_TIME    = 1000e-9     # ratio changes to 21
+STOP          = 1700e-9
 SETTLING_STEP = 100e-12     # largest step away from the reference edges
 
 # whole transistor run, no controller
@@ -75,7 +73,7 @@ def levels(names):
     return "\n".join(text)
 
 
-def compile_controller(folder, search):
+def compile_controller(folder, search, own_counter):
     """Controller and its register writer, compiled for d_cosim."""
     if shutil.which("iverilog") is None:
         raise LoopError("iverilog is not installed")
@@ -84,7 +82,7 @@ def compile_controller(folder, search):
         if not source.exists():
             raise LoopError(f"{source.relative_to(ROOT)} is missing")
     presets = {"BAND20": search["band20"], "BAND21": search["band21"],
-               "TRIM20": search["trim20"], "TRIM21": search["trim21"]}
+               "TRIM20": search["trim20"], "TRIM21": search["trim21"], "OWN_COUNTER": int(own_counter)}
     command = ["iverilog", "-g2012", "-o", "loop_top.vvp", "-s", "loop_top", "-I", str(ROOT / "rtl")]
     command += [f"-Ploop_top.{name}={int(value)}" for name, value in presets.items()]
     done = subprocess.run(command + [str(source) for source in sources], cwd=folder, capture_output=True, text=True)
@@ -176,9 +174,12 @@ vsupply vdd 0 {{vdd}}
 {bits({"band": (search["band20"], 4), "trim": (search["trim20"], 3), "p": (4, 4)})}
 {release("hold_in", release_time)}
 {release("align_in", release_time)}
-vc_count d_count 0 0
-rc_count_enable d_count count_enable 1k
-rc_count_clear  d_count count_clear  1k
+* The search counter stays cleared, as the controller holds it up to the first
+* lock window. With clear low the operating point failed at slow.
+vc_enable d_enable 0 0
+vc_clear  d_clear  0 {{vdd}}
+rc_count_enable d_enable count_enable 1k
+rc_count_clear  d_clear  count_clear  1k
 
 {core_instance()}
 cl_out_p out_p 0 100f
@@ -214,19 +215,32 @@ def band_curve(oscillator, band):
     return ", ".join(f"{vctrl:.4f}, {oscillator.frequency(band, vctrl) / 1e9:.7f}" for vctrl in VCTRL_TABLE)
 
 
-def settling_deck(header, netlist, parameters, search, varactor, vdd):
-    """Transistor PFD, pump, filter, bias, halver, release and counter with the controller,
-    around a behavioural oscillator and divider fitted at this corner."""
+def bridge_models(vdd):
+    """Bridges between the deck and the controller."""
+    return f"""* One threshold: between two thresholds the bridge gives an unknown state, and
+* Icarus takes 0 to x and x to 1 as two rising edges, which clocked the controller twice.
+.model to_digital adc_bridge(in_low={0.5 * vdd:.3f} in_high={0.5 * vdd:.3f} rise_delay=1p fall_delay=1p)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=30p t_fall=30p)"""
+
+
+def settling_deck(header, netlist, parameters, search, varactor, vdd, own_counter):
+    """Transistor PFD, pump, filter, bias, halver and release with the controller, around a
+    behavioural oscillator and divider fitted at this corner. The search counter is either
+    the transistor block or the controller wrapper's own count of fo2."""
     from model.loop import Oscillator
     oscillator = Oscillator(parameters)
     band20, band21 = search["band20"], search["band21"]
     if band20 == band21:
         raise LoopError("the search stored one band for both ratios")
     delay = parameters.divider_delay
-    digital_in = ["d_rst", "d_ratio", "wide", "clk100", *COUNT_BITS]
+    digital_in = ["d_rst", "d_ratio", "wide", "clk100", "fo2", *COUNT_BITS]
     digital_out = ["band3", "band2", "band1", "band0", "p3", "p2", "p1", "p0", "trim2", "trim1", "trim0",
                    "hold_in", "align_in", "count_enable", "count_clear", "locked", "cal_fail"]
     bridges = "\n".join(f"r_{name:12s} a_{name:12s} {name:12s} 1k" for name in digital_out)
+    if own_counter:
+        counter = "\n".join(f"vc_{name:8s} {name:8s} 0 0" for name in COUNT_BITS)
+    else:
+        counter = f"xcounter fo2 count_enable count_clear {' '.join(COUNT_BITS)} vdd 0 search_counter"
     return f"""settling run, behavioural oscillator and divider, controller in d_cosim
 .include {header}
 .include {netlist}
@@ -244,7 +258,7 @@ xpfd    ref_in fdiv hold count_clear up upb dn dnb wide vdd 0 pfd
 xcp      up upb dn dnb trim2 trim1 trim0 hold iref_cp vmid out c1 vdd 0 cp
 xfilter  out c1 vctrl 0 loop_filter
 xrefdiv  ref_in clk100 vdd 0 ref_div2
-xcounter fo2 count_enable count_clear {" ".join(COUNT_BITS)} vdd 0 search_counter
+{counter}
 
 * bias loads of the oscillator and divider
 xl_vco  ibias_vco  ibias_vco  0 0 sg13_lv_nmos w=2.4u l=0.5u ng=2
@@ -258,8 +272,7 @@ xl_c2c  ibias_c2c  ibias_c2c  0 0 sg13_lv_nmos w=2.4u l=0.5u ng=2
 
 * ------------------------------------------------------------------ controller
 .model controller d_cosim simulation="ivlng" sim_args=["loop_top.vvp"] delay=10p
-.model to_digital adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=1p fall_delay=1p)
-.model to_analog  dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=30p t_fall=30p)
+{bridge_models(vdd)}
 aread       [{" ".join(digital_in)}] [{" ".join("g_" + name for name in digital_in)}] to_digital
 acontroller [{" ".join("g_" + name for name in digital_in)}] [{" ".join("g_" + name for name in digital_out)}] controller
 adrive      [{" ".join("g_" + name for name in digital_out)}] [{" ".join("a_" + name for name in digital_out)}] to_analog
@@ -308,52 +321,6 @@ wrdata settling.txt v(fdiv) v(ref_in) v(vctrl) v(hold) v(align) v(fo2phase) v(ba
 .endc
 .end
 """
-
-
-def sequence_sources(search):
-    """The controller's preset start and ratio-change relock as deck sources through 1 kohm:
-    release, then at RATIO_TIME the stored band and trim of ratio 21, p0 set, and hold and
-    align for RELOCK_HOLD."""
-    change, back = RATIO_TIME + 0.5e-9, RATIO_TIME + 0.5e-9 + RELOCK_HOLD
-    lines = []
-
-    def source(name, points):
-        text = " ".join(f"{time:.4e} {{{level}*vdd}}" for time, level in points)
-        lines.append(f"vc_{name:8s} d_{name} 0 pwl {text}\nrc_{name:8s} d_{name} {name} 1k")
-
-    for name in ("hold_in", "align_in"):
-        source(name, [(0, 1), (RELEASE, 1), (RELEASE + EDGE, 0), (change, 0), (change + EDGE, 1), (back, 1), (back + EDGE, 0)])
-    for group, width, before, after in (("band", 4, search["band20"], search["band21"]),
-                                        ("trim", 3, search["trim20"], search["trim21"]),
-                                        ("p", 4, 4, 5)):
-        for bit in reversed(range(width)):
-            first, second = (before >> bit) & 1, (after >> bit) & 1
-            source(f"{group}{bit}", [(0, first), (change, first), (change + EDGE, second)])
-    return "\n".join(lines)
-
-
-def source_settling_deck(header, netlist, parameters, search, varactor, vdd):
-    """Transistor PFD, pump, filter, bias, halver and release around a behavioural
-    oscillator and divider fitted at this corner, with the controller's sequence from
-    deck sources. The search counter is left out, because nothing reads it here."""
-    text = settling_deck(header, netlist, parameters, search, varactor, vdd)
-    begin, end = text.index("* ------------------------------------------------------------------ controller"), \
-        text.index("* ------------------------------------------------------------------ behavioural oscillator")
-    controls = f"""* ------------------------------------------------------------------ controller's sequence
-{sequence_sources(search)}
-vc_count d_count 0 0
-rc_count_clear d_count count_clear 1k
-
-"""
-    text = text[:begin] + controls + text[end:]
-    text = text.replace("settling run, behavioural oscillator and divider, controller in d_cosim",
-                        "settling run, behavioural oscillator and divider, sequence from sources")
-    text = re.sub(r"(?m)^xcounter .*\n", "", text)
-    text = re.sub(r"(?m)^vc_d_rst .*\n|^vc_d_ratio .*\n", "", text)
-    text = text.replace("v(locked) v(cal_fail)", "")
-    undriven = COUNT_BITS + ["count_enable", "locked", "cal_fail"]
-    text = re.sub(rf"(?m)^cw_({'|'.join(undriven)})\s.*\n", "", text)
-    return text
 
 
 # ------------------------------------------------------------------ ten-cycle figures
@@ -514,7 +481,7 @@ def whole_run(header, netlist, folder, search, parameters, stop=None):
 def ten_cycles(header, netlist, folder, search):
     """Ten reference cycles on transistors, started in lock. The controller is not in this run,
     so power_mw leaves out its share."""
-    ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, SHORT_STEP, SHORT_STOP))
+    ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, math.inf, SHORT_STOP))
     table = measure.read_table(folder / "transistor.txt", ["v(fdiv)", "v(ref_in)", "supply_power", "v(xcore.vctrl)", "vco_out", "v(xcore.align)"])
     power = -measure.average(table["time"], table["supply_power"], SHORT_STOP - 4 * TREF, SHORT_STOP)
     figures = {"power_mw": power * 1e3}
@@ -530,17 +497,13 @@ def ten_cycles(header, netlist, folder, search):
     return figures
 
 
-def settling(header, netlist, folder, search, parameters, varactor, vdd, controller=False):
-    """Settling run, with the controller's sequence from sources or from the RTL in d_cosim,
-    and the same run on the model."""
+def settling(header, netlist, folder, search, parameters, varactor, vdd, own_counter=True):
+    """Settling run with the controller RTL in d_cosim, and the same run on the model."""
     names = ["v(fdiv)", "v(ref_in)", "v(vctrl)", "v(hold)", "v(align)", "v(fo2phase)", "v(p0)"]
     names += [f"v(band{bit})" for bit in range(4)] + [f"v(trim{bit})" for bit in range(3)]
-    if controller:
-        compile_controller(folder, search)
-        ngspice(folder, "settling", settling_deck(header, netlist, parameters, search, varactor, vdd))
-        names += ["v(locked)", "v(cal_fail)"]
-    else:
-        ngspice(folder, "settling", source_settling_deck(header, netlist, parameters, search, varactor, vdd))
+    names += ["v(locked)", "v(cal_fail)"]
+    compile_controller(folder, search, own_counter)
+    ngspice(folder, "settling", settling_deck(header, netlist, parameters, search, varactor, vdd, own_counter))
     table = measure.read_table(folder / "settling.txt", names)
     end = table["time"][-1]
     transistor = settling_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), end)
@@ -553,9 +516,8 @@ def settling(header, netlist, folder, search, parameters, varactor, vdd, control
         figures |= correction(table, STEP, STEP + 4 * TREF, "v(vctrl)")
     except (LoopError, measure.MeasureError) as error:
         print(f"loop: settling run: {error}", file=sys.stderr)
-    if controller:
-        figures["locked"] = 1.0 if table["v(locked)"][-1] > 0.6 else 0.0
-        figures["cal_fail"] = 1.0 if table["v(cal_fail)"][-1] > 0.6 else 0.0
+    figures["locked"] = 1.0 if table["v(locked)"][-1] > 0.6 else 0.0
+    figures["cal_fail"] = 1.0 if table["v(cal_fail)"][-1] > 0.6 else 0.0
     return figures | {f"model_{name}": value for name, value in model.items()}
 
 
@@ -566,7 +528,7 @@ def main(arguments=None):
     parser.add_argument("--model-only", action="store_true", help="block benches and the model alone")
     parser.add_argument("--whole", action="store_true", help="the whole run on transistors")
     parser.add_argument("--stop", type=float, help="end of a whole transistor run in s, for a CPU-time slice")
-    parser.add_argument("--controller", action="store_true", help="settling run with the controller RTL in d_cosim")
+    parser.add_argument("--counter", action="store_true", help="settling run with the transistor search counter")
     options = parser.parse_args(arguments)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -589,11 +551,17 @@ def main(arguments=None):
             if options.whole or options.stop:
                 figures |= whole_run(header, netlist, folder, search, parameters, options.stop)
             else:
-                figures |= ten_cycles(header, netlist, folder, search)
                 if "varactor_node_pf" not in run.figures:
                     raise LoopError("the model bench gave no varactor_node_pf")
                 varactor = run.figures["varactor_node_pf"] * 1e-12
-                figures |= settling(header, netlist, folder, search, parameters, varactor, vdd, options.controller)
+
+                # two single-threaded ngspice runs side by side
+                with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                    short = pool.submit(ten_cycles, header, netlist, folder, search)
+                    settled = pool.submit(settling, header, netlist, folder, search, parameters, varactor, vdd,
+                                          not options.counter)
+                    figures |= short.result()
+                    figures |= settled.result()
                 figures |= agreement(figures)
     except (LoopError, measure.MeasureError) as error:
         report(figures)

@@ -19,6 +19,7 @@ EDGE     = 50e-12      # reference and control edges
 FIRST    = 0.25e-9     # first reference edge, loads hold and align high
 RELEASE  = 10.25e-9    # release edge, after the divider's start-up at slow
 PHASES   = 8           # release phases over one fo2 period
+REFINE   = 4           # halvings of the phase step at the wrap of each ratio
 RATIOS   = (20, 21)
 SWING    = 0.2         # buffer output, V peak on each side
 RSOURCE  = 200         # buffer load resistor
@@ -69,6 +70,44 @@ def first_edge(reference, divider, release, ratio, frequency, edges=EDGES):
     if len(periods) > 1:
         figures["next_period_error"] = max(abs(error) for error in periods[1:])
     return figures
+
+
+def wrap(fractions, firsts):
+    """Neighbouring release phases, in order, between which the first edge jumps to the next fo2 edge."""
+    if len(fractions) < 2 or len(fractions) != len(firsts):
+        raise ReleaseError("too few release phases to find the wrap")
+    order = numpy.argsort(fractions)
+    fractions = numpy.asarray(fractions, dtype=float)[order]
+    firsts = numpy.asarray(firsts, dtype=float)[order]
+    steps = numpy.append(firsts[1:] - firsts[:-1], firsts[0] - firsts[-1])
+    jump = int(numpy.argmax(steps))
+    if steps[jump] <= 0:
+        raise ReleaseError("the first edge never moves to the next fo2 edge over the release phases")
+    after = fractions[jump + 1] if jump + 1 < fractions.size else fractions[0] + 1
+    return (fractions[jump], firsts[jump]), (after, firsts[(jump + 1) % fractions.size])
+
+
+def late_branch(fraction, first, early, period):
+    """True when a case took the next fo2 edge after the early case of the wrap.
+
+    A later release moves the first edge earlier by the same time until it
+    misses its fo2 edge, so the early branch lies on one line through the early
+    case and the late branch one fo2 period above it."""
+    early_fraction, early_first = early
+    line = early_first - (fraction - early_fraction) * period
+    return first - line > period / 2
+
+
+def refine(measure, early, late, period, steps):
+    """Halve the phase step at the wrap, measure(fraction) giving the first edge in ns."""
+    for _ in range(steps):
+        fraction = (early[0] + late[0]) / 2
+        first = measure(fraction)
+        if late_branch(fraction, first, early, period):
+            late = (fraction, first)
+        else:
+            early = (fraction, first)
+    return early, late
 
 
 def worst(cases):
@@ -165,11 +204,9 @@ wrdata {table} v(ref) v(fdiv) v(hold) v(align)
 """
 
 
-def run_case(folder, header, netlist, ratio, phase):
+def run_case(folder, header, netlist, ratio, fraction, name, edges=EDGES):
     frequency = ratio / TREF
-    shift = phase / PHASES * 4 / frequency
-    edges = LONG if phase == 0 else EDGES
-    name = f"release{ratio}_{phase}"
+    shift = fraction * 4 / frequency
     (folder / f"{name}.sp").write_text(deck(header, netlist, ratio, shift, edges, f"{name}.txt"))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -204,6 +241,7 @@ def case_figures(path, release, ratio, edges):
 def main():
     parser = argparse.ArgumentParser(description="first divider edge after the release of align")
     parser.add_argument("--phases", type=int, default=PHASES)
+    parser.add_argument("--refine", type=int, default=REFINE)
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ.get("SIGNOFF_HEADER")
@@ -214,12 +252,25 @@ def main():
 
     cases = []
     for ratio in RATIOS:
-        for phase in range(arguments.phases):
-            case = run_case(folder, header, netlist, ratio, phase)
-            print(f"ratio {ratio} phase {phase}: first {case['first_ns']:.3f} ns, "
+        fo2_period = 4 / (ratio / TREF) * 1e9
+
+        def one(fraction, edges=EDGES):
+            case = run_case(folder, header, netlist, ratio, fraction, f"release{ratio}_{fraction:.4f}", edges)
+            print(f"ratio {ratio} phase {fraction * arguments.phases:.3f}: first {case['first_ns']:.3f} ns, "
                   f"hold {case['hold_ns']:.3f} ns, align {case['align_ns']:.3f} ns, "
                   f"first period error {case['first_period_error']}", flush=True)
             cases.append(case)
+            return case["first_ns"]
+
+        # uniform phases
+        fractions = [phase / arguments.phases for phase in range(arguments.phases)]
+        firsts = [one(fraction, LONG if fraction == 0 else EDGES) for fraction in fractions]
+
+        # wrap
+        # The earliest and latest first edges sit on either side of the phase
+        # where the start flop moves on to the next fo2 edge, so a uniform sweep
+        # alone misses both by up to one phase step.
+        refine(one, *wrap(fractions, firsts), fo2_period, arguments.refine)
 
     figures = worst(cases)
     figures["hold_align_skew_ps"] = max(abs(case["hold_ns"] - case["align_ns"]) for case in cases) * 1e3

@@ -14,10 +14,15 @@ coeur-lock search counter, exact count of fo2 in a window, overflow and clear
 .param swing    = 0.2        $ V peak on each side, buffer output into 200 ohm
 .param rsource  = 200        $ buffer load resistor
 .param wrapping = 0          $ 1 feeds the counter from the bench clock instead of the divider
+.param preset   = 0          $ 1 keeps the start state of 1020, 0 clears at the start
 .param fclock   = 1.2e9      $ Hz, bench clock, the top of fo2
 .param open     = 3n         $ enable rises
 .param close    = 23n        $ enable falls, 2 clk100 cycles later
 .param clear_at = 30.5n      $ clear pulse of 1 ns
+.param train    = 0          $ 1 drives enable from the window train instead
+.param period   = 2.515n     $ window train, 3 clock periods and a phase step
+.param width    = 1.567n     $ window train, 2 clock periods less one edge
+.param windows  = 56         $ window train, steps over a whole clock period
 
 * supplies
 vdd     vdd   0  {vdd}
@@ -58,10 +63,14 @@ rsel_clock  clock    fo2  {1k+1e9*(1-wrapping)}
 * counter under test
 * ------------------------------------------------------------------------------
 * enable and clear from clk100 logic, 100 ps edges behind 1 kohm
+* The window train moves both enable edges by one phase step against fo2 in
+* every window, so that one run opens and closes the gate at every phase.
 venable  enable_src  0  pwl(0 0 {open} 0 {open+0.1n} {vdd} {close} {vdd} {close+0.1n} 0)
-vclear   clear_src   0  pwl(0 {vdd*(1-wrapping)} 1.5n {vdd*(1-wrapping)} 1.6n 0
+vtrain   train_src   0  pulse(0 {vdd*train} {open} 0.1n 0.1n {width} {period} {windows})
+vclear   clear_src   0  pwl(0 {vdd*(1-preset)} 1.5n {vdd*(1-preset)} 1.6n 0
 +                          {clear_at} 0 {clear_at+0.1n} {vdd} {clear_at+1n} {vdd} {clear_at+1.1n} 0)
-renable  enable_src  enable  1k
+renable  enable_src  enable  {1k+1e9*train}
+rtrain   train_src   enable  {1k+1e9*(1-train)}
 rclear   clear_src   clear   1k
 
 xcounter  fo2 enable clear count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
@@ -112,10 +121,10 @@ cw_count10  count10  0  10f
 * ------------------------------------------------------------------------------
 * The counter is preset to 1020 for the
 * overflow run, each master to the level that its clock shows (d while the
-* clock is low, q while it is high) and each slave to NOT q. The divider runs
-* start in clear.
-.ic v(xcounter.xsample.a)=0      v(xcounter.xsample.b)=1.2
-.ic v(xcounter.xbit0.a)=0        v(xcounter.xbit0.b)=1.2
+* clock is low, q while it is high) and each slave to NOT q. The enable path
+* starts closed. The other runs start in clear.
+.ic v(xcounter.held)=0           v(xcounter.sampled)=0        v(xcounter.window)=0
+.ic v(xcounter.xbit0.a)=1.2      v(xcounter.xbit0.b)=1.2
 .ic v(xcounter.xbit1.a)=0        v(xcounter.xbit1.b)=1.2
 .ic v(xcounter.xbit2.a)=1.2      v(xcounter.xbit2.b)=0
 .ic v(xcounter.xbit3.a)=0        v(xcounter.xbit3.b)=0
@@ -134,16 +143,31 @@ cw_count10  count10  0  10f
 * ------------------------------------------------------------------------------
 .control
 
-* cases: divider at 4.0 and 4.8 GHz, then the bench clock from 1020
-compose frequencies values 4.0e9 4.8e9 1.2e9
-compose opens       values 3e-9    3e-9    3e-9
-compose closes      values 23e-9   23e-9   23e-9
-compose holds       values 7e-9    7e-9    20e-9
-compose clears      values 30.5e-9 30.5e-9 44e-9
-compose presets     values 0       0       1020
-compose points      values 20      20      50
-let counted  = 0*vector(3)
-let readings = 0*vector(3)
+* ------------------------------------------------------------------ cases
+* divider at 4.0 and 4.8 GHz, the bench clock from 1020, then the bench clock
+* under a train of 56 windows that steps 15 ps a window over a whole period
+let fclock = 1.2e9
+let windows = 56
+let phase_step = 15e-12
+let train_period = 3/fclock + phase_step
+let train_width = 2/fclock - 0.1e-9
+let cases = 4
+compose frequencies values 4.0e9   4.8e9   1.2e9   1.2e9
+compose sources     values 0       0       1       1
+compose trains      values 0       0       0       1
+compose presets     values 0       0       1020    0
+compose opens       values 3e-9    3e-9    3e-9    3e-9
+compose closes      values 23e-9   23e-9   23e-9   0
+compose holds       values 7e-9    7e-9    20e-9   8e-9
+compose points      values 20      20      50      40
+let closes[3] = opens[3] + (windows - 1)*train_period + train_width + 0.1e-9
+let clears = closes + holds + 1e-9
+let clears[0] = 30.5e-9
+let clears[1] = 30.5e-9
+let clears[2] = 44e-9
+
+let counted  = 0*vector(cases)
+let readings = 0*vector(cases)
 let worst    = 0
 let overflow_ok   = 0
 let i_count_ua    = 0
@@ -151,15 +175,22 @@ let i_idle_ua     = 0
 let wrap_delay_ns = 0
 
 let case = 0
-while case lt 3
+while case lt cases
   let frequency = frequencies[case]
+  let source = sources[case]
+  let keep = presets[case] gt 0
   let window_open = opens[case]
   let window_close = closes[case]
   let clear_time = clears[case]
   let hold_time = holds[case]
   let preset = presets[case]
-  let wrap = case gt 1
-  alterparam wrapping = $&wrap
+  let train_on = trains[case]
+  alterparam wrapping = $&source
+  alterparam preset = $&keep
+  alterparam train = $&train_on
+  alterparam period = $&train_period
+  alterparam width = $&train_width
+  alterparam windows = $&windows
   alterparam fin = $&frequency
   alterparam open = $&window_open
   alterparam close = $&window_close
@@ -173,7 +204,7 @@ while case lt 3
 
   * ------------------------------------------------------------------ edges in the window
   * fo2 rising edges at sample resolution where the resampled enable is high
-  * just before the edge, which is when the first stage takes it
+  * just before the edge, which is when the gate latch takes it
   let samples = length(time)
   let fo2_high = v(fo2) gt half
   let fo2_rise = (fo2_high[1,samples-1] - fo2_high[0,samples-2]) gt 0.5
@@ -187,8 +218,26 @@ while case lt 3
   else
     let expected = (window_close - window_open)*frequency
   end
+  if train_on gt 0
+    let expected = 2*windows
+  end
   if edges lt expected/2
     let error = 99
+  end
+
+  * ------------------------------------------------------------------ gated clock
+  * Every pulse of the first stage's clock must cross both a quarter and
+  * three quarters of the supply, once for each edge in the window. A runt
+  * or a pulse outside the window shows as a difference.
+  let clock_low = v(xcounter.clock) gt 0.5*half
+  let clock_high = v(xcounter.clock) gt 1.5*half
+  let rises_low = floor(mean((clock_low[1,samples-1] - clock_low[0,samples-2]) gt 0.5)*(samples-1) + 0.5)
+  let rises_high = floor(mean((clock_high[1,samples-1] - clock_high[0,samples-2]) gt 0.5)*(samples-1) + 0.5)
+  if abs(rises_low - edges) gt error
+    let error = abs(rises_low - edges)
+  end
+  if abs(rises_high - edges) gt error
+    let error = abs(rises_high - edges)
   end
 
   * ------------------------------------------------------------------ readings
@@ -280,6 +329,10 @@ let value = readings[1]
 echo read_f48 = $&value
 let value = readings[2]
 echo read_wrap = $&value
+let value = counted[3]
+echo counted_train = $&value
+let value = readings[3]
+echo read_train = $&value
 echo count_error = $&worst
 echo overflow_ok = $&overflow_ok
 echo wrap_delay_ns = $&wrap_delay_ns

@@ -35,19 +35,19 @@ xm_park2  master rst    vss    vss  sg13_lv_nmos  w=1u    l=0.13u           $ pa
 
 * slave, transparent while ck is high, q forced low by rst
 xs_up1    sx     master vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ 2x the nmos for equal edges
-xs_clk1   sx     ck     smid1  vss  sg13_lv_nmos  w=1.2u  l=0.13u           $ stacked pair
-xs_down1  smid1  master vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u           $ stacked pair
+xs_clk1   sx     ck     smid1  vss  sg13_lv_nmos  w=2u    l=0.13u           $ stacked pair, clock to fdiv is in the first edge
+xs_down1  smid1  master vss    vss  sg13_lv_nmos  w=2u    l=0.13u           $ stacked pair, clock to fdiv is in the first edge
 xs_park1  sx     rst_b  vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.13u           $ parks sx high
-xs_up2    slave  sx     vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2     $ one inverter input
+xs_up2    slave  sx     vdd    vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2     $ rising slave is the fdiv edge
 xs_clk2   slave  ck     smid2  vss  sg13_lv_nmos  w=1.2u  l=0.13u           $ stacked pair
 xs_down2  smid2  sx     vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u           $ stacked pair
 xs_park2  slave  rst    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u           $ parks slave low
 
 * output buffer
-xbuf1_p  slave_b  slave    vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u          $ fanout 3 to the next stage
-xbuf1_n  slave_b  slave    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u          $ fanout 3 to the next stage
-xbuf2_p  q        slave_b  vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2    $ 10 fF wire and the PFD input
-xbuf2_n  q        slave_b  vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u          $ 10 fF wire and the PFD input
+xbuf1_p  slave_b  slave    vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2    $ taper 2.5 to the output inverter
+xbuf1_n  slave_b  slave    vss  vss  sg13_lv_nmos  w=1u    l=0.13u          $ taper 2.5 to the output inverter
+xbuf2_p  q        slave_b  vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u  ng=2    $ 10 fF wire and the PFD input
+xbuf2_n  q        slave_b  vss  vss  sg13_lv_nmos  w=2.5u  l=0.13u          $ 10 fF wire and the PFD input
 
 * estimated wire load
 cw_rst_b    rst_b    vss  2f

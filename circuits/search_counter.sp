@@ -2,9 +2,10 @@
 * search_counter.sp  fo2 edge counter for the band search
 * ==============================================================================
 
-* Static master-slave flops are used instead of TSPC because the upper bits
+* The counting stages are static master-slave flops because the upper bits
 * stand still for up to 0.5 us inside a window and the count is read 20 ns
-* after it. A TSPC node would float for that long at 125 C.
+* after it. A TSPC node would float for that long at 125 C. The enable path
+* uses TSPC latches on fo2 itself, which hold for half an fo2 period only.
 
 * ------------------------------------------------------------------------------
 * flop, rising edge, q cleared while clear is high
@@ -63,34 +64,57 @@ cw_s_mid  s_mid  vss  2f
 .subckt search_counter fo2 enable clear count10 count9 count8 count7 count6
 + count5 count4 count3 count2 count1 count0 vdd vss
 
-* fo2 input
-xin_p     fo2_b    fo2      vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u        $ one gate pair, fo2 also clocks cell 3
-xin_n     fo2_b    fo2      vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u        $ one gate pair, fo2 also clocks cell 3
-xbuf_p    fo2_buf  fo2_b    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u        $ two flop clock inputs, one doubled
-xbuf_n    fo2_buf  fo2_b    vss   vss  sg13_lv_nmos  w=1u    l=0.13u        $ two flop clock inputs, one doubled
-
 * clear buffer
 xclr1_p   clear_b  clear    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u        $ eleven NAND inputs and xclr2
 xclr1_n   clear_b  clear    vss   vss  sg13_lv_nmos  w=1u    l=0.13u        $ eleven NAND inputs and xclr2
 xclr2_p   clear_i  clear_b  vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ eleven NOR inputs, 24 um of gate
 xclr2_n   clear_i  clear_b  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ eleven NOR inputs, 24 um of gate
 
-* enable resampled by fo2
-* The first stage is clocked by every fo2 edge and toggles only while sampled
-* is high. sampled changes just after a rising edge and is steady a whole
-* period later, so the count clock is never gated and a metastable sample has
-* a period to settle.
-xsample   enable  fo2_buf  vss  vdd  sampled  sampled_b  vdd  vss  search_counter_flop
+* enable resampled on the rising fo2 edge
+* TSPC latches clocked by fo2 alone, so that no node of the enable path
+* toggles while enable stands still (Yuan and Svensson, "High-speed CMOS
+* circuit technique"). sampled changes just after a rising edge and the gate
+* latch takes it while fo2 is low, so a late sample has half a period to
+* settle and the gate never changes while fo2 is high.
+xen1_pc   mid1       fo2        vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  $ stacked pair, 2 fF and one gate pair
+xen1_pd   enable_b   enable     mid1   vdd  sg13_lv_pmos  w=1u    l=0.13u  $ stacked pair, 2 fF and one gate pair
+xen1_nd   enable_b   enable     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ 2 fF and one gate pair
+xen2_pc   mid2       fo2        vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  $ as xen1
+xen2_pd   held       enable_b   mid2   vdd  sg13_lv_pmos  w=1u    l=0.13u  $ as xen1
+xen2_nd   held       enable_b   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ as xen1
+xen3_pd   sampled_b  held       vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.13u  $ 2 fF and one gate pair
+xen3_nd   sampled_b  held       mid3   vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ stacked pair, 2 fF and one gate pair
+xen3_nc   mid3       fo2        vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ stacked pair, 2 fF and one gate pair
+xen4_pd   sampled    sampled_b  vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.13u  $ as xen3
+xen4_nd   sampled    sampled_b  mid4   vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ as xen3
+xen4_nc   mid4       fo2        vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ as xen3
 
-* first stage data, qb0 while counting and q0 while idle
-xmux_n1   d0  sampled    qb0  vss  sg13_lv_nmos  w=0.5u  l=0.13u          $ minimum pair, one transfer gate load
-xmux_p1   d0  sampled_b  qb0  vdd  sg13_lv_pmos  w=0.5u  l=0.13u          $ minimum pair, one transfer gate load
-xmux_n2   d0  sampled_b  q0   vss  sg13_lv_nmos  w=0.5u  l=0.13u          $ minimum pair, one transfer gate load
-xmux_p2   d0  sampled    q0   vdd  sg13_lv_pmos  w=0.5u  l=0.13u          $ minimum pair, one transfer gate load
+* clock gate latch, transparent while fo2 is low
+xgt1_pc   mid5       fo2        vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  $ as xen1
+xgt1_pd   window_b   sampled    mid5   vdd  sg13_lv_pmos  w=1u    l=0.13u  $ as xen1
+xgt1_nd   window_b   sampled    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ as xen1
+xgt2_pc   mid6       fo2        vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  $ as xen1
+xgt2_pd   window     window_b   mid6   vdd  sg13_lv_pmos  w=1u    l=0.13u  $ as xen1
+xgt2_nd   window     window_b   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ as xen1
+
+* The gate reaches the NAND two inverters after the latch, so that it rises
+* only once fo2 has fallen through the NMOS threshold.
+xgd1_p    gate_b     window     vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.13u  $ delay, one gate pair
+xgd1_n    gate_b     window     vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u  $ delay, one gate pair
+xgd2_p    gate       gate_b     vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.13u  $ delay, one NAND input
+xgd2_n    gate       gate_b     vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u  $ delay, one NAND input
+
+* gated clock of the first stage
+xck_pf    clock_b    fo2        vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  $ 2 fF and one inverter
+xck_pg    clock_b    gate       vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  $ 2 fF and one inverter
+xck_ng    clock_b    gate       mid7   vss  sg13_lv_nmos  w=1u    l=0.13u  $ stacked pair, 2 fF and one inverter
+xck_nf    mid7       fo2        vss    vss  sg13_lv_nmos  w=1u    l=0.13u  $ stacked pair, 2 fF and one inverter
+xck_p     clock      clock_b    vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u  $ doubled first stage clock input
+xck_n     clock      clock_b    vss    vss  sg13_lv_nmos  w=1u    l=0.13u  $ doubled first stage clock input
 
 * ripple stages, each clocked by the falling q of the one below
 * The first stage is doubled for margin at 1.2 GHz at slow.
-xbit0   d0   fo2_buf clear_i  clear_b  q0  qb0  vdd  vss  search_counter_flop  scale=2
+xbit0   qb0  clock   clear_i  clear_b  q0  qb0  vdd  vss  search_counter_flop  scale=2
 xbit1   qb1  qb0     clear_i  clear_b  q1  qb1  vdd  vss  search_counter_flop
 xbit2   qb2  qb1     clear_i  clear_b  q2  qb2  vdd  vss  search_counter_flop
 xbit3   qb3  qb2     clear_i  clear_b  q3  qb3  vdd  vss  search_counter_flop
@@ -129,13 +153,25 @@ xout10_p  count10  qb10  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u          $ as x
 xout10_n  count10  qb10  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u          $ as xout0
 
 * estimated wire load
-cw_fo2_b     fo2_b     vss  2f
-cw_fo2_buf   fo2_buf   vss  2f
 cw_clear_b   clear_b   vss  2f
 cw_clear_i   clear_i   vss  2f
-cw_sampled   sampled   vss  2f
+cw_mid1      mid1      vss  2f
+cw_mid2      mid2      vss  2f
+cw_mid3      mid3      vss  2f
+cw_mid4      mid4      vss  2f
+cw_mid5      mid5      vss  2f
+cw_mid6      mid6      vss  2f
+cw_mid7      mid7      vss  2f
+cw_enable_b  enable_b  vss  2f
+cw_held      held      vss  2f
 cw_sampled_b sampled_b vss  2f
-cw_d0        d0        vss  2f
+cw_sampled   sampled   vss  2f
+cw_window_b  window_b  vss  2f
+cw_window    window    vss  2f
+cw_gate_b    gate_b    vss  2f
+cw_gate      gate      vss  2f
+cw_clock_b   clock_b   vss  2f
+cw_clock     clock     vss  2f
 cw_q0        q0        vss  2f
 cw_q1        q1        vss  2f
 cw_q2        q2        vss  2f

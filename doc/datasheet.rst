@@ -429,8 +429,9 @@ over eight phases of fo2 at both ratios (sign-off run above, schematic).
 ------------------
 
 The search counter is a ripple counter of static master-slave flops with an
-asynchronous clear. Enable is resampled on the rising fo2 edge and selects the
-first stage's data, so only whole fo2 periods count. count10 sets when the
+asynchronous clear. Enable is resampled on the rising fo2 edge and gates the
+first stage's clock through a latch that is transparent while fo2 is low, so
+only whole fo2 periods count and nothing toggles while enable is low. count10 sets when the
 10-bit count wraps and holds until clear. The bench counts the real fo2 of
 the transistor divider at 4.0 and 4.8 GHz in a 20 ns window, and a 1.2 GHz
 bench clock across the wrap (sign-off run above, schematic).
@@ -653,21 +654,32 @@ model's band search in the same run.
 
 1. Ten reference cycles on transistors alone. The whole pll_core starts at
    the model's lock voltage and is released on the reference edge after
-   7.6 ns, and the reference is 0.5 ns late from 42.5 ns. The run gives the
+   7.6 ns, with the search counter held cleared. The run gives the
    oscillator cycles in each divider period (count_error), the first divider
    edge less its own reference edge (divider_first_ns) and the supply power
    over the last four cycles. Each period's count takes whichever sense of
    oscillator edge lies farther from every divider edge.
 2. The settling run. The PFD, pump, filter, bias, ref_div2 and release_tspc
    are transistors, and the oscillator and divider are behavioural, fitted by
-   the model at the same corner. The controller's preset start and its relock
-   after a ratio change are driven by deck sources through 1 kohm: release at
-   20 ns from vmid, the reference 0.5 ns late from 600 ns, and at 900 ns the
-   stored band and trim of ratio 21 with 80 ns of hold and align. The run ends
-   at 1.6 us, and the same controls on the same reference edges are replayed
-   on the model for the agreement rows. The change of vctrl's slope over the
-   three periods after the late reference (correction_ok) is read here,
-   where the loop is locked when the reference steps.
+   the model at the same corner. The controller RTL acts through d_cosim
+   (Icarus). A register writer beside it loads the model's band and trim
+   codes, a lock window of 12 cycles and CTRL with enable and preset. The
+   controller releases hold and align at about 178 ns from vmid, the
+   reference is 0.5 ns late from 700 ns, and at 1.0 us CTRL's ratio changes
+   to 21, so the controller loads the stored band and trim of ratio 21, holds
+   and aligns for 8 cycles and waits for lock again. The run ends at 1.7 us
+   and gives locked and cal_fail at its end. The same controls on the same
+   reference edges are replayed on the model for the agreement rows. The
+   change of vctrl's slope over the three periods after the late reference
+   (correction_ok) is read here, where the loop is locked when the reference
+   steps.
+
+The two runs go side by side, each on one thread. In the settling run the
+controller's windows are counted by a behavioural copy of search_counter
+beside the controller, because the transistor counter took more CPU time
+than the rest of the run (215 against 63 CPU-s for a 150 ns slice of the
+settling deck at typical, each run once by hand outside the bench). The bench loop-counter (``make loop-counter``) runs the same with
+the transistor counter, outside the sign-off run.
 
 The loop bench gives the following figures (sign-off run above; the ten-cycle
 run and the settling run are schematic with the behavioural oscillator and

@@ -319,6 +319,30 @@ mod2 168 ps ahead of fo2. The divider counts exactly at every corner for
 0.11 mA more at tt. A faster cml2cmos (300 uA) gained only 12 ps and lowered
 the fo2 duty, so it was not kept.
 
+2.24 The search counter's first stage clocked while enable was low
+-------------------------------------------------------------------
+
+The search counter resampled enable on the rising fo2 edge and selected the
+first stage's data, so the first stage and its fo2 buffer ran at fo2 whatever
+enable was. With enable low and a 1.2 GHz clock it drew 93 uA at tt, 87 uA at
+slow and 101 uA at fast (search_counter bench, schematic). The first stage
+now has a gated clock fed by TSPC latches clocked by fo2 alone and a gate
+latch that is transparent while fo2 is low, so the gate changes only after
+fo2 has fallen. With enable low no node of the enable path or the counting
+stages toggles, and the idle current is 0.55, 0.53 and 0.62 uA. The count
+stays exact, also under 56 windows that step enable by 15 ps against fo2 over
+a whole period (search_counter bench, schematic).
+
+2.25 The gated counter left the loop's operating point without a solution
+--------------------------------------------------------------------------
+
+With the gated search counter in pll_core, the ten-cycle transistor run at
+slow stopped in its operating point with "timestep too small" (loop bench,
+schematic). The same deck with the earlier counter converged, and so did the
+gated one once count_clear was held high, which the deck now does, as the
+controller holds it up to the first lock window. The cause inside the
+counter was not traced further.
+
 3. Phase detector, pump and bias
 ================================
 
@@ -568,6 +592,20 @@ lost at its end (loop bench, slow, schematic). The divider had divided by 20.
 The count now takes whichever sense of oscillator edge lies farther from
 every divider edge, as the divider bench does, and the same run reads 20 in
 every period.
+
+4.10 An unknown state between the bridge thresholds clocked the controller twice
+---------------------------------------------------------------------------------
+
+In the settling run with the controller in d_cosim at typical, the 24-cycle
+lock windows lasted 120 ns, and count_clear rose for only 40 ps before two of
+the first four windows. The counter read about 120 against a target of 240,
+or 241 where a clear was lost, and cal_fail rose. The analog to digital bridge
+had thresholds at 0.4 and 0.6 of vdd and gave an unknown state between them.
+Icarus takes both 0 to x and x to 1 as rising edges, so every clk100 edge
+clocked the controller twice. The bridge now has one threshold at half of
+vdd, and a test counts ten slow clock edges through it as ten. The same run
+at typical on the schematic then read 241 and 240 in 240 ns windows, with
+every clear a whole cycle long (loop-controller bench, schematic).
 
 5. Model
 ========

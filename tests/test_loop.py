@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +12,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def square(time, period, offset, width):
@@ -106,30 +109,33 @@ def test_phase_errors_sign():
     assert loop.phase_errors(leading, 20e-9) == pytest.approx(-0.3e-9, abs=2e-12)
 
 
+STEP_TIME = 42.5e-9   # reference phase step inside the synthetic table
+
+
 def bent(change):
     """vctrl rising 2 mV a period before the step and changing by change V a period after it."""
     def curve(time):
         rate_before, rate_after = 2e-3 / loop.TREF, (2e-3 + change) / loop.TREF
-        return 0.6 + numpy.where(time < loop.SHORT_STEP, rate_before * time,
-                                 rate_before * loop.SHORT_STEP + rate_after * (time - loop.SHORT_STEP))
+        return 0.6 + numpy.where(time < STEP_TIME, rate_before * time,
+                                 rate_before * STEP_TIME + rate_after * (time - STEP_TIME))
     return curve
 
 
 def test_correction_of_a_late_reference():
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3)), loop.SHORT_STEP, loop.SHORT_STOP)
+    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3)), STEP_TIME, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
     assert figures["correction_ok"] == 1.0
 
 
 def test_correction_of_the_wrong_sign():
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(5e-3)), loop.SHORT_STEP, loop.SHORT_STOP)
+    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(5e-3)), STEP_TIME, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(5, abs=0.05)
     assert figures["correction_ok"] == 0.0
 
 
 def test_correction_sees_the_slope_not_the_level():
     # vctrl still rising after the step, but 1.5 mV a period slower: a correction of the right sign
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-1.5e-3)), loop.SHORT_STEP, loop.SHORT_STOP)
+    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-1.5e-3)), STEP_TIME, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(-1.5, abs=0.05)
     assert figures["correction_ok"] == 1.0
 
@@ -137,10 +143,10 @@ def test_correction_sees_the_slope_not_the_level():
 def test_correction_reads_the_named_node():
     table = transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3))
     table["v(vctrl)"] = table.pop("v(xcore.vctrl)")
-    figures = loop.correction(table, loop.SHORT_STEP, loop.SHORT_STOP, "v(vctrl)")
+    figures = loop.correction(table, STEP_TIME, loop.SHORT_STOP, "v(vctrl)")
     assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
     with pytest.raises(KeyError):
-        loop.correction(table, loop.SHORT_STEP, loop.SHORT_STOP)
+        loop.correction(table, STEP_TIME, loop.SHORT_STOP)
 
 
 # ------------------------------------------------------------------ settling figures
@@ -230,7 +236,36 @@ def test_band_curve_in_gigahertz():
 def test_controller_sources_must_exist(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "ROOT", tmp_path)
     with pytest.raises(loop.LoopError):
-        loop.compile_controller(tmp_path, {"band20": 9, "band21": 4, "trim20": 3, "trim21": 3})
+        loop.compile_controller(tmp_path, {"band20": 9, "band21": 4, "trim20": 3, "trim21": 3}, True)
+
+
+def test_bridge_counts_each_clock_edge_once(tmp_path):
+    # ten rising edges with 1 ns ramps through the settling deck's bridge into Icarus
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "edge_counter.vvp", str(CASES / "edge_counter.sv")],
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    bits = [f"g{bit}" for bit in reversed(range(8))]
+    deck = f"""bridge edge count
+vclock clock 0 pulse(0 1.2 1n 1n 1n 3n 10n)
+{loop.bridge_models(1.2)}
+.model counter d_cosim simulation="ivlng" sim_args=["edge_counter.vvp"] delay=10p
+aread    [clock] [g_clock] to_digital
+acounter [g_clock] [{" ".join(bits)}] counter
+adrive   [{" ".join(bits)}] [{" ".join("a" + bit for bit in bits)}] to_analog
+{chr(10).join(f"r{bit} a{bit} 0 1k" for bit in bits)}
+.tran 10p 98n
+.control
+set wr_singlescale
+run
+wrdata count.txt {" ".join(f"v(a{bit})" for bit in bits)}
+.endc
+.end
+"""
+    (tmp_path / "count.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "count.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    last = numpy.loadtxt(tmp_path / "count.txt", ndmin=2)[-1, 1:]
+    assert sum(1 << (7 - index) for index, level in enumerate(last) if level > 0.6) == 10
 
 
 def test_model_only_needs_the_environment(monkeypatch):

@@ -105,6 +105,53 @@ def test_first_edge_needs_its_periods():
         release.first_edge(reference[:2], reference[2:4], reference[1], 20, 4.0e9)
 
 
+# ------------------------------------------------------------------ wrap of the first edge
+
+def sawtooth(boundary, period=1.0, offset=0.9):
+    """First edge against release phase, moving on to the next fo2 edge at boundary."""
+    return lambda fraction: offset - fraction * period + period * (fraction % 1 >= boundary)
+
+
+def test_wrap_finds_the_jump_to_the_next_edge():
+    first = sawtooth(0.6)
+    fractions = [phase / 8 for phase in range(8)]
+    early, late = release.wrap(fractions, [first(fraction) for fraction in fractions])
+    assert early == pytest.approx((0.5, 0.4))
+    assert late == pytest.approx((0.625, 1.275))
+
+
+def test_wrap_in_any_order_and_past_the_last_phase():
+    first = sawtooth(0.95)
+    fractions = [phase / 8 for phase in range(8)][::-1]
+    early, late = release.wrap(fractions, [first(fraction) for fraction in fractions])
+    assert early[0] == pytest.approx(0.875)
+    assert late[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("fractions, firsts", [([0.0], [0.5]), ([0.0, 0.5], [0.5]), ([0.0, 0.5], [0.5, 0.5])])
+def test_wrap_without_a_jump_fails(fractions, firsts):
+    with pytest.raises(release.ReleaseError):
+        release.wrap(fractions, firsts)
+
+
+def test_late_branch_is_one_period_above_the_early_line():
+    early = (0.5, 0.2)
+    assert not release.late_branch(1.0, -0.3, early, 1.0)
+    assert release.late_branch(1.0, 0.7, early, 1.0)
+    assert not release.late_branch(0.55, 0.15, early, 1.0)
+    assert release.late_branch(0.55, 1.15, early, 1.0)
+
+
+@pytest.mark.parametrize("boundary", [0.5 + 0.3 / 8, 0.5 + 0.9 / 8])
+def test_refine_closes_on_both_ends(boundary):
+    first = sawtooth(boundary, period=0.952)
+    early, late = release.refine(first, (0.5, first(0.5)), (0.625, first(0.625)), 0.952, 4)
+    assert early[0] < boundary <= late[0]
+    assert late[0] - early[0] == pytest.approx(1 / 128)
+    assert early[1] == pytest.approx(0.9 - boundary * 0.952, abs=0.952 / 128)
+    assert late[1] == pytest.approx(0.9 - boundary * 0.952 + 0.952, abs=0.952 / 128)
+
+
 # ------------------------------------------------------------------ worst over cases
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -82,7 +82,7 @@ still missed stands in `signoff/pending` with its reason.
 
 Single benches run at one corner with `make vco`, `make drift`, `make divider`,
 `make pfd`, `make pump`, `make bias`, `make search_counter`, `make release`,
-`make model`, `make loop`, `make loop-controller`, `make loop-slice` or
+`make model`, `make loop`, `make loop-counter`, `make loop-slice` or
 `make logic`, each with `CORNER=tt`, `slow` or `fast`. Longer runs outside CI
 are `make divider-sweep` (the divider from 3.5 to 4.8 GHz at every corner,
 recorded in doc/divider_sweep.rst) and `make params` (the fitted model
