@@ -256,17 +256,22 @@ fo2 period early (down to -0.60 ns). Latch 4 now takes rst in its clocked
 first stage, so q4 falls in the first low phase after release whatever the
 phase.
 
-2.19 First edge just ahead of its reference edge at fast, ratio 21 (open)
--------------------------------------------------------------------------
+2.19 First edge just ahead of its reference edge at fast, ratio 21
+-----------------------------------------------------------------
 
-The release bench samples eight phases and passes at every corner, but three
-extra phases at fast and ratio 21 gave a first edge 7 to 36 ps before its own
-reference edge. The window that the release must cover is one fo2 period, plus
-the 0.24 ns that ratio 21 loses in its first cycle, plus about 0.25 ns of
-spread in the release path from fast to slow, which fills 0 to 1.5 ns almost
-exactly. The PFD still pairs that edge with its own reference edge. A shorter
-retime flop delay with the same amount taken out of the start flop's delay
-would give margin on both sides.
+Both ends of the first-edge span are set by one sum, the release flop delay
+plus the start flop's setup, less its clock delay, plus the delay from fo2 to
+fdiv. The earliest edge comes at fast for ratio 21 and the latest at slow for
+ratio 20. Halving the release phase at the jump gave -0.011 ns at fast and
+1.422 ns at slow, because every gate delay grows 1.75 to 1.95 times from fast
+to slow. A shorter retime delay with the same amount taken out of the start
+flop's clock delay moves both ends the same way. The start flop now takes
+align through an rppd delay with gate load, which grows 1.28 times, against
+eight clock stages instead of four (ten put start past the low phase of fo2
+at slow), and the retime output stages are 26 ps faster at fast and 53 ps at
+slow. The release bench, which now halves the phase step four times at the
+jump, gives 0.071 to 1.297 ns at fast, 0.129 to 1.359 ns at tt and up to
+1.4235 ns at slow (schematic).
 
 2.20 Clock gating from a falling-edge resample lost a count at slow
 -------------------------------------------------------------------
@@ -342,6 +347,22 @@ schematic). The same deck with the earlier counter converged, and so did the
 gated one once count_clear was held high, which the deck now does, as the
 controller holds it up to the first lock window. The cause inside the
 counter was not traced further.
+
+2.26 Half-way start next to the capture edge
+-------------------------------------------
+
+With a release a few ps from the start flop's capture edge, the TSPC start
+flop left its input node half-way when its clock rose, and start sat near
+0.55 V for half an fo2 period. Cells 3 and 4 then gave a stray fdiv edge and a
+first period one input cycle off (release bench, slow, ratio 20, first edge
+-3.270 ns, schematic). A keeper only moved the half-way point. The start flop
+is now a static master-slave flop whose master closes a cross-coupled pair on
+the rising clock, with the rppd data delay cut from 4.45 to 3.95 um to take
+back its longer setup. The release bench gives 0.071 to 1.297 ns at fast,
+0.129 to 1.359 ns at tt and 0.213 to 1.431 ns at slow with every case clean.
+A deck run by hand at slow with the release 0 to 4 ps either side of the
+capture edge gave a full start edge every time, up to 0.24 ns later than
+normal (schematic).
 
 3. Phase detector, pump and bias
 ================================
