@@ -188,6 +188,10 @@ cl_fdiv  fdiv  0 20f
 {controller_loads()}
 
 .ic v(xcore.out)={vlock:.4f} v(xcore.c1)={vlock:.4f} v(xcore.vctrl)={vlock:.4f}
+* The start flop's latches are bistable, and without a hint the operating point
+* failed at slow. They are pointed at the start state that align high gives.
+.nodeset v(xcore.xdivider.xstart.m)=0 v(xcore.xdivider.xstart.mb)={{vdd}}
+.nodeset v(xcore.xdivider.xstart.sn)=0 v(xcore.xdivider.xstart.s)={{vdd}}
 * The centre-tap resistor drops about 0.2 V, so the tank is kicked from there.
 .ic v(xcore.xvco.tank_p)={{vdd-0.2+0.016}} v(xcore.xvco.tank_n)={{vdd-0.2-0.016}}
 * The operating point with the preset voltages held fails gmin and source stepping

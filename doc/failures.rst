@@ -364,6 +364,16 @@ A deck run by hand at slow with the release 0 to 4 ps either side of the
 capture edge gave a full start edge every time, up to 0.24 ns later than
 normal (schematic).
 
+2.27 The static start flop left the loop's operating point without a solution
+------------------------------------------------------------------------------
+
+With the master-slave start flop in pll_core, the ten-cycle transistor run at
+slow stopped again in its operating point with "timestep too small" (sign-off
+run of commit c3f8de1, loop bench, schematic), while tt and fast converged.
+Both latches of the flop are bistable. The deck now gives .nodeset values for
+them in the start state that align high gives, and the same deck then
+converged at slow in a run by hand.
+
 3. Phase detector, pump and bias
 ================================
 
