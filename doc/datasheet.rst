@@ -116,7 +116,7 @@ Every bench runs at the three corners of the following table.
 
 The following table holds every row of the specification. The figures come
 from the sign-off run ``signoff run signoff/coeur_lock.toml`` of commit
-3bc709a on a fresh clone, and the worst corner is given. No block is drawn,
+36ee895 on a fresh clone, and the worst corner is given. No block is drawn,
 so every transistor figure is from the schematic.
 
 .. list-table::
@@ -154,12 +154,12 @@ so every transistor figure is from the schematic.
      - model
    * - phase_margin
      - at least 50 degrees
-     - 56.1 degrees at slow (56.7 at tt, 56.3 at fast)
+     - 56.2 degrees at slow (56.8 at tt, 56.4 at fast)
      - model bench
      - model
    * - relock
      - at most 600 ns
-     - 555 ns at slow (485 at tt, 415 at fast)
+     - 545 ns at slow (485 at tt, 415 at fast)
      - model bench
      - model
    * - cold_start
@@ -189,22 +189,22 @@ so every transistor figure is from the schematic.
      - schematic
    * - lock_typical
      - at most 100 ppm at tt
-     - 11.8 ppm at tt
+     - 15.4 ppm at tt
      - loop bench, settling run
-     - schematic PFD, pump, filter, bias and release, behavioural oscillator and divider
+     - schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider
    * - lock_every_corner
      - at most 100 ppm
-     - 25.1 ppm at slow (11.8 at tt, 11.0 at fast)
+     - 28.3 ppm at slow (15.4 at tt, 10.5 at fast)
      - loop bench, settling run
      - as above
    * - power
      - at most 30 mW at tt
-     - 13.05 mW at tt
+     - 12.96 mW at tt
      - loop bench, ten-cycle run
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - 19.9% at slow (16.8% at tt, 12.6% at fast)
+     - 17.2% at slow (15.4% at tt, 11.5% at fast)
      - loop bench, settling run and model replay
      - schematic against model
    * - agreement_phase_step
@@ -368,13 +368,13 @@ both ratios (sign-off run above, schematic).
      - 0
      - 0
    * - fo2_duty_min_pct
-     - 48.5
-     - 46.4
+     - 48.4
+     - 46.1
      - 51.2
    * - fo2_duty_max_pct
      - 50.4
-     - 48.7
-     - 54.1
+     - 48.4
+     - 54.2
    * - gated cells, ratio 20 (mA)
      - 2.06
      - 2.18
@@ -385,14 +385,15 @@ both ratios (sign-off run above, schematic).
      - 2.92
    * - saving_pct
      - 33.4
-     - 33.5
+     - 33.6
      - 33.3
 
 No bench starts the divider with an initial condition. The specification
 judges the gated saving on the extracted layout, which is not drawn yet, so
 the figures above are from the schematic. The sweep from 3.5 to 4.8 GHz in
 0.1 GHz steps counts exactly for both ratios at every corner
-(doc/divider_sweep.rst, ``make divider-sweep``, schematic).
+(doc/divider_sweep.rst, ``make divider-sweep`` on commit 20f8ec9, before the
+start flop became a static master-slave flop, schematic).
 
 5.3 Release of hold and align
 -----------------------------
@@ -416,13 +417,13 @@ above, schematic).
      - slow
      - fast
    * - divider_first_max_ns
-     - 1.286
-     - 1.352
-     - 1.158
+     - 1.359
+     - 1.431
+     - 1.297
    * - divider_first_min_ns
-     - 0.173
-     - 0.244
-     - 0.044
+     - 0.129
+     - 0.213
+     - 0.071
    * - first_period_error
      - 0
      - 0
@@ -436,8 +437,9 @@ asynchronous clear. Enable is resampled on the rising fo2 edge and gates the
 first stage's clock through a latch that is transparent while fo2 is low, so
 only whole fo2 periods count and nothing toggles while enable is low. count10 sets when the
 10-bit count wraps and holds until clear. The bench counts the real fo2 of
-the transistor divider at 4.0 and 4.8 GHz in a 20 ns window, and a 1.2 GHz
-bench clock across the wrap (sign-off run above, schematic).
+the transistor divider at 4.0 and 4.8 GHz in a 20 ns window, a 1.2 GHz
+bench clock across the wrap, and 56 windows on the bench clock whose enable
+edges step by 15 ps over a whole period (sign-off run above, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -455,13 +457,13 @@ bench clock across the wrap (sign-off run above, schematic).
      - 1
      - 1
    * - current while counting (uA)
-     - 219
-     - 206
-     - 236
+     - 195
+     - 182
+     - 211
    * - current with enable low (uA)
-     - 93
-     - 87
-     - 101
+     - 0.55
+     - 0.53
+     - 0.62
 
 5.5 Phase detector and pump
 ---------------------------
@@ -700,45 +702,53 @@ divider of the settling run fitted by the model).
      - 0
      - 0
    * - divider_first_ns
-     - 1.25
-     - 1.43
-     - 1.14
+     - 1.21
+     - 1.37
+     - 1.11
    * - correction_mv
-     - -16.1
-     - -14.0
-     - -25.1
+     - -14.3
+     - -12.6
+     - -25.0
    * - power_mw
-     - 13.05
-     - 12.12
-     - 15.00
+     - 12.96
+     - 12.07
+     - 14.86
    * - phase_settle_ns
      - 173
      - 203
      - 163
    * - ratio_settle_ns
-     - 388
-     - 453
-     - 358
+     - 423
+     - 493
+     - 393
    * - freq_error_ppm
-     - 11.8
-     - 25.1
-     - 11.0
+     - 15.4
+     - 28.3
+     - 10.5
+   * - locked at the end
+     - 1
+     - 1
+     - 1
+   * - cal_fail at the end
+     - 0
+     - 0
+     - 0
    * - model phase_settle_ns
      - 288
      - not settled before the ratio step
      - 258
    * - model ratio_settle_ns
-     - 453
-     - 543
-     - 403
+     - 488
+     - 578
+     - 438
    * - phase_step_error_pct
      - 66.5
      - not measured
      - 58.3
    * - ratio_step_error_pct
-     - 16.8
-     - 19.9
-     - 12.6
+     - 15.4
+     - 17.2
+     - 11.5
 
 The bench loop-counter runs the settling run with the transistor search
 counter. In its run at typical on commit 20f8ec9 (schematic, behavioural
@@ -749,8 +759,8 @@ the final window was 13.2 ppm. Its settling run took about 43 minutes.
 9. Power
 ========
 
-At typical the ten-cycle transistor run draws 13.05 mW from the 1.2 V supply
-in lock, against 30 mW (12.12 mW at slow and 15.00 mW at fast). The
+At typical the ten-cycle transistor run draws 12.96 mW from the 1.2 V supply
+in lock, against 30 mW (12.07 mW at slow and 14.86 mW at fast). The
 controller is not in this run. Its share is estimated in the plan at 0.5 mA
 (0.6 mW), which leaves the total near 13.7 mW.
 

@@ -45,7 +45,8 @@ def lock(table, output, run, steps):
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     upper.plot(data["time"] * 1e9, data["v(vctrl)"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title("Settling run: reference step at 600 ns, ratio 21 at 900 ns", fontsize=10)
+    upper.set_title(f"Settling run: reference step at {steps[0] * 1e9:.0f} ns, ratio 21 at {steps[1] * 1e9:.0f} ns",
+                    fontsize=10)
     lower.plot(times * 1e9, errors, linewidth=0.8)
     lower.axhspan(-100, 100, color="0.9", zorder=0)
     for step in steps:

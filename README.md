@@ -28,7 +28,7 @@ ref_in ──┬──────────────► pfd ──up/dn─
 ## 2. Results
 
 The figures below come from the sign-off run `signoff run
-signoff/coeur_lock.toml` of commit 3bc709a on a fresh clone (last line
+signoff/coeur_lock.toml` of commit 36ee895 on a fresh clone (last line
 SIGNOFF OPEN). No block is
 drawn yet, so every transistor figure is from the schematic with junction
 areas and estimated wire loads. The datasheet (doc/datasheet.rst) gives the
@@ -41,13 +41,13 @@ runs in full.
 | band_overlap | at least 20% | 81.8% at slow | vco bench | schematic |
 | bandwidth_min | at least 6 MHz | 7.38 MHz at fast | model bench | model |
 | bandwidth_max | at most 10 MHz | 8.11 MHz at slow | model bench | model |
-| phase_margin | at least 50 degrees | 56.1 degrees at slow | model bench | model |
-| relock | at most 600 ns | 555 ns at slow | model bench | model |
+| phase_margin | at least 50 degrees | 56.2 degrees at slow | model bench | model |
+| relock | at most 600 ns | 545 ns at slow | model bench | model |
 | cold_start | at most 8 us | 6.12 us at slow | model bench | model |
-| lock_typical | at most 100 ppm at tt | 11.8 ppm at tt | loop bench, settling run | schematic PFD, pump, filter, bias and release, behavioural oscillator and divider |
-| lock_every_corner | at most 100 ppm | 25.1 ppm at slow | loop bench, settling run | as above |
-| power | at most 30 mW at tt | 13.05 mW at tt | loop bench, ten-cycle run | schematic |
-| agreement_ratio_step | at most 20% | 19.9% at slow | loop bench, settling run and model replay | schematic against model |
+| lock_typical | at most 100 ppm at tt | 15.4 ppm at tt | loop bench, settling run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
+| lock_every_corner | at most 100 ppm | 28.3 ppm at slow | loop bench, settling run | as above |
+| power | at most 30 mW at tt | 12.96 mW at tt | loop bench, ten-cycle run | schematic |
+| agreement_ratio_step | at most 20% | 17.2% at slow | loop bench, settling run and model replay | schematic against model |
 | agreement_phase_step | at most 20% | missed: 66.5% at tt, 58.3% at fast, the model does not settle at slow | loop bench, settling run and model replay | schematic against model |
 | logic_bench | 0 failures | 0 | logic bench | model |
 | logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
