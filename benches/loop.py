@@ -29,14 +29,20 @@ TSTEP         = 5e-12       # 50 points a cycle at 4.0 GHz
 
 # ten reference cycles on transistors, started in lock
 SHORT_RELEASE = 7.6e-9      # controller's hold and align fall here
-SHORT_STOP    = SHORT_RELEASE + 12 * TREF
+OWN_EDGE      = 17.5e-9     # reference edge after the release edge
+PROBE_STOP    = OWN_EDGE + 3e-9
+CONTROL_DELAY = 0.1e-9      # controller levels after their clk100 edge
+LOCKED_CYCLES = 5           # compares in lock before the reference steps
+WINDOW_CYCLES = 2           # clk100 cycles of count_enable
+READ_CYCLES   = 2           # clk100 cycles from enable low to the read
+SHORT_STOP    = OWN_EDGE + 10 * TREF + 0.6e-9
 
 # settling run, controller RTL in d_cosim
 RESET_END     = 12e-9       # rst_n rises
 STEP          = 700e-9      # reference 0.5 ns late from here on, after acquisition from vmid
 RATIO_TIME    = 1000e-9     # ratio changes to 21
 STOP          = 1700e-9
-SETTLING_STEP = 100e-12     # largest step away from the reference edges
+SETTLING_STEP = 50e-12      # largest step away from the reference edges, see the failure log 4.13
 
 # whole transistor run, no controller
 WHOLE_RELEASE = 20e-9
@@ -118,7 +124,7 @@ def bits(words):
 
 
 def release(name, time):
-    return (f"vc_{name} d_{name} 0 pwl 0 {{vdd}} {time:.4e} {{vdd}} {time + EDGE:.4e} 0\n"
+    return (f"vc_{name} d_{name} 0 pwl 0 {{vdd}} {time:.6e} {{vdd}} {time + EDGE:.6e} 0\n"
             f"rc_{name} d_{name} {name} 1k")
 
 
@@ -135,14 +141,14 @@ def time_grid(stop, step):
 
 
 def rising(name, time):
-    return f"vc_{name} {name} 0 pwl 0 0 {time:.4e} 0 {time + EDGE:.4e} {{vdd}}"
+    return f"vc_{name} {name} 0 pwl 0 0 {time:.6e} 0 {time + EDGE:.6e} {{vdd}}"
 
 
-def reference(stop, step):
-    """200 MHz reference through 50 ohm, 0.5 ns late from step on."""
+def reference(stop, step, moved=math.inf, shift=0.0):
+    """200 MHz reference through 50 ohm, shifted from the edge at moved on and 0.5 ns late from step on."""
     points, edge = ["0 0"], TREF / 2
     while edge < stop:
-        rise = edge + (LATE if edge >= step else 0.0)
+        rise = edge + (shift if edge >= moved - TREF / 4 else 0.0) + (LATE if edge >= step - TREF / 4 else 0.0)
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}",
                    f"{rise + TREF / 2:.6e} {{vdd}}", f"{rise + TREF / 2 + EDGE:.6e} 0"]
         edge += TREF
@@ -163,21 +169,31 @@ def controller_loads():
     return "\n".join(f"cl_{name:7s} {name:7s} 0 5f" for name in COUNT_BITS + ["wide", "clk100"])
 
 
-def transistor_deck(header, netlist, search, vlock, release_time, step, stop):
+def count_window(window):
+    """count_clear and count_enable of one lock window, or clear held high with no window."""
+    if window is None:
+        return "vc_enable d_enable 0 0\nvc_clear  d_clear  0 {vdd}"
+    begin, end = window
+    return (f"vc_enable d_enable 0 pwl 0 0 {begin:.4e} 0 {begin + EDGE:.4e} {{vdd}} {end:.4e} {{vdd}} {end + EDGE:.4e} 0\n"
+            f"vc_clear  d_clear  0 pwl 0 {{vdd}} {begin:.4e} {{vdd}} {begin + EDGE:.4e} 0")
+
+
+def transistor_deck(header, netlist, search, vlock, release_time, step, stop, moved=math.inf, shift=0.0, window=None,
+                    name="transistor"):
     return f"""transistor loop
 .include {header}
 .include {netlist}
 .include core_level.spice
 
 vsupply vdd 0 {{vdd}}
-{reference(stop, step)}
+{reference(stop, step, moved, shift)}
 {bits({"band": (search["band20"], 4), "trim": (search["trim20"], 3), "p": (4, 4)})}
 {release("hold_in", release_time)}
 {release("align_in", release_time)}
-* The search counter stays cleared, as the controller holds it up to the first
-* lock window. With clear low the operating point failed at slow.
-vc_enable d_enable 0 0
-vc_clear  d_clear  0 {{vdd}}
+* The search counter is held cleared up to its window, as the controller
+* holds it up to the first lock window. With clear low the operating point
+* failed at slow.
+{count_window(window)}
 rc_count_enable d_enable count_enable 1k
 rc_count_clear  d_clear  count_clear  1k
 
@@ -206,7 +222,7 @@ set wr_vecnames
 run
 let supply_power = v(vdd)*i(vsupply)
 let vco_out = v(out_p) - v(out_n)
-wrdata transistor.txt v(fdiv) v(ref_in) supply_power v(xcore.vctrl) vco_out v(xcore.align)
+wrdata {name}.txt v(fdiv) v(ref_in) supply_power v(xcore.vctrl) vco_out v(xcore.align) v(clk100) v(xcore.fo2) v(xcore.xcounter.sampled) {" ".join(f"v({bit})" for bit in COUNT_BITS)}
 .endc
 .end
 """
@@ -406,6 +422,55 @@ def correction(table, step, end, node="v(xcore.vctrl)"):
             "phase_error_last_ps": errors[-1] * 1e12, "correction_ok": 1.0 if moved < -1e-3 else 0.0}
 
 
+def schedule(table):
+    """Plan of the run in lock from the first run, which stops after the divider's first edge.
+
+    The reference edges from the own edge on move by the first edge's delay, so that they fall on
+    the divider edges. The count window opens one clk100 cycle after the last clk100 edge before
+    the own edge, as lock wait opens it one cycle after align falls, and the reference steps on the
+    first edge after the window, at least LOCKED_CYCLES compares into the run."""
+    shift = first_edge(table)
+    if not -TREF / 2 < shift < TREF / 2:
+        raise LoopError(f"the divider's first edge is {shift * 1e9:.3f} ns from its reference edge")
+    clocks = measure.crossings(table["time"], table["v(clk100)"], 0.6)
+    clocks = clocks[(clocks > OWN_EDGE - 2 * TREF) & (clocks < OWN_EDGE)]
+    if len(clocks) == 0:
+        raise LoopError("clk100 gave no edge in the cycle before the own reference edge")
+    begin = clocks[-1] + 2 * TREF + shift + CONTROL_DELAY
+    end = begin + WINDOW_CYCLES * 2 * TREF
+    periods = max(LOCKED_CYCLES, math.ceil((end - shift - OWN_EDGE) / TREF - 1e-6))
+    step = OWN_EDGE + periods * TREF
+    last = step + shift + 4 * TREF
+    read = end + READ_CYCLES * 2 * TREF
+    return {"shift": shift, "window": (begin, end), "read": read, "step": step, "step_time": step + shift,
+            "correction_end": last, "stop": max(SHORT_STOP + shift, last + 0.6e-9, read + 0.6e-9)}
+
+
+def reading(table, at, vdd):
+    """Value of count10 to count0 at one time; a bit between a fifth and four fifths of vdd fails."""
+    value = 0
+    for bit in range(11):
+        level = numpy.interp(at, table["time"], table[f"v(count{bit})"])
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise LoopError(f"count{bit} reads {level:.3f} V at {at * 1e9:.2f} ns")
+        value += (1 << bit) * int(level > 0.5 * vdd)
+    return value
+
+
+def counter_error(table, read, vdd, cycles=WINDOW_CYCLES):
+    """Counter reading less the fo2 edges inside its resampled window. An edge is inside when the
+    resampled enable is high at the last time point before it, which is when the gate latch takes it."""
+    time = table["time"]
+    edges = measure.crossings(time, table["v(xcore.fo2)"], 0.5 * vdd)
+    before = numpy.searchsorted(time, edges).clip(1, len(time)) - 1
+    inside = int(numpy.count_nonzero(table["v(xcore.xcounter.sampled)"][before] > 0.5 * vdd))
+    expected = 10 * cycles
+    if inside < expected / 2:
+        raise LoopError(f"the resampled window holds {inside} fo2 edges against about {expected:g}")
+    value = reading(table, read, vdd)
+    return {"counter_error": abs(value - inside), "count_reading": value, "count_edges": inside}
+
+
 # ------------------------------------------------------------------ settling figures
 
 def settling_figures(divider_edges, end):
@@ -482,22 +547,47 @@ def whole_run(header, netlist, folder, search, parameters, stop=None):
     return measure.loop_figures(table, 20, 20 / TREF, WHOLE_STEP, WINDOW, 0.6, GATE, "supply_power")
 
 
-def ten_cycles(header, netlist, folder, search):
-    """Ten reference cycles on transistors, started in lock. The controller is not in this run,
-    so power_mw leaves out its share."""
-    ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, math.inf, SHORT_STOP))
-    table = measure.read_table(folder / "transistor.txt", ["v(fdiv)", "v(ref_in)", "supply_power", "v(xcore.vctrl)", "vco_out", "v(xcore.align)"])
-    power = -measure.average(table["time"], table["supply_power"], SHORT_STOP - 4 * TREF, SHORT_STOP)
-    figures = {"power_mw": power * 1e3}
+def ten_cycles(header, netlist, folder, search, vdd):
+    """Ten reference cycles on transistors, started in lock, with one lock window of the counter.
+    The controller is not in this run, so power_mw leaves out its share."""
+    columns = ["v(fdiv)", "v(ref_in)", "supply_power", "v(xcore.vctrl)", "vco_out", "v(xcore.align)", "v(clk100)",
+               "v(xcore.fo2)", "v(xcore.xcounter.sampled)", *(f"v({bit})" for bit in COUNT_BITS)]
 
-    # A divider that gives too few edges leaves its figures out, so that their rows fail
-    # as not measured while the settling run still reports.
+    # first run, up to the divider's first edge
+    ngspice(folder, "probe", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, math.inf,
+                                             PROBE_STOP, name="probe"))
     try:
-        counted = counts(table)
-        figures |= {"count_error": max(abs(count - 20) for count in counted), "counted_periods": len(counted),
-                    "divider_first_ns": first_edge(table) * 1e9}
+        plan = schedule(measure.read_table(folder / "probe.txt", columns))
     except (LoopError, measure.MeasureError) as error:
         print(f"loop: ten-cycle run: {error}", file=sys.stderr)
+        return {}
+    figures = {"divider_first_ns": plan["shift"] * 1e9}
+
+    # run in lock
+    ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, plan["step"],
+                                                  plan["stop"], OWN_EDGE, plan["shift"], plan["window"]))
+    table = measure.read_table(folder / "transistor.txt", columns)
+    begin, end = plan["window"]
+    figures["power_mw"] = -measure.average(table["time"], table["supply_power"], begin, end) * 1e3
+
+    def count_figures():
+        counted = counts(table)
+        return {"count_error": max(abs(count - 20) for count in counted), "counted_periods": len(counted)}
+
+    def start_figures():
+        released, _ = release_edges(table)
+        return {"start_error_ps": phase_errors(table, released)[0] * 1e12}
+
+    # A figure that can't be read is left out, so that its row fails as not measured
+    # while the other rows are still judged.
+    parts = {"count": count_figures, "start": start_figures,
+             "correction": lambda: correction(table, plan["step_time"], plan["correction_end"]),
+             "counter": lambda: counter_error(table, plan["read"], vdd)}
+    for name, part in parts.items():
+        try:
+            figures |= part()
+        except (LoopError, measure.MeasureError) as error:
+            print(f"loop: ten-cycle run, {name}: {error}", file=sys.stderr)
     return figures
 
 
@@ -513,13 +603,6 @@ def settling(header, netlist, folder, search, parameters, varactor, vdd, own_cou
     transistor = settling_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), end)
     model = settling_figures(model_edges(parameters, table, search["band20"], search["trim20"]), end)
     figures = dict(transistor)
-
-    # The ten-cycle run starts with the release's phase error of up to 1.5 ns, whose
-    # transient outweighed the step at slow, so the locked loop of this run is judged.
-    try:
-        figures |= correction(table, STEP, STEP + 4 * TREF, "v(vctrl)")
-    except (LoopError, measure.MeasureError) as error:
-        print(f"loop: settling run: {error}", file=sys.stderr)
     figures["locked"] = 1.0 if table["v(locked)"][-1] > 0.6 else 0.0
     figures["cal_fail"] = 1.0 if table["v(cal_fail)"][-1] > 0.6 else 0.0
     return figures | {f"model_{name}": value for name, value in model.items()}
@@ -561,7 +644,7 @@ def main(arguments=None):
 
                 # two single-threaded ngspice runs side by side
                 with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-                    short = pool.submit(ten_cycles, header, netlist, folder, search)
+                    short = pool.submit(ten_cycles, header, netlist, folder, search, vdd)
                     settled = pool.submit(settling, header, netlist, folder, search, parameters, varactor, vdd,
                                           not options.counter)
                     figures |= short.result()

@@ -33,16 +33,23 @@ xwide_p   wide_in  wide  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 xwide_n   wide_in  wide  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
 
 * ------------------------------------------------------------------------------
-* pump steering pairs as load
+* pump input buffers as load
 * ------------------------------------------------------------------------------
+* Each output drives one buffer of the pump. The 0.2 pF stands for the gate
+* driver behind it.
 vdd_load  vdd_load 0        {vdd}
-vout      out      0        0.6
-rpd       vdd_load pd       400                                             $ about 1 mA through the on switch
-rnd       nd       0        400
-xpsw_out  out      upb  pd  vdd_load  sg13_lv_pmos  w=120u  l=0.13u  ng=24  $ as in the pump
-xpsw_dum  out      up   pd  vdd_load  sg13_lv_pmos  w=120u  l=0.13u  ng=24
-xnsw_out  out      dn   nd  0         sg13_lv_nmos  w=60u   l=0.13u  ng=12
-xnsw_dum  out      dnb  nd  0         sg13_lv_nmos  w=60u   l=0.13u  ng=12
+xbu_p     up_buf   upb  vdd_load  vdd_load  sg13_lv_pmos  w=16u  l=0.13u  ng=2  $ as in the pump
+xbu_n     up_buf   upb  0         0         sg13_lv_nmos  w=8u   l=0.13u  ng=1
+xbub_p    upb_buf  up   vdd_load  vdd_load  sg13_lv_pmos  w=16u  l=0.13u  ng=2
+xbub_n    upb_buf  up   0         0         sg13_lv_nmos  w=8u   l=0.13u  ng=1
+xbd_p     dn_buf   dnb  vdd_load  vdd_load  sg13_lv_pmos  w=16u  l=0.13u  ng=2
+xbd_n     dn_buf   dnb  0         0         sg13_lv_nmos  w=8u   l=0.13u  ng=1
+xbdb_p    dnb_buf  dn   vdd_load  vdd_load  sg13_lv_pmos  w=16u  l=0.13u  ng=2
+xbdb_n    dnb_buf  dn   0         0         sg13_lv_nmos  w=8u   l=0.13u  ng=1
+cdrv_up   up_buf   0    200f
+cdrv_upb  upb_buf  0    200f
+cdrv_dn   dn_buf   0    200f
+cdrv_dnb  dnb_buf  0    200f
 
 * estimated wire load between blocks
 cw_ref    ref      0  10f
@@ -93,6 +100,10 @@ meas tran dn_rise    when v(dn)=$&half  rise=1 td=5.5n
 meas tran dnb_fall   when v(dnb)=$&half fall=1 td=5.5n
 meas tran i_pfd      avg i(vdd_pfd) from=4n to=9n
 meas tran reset_on   trig v(xpfd.reset) val=$&half rise=1 td=5.5n targ v(xpfd.reset) val=$&half fall=1 td=5.5n
+meas tran peak_up    max v(up)  from=5.5n to=7.5n
+meas tran peak_dn    max v(dn)  from=5.5n to=7.5n
+meas tran low_upb    min v(upb) from=5.5n to=7.5n
+meas tran low_dnb    min v(dnb) from=5.5n to=7.5n
 let reset_delay_ps = (width_up + width_dn) / 2 * 1e12
 let reset_up_ps = width_up * 1e12
 let reset_dn_ps = width_dn * 1e12
@@ -104,6 +115,18 @@ let pfd_power_uw = -i_pfd * vddc * 1e6
 let reset_hold_ps = reset_on * 1e12
 print reset_delay_ps reset_up_ps reset_dn_ps skew_up_ps skew_dn_ps skew_width_up_ps skew_width_dn_ps
 print pfd_power_uw reset_hold_ps
+
+* swing at zero phase error, as the shortfall from the rail
+* An overshoot past the rail counts as no shortfall.
+let shortfalls = vector(4)
+let shortfalls[0] = vddc - peak_up
+let shortfalls[1] = vddc - peak_dn
+let shortfalls[2] = low_upb
+let shortfalls[3] = low_dnb
+let shortfall = vecmax(shortfalls)
+let swing_shortfall_max_v = (shortfall + abs(shortfall)) / 2
+let zero_error_swing_min_v = vddc - shortfall
+print swing_shortfall_max_v zero_error_swing_min_v
 set reference = $curplot
 setplot const
 let reset_delay = {$reference}.reset_delay_ps * 1e-12

@@ -35,6 +35,22 @@ vc1_dc    c1_dc   out_dc  0
 xcp_dc    up_dc upb_dc dn_dc dnb_dc t2_dc t1_dc t0_dc hold_dc iref_dc vmid_dc out_dc c1_dc vdd_dc 0 cp
 
 * ------------------------------------------------------------------------------
+* idle pump and filter for the capacitance on out
+* ------------------------------------------------------------------------------
+* A second filter without a pump, driven from the same level, takes the R1-C1
+* and R3-C3 branches out of the reading. C2 is read from that filter at 10 GHz,
+* where both branches are open.
+iref_ac   vdd_dc  iref_ac 50u
+vout_ac   out_ac  0       dc 0.6 ac 1
+xcp_ac    0 vdd_dc 0 vdd_dc t2 t1 t0 hold_dc iref_ac vmid_dc out_ac c1_ac vdd_dc 0 cp
+xlf_ac    out_ac c1_ac vctrl_ac 0 loop_filter
+xvar_ac   vctrl_ac 0 cap_cmim w=11.55u l=11.55u
+cw_out_ac out_ac  0       10f
+vfil_ac   fil_ac  0       dc 0.6 ac 1
+xlf_fil   fil_ac c1_fil vctrl_fil 0 loop_filter
+xvar_fil  vctrl_fil 0 cap_cmim w=11.55u l=11.55u
+
+* ------------------------------------------------------------------------------
 * detector, pump and filter in hold, then aligned edges
 * ------------------------------------------------------------------------------
 * Hold is asserted from the start with the filter at 0 V and released just
@@ -233,6 +249,28 @@ if mis7 gt mismatch_pct
   let mismatch_pct = mis7
 end
 print mismatch_pct
+
+* constant capacitance on out with C2, largest over out 0.35 to 0.85 V
+setplot const
+let out_cap_max_pf = 0
+foreach level 0.35 0.45 0.55 0.65 0.75 0.85
+  alter vout_ac dc = $level
+  alter vfil_ac dc = $level
+  ac lin 1 100meg 100meg
+  let shunt = imag(i(vfil_ac) - i(vout_ac))
+  set low = $curplot
+  ac lin 1 10g 10g
+  let plate = -imag(i(vfil_ac))
+  set high = $curplot
+  setplot const
+  let cap_pf = ({$low}.shunt / (2 * pi * 100e6) + {$high}.plate / (2 * pi * 10e9)) * 1e12
+  if cap_pf gt out_cap_max_pf
+    let out_cap_max_pf = cap_pf
+  end
+  destroy $low
+  destroy $high
+end
+print out_cap_max_pf
 
 * hold, reset delay and supply
 tran 20p 200n

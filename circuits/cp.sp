@@ -63,38 +63,47 @@ xh_n      holdb  hold   vss    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 xnref     iref   iref   vss    vss  sg13_lv_nmos  w=20u    l=4u     ng=4  $ 50 uA, VOV 0.25 V, long L so copies hold at any VDS
 xncp      vbp    iref   vss    vss  sg13_lv_nmos  w=19.2u  l=4u     ng=4  $ unit copy for the up reference, 4 % narrow to trim the unit to 50 uA
-xncc      vcasp  iref   vss    vss  sg13_lv_nmos  w=20u    l=4u     ng=4  $ unit copy for the up cascode bias
+xncc      vcasp  iref   vss    vss  sg13_lv_nmos  w=20u    l=4u     ng=4  m=8  $ 400 uA, sinks the gate charge of the up cascodes
 
 * up reference, a replica of one source and cascode
 xpref_s   pref   vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  $ unit, gm/ID 16, 50 uA
-xpref_c   vbp    vcasp  pref   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  $ unit, gm/ID 18
-xpcas     vcasp  vcasp  vdd    vdd  sg13_lv_pmos  w=8u     l=0.2u   ng=1  $ VSG 0.15 V above the cascode's
+xpref_c   vbp    vcasp  pref   vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=1  $ unit cascode
+xpcas     vcasp  vcasp  vdd    vdd  sg13_lv_pmos  w=1.4u   l=0.13u  ng=1  m=8  $ 1/6 of the cascode, VDS 0.17 to 0.21 V on the source over corners
+xcvcasp   vcasp  vss           cap_cmim  w=82u  l=82u                       $ 10 pF, holds vcasp through a gate edge
 
 * down reference, fed from the up side so the halves track
 xpn_s     pn     vbp    vdd    vdd  sg13_lv_pmos  w=83.2u  l=0.4u   ng=8  $ 1.3 units from the up side, the balance pair takes back the excess
-xpn_c     vbn    vcasp  pn     vdd  sg13_lv_pmos  w=72.8u  l=0.2u   ng=8
-xnref_c   vbn    vcasn  nref   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  $ unit, gm/ID 18
+xpn_c     vbn    vcasp  pn     vdd  sg13_lv_pmos  w=10.4u  l=0.13u  ng=1
+xnref_c   vbn    vcasn  nref   vss  sg13_lv_nmos  w=3u     l=0.13u  ng=1  $ unit cascode
 xnref_s   nref   vbn    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4
-xpnc_s    pnc    vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  $ unit, feeds the down cascode bias
-xpnc_c    vcasn  vcasp  pnc    vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8
-xncas     vcasn  vcasn  vss    vss  sg13_lv_nmos  w=4u     l=0.2u   ng=1  $ VGS 0.1 V above the cascode's
+xpnc_s    pnc    vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=8  $ 400 uA, feeds the gate charge of the down cascodes
+xpnc_c    vcasn  vcasp  pnc    vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=1  m=8
+xncas     vcasn  vcasn  vss    vss  sg13_lv_nmos  w=0.7u   l=0.13u  ng=1  m=8  $ 1/4 of the cascode, VDS about 0.17 V on the sink
+xcvcasn   vcasn  vss           cap_cmim  w=82u  l=82u                       $ 10 pF
 
 * ------------------------------------------------------------------------------
 * up source, 20 units plus 2, 4 and 8 by trim
 * ------------------------------------------------------------------------------
-xps_base  pcsb   vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=20  $ unit of 50 uA at gm/ID 16, VDS 0.16 V
+xps_base  pcsb   vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=20  $ unit of 50 uA at gm/ID 16
 xps_0     pcs0   gp0    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=2
 xps_1     pcs1   gp1    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=4
 xps_2     pcs2   gp2    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  m=8
 
-* cascodes
-* Every segment keeps its own cascode and switch pair, so that each unit sees
-* the same VDS stack as the replica's one unit at every code and every
-* output voltage, also where the stack leaves saturation.
-xpc_base  pdb    vcasp  pcsb   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=20  $ gm/ID 18 at 50 uA a unit
-xpc_0     pd0    vcasp  pcs0   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=2
-xpc_1     pd1    vcasp  pcs1   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=4
-xpc_2     pd2    vcasp  pcs2   vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8  m=8
+* steering cascodes
+* The cascode of each segment is split into an out half and a dummy half, and
+* the current is steered by their gates, which swing between vcasp (on) and
+* vdd (off). The on half stays in saturation, so the source node keeps its
+* voltage whichever way the current goes and does not ride on out. Every
+* segment keeps its own pair, so each unit sees the replica's stack at every
+* code.
+xpo_base  out    gate_up_out   pcsb  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=20  $ gm/ID about 12, 0.4 pF of gate for the whole half
+xpo_0     out    gate_up_out   pcs0  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=2
+xpo_1     out    gate_up_out   pcs1  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=4
+xpo_2     out    gate_up_out   pcs2  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=8
+xpd_base  dummy  gate_up_dummy pcsb  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=20
+xpd_0     dummy  gate_up_dummy pcs0  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=2
+xpd_1     dummy  gate_up_dummy pcs1  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=4
+xpd_2     dummy  gate_up_dummy pcs2  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  m=8
 
 * gate switches
 xgp0_n    gp0    trim0  vbp    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ static, minimum size
@@ -107,15 +116,18 @@ xgp2_n    gp2    trim2  vbp    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 xgp2_p    gp2    trim2b vbp    vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xgp2_off  gp2    trim2  vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
-* steering, 3.6 um a unit
-xpsw_outb out    upb    pdb    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=20  $ 60 mV at out 1.0 V, 122 um in all
-xpsw_out0 out    upb    pd0    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=2
-xpsw_out1 out    upb    pd1    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=4
-xpsw_out2 out    upb    pd2    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=8
-xpsw_dumb dummy  up     pdb    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=20
-xpsw_dum0 dummy  up     pd0    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=2
-xpsw_dum1 dummy  up     pd1    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=4
-xpsw_dum2 dummy  up     pd2    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  m=8
+* gate drivers
+* The pull-down to vcasp is five times wider than the pull-up, because it
+* has 0.4 V of back bias at slow and the half that turns on must conduct
+* before the other turns off, so the source node never floats.
+xbu_p     up_buf        upb     vdd    vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=2  $ fanout 5 into the driver, light load for the PFD
+xbu_n     up_buf        upb     vss    vss  sg13_lv_nmos  w=8u    l=0.13u  ng=1
+xbub_p    upb_buf       up      vdd    vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=2
+xbub_n    upb_buf       up      vss    vss  sg13_lv_nmos  w=8u    l=0.13u  ng=1
+xgpo_p    gate_up_out   up_buf  vdd    vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=4  $ turn-off
+xgpo_n    gate_up_out   up_buf  vcasp  vss  sg13_lv_nmos  w=120u  l=0.13u  ng=8  $ turn-on
+xgpd_p    gate_up_dummy upb_buf vdd    vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=4
+xgpd_n    gate_up_dummy upb_buf vcasp  vss  sg13_lv_nmos  w=120u  l=0.13u  ng=8
 
 * ------------------------------------------------------------------------------
 * down sink, 20 units plus 2, 4 and 8 by trim
@@ -125,11 +137,15 @@ xns_0     ncs0   gn0    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=2
 xns_1     ncs1   gn1    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=4
 xns_2     ncs2   gn2    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  m=8
 
-* cascodes
-xnc_base  ndb    vcasn  ncsb   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=20  $ gm/ID 18 at 50 uA a unit
-xnc_0     nd0    vcasn  ncs0   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=2
-xnc_1     nd1    vcasn  ncs1   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=4
-xnc_2     nd2    vcasn  ncs2   vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4  m=8
+* steering cascodes, gates between vcasn (on) and vss (off)
+xno_base  out    gate_dn_out   ncsb  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=20  $ gm/ID about 12
+xno_0     out    gate_dn_out   ncs0  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=2
+xno_1     out    gate_dn_out   ncs1  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=4
+xno_2     out    gate_dn_out   ncs2  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=8
+xnd_base  dummy  gate_dn_dummy ncsb  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=20
+xnd_0     dummy  gate_dn_dummy ncs0  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=2
+xnd_1     dummy  gate_dn_dummy ncs1  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=4
+xnd_2     dummy  gate_dn_dummy ncs2  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1  m=8
 
 * gate switches
 xgn0_n    gn0    trim0  vbn    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ static, minimum size
@@ -142,20 +158,21 @@ xgn2_n    gn2    trim2  vbn    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 xgn2_p    gn2    trim2b vbn    vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xgn2_off  gn2    trim2b vss    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
-* steering, 1.8 um a unit
-xnsw_outb out    dn     ndb    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=20  $ 36 mV at out 0.15 V, 61 um in all
-xnsw_out0 out    dn     nd0    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=2
-xnsw_out1 out    dn     nd1    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=4
-xnsw_out2 out    dn     nd2    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=8
-xnsw_dumb dummy  dnb    ndb    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=20
-xnsw_dum0 dummy  dnb    nd0    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=2
-xnsw_dum1 dummy  dnb    nd1    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=4
-xnsw_dum2 dummy  dnb    nd2    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=8
+* gate drivers
+* The pull-ups sit in a well tied to vcasn to avoid back bias.
+xbd_p     dn_buf        dnb     vdd    vdd    sg13_lv_pmos  w=16u   l=0.13u  ng=2  $ as on the up side
+xbd_n     dn_buf        dnb     vss    vss    sg13_lv_nmos  w=8u    l=0.13u  ng=1
+xbdb_p    dnb_buf       dn      vdd    vdd    sg13_lv_pmos  w=16u   l=0.13u  ng=2
+xbdb_n    dnb_buf       dn      vss    vss    sg13_lv_nmos  w=8u    l=0.13u  ng=1
+xgno_p    gate_dn_out   dnb_buf vcasn  vcasn  sg13_lv_pmos  w=48u   l=0.13u  ng=4  $ turn-on
+xgno_n    gate_dn_out   dnb_buf vss    vss    sg13_lv_nmos  w=8u    l=0.13u  ng=1  $ turn-off
+xgnd_p    gate_dn_dummy dn_buf  vcasn  vcasn  sg13_lv_pmos  w=48u   l=0.13u  ng=4
+xgnd_n    gate_dn_dummy dn_buf  vss    vss    sg13_lv_nmos  w=8u    l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
 * replica and amplifiers
 * ------------------------------------------------------------------------------
-* The replica is one unit of each half with its switches on. Its amplifier
+* The replica is one unit of each half with its cascodes on. Its amplifier
 * trims the down reference until the replica node sits at c1, so the halves
 * match at the lock voltage. It follows c1 and not out, because out carries
 * the pulse kicks, and a replica that chased them moved the down current
@@ -171,10 +188,8 @@ xnsw_dum2 dummy  dnb    nd2    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1  m=8
 * outside the output range it winds to a rail and takes about 1.5 us to
 * return.
 xrp_s     rps    vbp    vdd    vdd  sg13_lv_pmos  w=64u    l=0.4u   ng=8  $ one unit of the up source
-xrp_c     rpc    vcasp  rps    vdd  sg13_lv_pmos  w=56u    l=0.2u   ng=8
-xrp_sw    replica vss   rpc    vdd  sg13_lv_pmos  w=3.6u   l=0.13u  ng=1  $ one unit of the steering switch
-xrn_sw    replica vdd   rnc    vss  sg13_lv_nmos  w=1.8u   l=0.13u  ng=1
-xrn_c     rnc    vcasn  rns    vss  sg13_lv_nmos  w=16u    l=0.2u   ng=4
+xrp_c     replica vcasp rps    vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=1  $ one unit of the up cascode, on
+xrn_c     replica vcasn rns    vss  sg13_lv_nmos  w=3u     l=0.13u  ng=1  $ one unit of the down cascode, on
 xrn_s     rns    vbn    vss    vss  sg13_lv_nmos  w=16u    l=0.4u   ng=4  $ one unit of the down sink
 xcrep     replica vss          cap_cmim  w=45u  l=45u                       $ 3 pF, dominant pole of the replica loop
 xamp_rep  replica c1    vbn    iref  vbp  vdd  vss  cp_amp  tn=0.4u  tp=1.28u b=12  $ 1 uA tails, 12 uA out
@@ -233,10 +248,6 @@ cw_pcsb   pcsb   vss  2f
 cw_pcs0   pcs0   vss  2f
 cw_pcs1   pcs1   vss  2f
 cw_pcs2   pcs2   vss  2f
-cw_pdb    pdb    vss  2f
-cw_pd0    pd0    vss  2f
-cw_pd1    pd1    vss  2f
-cw_pd2    pd2    vss  2f
 cw_gp0    gp0    vss  2f
 cw_gp1    gp1    vss  2f
 cw_gp2    gp2    vss  2f
@@ -244,17 +255,19 @@ cw_ncsb   ncsb   vss  2f
 cw_ncs0   ncs0   vss  2f
 cw_ncs1   ncs1   vss  2f
 cw_ncs2   ncs2   vss  2f
-cw_ndb    ndb    vss  2f
-cw_nd0    nd0    vss  2f
-cw_nd1    nd1    vss  2f
-cw_nd2    nd2    vss  2f
 cw_gn0    gn0    vss  2f
 cw_gn1    gn1    vss  2f
 cw_gn2    gn2    vss  2f
 cw_dummy  dummy  vss  2f
+cw_up_buf up_buf vss  2f
+cw_upb_buf upb_buf vss 2f
+cw_dn_buf dn_buf vss  2f
+cw_dnb_buf dnb_buf vss 2f
+cw_gate_up_out   gate_up_out   vss  2f
+cw_gate_up_dummy gate_up_dummy vss  2f
+cw_gate_dn_out   gate_dn_out   vss  2f
+cw_gate_dn_dummy gate_dn_dummy vss  2f
 cw_rps    rps    vss  2f
-cw_rpc    rpc    vss  2f
-cw_rnc    rnc    vss  2f
 cw_rns    rns    vss  2f
 cw_replica replica vss 2f
 cw_vint   vint   vss  2f

@@ -83,17 +83,28 @@ xboth_na  both    qup     ba    vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
 xboth_nb  ba      qdn     vss   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
 
 * reset, forced by hold
-* The loop from q through both and reset back to q sets the reset delay,
-* about 150 ps, which turns both pump halves on at zero phase error and so
-* removes the dead zone.
+* The loop from q through both, the delay chain and reset back to q sets the
+* reset delay. It must outlast the pump's gate drivers, which swing the
+* steering cascode gates to their bias levels within about 250 ps at slow, so
+* both halves deliver their full current at zero phase error.
 xhb_p     holdb   hold    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ static, minimum
 xhb_n     holdb   hold    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xrs_pa    reset   both    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2  $ drives four NOR inputs and two clears
+xrs_pa    reset   both_late  vdd  vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2  $ drives four NOR inputs and two clears
 xrs_pb    reset   holdb   vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1
 xrs_pc    reset   keep    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1
-xrs_na    reset   both    ra    vss  sg13_lv_nmos  w=4.5u  l=0.13u  ng=1  $ three in series
+xrs_na    reset   both_late  ra   vss  sg13_lv_nmos  w=4.5u  l=0.13u  ng=1  $ three in series
 xrs_nb    ra      holdb   rb    vss  sg13_lv_nmos  w=4.5u  l=0.13u  ng=1
 xrs_nc    rb      keep    vss   vss  sg13_lv_nmos  w=4.5u  l=0.13u  ng=1
+
+* reset delay chain
+xrd1_p    both_d1   both      vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ minimum inverters, four add about 0.4 ns at slow
+xrd1_n    both_d1   both      vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xrd2_p    both_d2   both_d1   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xrd2_n    both_d2   both_d1   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xrd3_p    both_d3   both_d2   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xrd3_n    both_d3   both_d2   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xrd4_p    both_late both_d3   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xrd4_n    both_late both_d3   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 * reset latch
 * keep holds the reset until both slave latches read cleared, so the reset
@@ -115,7 +126,7 @@ xui_p     upq     qup     vdd   vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=2  $ fano
 xui_n     upq     qup     vss   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
 xut_n     upt     vdd     upq   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1  $ delay of one inverter
 xut_p     upt     vss     upq   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=1
-xua_p     up      upt     vdd   vdd  sg13_lv_pmos  w=18u   l=0.13u  ng=6  $ 0.3 pF of p switch gate
+xua_p     up      upt     vdd   vdd  sg13_lv_pmos  w=18u   l=0.13u  ng=6  $ sized for the former 0.3 pF switch gates, now one pump buffer
 xua_n     up      upt     vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4  $ falls with the complement's rise
 xub_p     upx     upq     vdd   vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=2  $ fanout 3
 xub_n     upx     upq     vss   vss  sg13_lv_nmos  w=5u    l=0.13u  ng=1
@@ -123,11 +134,11 @@ xuc_p     upb     upx     vdd   vdd  sg13_lv_pmos  w=18u   l=0.13u  ng=6
 xuc_n     upb     upx     vss   vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3
 
 * down drivers
-xdi_p     dnq     qdn     vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ two thirds of the up chain, for its lighter load
+xdi_p     dnq     qdn     vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ two thirds of the up chain
 xdi_n     dnq     qdn     vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
 xdt_n     dnt     vdd     dnq   vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1
 xdt_p     dnt     vss     dnq   vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=1
-xda_p     dn      dnt     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4  $ 0.15 pF of n switch gate
+xda_p     dn      dnt     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4  $ sized for the former 0.15 pF switch gates
 xda_n     dn      dnt     vss   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
 xdb_p     dnx     dnq     vdd   vdd  sg13_lv_pmos  w=7u    l=0.13u  ng=1
 xdb_n     dnx     dnq     vss   vss  sg13_lv_nmos  w=3.5u  l=0.13u  ng=1
@@ -178,6 +189,10 @@ cw_qdn      qdn      vss  2f
 cw_slave_up slave_up vss  2f
 cw_slave_dn slave_dn vss  2f
 cw_both     both     vss  2f
+cw_both_d1  both_d1  vss  2f
+cw_both_d2  both_d2  vss  2f
+cw_both_d3  both_d3  vss  2f
+cw_both_late both_late vss 2f
 cw_ba       ba       vss  2f
 cw_holdb    holdb    vss  2f
 cw_reset    reset    vss  2f

@@ -507,8 +507,8 @@ value (pump bench copy, schematic). A three times faster integrator returned
 in 0.5 us but overshot 147 uA against 43 uA after a 0.4 V step of c1 at tt,
 so the slow one was kept.
 
-3.15 The pump's switched node takes the compare's charge (open)
----------------------------------------------------------------
+3.15 The pump's switched node takes the compare's charge
+--------------------------------------------------------
 
 The cascode drains and steering switches of the half that is on ride on the
 pump output during a compare, about 1.5 pF against 0.8 pF on C2. A 1 ns up
@@ -524,6 +524,79 @@ dummy capacitor gave the same, and neither was kept. Holding the charge
 within 10% needs a switched node under about 0.1 pF, so the cascodes must
 stay on the output with the switches at the source side, or become several
 times narrower.
+
+The switches were removed and the current is now steered by the cascode gates
+themselves (3.17 to 3.19). The half that is on stays in saturation, so its
+source node no longer rides on out. With one half held on, the capacitance on
+out at 0.6 V grows by 0.13 pF (up) and 0.17 pF (down) instead of 0.9 and
+1.26 pF (AC deck on out, slow, schematic).
+
+3.16 Reset-width pulses stopped short of the rails
+--------------------------------------------------
+
+With the 150 ps reset and 0.3 pF of switch gate on each output, up and dn
+peaked at 0.84 to 0.90 V and 0.98 to 1.13 V at zero phase error against a
+1.14 V supply, so both halves conducted only in part. Near lock the charge
+per compare then rose at 2.22 mA against 1.38 mA of DC current, and Q at
+200 ps departed 60% from that slope (charge deck of PFD, pump and filter with
+c1 held at 0.6 V, slow, schematic). Each output now drives one 16 um buffer in
+the pump, and the four outputs reach their rails at every corner
+(pfd_full_swing, pfd bench, slow, schematic).
+
+3.17 Cascode gates too slow for the reset
+-----------------------------------------
+
+In the first pump with steered cascode gates, the drivers (24 um to vcasp,
+16 um to vcasn, fed from the PFD outputs) needed longer than the 200 ps reset
+to bring the gates to their bias. Near lock the slope was 0.09 mA, rising to
+1.24 mA beyond 100 ps, which is a dead zone (charge deck, slow, schematic).
+The pull-down to vcasp has 0.4 V of back bias. Input buffers, a 120 um
+pull-down on the up side, down pull-ups in a well tied to vcasn and four
+inverters in the reset loop fixed it. The reset is now 577 ps at slow (pfd
+bench, slow, schematic), long enough for the gates to settle within each
+compare.
+
+3.18 Gate charge lifted the cascode bias
+----------------------------------------
+
+The up cascode gates (0.4 pF a half) fall from vdd to vcasp twice in every
+compare, which puts about 120 uA into vcasp on average against a 150 uA bias
+sink. vcasp rose 0.12 V, the up sources went into triode, and the replica
+loop lowered the down current with them, so the slope at lock was 0.78 mA
+against 1.39 mA (charge deck, slow, schematic). Bias legs of eight units
+(400 uA) for vcasp and vcasn, each with 10 pF, keep the rise near 50 mV and
+give 1.15 mA. Twelve units gave 1.165 mA, so eight were kept.
+
+3.19 Charge per compare below the DC current and bent at 200 ps (open)
+----------------------------------------------------------------------
+
+With the steering cascodes the charge per compare is within 5% of a straight
+line for errors up to 50 ps either side of the static offset, but its slope S
+is below the DC current and the charge bends over at 200 ps. The following
+table gives the figures at trim code 4 (charge deck of PFD, pump and filter
+with c1 held at 0.6 V, 12 compares a point with the last four averaged, and
+pump bench, schematic).
+
+======  ========  =========  ======  =========  =========  ==========
+corner  S (mA)    DC (mA)    S/DC    Δt0 (ps)   departure  out (pF)
+======  ========  =========  ======  =========  =========  ==========
+tt      1.268     1.418      0.89    +7.4       19.0%      0.955
+slow    1.152     1.388      0.83    +0.5       22.0%      1.028
+fast    1.418     1.465      0.97    +8.7       22.3%      0.886
+======  ========  =========  ======  =========  =========  ==========
+
+The shortfall grows with the current. At slow, S is 0.935 mA against 0.992 mA
+at code 0 and 1.248 mA against 1.686 mA at code 7, so the trim spans 1.33 to 1
+in S against 1.70 to 1 in DC current. Two causes remain. The source node of
+each half carries about 1.3 pF of source drain and follows out through a
+cascode whose gain is near 8 at L = 0.13 um, which sends about 0.15 pF worth
+of each compare's swing to the dummy node. Beyond 100 ps, out moves by 0.15
+to 0.3 V within the compare and leaves the range where the half that is on
+stays in saturation, about 0.4 to 0.8 V at slow. Longer cascodes would raise
+the gain but also the gate charge that the bias legs absorb, and C2 cannot
+grow because the idle pump already brings out to 1.03 pF at slow. After the
+attempts of 3.16 to 3.18 the slope is still not within 10% of the DC table
+at slow, so the trim table must come from S.
 
 4. Loop runs
 ============
@@ -638,6 +711,72 @@ vdd, and a test counts ten slow clock edges through it as ten. The same run
 at typical on the schematic then read 241 and 240 in 240 ns windows, with
 every clear a whole cycle long (loop-controller bench, schematic).
 
+4.11 The ten-cycle run started from the release error
+-----------------------------------------------------
+
+The ten-cycle transistor run released the loop from align, so its first
+compare carried the divider's first-edge delay of 1.2 to 1.5 ns, and the
+correction check had moved to the settling run, whose oscillator and divider
+are behavioural (4.5). The run is now started in lock. A first run stops 3 ns
+after the own reference edge and gives the divider's first edge, and the run
+proper moves every reference edge from the own edge on by that delay, so that
+the reference edges fall on the divider edges. After five compares in lock
+the reference steps 0.5 ns late, and the check compares vctrl's slope over the
+second to fourth period after the step with the three periods before it. At
+slow the first edge came 1.370 ns after its reference edge, the first compare
+of the run proper was 0.09 ps and the next five stayed within 20 ps. After the
+step the slope fell by 7.85 mV a period, and the divider led by 509 ps at the
+first late compare and by 394 ps at the last (loop bench, slow, schematic).
+At tt the first edge came 1.212 ns late, the first compare was 0.04 ps and the
+slope fell by 56.5 mV a period (the bench's ten-cycle run alone with the
+presets of the model bench at tt, schematic). At fast they were 1.108 ns,
+0.07 ps and 5.89 mV a period, with band 14, trim 3 and 0.679 V taken from the
+fitted band curves and the trim table, because the model bench did not finish
+at fast (4.12).
+
+The same run now holds one lock window of the search counter, which was held
+cleared before. count_clear falls and count_enable rises on a clk100 edge, and
+enable stays high for two clk100 cycles. The counter read 20 against 20 fo2
+edges inside its resampled window at every corner, and the supply drew 12.33
+mW at slow, 13.23 mW at tt and 15.64 mW at fast over the window with the
+counter counting (same runs). clk100 rose 0.18 to 0.34 ns after the 2.5 and
+12.5 ns reference edges at every corner, not after the 7.5 ns edge that the
+release time of 7.6 ns was chosen for, so the window is placed on the clk100
+edges of the first run.
+
+4.12 The band fit took most of the model bench
+----------------------------------------------
+
+The oscillator band fit ran 80 transients of 4.3 ns in one ngspice process,
+which took 7.4 of the 10.6 minutes of the model bench at slow on one core
+(schematic). The operating point of every point spent about 600 iterations in
+gmin stepping. The fit now runs four ngspice processes of one thread each, on
+four codes each, and goes straight to source stepping, which reaches the same
+operating point in about 300 iterations. The curves at slow are the same to
+the printed 10 kHz. The fit took 95 s at tt (model bench, schematic) and 196 s
+at slow with its four processes held to two cores (loop bench, schematic).
+
+The charge per compare is now measured in the same bench, and on two cores it
+took 8.6 minutes at slow (loop bench, schematic). At fast the model bench ran
+past its limit of 20 minutes on two cores, after 7.1 minutes of fit and about
+13 of charge runs (model bench, fast, schematic). The loop bench took 32.2
+minutes at slow on two cores, of which the settling run took 17.7 and the two
+ten-cycle runs 10.4 beside it. Every bench's limit is now at least three times
+the time that it took alone, or estimated from its parts where it was not run.
+
+4.13 The settling run stopped on a reference edge at slow
+---------------------------------------------------------
+
+With the redesigned pump, the settling run at slow stopped at 230.1 ns with
+"timestep too small" on ref_in, 0.1 ns into a falling reference edge, while
+the loop was still acquiring with vctrl at 0.89 V (loop bench, slow,
+schematic). No node in the run's last points was outside its supply by more
+than 0.11 V. The same deck to 240 ns passed with gear integration (265 s),
+with trtol at its default of 1 (297 s), with xtrtol 3 (315 s), with reltol
+5e-4 (316 s) and with a largest step of 50 ps in place of 100 ps (281 s), on a
+machine with eight runs at once. The cause inside the trapezoidal step is not
+traced. The largest step is now 50 ps, which cost the least of the five.
+
 5. Model
 ========
 
@@ -703,6 +842,37 @@ there. The pump's pulse response must come close to its DC table, for
 example with a dummy follower fast enough for a 0.5 ns pulse or with the
 switches at the source side, or the model must carry these nodes as states
 (3.15).
+
+5.7 With the measured slope the first pump's loop crossed over near 16 MHz
+--------------------------------------------------------------------------
+
+The model now applies the charge per compare measured at each lock point and
+takes bandwidth and phase margin from its slope S at the static offset. With
+the switched-cascode pump of 3.15, S was 2.59 mA at trim 2 and 2.61 mA at
+trim 1, which is 2.15 and 2.36 times the DC current at the lock voltage, and
+the charge departed from S times the error by up to 65 and 68% between 20 and
+200 ps from the static offset. The loop crossed over at 15.5 MHz with 41.2
+degrees at ratio 20 and at 16.4 MHz with 39.2 degrees at ratio 21, so
+bandwidth_max, bandwidth_trimmed_max and phase_margin failed (model bench,
+tt, schematic). Trim code 0 still gave 14.4 MHz, so no trim table could have
+brought the loop back, and S hardly followed the trim (2.61 mA at code 1
+against 2.59 mA at code 2, whose DC current is 9% higher). With the steering
+cascodes and the longer reset delay, S is 1.17 mA at trim 2 and 1.25 mA at
+trim 1 (0.97 and 1.12 times the DC current), the departure is 17 and 30%, and
+the loop crosses over at 7.52 MHz with 55.9 degrees and at 8.43 MHz with 54.5
+degrees. Relock takes 445 ns and cold start 5.58 us (model bench, tt,
+schematic, trim table of the DC current). The departure still exceeds the 10%
+of the charge rule, which the pump bench judges.
+
+5.8 Tests of charges and capacitances passed at any value
+---------------------------------------------------------
+
+pytest.approx allows an absolute error of 1e-12 unless told otherwise, which
+is larger than a charge in coulombs or a capacitance in farads. The filter's
+charge test and the node capacitance test therefore passed with any value,
+and a doubled charge per compare in the loop passed the first charge test.
+These comparisons now give a relative tolerance and no absolute one, and a
+doubled or sign-swapped charge fails them.
 
 6. Controller
 =============

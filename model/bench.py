@@ -1,7 +1,8 @@
 # ==============================================================================
-# bench.py  model bench: fit, search, loop figures at one corner
+# bench.py  model bench: fit, charge curves, loop figures at one corner
 # ==============================================================================
 
+import dataclasses
 import math
 import os
 import re
@@ -10,13 +11,15 @@ from pathlib import Path
 
 import numpy
 
-from model import fit, linear, sequence, trim_table
-from model.loop import Oscillator, Pump
+from model import charge, fit, linear, sequence, trim_table
+from model.loop import Charge, Oscillator, Pump
 from model.parameters import ParameterError
 
 RELEASE_PHASES = 8         # fo2 phases at release, spread over one fo2 period
 OFFSET_STEP    = 10e6      # target step of the lock offset sweep
 SETTLE_PPM     = 100
+SHARED_VLOCK   = 25e-3     # lock points this close on one trim share a charge curve
+CHARGE_WORKERS = 2         # ngspice runs of a charge curve side by side
 
 
 class BenchError(Exception):
@@ -47,18 +50,26 @@ def supply(header):
 # figures
 # ------------------------------------------------------------------------------
 
+def lock_voltages(parameters, table, band20, band21):
+    """Band, trim and vctrl at both targets."""
+    oscillator = Oscillator(parameters)
+    return {ratio: {"band": band, "trim": table[(ratio == 21, band)],
+                    "vctrl": oscillator.voltage(band, ratio / parameters.tref)}
+            for ratio, band in ((20, band20), (21, band21))}
+
+
 def lock_points(parameters, table, band20, band21):
-    """Band, vctrl, Kvco, trim, Icp, fc and phase margin at both targets."""
+    """Band, vctrl, Kvco, trim, DC Icp, slope S, fc and phase margin at both targets; fc and margin from S."""
     oscillator, pump = Oscillator(parameters), Pump(parameters)
+    gain = Charge(parameters, pump)
     values = (parameters.r1, parameters.c1, parameters.c2, parameters.r3, parameters.c3)
-    points = {}
-    for ratio, band in ((20, band20), (21, band21)):
-        vctrl = oscillator.voltage(band, ratio / parameters.tref)
-        trim = table[(ratio == 21, band)]
+    points = lock_voltages(parameters, table, band20, band21)
+    for ratio, point in points.items():
+        band, trim, vctrl = point["band"], point["trim"], point["vctrl"]
         kvco = oscillator.kvco(band, vctrl)
-        icp = pump.icp(trim, vctrl)
-        fc, margin = linear.crossover(icp, kvco, ratio, values, parameters.tref, parameters.divider_delay)
-        points[ratio] = {"band": band, "vctrl": vctrl, "kvco": kvco, "trim": trim, "icp": icp, "fc": fc, "pm": margin}
+        slope = gain.slope(trim, vctrl)
+        fc, margin = linear.crossover(slope, kvco, ratio, values, parameters.tref, parameters.divider_delay)
+        point |= {"kvco": kvco, "icp": pump.icp(trim, vctrl), "slope": slope, "fc": fc, "pm": margin}
     return points
 
 
@@ -100,17 +111,59 @@ def relock_figures(parameters, table, band20, band21):
 
 
 # ------------------------------------------------------------------------------
+# charge per compare
+# ------------------------------------------------------------------------------
+
+def charge_plan(points):
+    """(trim, vlock, ratios) of each curve to measure; one curve when both lock points share it."""
+    first, second = points[20], points[21]
+    if first["trim"] == second["trim"] and abs(first["vctrl"] - second["vctrl"]) <= SHARED_VLOCK:
+        return [(first["trim"], 0.5 * (first["vctrl"] + second["vctrl"]), (20, 21))]
+    return [(first["trim"], first["vctrl"], (20,)), (second["trim"], second["vctrl"], (21,))]
+
+
+def charge_fields(curves):
+    """Parameters fields from the measured ChargeCurve objects."""
+    return {"charge_trims":  [curve.trim for curve in curves],
+            "charge_vlock":  [curve.vlock for curve in curves],
+            "charge_errors": [list(curve.errors) for curve in curves],
+            "charge_values": [list(curve.charges) for curve in curves],
+            "charge_offset": [curve.offset for curve in curves],
+            "charge_slope":  [curve.slope for curve in curves],
+            "charge_dc":     [curve.dc_current for curve in curves]}
+
+
+def measure_charge(header, netlist, folder, plan, vdd):
+    """Q(dt) near lock at each planned trim and lock voltage; the curves and the curve of each ratio."""
+    # netlist and levels as fit.measure gave them to its own decks
+    text = Path(netlist).read_text() + "\n" + (folder / "levels.spice").read_text()
+    curves, by_ratio = [], {}
+    for trim, vlock, ratios in plan:
+        # decks are named by trim alone, so each curve gets a folder of its own
+        place = folder / ("charge_" + "_".join(str(ratio) for ratio in ratios))
+        place.mkdir(exist_ok=True)
+        try:
+            measured = charge.curve(header, netlist, place, text, trim, vlock, vdd, workers=CHARGE_WORKERS, span="near")
+        except (charge.ChargeError, fit.FitError, OSError) as error:
+            raise BenchError(f"charge curve at trim {trim}, {vlock:.3f} V: {error}") from error
+        curves.append(measured)
+        by_ratio |= {ratio: measured for ratio in ratios}
+    return curves, by_ratio
+
+
+# ------------------------------------------------------------------------------
 # bench
 # ------------------------------------------------------------------------------
 
 def run(header, netlist, folder, corner):
     started = cpu_seconds()
     folder = Path(folder)
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    vdd = supply(header)
     try:
-        parameters, record = fit.measure(header, netlist, folder, corner, supply(header))
+        blocks, record = fit.measure(header, netlist, folder, corner, vdd)
     except (fit.FitError, ParameterError, OSError) as error:
         raise BenchError(f"fit at {corner}: {error}") from error
-    parameters.save(folder / "parameters.json")
     fitted = cpu_seconds()
 
     try:
@@ -119,11 +172,29 @@ def run(header, netlist, folder, corner):
         raise BenchError(str(error)) from error
     trim20, trim21 = trim_table.trims(table)
 
-    # cold start, which also stores both bands
+    # The search makes no compare, so it runs before the charge curves and gives their lock points.
     try:
-        cold, band20, band21, _ = sequence.cold_start(parameters, trim20, trim21)
+        band20, band21 = sequence.stored_bands(blocks, trim20, trim21)
     except sequence.SequenceError as error:
         raise BenchError(str(error)) from error
+
+    # charge per compare at the lock points
+    plan = charge_plan(lock_voltages(blocks, table, band20, band21))
+    measured, curves = measure_charge(header, netlist, folder, plan, vdd)
+    try:
+        parameters = dataclasses.replace(blocks, **charge_fields(measured))
+    except ParameterError as error:
+        raise BenchError(f"charge curves at {corner}: {error}") from error
+    parameters.save(folder / "parameters.json")
+    charged = cpu_seconds()
+
+    # cold start, which stores both bands again
+    try:
+        cold, cold20, cold21, _ = sequence.cold_start(parameters, trim20, trim21)
+    except sequence.SequenceError as error:
+        raise BenchError(str(error)) from error
+    if (cold20, cold21) != (band20, band21):
+        raise BenchError(f"the cold start stored bands {cold20} and {cold21}, the search {band20} and {band21}")
 
     points = lock_points(parameters, table, band20, band21)
     relock, first_min, first_max = relock_figures(parameters, table, band20, band21)
@@ -146,11 +217,14 @@ def run(header, netlist, folder, corner):
     for ratio, point in points.items():
         figures |= {f"band{ratio}": point["band"], f"trim{ratio}": point["trim"], f"vlock{ratio}_v": point["vctrl"],
                     f"kvco{ratio}_mhz_per_v": point["kvco"] / 1e6, f"icp{ratio}_ma": point["icp"] * 1e3,
-                    f"bw{ratio}_mhz": point["fc"] / 1e6, f"pm{ratio}_deg": point["pm"]}
+                    f"bw{ratio}_mhz": point["fc"] / 1e6, f"pm{ratio}_deg": point["pm"],
+                    f"slope{ratio}_ma": point["slope"] * 1e3, f"slope_ratio{ratio}": curves[ratio].slope / curves[ratio].dc_current,
+                    f"offset{ratio}_ps": curves[ratio].offset * 1e12, f"departure{ratio}_pct": curves[ratio].departure * 100}
     figures |= {"reset_delay_ps": parameters.reset_delay * 1e12, "divider_delay_ps": parameters.divider_delay * 1e12,
                 "r1_kohm": parameters.r1 / 1e3, "c1_pf": parameters.c1 * 1e12, "c2_pf": parameters.c2 * 1e12,
                 "r3_kohm": parameters.r3 / 1e3, "c3_pf": parameters.c3 * 1e12, "varactor_node_pf": record["varactor_node_pf"],
-                "fit_cpu_s": fitted - started, "model_cpu_s": cpu_seconds() - fitted}
+                "pump_output_pf": record["pump_output_pf"], "charge_curves": len(parameters.charge_trims),
+                "fit_cpu_s": fitted - started, "charge_cpu_s": charged - fitted, "model_cpu_s": cpu_seconds() - charged}
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} came out as {value}")

@@ -2,6 +2,7 @@
 # fit.py  block measurements that set the model parameters
 # ==============================================================================
 
+import concurrent.futures
 import re
 import subprocess
 from pathlib import Path
@@ -19,6 +20,7 @@ OSC_STEP     = 5e-12       # 50 points an oscillator cycle at 4 GHz
 OSC_STOP     = 4.3e-9
 OSC_FROM     = 2.5e-9      # start-up over by then
 OSC_CYCLES   = 5
+BAND_WORKERS = 4           # ngspice processes of the band fit, one thread each
 LOAD_OUT     = 100e-15     # buffer output load a side, as in the loop
 WIRE_BETWEEN = 10e-15      # estimated load of a net between blocks
 FILTER_FREQ  = 1e6         # AC point for the filter capacitors
@@ -175,7 +177,7 @@ rband0 b0_s band0 1k
 # oscillator band curves
 # ------------------------------------------------------------------------------
 
-def band_deck(header, netlist, text):
+def band_deck(header, netlist, text, codes=range(16)):
     points = " ".join(f"{value}" for value in VCTRL_GRID)
     return f"""model fit: oscillator band curves
 .include {header}
@@ -186,14 +188,18 @@ vctl    vctl_s  0       0.6
 rctl    vctl_s  vctrl   1k
 cw_vctrl vctrl  0       {WIRE_BETWEEN:.4e}
 {oscillator(text)}
-.option method=trap
+* Gmin stepping takes about 600 iterations at every point before it converges,
+* and source stepping about 300, with the same operating point.
+.option method=trap gminsteps=0
 
 .control
 set num_threads=1
 {TANK_COMMON_MODE}
 compose points values {points}
-let code = 0
-while code lt 16
+compose codes values {" ".join(str(code) for code in codes)}
+let entry = 0
+while entry lt length(codes)
+  let code = codes[entry]
   alter eband3 gain = floor(code/8)
   alter eband2 gain = floor(code/4) - 2*floor(code/8)
   alter eband1 gain = floor(code/2) - 2*floor(code/4)
@@ -211,24 +217,29 @@ while code lt 16
     destroy all
     let index = index + 1
   end
-  let code = code + 1
+  let entry = entry + 1
 end
-echo "curve_points = $&code"
+echo "curve_points = $&entry"
 .endc
 .end
 """
 
 
 def band_curves(log):
+    """Frequency of every band at every grid point, from the curve lines of one or more logs."""
     found = re.findall(r"(?m)^curve\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log)
     if len(found) != 16 * len(VCTRL_GRID):
         raise FitError(f"the band curves gave {len(found)} of {16 * len(VCTRL_GRID)} points")
-    curves = [[0.0] * len(VCTRL_GRID) for _ in range(16)]
+    curves = [[None] * len(VCTRL_GRID) for _ in range(16)]
     for code, vctrl, frequency in found:
         try:
             band, column, value = int(float(code)), VCTRL_GRID.index(round(float(vctrl), 4)), float(frequency)
-        except ValueError:
+        except (ValueError, IndexError):
             raise FitError(f"garbled band curve line: {code} {vctrl} {frequency}") from None
+        if not 0 <= band < 16:
+            raise FitError(f"band curve line for band {band}")
+        if curves[band][column] is not None:
+            raise FitError(f"band {band} at {vctrl} V was measured twice")
         if not 1e9 < value < 1e10:
             raise FitError(f"band {band} at {vctrl} V did not oscillate ({value:g} Hz)")
         curves[band][column] = value
@@ -642,7 +653,12 @@ def measure(header, netlist, folder, corner, vdd):
     text = Path(netlist).read_text() + "\n" + levels
 
     # oscillator
-    band_hz = band_curves(ngspice(folder, "fit_bands", band_deck(header, netlist, text)))
+    def bands(worker):
+        codes = range(worker, 16, BAND_WORKERS)
+        return ngspice(folder, f"fit_bands{worker}", band_deck(header, netlist, text, codes))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
+        band_hz = band_curves("\n".join(pool.map(bands, range(BAND_WORKERS))))
     mid = VCTRL_GRID.index(0.6)
     band = min(range(16), key=lambda code: abs(band_hz[code][mid] - 4.0e9))
     charges = figures(ngspice(folder, "fit_varactor", varactor_deck(header, netlist, text, band)), ["qlow", "qhigh"])

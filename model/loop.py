@@ -11,13 +11,14 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 WIDE_PULSE   = 1e-9        # PFD flag threshold
+CHARGE_SPAN  = 200e-12     # longest compare taken whole from the charge curve
 HOLD_TAU     = 10e-9       # pump in hold, within 1% of vmid after 50 ns
 STEP_QUIET   = 50e-12      # substep with the pump off
 STEP_PULSE   = 10e-12      # substep with up or dn on
 STEP_HOLD    = 0.5e-9      # substep in hold, where the filter is solved in closed form
 FINE_GRID    = 1e-3        # band curve resampling
 FO2_PER_REF  = 5           # fo2 edges a reference period at lock
-EVENT_TOLERANCE = 1e-16   # events closer than this are taken together
+EVENT_TOLERANCE = 1e-16    # events closer than this are taken together
 
 
 @dataclass
@@ -109,6 +110,51 @@ class Pump:
 
 
 # ------------------------------------------------------------------------------
+# charge per compare
+# ------------------------------------------------------------------------------
+
+class Charge:
+    """Q(dt) measured on the PFD, pump and filter with c1 held at a lock voltage.
+
+    Each compare takes the curve measured nearest the present c1, then at the nearest trim, so a
+    lock point always uses its own curve. Another trim scales that curve by the ratio of the two
+    codes' DC currents at its lock voltage, and the same ratio carries the slope S to every code
+    for the linear figures and the trim table, which keeps the gain monotonic in the code.
+    """
+
+    def __init__(self, parameters, pump):
+        self.pump = pump
+        self.curves = list(zip(parameters.charge_trims, parameters.charge_vlock, parameters.charge_errors,
+                               parameters.charge_values, parameters.charge_slope))
+
+    def select(self, trim, voltage):
+        if not self.curves:
+            raise ValueError("the parameters hold no measured charge curve")
+        return min(self.curves, key=lambda curve: (abs(curve[1] - voltage), abs(curve[0] - trim), curve[1], curve[0]))
+
+    def scale(self, trim, curve):
+        return self.pump.icp(trim, curve[1]) / self.pump.icp(curve[0], curve[1])
+
+    def reach(self, trim, voltage, sign):
+        """Hand-over error: CHARGE_SPAN, or the end of the curve if it is shorter."""
+        errors = self.select(trim, voltage)[2]
+        return min(CHARGE_SPAN, errors[-1]) if sign > 0 else -min(CHARGE_SPAN, -errors[0])
+
+    def delivered(self, trim, error, voltage):
+        """Charge into the pump output for one compare, C; error > 0 when the divider is late."""
+        curve = self.select(trim, voltage)
+        errors, values = curve[2], curve[3]
+        index = min(max(bisect.bisect_right(errors, error) - 1, 0), len(errors) - 2)
+        fraction = (error - errors[index]) / (errors[index + 1] - errors[index])
+        return (values[index] + (values[index + 1] - values[index]) * fraction) * self.scale(trim, curve)
+
+    def slope(self, trim, vctrl):
+        """Loop gain in A: the measured S carried to this code's DC current at vctrl."""
+        curve = self.select(trim, vctrl)
+        return curve[4] * self.pump.icp(trim, vctrl) / self.pump.icp(curve[0], curve[1])
+
+
+# ------------------------------------------------------------------------------
 # loop filter, solved exactly between current changes
 # ------------------------------------------------------------------------------
 
@@ -156,6 +202,11 @@ class Filter:
                 forced = (decay - 1.0) / rate
             modes[k] = modes[k] * decay + self.drive[k] * current * forced
 
+    def inject(self, charge):
+        """Charge placed on the pump output at once."""
+        for k in range(3):
+            self.modes[k] += self.drive[k] * charge
+
     def hold(self, duration, vmid, r3, c3):
         """Pump output and C1 driven to vmid, vctrl following through R3 and C3."""
         v_c1, v_out, v_ctrl = self.voltages()
@@ -179,6 +230,7 @@ class Loop:
         self.parameters = parameters
         self.oscillator = Oscillator(parameters)
         self.pump = Pump(parameters)
+        self.charge = Charge(parameters, self.pump)
         start = parameters.vmid if vctrl is None else vctrl
         self.filter = Filter(parameters.r1, parameters.c1, parameters.c2, parameters.r3, parameters.c3,
                              [start, start, start])
@@ -197,6 +249,8 @@ class Loop:
         self.up = self.dn = False
         self.up_since = self.dn_since = 0.0
         self.reset_at = None
+        self.handover = None
+        self.steering = False
         self.held = False
         self.aligned = False
         self.release = False
@@ -242,6 +296,8 @@ class Loop:
             self.held = True
             self.up = self.dn = False
             self.reset_at = None
+            self.handover = None
+            self.steering = False
 
         edges = []
         while self.edge_index * parameters.tref + self.reference < end:
@@ -258,6 +314,8 @@ class Loop:
                 target = min(target, self.pending[0])
             if self.reset_at is not None:
                 target = min(target, self.reset_at)
+            if self.handover is not None:
+                target = min(target, self.handover[0])
 
             # integrate to the next event
             while target - t > EVENT_TOLERANCE:
@@ -287,6 +345,8 @@ class Loop:
                 self.pending.pop(0)
                 if not self.held:
                     self.divider_edge(t)
+            if self.handover is not None and self.handover[0] <= t + EVENT_TOLERANCE:
+                self.hand_over()
             if self.reset_at is not None and self.reset_at <= t + EVENT_TOLERANCE:
                 self.reset(t)
 
@@ -307,7 +367,7 @@ class Loop:
         if self.held:
             self.filter.hold(length, parameters.vmid, parameters.r3, parameters.c3)
         else:
-            current = self.pump.current(self.trim, self.up, self.dn, self.filter.node(1))
+            current = self.pump.current(self.trim, self.up, self.dn, self.filter.node(1)) if self.steering else 0.0
             self.filter.step(length, current)
         after = self.oscillator.frequency(self.band, self.filter.node(2))
         advance = 0.5 * (before + after) * length
@@ -330,14 +390,40 @@ class Loop:
             return
         self.up, self.up_since = True, t
         if self.dn:
-            self.reset_at = t + self.parameters.reset_delay
+            self.compare(t)
+        else:
+            self.open(t, 1)
 
     def divider_edge(self, t):
         if self.reset_at is not None or self.dn:
             return
         self.dn, self.dn_since = True, t
         if self.up:
-            self.reset_at = t + self.parameters.reset_delay
+            self.compare(t)
+        else:
+            self.open(t, -1)
+
+    # A compare of up to CHARGE_SPAN puts its measured Q(dt) on the pump output at the second edge.
+    # A longer one puts Q(+-CHARGE_SPAN) there when the first pulse reaches that width and then
+    # integrates the table current against the pump output up to the second edge, so the charge
+    # is continuous at the hand-over. The reset overlap is already in Q, so no current flows in it.
+
+    def open(self, t, sign):
+        error = self.charge.reach(self.trim, self.filter.node(0), sign)
+        self.handover = (t + abs(error), error)
+
+    def compare(self, t):
+        if self.handover is not None:
+            error = self.dn_since - self.up_since
+            self.filter.inject(self.charge.delivered(self.trim, error, self.filter.node(0)))
+        self.handover = None
+        self.steering = False
+        self.reset_at = t + self.parameters.reset_delay
+
+    def hand_over(self):
+        self.filter.inject(self.charge.delivered(self.trim, self.handover[1], self.filter.node(0)))
+        self.handover = None
+        self.steering = True
 
     def reset(self, t):
         if max(t - self.up_since, t - self.dn_since) > WIDE_PULSE:

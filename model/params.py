@@ -28,8 +28,8 @@ def main(arguments=None):
     if parameters.corner != options.corner:
         print(f"params: {source} was fitted at {parameters.corner}, not {options.corner}", file=sys.stderr)
         return 1
-    parameters.generated_by = (f"model/fit.py in the model bench, signoff sim signoff/coeur_lock.toml model "
-                               f"--corner {options.corner}, schematic")
+    parameters.generated_by = (f"model/fit.py and model/charge.py in the model bench, signoff sim signoff/coeur_lock.toml "
+                               f"model --corner {options.corner}, schematic")
     target = ROOT / "tests" / "cases" / f"params_{options.corner}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     parameters.save(target)

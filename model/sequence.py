@@ -274,19 +274,39 @@ class System:
         return periods
 
 
-def cold_start(parameters, trim20, trim21, limit=2000):
-    """Enable at reset with the default registers, run to lock; time in s and the stored bands."""
+def enabled(parameters, trim20, trim21):
+    """Controller at reset with the default registers and the loop around it, enable written."""
     controller = Controller(trim20=list(trim20), trim21=list(trim21), enable=False)
     system = System(parameters, controller)
-    start = system.time
 
     # CTRL is written on the first edge, which the sequencer still sees disabled
     system.cycle()
     controller.enable = True
+    return system
+
+
+def stored_bands(parameters, trim20, trim21, limit=2000):
+    """Bands that a cold start stores. The search runs in hold, so no compare is made."""
+    system = enabled(parameters, trim20, trim21)
+    controller = system.controller
+    for _ in range(limit):
+        system.cycle()
+        if controller.state == ALIGN:
+            return controller.band20, controller.band21
+        if controller.cal_fail:
+            raise SequenceError(f"calibration failed at {parameters.corner} after {system.cycles} cycles "
+                                f"(bands {controller.stored})")
+    raise SequenceError(f"the search did not end within {limit} clk100 cycles at {parameters.corner}")
+
+
+def cold_start(parameters, trim20, trim21, limit=2000):
+    """Enable at reset with the default registers, run to lock; time in s and the stored bands."""
+    system = enabled(parameters, trim20, trim21)
+    controller = system.controller
     for _ in range(limit):
         system.cycle()
         if controller.locked:
-            return system.time - start, controller.band20, controller.band21, system
+            return system.time, controller.band20, controller.band21, system
         if controller.cal_fail:
             raise SequenceError(f"calibration failed at {parameters.corner} after {system.cycles} cycles "
                                 f"(bands {controller.stored})")

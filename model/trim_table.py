@@ -12,7 +12,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import linear
-from model.loop import Oscillator, Pump
+from model.loop import Charge, Oscillator, Pump
 from model.parameters import Parameters, ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,38 +94,43 @@ def write(path, table, sources):
 # choosing the codes
 # ------------------------------------------------------------------------------
 
-def bandwidth(parameters, oscillator, pump, band, ratio, trim, vctrl):
-    """fc at a lock point, from the local Kvco and Icp at the pump output equal to vctrl."""
+# The loop gain of a code is the measured slope S carried to that code's DC current at the
+# lock point, S * Icp(code, vctrl) / Icp(measured trim, its vlock), with the corner's curve
+# measured nearest the lock point. A corner whose S departs from its DC table is trimmed for S.
+
+def bandwidth(parameters, oscillator, gain, band, ratio, trim, vctrl):
+    """fc and phase margin at a lock point, from the local Kvco and the slope S carried to this code."""
     values = (parameters.r1, parameters.c1, parameters.c2, parameters.r3, parameters.c3)
-    return linear.crossover(pump.icp(trim, vctrl), oscillator.kvco(band, vctrl), ratio, values,
+    return linear.crossover(gain.slope(trim, vctrl), oscillator.kvco(band, vctrl), ratio, values,
                             parameters.tref, parameters.divider_delay)
 
 
 def best_code(cases):
     """Code whose worst distance from the target fc over the given lock points is least."""
     def worst(trim):
-        return max(abs(math.log(bandwidth(parameters, oscillator, pump, band, ratio, trim, vctrl)[0] / TARGET_FC))
-                   for parameters, oscillator, pump, band, ratio, vctrl in cases)
+        return max(abs(math.log(bandwidth(parameters, oscillator, gain, band, ratio, trim, vctrl)[0] / TARGET_FC))
+                   for parameters, oscillator, gain, band, ratio, vctrl in cases)
     return min(range(8), key=worst)
 
 
 def choose(corners, stored):
     """corners: Parameters by name; stored: {(name, ratio21): band}. Returns {(ratio21, band): code}."""
-    built = {name: (parameters, Oscillator(parameters), Pump(parameters)) for name, parameters in corners.items()}
+    built = {name: (parameters, Oscillator(parameters), Charge(parameters, Pump(parameters)))
+             for name, parameters in corners.items()}
     table = {}
     for ratio21 in (False, True):
         ratio = 21 if ratio21 else 20
         target = ratio * REFERENCE
         for band in range(16):
             cases = []
-            for name, (parameters, oscillator, pump) in built.items():
+            for name, (parameters, oscillator, gain) in built.items():
                 if stored.get((name, ratio21)) == band:
-                    cases.append((parameters, oscillator, pump, band, ratio, oscillator.voltage(band, target)))
+                    cases.append((parameters, oscillator, gain, band, ratio, oscillator.voltage(band, target)))
             if not cases:
                 # no corner stores this band: lock assumed at vmid on the typical curve
                 name = "tt" if "tt" in built else sorted(built)[0]
-                parameters, oscillator, pump = built[name]
-                cases = [(parameters, oscillator, pump, band, ratio, parameters.vmid)]
+                parameters, oscillator, gain = built[name]
+                cases = [(parameters, oscillator, gain, band, ratio, parameters.vmid)]
             table[(ratio21, band)] = best_code(cases)
     return table
 
@@ -158,6 +163,10 @@ def main(arguments=None):
     files = [f"params_{name}.json" for name in options.corners]
     sources = "tests/cases/" + (files[0] if len(files) == 1 else ", ".join(files[:-1]) + " and " + files[-1])
     write(options.output, table, sources)
+    for name, parameters in corners.items():
+        for trim, vlock, slope, dc in zip(parameters.charge_trims, parameters.charge_vlock, parameters.charge_slope,
+                                          parameters.charge_dc):
+            print(f"{name}: S {slope * 1e3:.3f} mA at trim {trim} and {vlock:.3f} V, {slope / dc:.2f} times its DC current")
     for (name, ratio21), band in sorted(stored.items()):
         ratio = 21 if ratio21 else 20
         print(f"{name}: ratio {ratio} stores band {band}, trim {table[(ratio21, band)]}")

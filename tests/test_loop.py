@@ -149,6 +149,131 @@ def test_correction_reads_the_named_node():
         loop.correction(table, STEP_TIME, loop.SHORT_STOP)
 
 
+# ------------------------------------------------------------------ run in lock
+
+def probe_table(first=1.3e-9, clock=7.65e-9):
+    """First run: release on the 12.5 ns edge, the divider's first edge first after the own edge
+    and every 5 ns after it, clk100 rising at clock + k 10 ns."""
+    table = transistor_table(divider_offset=first)
+    time, own = table["time"], 12.5e-9 + loop.TREF
+    table["v(fdiv)"] = numpy.where(time > own + first - 0.1e-9, square(time, loop.TREF, own + first, 1e-9), 0.0)
+    table["v(clk100)"] = square(time, 2 * loop.TREF, clock, loop.TREF)
+    return table
+
+
+def test_schedule_puts_the_reference_on_the_divider():
+    plan = loop.schedule(probe_table(first=1.3e-9))
+    assert plan["shift"] == pytest.approx(1.3e-9, abs=2e-12)
+    assert plan["window"] == pytest.approx((19.05e-9, 39.05e-9), abs=3e-12)
+    assert plan["read"] == pytest.approx(59.05e-9, abs=3e-12)
+    assert plan["step"] == pytest.approx(42.5e-9)
+    assert plan["step_time"] == pytest.approx(43.8e-9, abs=2e-12)
+    assert plan["correction_end"] == pytest.approx(63.8e-9, abs=2e-12)
+    assert plan["stop"] == pytest.approx(loop.SHORT_STOP + 1.3e-9, abs=2e-12)
+
+
+def test_schedule_with_an_early_first_edge():
+    plan = loop.schedule(probe_table(first=-0.2e-9))
+    assert plan["shift"] == pytest.approx(-0.2e-9, abs=2e-12)
+    assert plan["window"][0] == pytest.approx(17.55e-9, abs=3e-12)
+
+
+def test_schedule_follows_the_phase_of_clk100():
+    plan = loop.schedule(probe_table(first=1.3e-9, clock=12.65e-9))
+    assert plan["window"] == pytest.approx((24.05e-9, 44.05e-9), abs=3e-12)
+    assert plan["step"] == pytest.approx(47.5e-9)
+    assert plan["step_time"] > plan["window"][1]
+
+
+def test_schedule_needs_clk100_and_a_divider_edge():
+    table = probe_table()
+    table["v(clk100)"] = numpy.zeros_like(table["time"])
+    with pytest.raises(loop.LoopError):
+        loop.schedule(table)
+    table = probe_table()
+    table["v(fdiv)"] = numpy.zeros_like(table["time"])
+    with pytest.raises(loop.LoopError):
+        loop.schedule(table)
+    with pytest.raises(loop.LoopError):
+        loop.schedule(probe_table(first=2.6e-9))
+    with pytest.raises(KeyError):
+        loop.schedule({name: value for name, value in probe_table().items() if name != "v(clk100)"})
+
+
+def rising_starts(text):
+    """Times at which the reference source starts each rise, from its pwl points."""
+    points = [line[1:].split() for line in text.split("\n") if line.startswith("+")]
+    return numpy.array([float(time) for (time, value), (_, after) in zip(points, points[1:])
+                        if value == "0" and after == "{vdd}"])
+
+
+def test_reference_moved_then_late():
+    rising = rising_starts(loop.reference(60e-9, 42.5e-9, 17.5e-9, 1.3e-9))
+    assert rising[:3] == pytest.approx([2.5e-9, 7.5e-9, 12.5e-9], abs=1e-15)
+    assert rising[3:8] == pytest.approx(numpy.arange(17.5e-9, 42e-9, 5e-9) + 1.3e-9, abs=1e-15)
+    assert rising[8:] == pytest.approx(numpy.arange(42.5e-9, 60e-9, 5e-9) + 1.8e-9, abs=1e-15)
+
+
+def test_reference_unmoved_by_default():
+    rising = rising_starts(loop.reference(30e-9, 12.5e-9))
+    assert rising == pytest.approx([2.5e-9, 7.5e-9, 13e-9, 18e-9, 23e-9, 28e-9], abs=1e-15)
+
+
+def test_count_window_sources():
+    sources = loop.count_window((19.05e-9, 39.05e-9))
+    enable, clear = sources.split("\n")
+    assert enable.split()[4:] == ["0", "0", "1.9050e-08", "0", "1.9080e-08", "{vdd}", "3.9050e-08", "{vdd}",
+                                  "3.9080e-08", "0"]
+    assert clear.split()[4:] == ["0", "{vdd}", "1.9050e-08", "{vdd}", "1.9080e-08", "0"]
+    assert "{vdd}" in loop.count_window(None).split("\n")[1] and loop.count_window(None).split("\n")[0].endswith(" 0")
+
+
+def counter_table(value, begin=20.05e-9, end=40.05e-9, vdd=1.14):
+    """fo2 at 1 GHz rising at 0.3 ns + k 1 ns, the resampled enable high from the first fo2 edge
+    after begin to the first after end, and the count bits holding value."""
+    time = numpy.arange(0, 60e-9, 5e-12)
+    fo2 = square(time, 1e-9, 0.3e-9, 0.5e-9) * vdd / 1.2
+    opened, closed = math.ceil((begin - 0.3e-9) / 1e-9) * 1e-9 + 0.35e-9, math.ceil((end - 0.3e-9) / 1e-9) * 1e-9 + 0.35e-9
+    table = {"time": time, "v(xcore.fo2)": fo2,
+             "v(xcore.xcounter.sampled)": numpy.where((time > opened) & (time < closed), vdd, 0.0)}
+    for bit in range(11):
+        table[f"v(count{bit})"] = numpy.full_like(time, vdd * ((value >> bit) & 1))
+    return table
+
+
+def test_counter_error_of_an_exact_count():
+    figures = loop.counter_error(counter_table(20), 55e-9, 1.14)
+    assert figures == {"counter_error": 0, "count_reading": 20, "count_edges": 20}
+
+
+def test_counter_error_either_side():
+    assert loop.counter_error(counter_table(21), 55e-9, 1.14)["counter_error"] == 1
+    assert loop.counter_error(counter_table(18), 55e-9, 1.14)["counter_error"] == 2
+    assert loop.counter_error(counter_table(20 + 1024), 55e-9, 1.14)["counter_error"] == 1024
+
+
+def test_counter_reads_every_bit():
+    assert loop.reading(counter_table(0b10110011011), 55e-9, 1.14) == 0b10110011011
+    assert loop.reading(counter_table(1), 55e-9, 1.14) == 1
+
+
+def test_counter_error_of_a_garbled_bit():
+    table = counter_table(20)
+    table["v(count4)"] = numpy.full_like(table["time"], 0.57)
+    with pytest.raises(loop.LoopError):
+        loop.counter_error(table, 55e-9, 1.14)
+
+
+def test_counter_error_needs_a_window():
+    table = counter_table(0, begin=20.05e-9, end=22.05e-9)
+    with pytest.raises(loop.LoopError):
+        loop.counter_error(table, 55e-9, 1.14)
+    table = counter_table(20)
+    del table["v(xcore.xcounter.sampled)"]
+    with pytest.raises(KeyError):
+        loop.counter_error(table, 55e-9, 1.14)
+
+
 # ------------------------------------------------------------------ settling figures
 
 def divider_edges(error_ppm):
@@ -290,10 +415,14 @@ def flat_parameters(kvco=1e5):
     from model.parameters import Parameters
     vctrl = [0.35, 0.6, 0.85]
     icp = [[1e-3] * 3 for _ in range(8)]
+    errors = [-250e-12 + 10e-12 * index for index in range(51)]
     return Parameters(corner="tt", vdd=1.2, tref=5e-9, vmid=0.6, vctrl=vctrl,
                       band_hz=[[4.0e9 + kvco * (value - 0.6) for value in vctrl]] * 16, vout=[0.0, 0.6, 1.2],
                       icp_up=icp, icp_dn=icp, reset_delay=150e-12, divider_delay=0.4e-9,
-                      r1=3.5e3, c1=30e-12, c2=0.6e-12, r3=2.2e3, c3=0.4e-12)
+                      r1=3.5e3, c1=30e-12, c2=0.6e-12, r3=2.2e3, c3=0.4e-12,
+                      charge_trims=[4], charge_vlock=[0.6], charge_errors=[errors],
+                      charge_values=[[1e-3 * error for error in errors]], charge_offset=[0.0],
+                      charge_slope=[1e-3], charge_dc=[1e-3])
 
 
 def test_model_replay_takes_the_release_of_the_run(monkeypatch):
@@ -312,3 +441,45 @@ def test_model_replay_follows_the_phase_step(monkeypatch):
     stepped = loop.model_edges(flat_parameters(250e6), replay_table(stop=500e-9), 9, 4)
     assert stepped[-1] - steady[-1] == pytest.approx(loop.LATE, abs=20e-12)
     assert stepped[5] == pytest.approx(steady[5], abs=1e-15)
+
+
+# ------------------------------------------------------------------ band fit in workers
+
+def fit_module():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import fit
+    return fit
+
+
+def curve_lines(codes):
+    fit = fit_module()
+    return [f"curve {code} {vctrl} {4e9 + 1e8 * code + 1e6 * index}" for code in codes
+            for index, vctrl in enumerate(fit.VCTRL_GRID)]
+
+
+def test_band_curves_from_interleaved_workers():
+    fit = fit_module()
+    logs = ["\n".join(curve_lines(range(worker, 16, 4))) for worker in (2, 0, 3, 1)]
+    curves = fit.band_curves("\n".join(logs))
+    assert curves[13] == pytest.approx([4e9 + 13e8 + 1e6 * index for index in range(len(fit.VCTRL_GRID))])
+    assert curves[0][0] == 4e9 and curves[15][-1] == 4e9 + 15e8 + 4e6
+
+
+def test_band_curves_refuse_a_point_twice_or_a_stray_band():
+    fit = fit_module()
+    lines = curve_lines(range(16))
+    with pytest.raises(fit.FitError):
+        fit.band_curves("\n".join(lines[:-1] + [lines[0]]))
+    with pytest.raises(fit.FitError):
+        fit.band_curves("\n".join(lines[:-1] + ["curve 16 0.85 4.1e9"]))
+    with pytest.raises(fit.FitError):
+        fit.band_curves("\n".join(lines[:-1] + ["curve 15 0.9 4.1e9"]))
+
+
+def test_band_deck_runs_its_own_codes(monkeypatch):
+    fit = fit_module()
+    monkeypatch.setattr(fit, "oscillator", lambda text: "")
+    deck = fit.band_deck("header.spice", "cells.spice", "", range(1, 16, 4))
+    assert "compose codes values 1 5 9 13\n" in deck
+    assert "set num_threads=1" in deck
+    assert "compose codes values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\n" in fit.band_deck("h", "n", "")

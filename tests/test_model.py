@@ -13,24 +13,50 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import bench, fit, linear, sequence, trim_table
-from model.loop import Filter, Loop, Oscillator, Period
-from model.parameters import ParameterError, Parameters
+from model.loop import CHARGE_SPAN, Charge, Filter, Loop, Oscillator, Period, Pump
+from model.parameters import CHARGE, ParameterError, Parameters
 
 # ------------------------------------------------------------------ synthetic corner
-VCTRL = [0.35, 0.475, 0.6, 0.725, 0.85]
-VOUT  = [0.05 * index for index in range(25)]
+VCTRL  = [0.35, 0.475, 0.6, 0.725, 0.85]
+VOUT   = [0.05 * index for index in range(25)]
+ERRORS = [-250e-12 + 10e-12 * index for index in range(51)]
 
 
 def curve(band):
     return [4.45e9 - 40e6 * band + 250e6 * (v - 0.6) - 100e6 * (v - 0.6) ** 2 for v in VCTRL]
 
 
-def synthetic(**changes):
+def icp(trim):
+    return 0.75e-3 + 0.9e-3 * trim / 7
+
+
+def charge_curve(slope, lead=0.0, bend=0.0):
+    """Q(dt) = lead + slope dt + bend dt |dt|, C per compare."""
+    return [lead + slope * error + bend * error * abs(error) for error in ERRORS]
+
+
+def measured(curves):
+    """Charge fields from (trim, vlock, slope ratio to the DC table, lead, bend) of each curve."""
+    fields = {name: [] for name in CHARGE}
+    for trim, vlock, ratio, lead, bend in curves:
+        slope = ratio * icp(trim)
+        fields["charge_trims"].append(trim)
+        fields["charge_vlock"].append(vlock)
+        fields["charge_errors"].append(list(ERRORS))
+        fields["charge_values"].append(charge_curve(slope, lead, bend))
+        fields["charge_offset"].append(-lead / slope)
+        fields["charge_slope"].append(slope)
+        fields["charge_dc"].append(icp(trim))
+    return fields
+
+
+def synthetic(curves=((3, 0.6, 1.0, 0.0, 0.0),), **changes):
     values = dict(
         corner="tt", vdd=1.2, tref=5e-9, vmid=0.6, vctrl=VCTRL, band_hz=[curve(band) for band in range(16)],
-        vout=VOUT, icp_up=[[0.75e-3 + 0.9e-3 * trim / 7] * len(VOUT) for trim in range(8)],
-        icp_dn=[[0.75e-3 + 0.9e-3 * trim / 7] * len(VOUT) for trim in range(8)],
+        vout=VOUT, icp_up=[[icp(trim)] * len(VOUT) for trim in range(8)],
+        icp_dn=[[icp(trim)] * len(VOUT) for trim in range(8)],
         reset_delay=150e-12, divider_delay=0.4e-9, r1=3.5e3, c1=30e-12, c2=0.6e-12, r3=2.2e3, c3=0.4e-12)
+    values.update(measured(curves))
     values.update(changes)
     return Parameters(**values)
 
@@ -65,7 +91,7 @@ def test_filter_conserves_charge():
     exact = Filter(3.5e3, 30e-12, 0.6e-12, 2.2e3, 0.4e-12, [0.5, 0.7, 0.6])
     start = exact.charge()
     exact.step(1e-9, 2e-3)
-    assert exact.charge() == pytest.approx(start + 2e-12, rel=1e-9)
+    assert exact.charge() == pytest.approx(start + 2e-12, rel=1e-9, abs=0)
     exact.step(2e-6, 0.0)
     final = (0.5 * 30e-12 + 0.7 * 0.6e-12 + 0.6 * 0.4e-12 + 2e-12) / capacitance
     assert exact.voltages() == pytest.approx([final] * 3, abs=1e-6)
@@ -148,6 +174,138 @@ def test_wide_flag_after_long_pulse():
 
 
 # ------------------------------------------------------------------------------
+# charge per compare
+# ------------------------------------------------------------------------------
+
+SHAPED = ((3, 0.6, 2.2, 30e-15, 4.0),)      # charge at zero error and a bend, so Q(-dt) is not -Q(dt)
+
+
+def shaped(error, trim=3):
+    return (30e-15 + 2.2 * icp(3) * error + 4.0 * error * abs(error)) * icp(trim) / icp(3)
+
+
+def one_compare(parameters, error, trim=3):
+    """Charge put on the filter in the first period, whose one compare has the given error."""
+    band = 11
+    loop = Loop(parameters, band, 20, trim, vctrl=Oscillator(parameters).voltage(band, 20 / parameters.tref))
+
+    # the first divider edge is due with the first reference edge; one of them is moved
+    if error > 0:
+        loop.pending = [error]
+    else:
+        loop.step_reference(-error)
+    before = loop.filter.charge()
+    period = loop.advance(False, False, band, 20, trim)
+    assert period.phase_error == pytest.approx(error, abs=1e-15)
+    return loop.filter.charge() - before
+
+
+@pytest.mark.parametrize("error", [80e-12, -80e-12, 150e-12, -150e-12])
+def test_short_compare_delivers_the_curve(error):
+    assert one_compare(synthetic(curves=SHAPED), error) == pytest.approx(shaped(error), rel=1e-3, abs=0)
+
+
+def test_unmeasured_trim_scales_by_the_dc_table():
+    assert one_compare(synthetic(curves=SHAPED), 80e-12, trim=6) == pytest.approx(shaped(80e-12, trim=6), rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_long_compare_hands_over_to_the_table_current(sign):
+    parameters = synthetic(curves=SHAPED)
+    delivered = one_compare(parameters, sign * 400e-12)
+    assert delivered == pytest.approx(shaped(sign * CHARGE_SPAN) + sign * icp(3) * (400e-12 - CHARGE_SPAN), rel=1e-3, abs=0)
+    assert one_compare(parameters, sign * 201e-12) == pytest.approx(one_compare(parameters, sign * 199e-12), rel=0.02, abs=0)
+
+
+def test_compare_without_a_curve_fails():
+    with pytest.raises(ValueError):
+        one_compare(synthetic(**{name: [] for name in CHARGE}), 80e-12)
+
+
+def test_curve_of_the_nearest_vlock_and_trim():
+    curves = [(3, 0.45, 2.0, 0.0, 0.0), (3, 0.75, 1.0, 0.0, 0.0), (6, 0.6, 1.5, 0.0, 0.0), (1, 0.6, 1.2, 0.0, 0.0)]
+    for order in (curves, curves[::-1]):
+        parameters = synthetic(curves=order)
+        gain = Charge(parameters, Pump(parameters))
+        assert gain.slope(3, 0.47) == pytest.approx(2.0 * icp(3))
+        assert gain.slope(3, 0.72) == pytest.approx(1.0 * icp(3))
+        assert gain.slope(5, 0.61) == pytest.approx(1.5 * icp(5))
+        assert gain.slope(2, 0.59) == pytest.approx(1.2 * icp(2))
+        assert gain.slope(6, 0.46) == pytest.approx(2.0 * icp(6))
+
+
+def test_gain_rises_with_the_code_at_a_lock_point():
+    parameters = synthetic(curves=((2, 0.63, 0.97, 0.0, 0.0), (1, 0.58, 1.12, 0.0, 0.0)))
+    gain = Charge(parameters, Pump(parameters))
+    for vctrl in (0.63, 0.58):
+        slopes = [gain.slope(code, vctrl) for code in range(8)]
+        assert slopes == sorted(slopes) and len(set(slopes)) == 8
+
+
+@pytest.mark.parametrize("ratio", [1.0, 2.2])
+def test_bandwidth_takes_the_slope(ratio):
+    # second-order loop, C2 and the ripple pole negligible and no divider delay, so fc is known
+    parameters = synthetic(curves=((3, 0.6, ratio, 0.0, 0.0),), c2=1e-18, r3=1.0, c3=1e-18, divider_delay=0.0)
+    table = {(ratio21, band): 3 for ratio21 in (False, True) for band in range(16)}
+    points = bench.lock_points(parameters, table, 11, 6)
+    tau = parameters.r1 * parameters.c1
+    for divide, point in points.items():
+        gain = ratio * icp(3) * point["kvco"] / (divide * parameters.c1)
+        omega = math.sqrt((gain ** 2 * tau ** 2 + math.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2)
+        assert point["slope"] == pytest.approx(ratio * icp(3))
+        assert point["icp"] == pytest.approx(icp(3))
+        assert point["fc"] == pytest.approx(omega / (2 * math.pi), rel=0.01)
+        assert point["pm"] == pytest.approx(math.degrees(math.atan(omega * tau) - omega * parameters.tref / 2), abs=0.5)
+
+
+class Curve:
+    """Stand-in for a measured ChargeCurve."""
+
+    def __init__(self, trim, vlock, slope):
+        self.trim, self.vlock, self.errors = trim, vlock, list(ERRORS)
+        self.charges, self.offset, self.slope = charge_curve(slope), 0.0, slope
+        self.dc_current, self.departure = icp(trim), 0.0
+
+
+def test_one_curve_for_a_shared_lock_point():
+    near = {20: {"trim": 3, "vctrl": 0.55}, 21: {"trim": 3, "vctrl": 0.57}}
+    [(trim, vlock, ratios)] = bench.charge_plan(near)
+    assert (trim, ratios) == (3, (20, 21)) and vlock == pytest.approx(0.56)
+    for first, second in (((3, 0.50), (3, 0.60)), ((3, 0.55), (4, 0.55))):
+        for one, other in ((first, second), (second, first)):
+            points = {20: {"trim": one[0], "vctrl": one[1]}, 21: {"trim": other[0], "vctrl": other[1]}}
+            assert bench.charge_plan(points) == [(one[0], one[1], (20,)), (other[0], other[1], (21,))]
+
+
+def test_charge_measured_at_each_planned_point(tmp_path, monkeypatch):
+    calls = []
+
+    def stand_in(header, netlist, folder, text, trim, vlock, vdd, workers, span):
+        calls.append((Path(folder).name, trim, vlock, workers, span))
+        if trim == 7:
+            raise bench.charge.ChargeError("no crossing")
+        return Curve(trim, vlock, 2.5e-3)
+
+    monkeypatch.setattr(bench.charge, "curve", stand_in)
+    (tmp_path / "levels.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    curves, by_ratio = bench.measure_charge("header.spice", tmp_path / "cells.spice", tmp_path,
+                                            [(3, 0.55, (20,)), (5, 0.62, (21,))], 1.2)
+    assert calls == [("charge_20", 3, 0.55, 2, "near"), ("charge_21", 5, 0.62, 2, "near")]
+    assert [curve.trim for curve in curves] == [3, 5] and by_ratio[21].trim == 5
+    with pytest.raises(bench.BenchError):
+        bench.measure_charge("header.spice", tmp_path / "cells.spice", tmp_path, [(7, 0.6, (20, 21))], 1.2)
+
+
+def test_charge_fields_round_trip(tmp_path):
+    fields = bench.charge_fields([Curve(3, 0.55, 2.5e-3), Curve(5, 0.62, 3.1e-3)])
+    synthetic(**fields).save(tmp_path / "params.json")
+    loaded = Parameters.load(tmp_path / "params.json")
+    assert loaded.charge_trims == [3, 5] and loaded.charge_slope == [2.5e-3, 3.1e-3]
+    assert loaded.charge_values[1] == charge_curve(3.1e-3)
+
+
+# ------------------------------------------------------------------------------
 # controller sequence
 # ------------------------------------------------------------------------------
 
@@ -158,6 +316,12 @@ def test_cold_start_stores_the_nearest_bands():
     assert band20 == min(range(16), key=lambda band: abs(centres[band] - 4.0e9))
     assert band21 == min(range(16), key=lambda band: abs(centres[band] - 4.2e9))
     assert 4e-6 < elapsed < 8e-6
+
+
+def test_search_needs_no_charge_curve():
+    parameters = synthetic()
+    bands = sequence.stored_bands(synthetic(**{name: [] for name in CHARGE}), [3] * 16, [3] * 16)
+    assert bands == sequence.cold_start(parameters, [3] * 16, [3] * 16)[1:3]
 
 
 def test_settle_time_takes_the_last_excursion():
@@ -187,6 +351,50 @@ def test_parameters_round_trip(tmp_path):
 def test_parameters_missing_file(tmp_path):
     with pytest.raises(ParameterError):
         Parameters.load(tmp_path / "absent.json")
+
+
+def test_parameters_fitted_before_the_charge_curves(tmp_path):
+    path = tmp_path / "params.json"
+    synthetic().save(path)
+    data = json.loads(path.read_text())
+    path.write_text(json.dumps({name: value for name, value in data.items() if name not in CHARGE}))
+    with pytest.raises(ParameterError, match="make params"):
+        Parameters.load(path)
+
+
+@pytest.mark.parametrize("damage", ["drop", "empty", "count", "length", "order", "short", "slope", "trim", "offset",
+                                    "nan", "text", "repeat"])
+def test_charge_fields_garbled(tmp_path, damage):
+    path = tmp_path / "params.json"
+    synthetic(curves=((3, 0.55, 2.0, 0.0, 0.0), (5, 0.62, 1.8, 0.0, 0.0))).save(path)
+    data = json.loads(path.read_text())
+    if damage == "drop":
+        del data["charge_slope"]
+    elif damage == "empty":
+        data |= {name: [] for name in CHARGE}
+    elif damage == "count":
+        data["charge_dc"] = data["charge_dc"][:1]
+    elif damage == "length":
+        data["charge_values"][1] = data["charge_values"][1][:-1]
+    elif damage == "order":
+        data["charge_errors"][0][3], data["charge_errors"][0][4] = data["charge_errors"][0][4], data["charge_errors"][0][3]
+    elif damage == "short":
+        data["charge_errors"][1] = [error / 5 for error in data["charge_errors"][1]]
+    elif damage == "slope":
+        data["charge_slope"][0] = -2e-3
+    elif damage == "trim":
+        data["charge_trims"][1] = 8
+    elif damage == "offset":
+        data["charge_offset"][0] = 1e-9
+    elif damage == "nan":
+        data["charge_values"][0][7] = math.nan
+    elif damage == "text":
+        data["charge_vlock"][0] = "0.55 V"
+    else:
+        data["charge_trims"][1], data["charge_vlock"][1] = 3, 0.55
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError):
+        Parameters.load(path)
 
 
 @pytest.mark.parametrize("damage", ["truncate", "drop", "text", "short"])
@@ -243,16 +451,30 @@ def test_trim_table_missing(tmp_path):
         trim_table.read(tmp_path / "absent.svh")
 
 
-def test_trim_code_follows_the_gain():
-    parameters = synthetic()
+STORED = {("tt", False): 11, ("tt", True): 6}
+
+
+def test_trim_code_follows_the_slope():
+    codes = [trim_table.choose({"tt": synthetic(curves=((3, 0.6, ratio, 0.0, 0.0),))}, STORED)[(False, 11)]
+             for ratio in (0.8, 1.0, 1.3)]
+    assert codes == [5, 3, 1]
     slow = synthetic(band_hz=[[value * 0.97 for value in curve(band)] for band in range(16)])
-    gains = {}
-    for name, values in (("high", parameters), ("low", synthetic(icp_up=[[value * 0.6 for value in row] for row in parameters.icp_up],
-                                                                 icp_dn=[[value * 0.6 for value in row] for row in parameters.icp_dn]))):
-        table = trim_table.choose({"tt": values}, {("tt", False): 11, ("tt", True): 6})
-        gains[name] = table[(False, 11)]
-    assert gains["low"] > gains["high"]
     assert trim_table.choose({"tt": slow}, {})[(False, 0)] in range(8)
+
+
+def test_trim_over_corners_with_unequal_slopes():
+    high, low = synthetic(curves=((3, 0.6, 1.3, 0.0, 0.0),)), synthetic(curves=((3, 0.6, 0.8, 0.0, 0.0),))
+    stored = {(name, ratio21): band for name in ("tt", "slow") for (_, ratio21), band in STORED.items()}
+    first = trim_table.choose({"tt": high, "slow": low}, stored)
+    second = trim_table.choose({"tt": low, "slow": high}, stored)
+    for entry in ((False, 11), (True, 6)):
+        assert first[entry] == second[entry]
+        assert trim_table.choose({"tt": high}, STORED)[entry] < first[entry] < trim_table.choose({"tt": low}, STORED)[entry]
+
+
+def test_committed_trim_table_is_generated():
+    corners = {name: Parameters.load(trim_table.CASES / f"params_{name}.json") for name in trim_table.CORNERS}
+    assert trim_table.read() == trim_table.choose(corners, trim_table.stored_bands(corners))
 
 
 # ------------------------------------------------------------------------------
@@ -337,9 +559,9 @@ def test_blocks_are_wired_as_in_the_loop():
 def test_node_capacitances_take_the_pump_and_the_varactor():
     elements = {"c1": 30e-12, "c2": 0.6e-12, "c3": 0.13e-12}
     c1, c2, c3 = fit.node_capacitances(elements, 0.27e-12, 0.18e-12)
-    assert c1 == pytest.approx(30.01e-12)
-    assert c2 == pytest.approx(0.79e-12)
-    assert c3 == pytest.approx(0.41e-12)
+    assert c1 == pytest.approx(30.01e-12, rel=1e-9, abs=0)
+    assert c2 == pytest.approx(0.79e-12, rel=1e-9, abs=0)
+    assert c3 == pytest.approx(0.41e-12, rel=1e-9, abs=0)
 
 
 def test_pump_output_deck_holds_both_halves_off():
