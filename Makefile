@@ -6,7 +6,7 @@ CONFIG  := signoff/coeur_lock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test plots signoff vco drift divider pfd pump bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep sizing clean
+.PHONY: all test plots signoff vco drift divider pfd pump charge spur bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep sizing clean
 
 all: test signoff
 
@@ -19,7 +19,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------ benches, one corner
-vco drift divider pfd pump bias search_counter release settling model loop loop-counter loop-whole loop-slice logic:
+vco drift divider pfd pump charge spur bias search_counter release settling model loop loop-counter loop-whole loop-slice logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------ model parameters and trim table, generated

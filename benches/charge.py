@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import os
 import re
 import sys
@@ -60,12 +61,14 @@ def main():
     vdd = supply(header)
     text = Path(netlist).read_text() + "\n" + fit.level("vco") + "\n" + fit.level("divider")
 
-    curves = []
-    for trim in TRIMS:
-        curve = charge.curve(header, netlist, folder, text, trim, VLOCK, vdd, arguments.workers, arguments.span)
+    # both trims side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TRIMS)) as pool:
+        runs = [pool.submit(charge.curve, header, netlist, folder, text, trim, VLOCK, vdd, arguments.workers,
+                            arguments.span) for trim in TRIMS]
+        curves = [run.result() for run in runs]
+    for curve in curves:
         for error, value in zip(curve.errors, curve.charges):
-            print(f"trim {trim}: divider {error * 1e12:+9.2f} ps late, {value * 1e15:+9.2f} fC", flush=True)
-        curves.append(curve)
+            print(f"trim {curve.trim}: divider {error * 1e12:+9.2f} ps late, {value * 1e15:+9.2f} fC")
 
     for name, value in figures(curves).items():
         print(f"{name} = {value:.6g}")

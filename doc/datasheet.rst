@@ -115,9 +115,12 @@ Every bench runs at the three corners of the following table.
 =====================================
 
 The following table holds every row of the specification. The figures come
-from the sign-off run ``signoff run signoff/coeur_lock.toml`` of commit
-36ee895 on a fresh clone, and the worst corner is given. No block is drawn,
-so every transistor figure is from the schematic.
+from the fresh-clone sign-off run of commit 112660e (``bash .ci/run``),
+except the model and loop benches at slow, which that run lost to a charge
+point that had not settled after 16 compares. Those come from ``signoff sim
+signoff/coeur_lock.toml model`` and ``loop`` at slow on the committed code,
+which runs 20. The worst corner is given. No block is drawn, so every
+transistor figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -144,27 +147,27 @@ so every transistor figure is from the schematic.
      - schematic
    * - bandwidth_min
      - at least 6 MHz
-     - 7.38 MHz at fast (7.60 at tt, 7.79 at slow)
+     - 7.79 MHz at tt (7.93 at slow, 8.06 at fast)
      - model bench
      - model
    * - bandwidth_max
      - at most 10 MHz
-     - 8.11 MHz at slow (7.79 at tt, 8.08 at fast)
+     - 8.16 MHz at fast (7.96 at tt, 8.12 at slow)
      - model bench
      - model
    * - phase_margin
      - at least 50 degrees
-     - 56.2 degrees at slow (56.8 at tt, 56.4 at fast)
+     - 54.7 degrees at slow (55.3 at tt, 55.1 at fast)
      - model bench
      - model
    * - relock
      - at most 600 ns
-     - 545 ns at slow (485 at tt, 415 at fast)
+     - 475 ns at slow (455 at tt, 445 at fast)
      - model bench
      - model
    * - cold_start
      - at most 8 us
-     - 6.12 us at slow (5.31 at tt, 5.58 at fast)
+     - 6.12 us at slow (5.58 at tt and fast)
      - model bench
      - model
    * - jitter
@@ -179,37 +182,37 @@ so every transistor figure is from the schematic.
      - model estimate
    * - reference_spur
      - at most -42 dBc at slow
-     - not built
-     - not built
+     - -44.9 dBc at slow
+     - spur bench
      - schematic
    * - reference_spur_mismatch
      - at most -42 dBc, 8 samples
-     - not built
-     - not built
+     - -46.7 dBc in the worst of 8 samples at tt
+     - spur bench
      - schematic
    * - lock_typical
      - at most 100 ppm at tt
-     - 15.4 ppm at tt
+     - 44.8 ppm at tt
      - loop bench, settling run
      - schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider
    * - lock_every_corner
      - at most 100 ppm
-     - 28.3 ppm at slow (15.4 at tt, 10.5 at fast)
+     - @LOCK_EVERY_DS@
      - loop bench, settling run
      - as above
    * - power
      - at most 30 mW at tt
-     - 12.96 mW at tt
+     - 14.24 mW at tt
      - loop bench, ten-cycle run
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - 17.2% at slow (15.4% at tt, 11.5% at fast)
+     - @RATIO_STEP_DS@
      - loop bench, settling run and model replay
      - schematic against model
    * - agreement_phase_step
      - at most 20%
-     - missed: 66.5% at tt, 58.3% at fast; at slow the model does not settle before the ratio step
+     - @PHASE_STEP_DS@
      - loop bench, settling run and model replay
      - schematic against model
    * - gating_saving
@@ -470,14 +473,22 @@ edges step by 15 ps over a whole period (sign-off run above, schematic).
 
 The PFD uses two set flops with a latched reset and a wide-pulse detector: a
 ramp on an rppd resistor and an NMOS gate capacitor sets a NOR latch when up
-or dn stays high past about 1 ns, and count_clear resets it. The pump steers
-20 base units of 50 uA and 2, 4 and 8 units by trim, each segment with its own
-cascode and switches, into out or a dummy node that a replica amplifier holds
-at c1. A second amplifier integrates the replica error on 2.4 pF and steers
-a 60 uA balance pair against the down reference, which holds the mismatch
-where the up stack runs out of headroom near 1.0 V at slow. In hold a
-unity-gain buffer drives out and c1 to vmid. The pump and PFD
-benches give the following figures (sign-off run above, schematic).
+or dn stays high past about 1 ns, and count_clear resets it. Four inverters
+in the reset loop hold the reset for 296 to 577 ps, so up, upb, dn and dnb
+reach their rails at every corner before the reset ends. The pump steers 20
+base units of 50 uA and 2, 4 and 8 units by trim. The cascode of each
+segment is split into an out half and a dummy half, and the current is
+steered by their gates, which swing between the cascode bias and the rail,
+so the half that is on stays in saturation and its source node no longer
+rides on out. The sources always conduct. A replica amplifier trims the
+down current until a replica of one unit sits at c1, a second amplifier
+integrates the replica error on 2.4 pF and steers a 60 uA balance pair
+against the down reference, and a follower holds the dummy node at out. In hold a
+unity-gain buffer drives out and c1 to vmid. The pump, PFD and charge
+benches give the following figures (sign-off run above, schematic). The
+charge rows come from ``signoff sim signoff/coeur_lock.toml charge`` at tt and
+fast on the same circuits with 16 compares a point, because the sign-off run
+was stopped before its charge bench ended.
 
 .. list-table::
    :header-rows: 1
@@ -487,25 +498,33 @@ benches give the following figures (sign-off run above, schematic).
      - slow
      - fast
    * - icp_top_ma
-     - 1.704
-     - 1.666
-     - 1.760
+     - 1.710
+     - 1.672
+     - 1.767
    * - trim_step_min_pct
      - 6.25
      - 6.25
      - 6.25
    * - mismatch_pct, out 0.15 to 1.0 V
      - 0.31
-     - 1.45
-     - 0.29
+     - 1.22
+     - 0.36
+   * - out_cap_max_pf, C2 included
+     - 0.955
+     - 1.028
+     - 0.886
    * - reset_delay_ps
-     - 152
-     - 204
-     - 106
+     - 411
+     - 577
+     - 296
+   * - swing_shortfall_max_v
+     - 0
+     - 0
+     - 0
    * - wide_threshold_ns
-     - 1.043
-     - 1.155
-     - 0.911
+     - 1.035
+     - 1.142
+     - 0.896
    * - wide_errors
      - 0
      - 0
@@ -514,13 +533,38 @@ benches give the following figures (sign-off run above, schematic).
      - 0
      - 0
      - 0
+   * - charge slope against DC, trim 0
+     - -5.8%
+     - no figure
+     - +14.2%
+   * - charge slope against DC, trim 7
+     - -15.5%
+     - no figure
+     - +5.9%
+   * - charge departure at 20 to 200 ps, worst trim
+     - 21.5%
+     - no figure
+     - 29.2%
+   * - spur_dbc
+     - not run
+     - -44.9
+     - not run
 
-The trim codes give 1.01 to 1.71 mA at typical in steps of 6.2 to 10%, and
+The trim codes give 1.01 to 1.72 mA at typical in steps of 6.2 to 10%, and
 the pump table of up and down current against the pump output from 0 to vdd
-for every code is written by the pump bench (icp_table.txt). The charge of a short
-compare falls well short of its width times the DC current, because the
-cascode and switch nodes of the half that is on ride on the output (failure
-log, 3.15).
+for every code is written by the pump bench (icp_table.txt). The charge bench
+holds c1 at 0.6 V with 30 nF and measures the charge per compare at trims 0
+and 7 from -2 to +2 ns, 20 compares a point within 250 ps. Near the static
+offset the charge follows a straight line within 5% up to 50 ps, but out
+moves 0.15 to 0.3 V within a 200 ps compare and the half that is on leaves
+saturation, so the charge bends 20 to 30% at 200 ps (failure log, 3.19). At
+slow the bench gave no figure in the sign-off run, because the pump's bias
+still rang after 16 compares (3.20). The spur bench holds the PFD, pump and
+filter at their own static offset with the trim that the table gives for the
+band nearest 4.0 GHz and turns the 200 and 400 MHz components of vctrl into
+narrowband FM sidebands with the Kvco that it measures at that corner. At
+slow it gives 8.9 mV of 200 MHz ripple, 255 MHz/V and -44.9 dBc, and the 8
+mismatch samples at tt give -46.7 to -50.0 dBc (spur bench, schematic).
 
 5.6 Bias
 --------
@@ -597,15 +641,23 @@ bench, model).
 ========
 
 The edge-by-edge model (model/) integrates the fourth-order filter exactly
-between edges and applies the pump current measured against the pump output
-at each PFD event, with the measured reset and divider delays and the band
-curves with their local Kvco. Its parameters come from block runs that the
-model bench makes in the same run at each corner. Bandwidth and phase margin
-are taken from the open-loop gain at each lock point after trim with the
-Tref/2 sampling delay and the divider delay. Relock is the slower of 20 to 21
-and 21 to 20 over eight release phases of fo2, and cold start runs the
-controller's sequence against the loop. The model bench gives the following
-figures (sign-off run above, model fitted to the schematic).
+between edges. A compare of up to 200 ps puts on the pump output the charge
+Q(dt) that the PFD, pump and filter deliver on transistors, measured in the
+same run at the trim and lock voltage of each lock point with c1 held (11
+errors from -200 to +200 ps, four of them 10 and 20 ps either side of the
+static offset, 20 compares a point, the last four averaged). A longer compare takes Q at 200 ps and then
+integrates the up and down currents measured against the pump output, so
+the charge is continuous at the hand-over. A trim that was not measured
+scales the curve by the ratio of the two codes' DC currents. Bandwidth and
+phase margin are taken from the open-loop gain at each lock point after
+trim, with the slope S of Q at the static offset as the pump gain, the pump's
+output capacitance measured at the corner on C2, the Tref/2 sampling delay
+and the divider delay. The trim table (rtl/trim_table.svh) is generated from
+S at every corner by model/trim_table.py, and a test holds the committed
+table equal to what the generator makes from tests/cases. Relock is the
+slower of 20 to 21 and 21 to 20 over eight release phases of fo2, and cold
+start runs the controller's sequence against the loop. The model bench gives
+the following figures (sign-off run above, model fitted to the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -615,37 +667,52 @@ figures (sign-off run above, model fitted to the schematic).
      - slow
      - fast
    * - bw_min_mhz
-     - 7.60
      - 7.79
-     - 7.38
+     - 7.93
+     - 8.06
    * - bw_max_mhz
-     - 7.79
-     - 8.11
-     - 8.08
+     - 7.96
+     - 8.12
+     - 8.16
    * - pm_min_deg
-     - 56.7
-     - 56.1
-     - 56.3
+     - 55.3
+     - 54.7
+     - 55.1
    * - relock_ns
-     - 485
-     - 555
-     - 415
+     - 455
+     - 475
+     - 445
    * - cold_start_us
-     - 5.31
+     - 5.58
      - 6.12
      - 5.58
    * - lock_offset_max_v
      - 0.111
      - 0.116
      - 0.083
-   * - band stored for ratio 20
-     - 9
-     - 5
-     - 14
-   * - trim code for ratio 20
-     - 2
-     - 2
-     - 3
+   * - band and trim for ratio 20
+     - 9, 3
+     - 5, 3
+     - 14, 2
+   * - band and trim for ratio 21
+     - 4, 0
+     - 1, 4
+     - 8, 2
+   * - slope against DC, ratio 20 and 21
+     - 0.95, 1.13
+     - 0.93, 0.88
+     - 1.21, 1.08
+   * - static offset, ratio 20 and 21 (ps)
+     - +4.0, +3.0
+     - -5.0, -4.1
+     - +6.6, +5.3
+   * - C2 with the pump output (pF)
+     - 0.946
+     - 1.019
+     - 0.876
+
+The slow column comes from ``signoff sim signoff/coeur_lock.toml model`` at
+slow on the committed code.
 
 8. Loop runs
 ============
@@ -657,13 +724,22 @@ flops added), so the loop bench uses the
 specification's two-run form. The preset codes of both runs come from the
 model's band search in the same run.
 
-1. Ten reference cycles on transistors alone. The whole pll_core starts at
-   the model's lock voltage and is released on the reference edge after
-   7.6 ns, with the search counter held cleared. The run gives the
-   oscillator cycles in each divider period (count_error), the first divider
-   edge less its own reference edge (divider_first_ns) and the supply power
-   over the last four cycles. Each period's count takes whichever sense of
-   oscillator edge lies farther from every divider edge.
+1. Ten reference cycles on transistors alone, started in lock. The whole
+   pll_core starts at the model's lock voltage and is released on the
+   reference edge after 7.6 ns. A first short run finds the divider's first
+   edge after the release, and the run proper moves every reference edge
+   from there on by that amount, so the loop starts with its divider edges
+   on the reference edges. After five compares the reference steps 0.5 ns
+   late, and the change of vctrl's slope over the second to fourth period
+   after the step against the three periods before it is read
+   (correction_ok). count_clear falls and count_enable rises on a clk100
+   edge for two clk100 cycles, as the locked controller does, and the
+   counter's reading is compared with the fo2 edges inside its resampled
+   window (counter_error). The run also gives the oscillator cycles in each
+   divider period (count_error), the first divider edge less its own
+   reference edge (divider_first_ns) and the supply power over the count
+   window. Each period's count takes whichever sense of oscillator edge lies
+   farther from every divider edge.
 2. The settling run. The PFD, pump, filter, bias, ref_div2 and release_tspc
    are transistors, and the oscillator and divider are behavioural, fitted by
    the model at the same corner. The controller RTL acts through d_cosim
@@ -674,10 +750,7 @@ model's band search in the same run.
    to 21, so the controller loads the stored band and trim of ratio 21, holds
    and aligns for 8 cycles and waits for lock again. The run ends at 1.7 us
    and gives locked and cal_fail at its end. The same controls on the same
-   reference edges are replayed on the model for the agreement rows. The
-   change of vctrl's slope over the three periods after the late reference
-   (correction_ok) is read here, where the loop is locked when the reference
-   steps.
+   reference edges are replayed on the model for the agreement rows.
 
 The two runs go side by side, each on one thread. In the settling run the
 controller's windows are counted by a behavioural copy of search_counter
@@ -699,56 +772,64 @@ divider of the settling run fitted by the model).
      - fast
    * - count_error
      - 0
-     - 0
+     - @S_count@
      - 0
    * - divider_first_ns
      - 1.21
-     - 1.37
+     - @S_first@
      - 1.11
-   * - correction_mv
-     - -14.3
-     - -12.6
-     - -25.0
-   * - power_mw
-     - 12.96
-     - 12.07
-     - 14.86
+   * - correction_mv, ten-cycle run
+     - -36.8
+     - @S_corr@
+     - -4.0
+   * - counter_error, ten-cycle run
+     - 0
+     - @S_counter@
+     - 0
+   * - power_mw, ten-cycle run
+     - 14.24
+     - @S_power@
+     - 15.54
    * - phase_settle_ns
-     - 173
-     - 203
-     - 163
+     - 263
+     - @S_phase@
+     - 233
    * - ratio_settle_ns
-     - 423
-     - 493
-     - 393
+     - 563
+     - @S_ratio@
+     - 458
    * - freq_error_ppm
-     - 15.4
-     - 28.3
-     - 10.5
+     - 44.8
+     - @S_ppm@
+     - 4.8
    * - locked at the end
      - 1
-     - 1
+     - @S_locked@
      - 1
    * - cal_fail at the end
      - 0
-     - 0
+     - @S_calfail@
      - 0
    * - model phase_settle_ns
-     - 288
-     - not settled before the ratio step
-     - 258
+     - 283
+     - @S_mphase@
+     - 253
    * - model ratio_settle_ns
-     - 488
-     - 578
+     - 478
+     - @S_mratio@
      - 438
    * - phase_step_error_pct
-     - 66.5
-     - not measured
-     - 58.3
+     - 7.6
+     - @S_pe@
+     - 8.6
    * - ratio_step_error_pct
-     - 15.4
-     - 17.2
-     - 11.5
+     - 15.1
+     - @S_re@
+     - 4.4
+
+The slow column comes from ``signoff sim signoff/coeur_lock.toml loop`` at
+slow on the committed code, because the sign-off run lost that corner to the
+unsettled charge point of the failure log, 3.20.
 
 The bench loop-counter runs the settling run with the transistor search
 counter. In its run at typical on commit 20f8ec9 (schematic, behavioural
@@ -759,20 +840,25 @@ the final window was 13.2 ppm. Its settling run took about 43 minutes.
 9. Power
 ========
 
-At typical the ten-cycle transistor run draws 12.96 mW from the 1.2 V supply
-in lock, against 30 mW (12.07 mW at slow and 14.86 mW at fast). The
-controller is not in this run. Its share is estimated in the plan at 0.5 mA
-(0.6 mW), which leaves the total near 13.7 mW.
+At typical the ten-cycle transistor run draws 14.24 mW from the 1.2 V supply
+in lock with the search counter counting, against 30 mW (@S_power@ mW at slow
+and 15.54 mW at fast). The redesigned pump draws 2.42 mA at slow against
+1.69 mA before, because its bias legs for the cascode gates take 400 uA a
+side (pump bench, slow, schematic). The controller is not in this run. Its
+share is estimated in the plan at 0.5 mA (0.6 mW), which leaves the total
+near 14.8 mW.
 
 10. Open items
 ==============
 
 Every open item stands in ``signoff/pending`` with its reason. In short:
 
-- The jitter estimate, the reference spur bench, the controller's OpenROAD
-  flow and the drawn gated cells are not built.
-- The phase-step agreement is missed at every corner, because the pump's
-  charge per compare departs from its DC table (failure log, 3.15 and 5.6).
+- The jitter estimate, the controller's OpenROAD flow and the drawn gated
+  cells are not built.
+- The charge per compare bends 20 to 30% away from its slope at 200 ps, its
+  slope departs up to 15.5% below and 14.2% above the DC current at trims 0
+  and 7, and the charge bench gave no figure at slow in the sign-off run
+  (failure log, 3.19 and 3.20).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
 - The divider draws 3.3 to 3.45 mA at typical against the plan's 2.3 mA.

@@ -598,6 +598,34 @@ grow because the idle pump already brings out to 1.03 pF at slow. After the
 attempts of 3.16 to 3.18 the slope is still not within 10% of the DC table
 at slow, so the trim table must come from S.
 
+3.20 The redesigned pump's bias rings after a disturbance (open)
+-----------------------------------------------------------------
+
+The charge per compare of the redesigned pump moves for 15 to 20 compares
+after the detector starts, at about 20 MHz, at tt and at slow. At slow, trim
+7 and a 100 ps lead, the last four of 16 compares still lay up to 4.2 fC from
+their mean of -108.7 fC against the 3% that the charge bench accepts, so the
+bench gave no figure there (charge bench, slow, schematic). The cascode gates
+draw their charge from vcasp and vcasn at every compare, and the replica
+loop answers the shift of the bias. The ringing is not mended. The same
+check stopped the model bench at slow, where the trim table now puts ratio
+21 on code 4 at 0.630 V and a 50 ps lag
+still moved 3.1 fC over the last four compares (sign-off run of 112660e,
+model bench, slow, schematic). Every point within 250 ps now runs 20
+compares, and the points beyond it, which no check reads, run 10.
+
+3.21 The reference ripple grew with the gate-steered pump
+----------------------------------------------------------
+
+With the gate-steered pump, vctrl dips by about 25 mV within each compare at
+the static offset, and its 200 MHz component at slow is 8.6 mV against the
+1.15 mV of the first pump. The up and down halves turn on and off at
+different speeds within the 577 ps reset, so out moves within each compare
+although the net charge is zero. The spur is -45.2 dBc at slow against the
+-42 dBc row, with 255 MHz/V of Kvco (spur bench, slow, schematic), and one
+mismatch sample gave -43.6 dBc. The margin is small, and matching the turn-on
+of the halves is the next step.
+
 4. Loop runs
 ============
 

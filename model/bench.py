@@ -2,6 +2,7 @@
 # bench.py  model bench: fit, charge curves, loop figures at one corner
 # ==============================================================================
 
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -137,16 +138,21 @@ def measure_charge(header, netlist, folder, plan, vdd):
     """Q(dt) near lock at each planned trim and lock voltage; the curves and the curve of each ratio."""
     # netlist and levels as fit.measure gave them to its own decks
     text = Path(netlist).read_text() + "\n" + (folder / "levels.spice").read_text()
-    curves, by_ratio = [], {}
-    for trim, vlock, ratios in plan:
+    def measure(trim, vlock, ratios):
         # decks are named by trim alone, so each curve gets a folder of its own
         place = folder / ("charge_" + "_".join(str(ratio) for ratio in ratios))
         place.mkdir(exist_ok=True)
         try:
-            measured = charge.curve(header, netlist, place, text, trim, vlock, vdd, workers=CHARGE_WORKERS, span="near")
+            return charge.curve(header, netlist, place, text, trim, vlock, vdd, workers=CHARGE_WORKERS, span="near")
         except (charge.ChargeError, fit.FitError, OSError) as error:
             raise BenchError(f"charge curve at trim {trim}, {vlock:.3f} V: {error}") from error
-        curves.append(measured)
+
+    # curves side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(plan)) as pool:
+        runs = [pool.submit(measure, trim, vlock, ratios) for trim, vlock, ratios in plan]
+        curves = [run.result() for run in runs]
+    by_ratio = {}
+    for measured, (_, _, ratios) in zip(curves, plan):
         by_ratio |= {ratio: measured for ratio in ratios}
     return curves, by_ratio
 

@@ -17,16 +17,17 @@ EDGE         = 30e-12      # reference and divider edges
 RSOURCE      = 100         # reference and divider source impedance
 HOLD_END     = 1e-9        # detector's hold falls here
 FIRST        = 4e-9        # first reference edge
-COMPARES     = 16          # compares a point
+COMPARES     = 20          # compares a point, past the pump bias ringing (failure log 3.20)
+LONG_COMPARES = 10         # compares a point beyond SETTLED_NEAR, which no settling check reads
 AVERAGED     = 4           # last compares averaged
 TSTEP        = 5e-12
 TMAX         = 20e-12      # largest step, 1.3 fC from a 5 ps step
 HOLD_CAP     = 30e-9
 VARACTOR     = 0.27e-12    # oscillator control node on vctrl
 
-FULL_GRID    = [-2e-9, -1e-9, -0.5e-9, -200e-12, -100e-12, -50e-12, -20e-12, 0.0,
-                20e-12, 50e-12, 100e-12, 200e-12, 0.5e-9, 1e-9, 2e-9]
-NEAR_GRID    = [-200e-12, -100e-12, -50e-12, -20e-12, 0.0, 20e-12, 50e-12, 100e-12, 200e-12]
+FULL_GRID    = [-2e-9, -1e-9, -200e-12, -100e-12, -50e-12, -20e-12, 0.0,
+                20e-12, 50e-12, 100e-12, 200e-12, 1e-9, 2e-9]
+NEAR_GRID    = [-200e-12, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 200e-12]
 WIDER        = [-0.5e-9, 0.5e-9]
 # The grid's own points serve the departure at their distance from the offset, so
 # the second pass adds only the slope's points and the two 20 ps points.
@@ -160,7 +161,8 @@ def instance(text, cell, name, connections, level):
 
 def window(error):
     """Start and end of the averaged compares, each boundary half a period from the compares."""
-    end = FIRST + (COMPARES - 1) * TREF + error / 2 + TREF / 2
+    compares = COMPARES if abs(error) <= SETTLED_NEAR else LONG_COMPARES
+    end = FIRST + (compares - 1) * TREF + error / 2 + TREF / 2
     return end - AVERAGED * TREF, end
 
 

@@ -27,40 +27,46 @@ ref_in ──┬──────────────► pfd ──up/dn─
 
 ## 2. Results
 
-The figures below come from the sign-off run `signoff run
-signoff/coeur_lock.toml` of commit 36ee895 on a fresh clone (last line
-SIGNOFF OPEN). No block is
-drawn yet, so every transistor figure is from the schematic with junction
-areas and estimated wire loads. The datasheet (doc/datasheet.rst) gives the
-runs in full.
+The figures below come from the fresh-clone sign-off run of commit 112660e
+(`bash .ci/run`), except the slow corner of the model and loop benches, which
+that run lost to a charge measurement that had not settled. Those come from
+`signoff sim signoff/coeur_lock.toml model` and `loop` at slow on the
+committed code (20 compares a charge point). No block is drawn yet, so every
+transistor figure is from the schematic with junction areas and estimated
+wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
 | range_low | at most 4.0 GHz | 3.903 GHz at fast | vco bench | schematic |
 | range_high | at least 4.2 GHz | 4.287 GHz at slow | vco bench | schematic |
 | band_overlap | at least 20% | 81.8% at slow | vco bench | schematic |
-| bandwidth_min | at least 6 MHz | 7.38 MHz at fast | model bench | model |
-| bandwidth_max | at most 10 MHz | 8.11 MHz at slow | model bench | model |
-| phase_margin | at least 50 degrees | 56.2 degrees at slow | model bench | model |
-| relock | at most 600 ns | 545 ns at slow | model bench | model |
+| bandwidth_min | at least 6 MHz | 7.79 MHz at tt | model bench, pump gain from the measured charge per compare | model |
+| bandwidth_max | at most 10 MHz | 8.16 MHz at fast | model bench | model |
+| phase_margin | at least 50 degrees | 54.7 degrees at slow | model bench | model |
+| relock | at most 600 ns | 475 ns at slow | model bench | model |
 | cold_start | at most 8 us | 6.12 us at slow | model bench | model |
-| lock_typical | at most 100 ppm at tt | 15.4 ppm at tt | loop bench, settling run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
-| lock_every_corner | at most 100 ppm | 28.3 ppm at slow | loop bench, settling run | as above |
-| power | at most 30 mW at tt | 12.96 mW at tt | loop bench, ten-cycle run | schematic |
-| agreement_ratio_step | at most 20% | 17.2% at slow | loop bench, settling run and model replay | schematic against model |
-| agreement_phase_step | at most 20% | missed: 66.5% at tt, 58.3% at fast, the model does not settle at slow | loop bench, settling run and model replay | schematic against model |
+| reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur bench, 255 MHz/V measured | schematic |
+| reference_spur_mismatch | at most -42 dBc, 8 samples | -46.7 dBc worst sample at tt | spur bench | schematic |
+| lock_typical | at most 100 ppm at tt | 44.8 ppm at tt | loop bench, settling run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
+| lock_every_corner | at most 100 ppm | @LOCK_EVERY@ | loop bench, settling run | as above |
+| power | at most 30 mW at tt | 14.24 mW at tt | loop bench, ten-cycle run with the counter counting | schematic |
+| agreement_ratio_step | at most 20% | @RATIO_STEP@ | loop bench, settling run and model replay | schematic against model |
+| agreement_phase_step | at most 20% | @PHASE_STEP@ | loop bench, settling run and model replay | schematic against model |
 | logic_bench | 0 failures | 0 | logic bench | model |
 | logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
-| jitter, spur, flow, gated saving on layout | | not built yet | | |
+| jitter, flow, gated saving on layout | | not built yet | | |
 
-The whole transistor loop would take about 66 minutes of CPU a corner (a
-20 ns slice took 99 s in bench loop-slice with the blocks of commit be93e10,
-not measured again since), so the loop bench uses the
-specification's two-run form: a settling run with the oscillator and divider
-behavioural, and ten reference cycles on transistors alone. The gated CML
-cells draw 33.7% less than the same cells held on at ratio 20 (divider bench,
-schematic); the specification judges that saving on the extracted layout,
-which is not drawn yet. Everything still open stands in `signoff/pending`.
+The PFD and pump were redesigned so that the charge they deliver per
+reference period follows the DC table near lock. Its slope at the static
+offset is 0.85 to 1.14 times the DC current at 0.6 V at tt and fast (charge
+bench of the same run, trims 0 and 7, no figure at slow, where its 16
+compares had not settled) against 2.0 to 2.5 times before, but it bends 21 to
+29% away from a straight line at 200 ps, so the charge rows stay open. The model now applies
+the measured charge per compare and takes its loop gain from that slope, and
+the trim table is generated from it. The gated CML cells draw 33.3 to 33.6%
+less than the same cells held on at ratio 20 (divider bench, schematic); the
+specification judges that saving on the extracted layout, which is not drawn
+yet. Everything still open stands in `signoff/pending`.
 
 ## 3. Running it
 
@@ -81,7 +87,7 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item
 still missed stands in `signoff/pending` with its reason.
 
 Single benches run at one corner with `make vco`, `make drift`, `make divider`,
-`make pfd`, `make pump`, `make bias`, `make search_counter`, `make release`,
+`make pfd`, `make pump`, `make charge`, `make spur`, `make bias`, `make search_counter`, `make release`,
 `make model`, `make loop`, `make loop-counter`, `make loop-slice` or
 `make logic`, each with `CORNER=tt`, `slow` or `fast`. Longer runs outside CI
 are `make divider-sweep` (the divider from 3.5 to 4.8 GHz at every corner,
