@@ -197,7 +197,7 @@ transistor figure is from the schematic.
      - schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider
    * - lock_every_corner
      - at most 100 ppm
-     - @LOCK_EVERY_DS@
+     - 96.5 ppm at slow (44.8 at tt, 4.8 at fast)
      - loop bench, settling run
      - as above
    * - power
@@ -207,12 +207,12 @@ transistor figure is from the schematic.
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - @RATIO_STEP_DS@
+     - 15.1% at tt (4.2% at slow, 4.4% at fast)
      - loop bench, settling run and model replay
      - schematic against model
    * - agreement_phase_step
      - at most 20%
-     - @PHASE_STEP_DS@
+     - missed at slow, where the model does not settle to 100 ppm before the ratio step (transistors 228 ns); 7.6% at tt and 8.6% at fast
      - loop bench, settling run and model replay
      - schematic against model
    * - gating_saving
@@ -772,64 +772,67 @@ divider of the settling run fitted by the model).
      - fast
    * - count_error
      - 0
-     - @S_count@
+     - 0
      - 0
    * - divider_first_ns
      - 1.21
-     - @S_first@
+     - 1.37
      - 1.11
    * - correction_mv, ten-cycle run
      - -36.8
-     - @S_corr@
+     - -33.9
      - -4.0
    * - counter_error, ten-cycle run
      - 0
-     - @S_counter@
+     - 0
      - 0
    * - power_mw, ten-cycle run
      - 14.24
-     - @S_power@
+     - 13.21
      - 15.54
    * - phase_settle_ns
      - 263
-     - @S_phase@
+     - 228
      - 233
    * - ratio_settle_ns
      - 563
-     - @S_ratio@
+     - 598
      - 458
    * - freq_error_ppm
      - 44.8
-     - @S_ppm@
+     - 96.5
      - 4.8
    * - locked at the end
      - 1
-     - @S_locked@
+     - 1
      - 1
    * - cal_fail at the end
      - 0
-     - @S_calfail@
+     - 0
      - 0
    * - model phase_settle_ns
      - 283
-     - @S_mphase@
+     - not settled before the ratio step
      - 253
    * - model ratio_settle_ns
      - 478
-     - @S_mratio@
+     - 573
      - 438
    * - phase_step_error_pct
      - 7.6
-     - @S_pe@
+     - not measured
      - 8.6
    * - ratio_step_error_pct
      - 15.1
-     - @S_re@
+     - 4.2
      - 4.4
 
 The slow column comes from ``signoff sim signoff/coeur_lock.toml loop`` at
-slow on the committed code, because the sign-off run lost that corner to the
-unsettled charge point of the failure log, 3.20.
+slow on commit 112660e with 20 compares a charge point, because the sign-off
+run lost that corner to the unsettled charge point of the failure log, 3.20.
+The same settling run replayed on the model fitted with the committed charge
+grid gives 568 ns after the ratio step and again no settling after the phase
+step.
 
 The bench loop-counter runs the settling run with the transistor search
 counter. In its run at typical on commit 20f8ec9 (schematic, behavioural
@@ -841,7 +844,7 @@ the final window was 13.2 ppm. Its settling run took about 43 minutes.
 ========
 
 At typical the ten-cycle transistor run draws 14.24 mW from the 1.2 V supply
-in lock with the search counter counting, against 30 mW (@S_power@ mW at slow
+in lock with the search counter counting, against 30 mW (13.21 mW at slow
 and 15.54 mW at fast). The redesigned pump draws 2.42 mA at slow against
 1.69 mA before, because its bias legs for the cascode gates take 400 uA a
 side (pump bench, slow, schematic). The controller is not in this run. Its

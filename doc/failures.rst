@@ -871,6 +871,15 @@ example with a dummy follower fast enough for a 0.5 ns pulse or with the
 switches at the source side, or the model must carry these nodes as states
 (3.15).
 
+With the gate-steered pump (3.15 to 3.19) the model applies the charge per
+compare measured in the same run. After the 0.5 ns step it settles in 283 ns
+against 263 ns on transistors at tt (7.6%) and in 253 against 233 ns at fast
+(8.6%) (sign-off run of 112660e, loop bench, schematic against model). At
+slow the transistors settle in 228 ns, but the model stays above 100 ppm up
+to the ratio step at 1.0 us, with the curves of 112660e and with those of the
+committed charge grid (loop bench, slow, and its replay on the model bench's
+parameters). The cause in the model is not traced.
+
 5.7 With the measured slope the first pump's loop crossed over near 16 MHz
 --------------------------------------------------------------------------
 

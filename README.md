@@ -48,10 +48,10 @@ wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 | reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur bench, 255 MHz/V measured | schematic |
 | reference_spur_mismatch | at most -42 dBc, 8 samples | -46.7 dBc worst sample at tt | spur bench | schematic |
 | lock_typical | at most 100 ppm at tt | 44.8 ppm at tt | loop bench, settling run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
-| lock_every_corner | at most 100 ppm | @LOCK_EVERY@ | loop bench, settling run | as above |
+| lock_every_corner | at most 100 ppm | 96.5 ppm at slow | loop bench, settling run | as above |
 | power | at most 30 mW at tt | 14.24 mW at tt | loop bench, ten-cycle run with the counter counting | schematic |
-| agreement_ratio_step | at most 20% | @RATIO_STEP@ | loop bench, settling run and model replay | schematic against model |
-| agreement_phase_step | at most 20% | @PHASE_STEP@ | loop bench, settling run and model replay | schematic against model |
+| agreement_ratio_step | at most 20% | 15.1% at tt | loop bench, settling run and model replay | schematic against model |
+| agreement_phase_step | at most 20% | missed at slow, where the model does not settle before the ratio step; 7.6% at tt, 8.6% at fast | loop bench, settling run and model replay | schematic against model |
 | logic_bench | 0 failures | 0 | logic bench | model |
 | logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
 | jitter, flow, gated saving on layout | | not built yet | | |
