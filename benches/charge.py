@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import charge, fit
+from model import bench, charge, fit
 
 # ------------------------------------------------------------------ run plan
 VLOCK = 0.6                # vmid
@@ -39,13 +38,6 @@ def figures(curves):
     return values
 
 
-def supply(header):
-    found = re.search(r"(?mi)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
-    if not found:
-        raise charge.ChargeError(f"{header} sets no vdd")
-    return float(found.group(1))
-
-
 # ------------------------------------------------------------------ bench
 
 def main():
@@ -58,7 +50,7 @@ def main():
         raise charge.ChargeError(f"{', '.join(missing)} not set; run this through signoff")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = supply(header)
+    vdd = bench.supply(header)
     text = Path(netlist).read_text() + "\n" + fit.level("vco") + "\n" + fit.level("divider")
 
     # both trims side by side
@@ -77,6 +69,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (charge.ChargeError, fit.FitError, OSError, ValueError) as error:
+    except (bench.BenchError, charge.ChargeError, fit.FitError, OSError, ValueError) as error:
         print(f"charge bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import charge, fit, trim_table
+from model import bench, charge, fit, trim_table
 
 # ------------------------------------------------------------------ run plan
 TARGET      = 4.0e9        # ratio 20
@@ -284,12 +284,6 @@ def ripple(header, netlist, folder, text, trim, vlock, vdd, error, index):
 # bench
 # ------------------------------------------------------------------------------
 
-def supply(header):
-    found = re.search(r"(?mi)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
-    if not found:
-        raise SpurError(f"{header} sets no vdd")
-    return float(found.group(1))
-
 
 def figures(kvco, amplitudes, offset, trim):
     spurs = [sideband_dbc(kvco, amplitude, harmonic * REFERENCE) for harmonic, amplitude in zip(HARMONICS, amplitudes)]
@@ -308,7 +302,7 @@ def main():
     header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
     netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = supply(header)
+    vdd = bench.supply(header)
     levels = fit.level("vco") + "\n" + fit.level("divider")
     (folder / "levels.spice").write_text(levels)
     text = Path(netlist).read_text() + "\n" + levels
@@ -339,6 +333,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SpurError, charge.ChargeError, fit.FitError, OSError, ValueError, KeyError) as error:
+    except (SpurError, bench.BenchError, charge.ChargeError, fit.FitError, OSError, ValueError, KeyError) as error:
         print(f"spur bench failed: {error}", file=sys.stderr)
         sys.exit(1)
