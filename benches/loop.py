@@ -97,16 +97,30 @@ def compile_controller(folder, search, own_counter):
         raise LoopError(f"iverilog failed; see {folder / 'iverilog.log'}")
 
 
-def model_run(header, netlist, folder, corner):
-    """Block benches and the edge-by-edge model at this corner."""
+def model_bench():
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     try:
         from model import bench
     except ImportError as error:
         raise LoopError(f"the model package can't be imported: {error}") from None
+    return bench
+
+
+def model_fit(header, netlist, folder, corner):
+    """Block benches and the band search at this corner, before the charge curves."""
+    bench = model_bench()
     try:
-        return bench.run(header, netlist, folder, corner)
+        return bench.prepare(header, netlist, folder, corner)
+    except bench.BenchError as error:
+        raise LoopError(f"model bench: {error}") from None
+
+
+def model_complete(prepared):
+    """Charge curves and the edge-by-edge model's figures."""
+    bench = model_bench()
+    try:
+        return bench.complete(prepared)
     except bench.BenchError as error:
         raise LoopError(f"model bench: {error}") from None
 
@@ -591,21 +605,27 @@ def ten_cycles(header, netlist, folder, search, vdd):
     return figures
 
 
+SETTLING_NAMES = (["v(fdiv)", "v(ref_in)", "v(vctrl)", "v(hold)", "v(align)", "v(fo2phase)", "v(p0)"]
+                  + [f"v(band{bit})" for bit in range(4)] + [f"v(trim{bit})" for bit in range(3)]
+                  + ["v(locked)", "v(cal_fail)"])
+
+
 def settling(header, netlist, folder, search, parameters, varactor, vdd, own_counter=True):
-    """Settling run with the controller RTL in d_cosim, and the same run on the model."""
-    names = ["v(fdiv)", "v(ref_in)", "v(vctrl)", "v(hold)", "v(align)", "v(fo2phase)", "v(p0)"]
-    names += [f"v(band{bit})" for bit in range(4)] + [f"v(trim{bit})" for bit in range(3)]
-    names += ["v(locked)", "v(cal_fail)"]
+    """Settling run with the controller RTL in d_cosim; its table and the transistor figures."""
     compile_controller(folder, search, own_counter)
     ngspice(folder, "settling", settling_deck(header, netlist, parameters, search, varactor, vdd, own_counter))
-    table = measure.read_table(folder / "settling.txt", names)
+    table = measure.read_table(folder / "settling.txt", SETTLING_NAMES)
     end = table["time"][-1]
-    transistor = settling_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), end)
-    model = settling_figures(model_edges(parameters, table, search["band20"], search["trim20"]), end)
-    figures = dict(transistor)
+    figures = dict(settling_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), end))
     figures["locked"] = 1.0 if table["v(locked)"][-1] > 0.6 else 0.0
     figures["cal_fail"] = 1.0 if table["v(cal_fail)"][-1] > 0.6 else 0.0
-    return figures | {f"model_{name}": value for name, value in model.items()}
+    return table, figures
+
+
+def settling_model(parameters, search, table):
+    """The settling run replayed on the model with the measured charge curves."""
+    model = settling_figures(model_edges(parameters, table, search["band20"], search["trim20"]), table["time"][-1])
+    return {f"model_{name}": value for name, value in model.items()}
 
 
 # ------------------------------------------------------------------ main
@@ -627,28 +647,32 @@ def main(arguments=None):
     (folder / "core_level.spice").write_text(levels(["vco", "divider", "pll_core"]))
     figures = {}
     try:
-        # model and its presets
-        run = model_run(header, netlist, folder, corner)
+        # block fits and the search
+        prepared = model_fit(header, netlist, folder, corner)
         if options.model_only:
-            figures = dict(run.figures)
+            figures = dict(model_complete(prepared).figures)
         else:
-            search, parameters = run.search, run.parameters
+            search, blocks = prepared.search, prepared.blocks
             figures |= {"band20": search["band20"], "band21": search["band21"], "trim20": search["trim20"],
                         "trim21": search["trim21"], "vlock20_v": search["vlock20"]}
             if options.whole or options.stop:
-                figures |= whole_run(header, netlist, folder, search, parameters, options.stop)
+                figures |= whole_run(header, netlist, folder, search, blocks, options.stop)
             else:
-                if "varactor_node_pf" not in run.figures:
-                    raise LoopError("the model bench gave no varactor_node_pf")
-                varactor = run.figures["varactor_node_pf"] * 1e-12
+                if "varactor_node_pf" not in prepared.record:
+                    raise LoopError("the model fit gave no varactor_node_pf")
+                varactor = prepared.record["varactor_node_pf"] * 1e-12
 
-                # two single-threaded ngspice runs side by side
-                with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                # The charge curves, which only the model needs, run beside the two
+                # single-threaded transistor runs, which need only the fit and the search.
+                with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+                    charged = pool.submit(model_complete, prepared)
                     short = pool.submit(ten_cycles, header, netlist, folder, search, vdd)
-                    settled = pool.submit(settling, header, netlist, folder, search, parameters, varactor, vdd,
+                    settled = pool.submit(settling, header, netlist, folder, search, blocks, varactor, vdd,
                                           not options.counter)
+                    table, transistor = settled.result()
                     figures |= short.result()
-                    figures |= settled.result()
+                    figures |= transistor
+                    figures |= settling_model(charged.result().parameters, search, table)
                 figures |= agreement(figures)
     except (LoopError, measure.MeasureError) as error:
         report(figures)

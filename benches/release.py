@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -26,6 +27,7 @@ RSOURCE  = 200         # buffer load resistor
 TSTEP    = 10e-12      # 25 points a cycle at 4.0 GHz
 EDGES    = 2           # divider edges measured after the release
 LONG     = 3           # the same in the first phase, for the next period
+WORKERS  = 4           # single-threaded ngspice runs of one ratio side by side
 
 
 class ReleaseError(Exception):
@@ -250,9 +252,10 @@ def main():
         raise ReleaseError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cell netlist")
     (folder / "divider_level.spice").write_text(level("divider"))
 
-    cases = []
-    for ratio in RATIOS:
+    def sweep(ratio):
+        """Uniform release phases side by side, then the halvings at the wrap one after another."""
         fo2_period = 4 / (ratio / TREF) * 1e9
+        cases = []
 
         def one(fraction, edges=EDGES):
             case = run_case(folder, header, netlist, ratio, fraction, f"release{ratio}_{fraction:.4f}", edges)
@@ -264,13 +267,19 @@ def main():
 
         # uniform phases
         fractions = [phase / arguments.phases for phase in range(arguments.phases)]
-        firsts = [one(fraction, LONG if fraction == 0 else EDGES) for fraction in fractions]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            firsts = list(pool.map(lambda fraction: one(fraction, LONG if fraction == 0 else EDGES), fractions))
 
         # wrap
         # The earliest and latest first edges sit on either side of the phase
         # where the start flop moves on to the next fo2 edge, so a uniform sweep
         # alone misses both by up to one phase step.
         refine(one, *wrap(fractions, firsts), fo2_period, arguments.refine)
+        return cases
+
+    # both ratios side by side, each run in its own deck and files
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
+        cases = [case for found in pool.map(sweep, RATIOS) for case in found]
 
     figures = worst(cases)
     figures["hold_align_skew_ps"] = max(abs(case["hold_ns"] - case["align_ns"]) for case in cases) * 1e3

@@ -207,7 +207,7 @@ transistor figure is from the schematic.
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - 15.1% at tt (4.2% at slow, 4.4% at fast)
+     - 15.1% at tt (5.0% at slow, 4.4% at fast)
      - loop bench, settling run and model replay
      - schematic against model
    * - agreement_phase_step
@@ -816,7 +816,7 @@ divider of the settling run fitted by the model).
      - 253
    * - model ratio_settle_ns
      - 478
-     - 573
+     - 568
      - 438
    * - phase_step_error_pct
      - 7.6
@@ -824,15 +824,16 @@ divider of the settling run fitted by the model).
      - 8.6
    * - ratio_step_error_pct
      - 15.1
-     - 4.2
+     - 5.0
      - 4.4
 
 The slow column comes from ``signoff sim signoff/coeur_lock.toml loop`` at
-slow on commit 112660e with 20 compares a charge point, because the sign-off
-run lost that corner to the unsettled charge point of the failure log, 3.20.
-The same settling run replayed on the model fitted with the committed charge
-grid gives 568 ns after the ratio step and again no settling after the phase
-step.
+slow on the code of this release (charge curves beside the settling run),
+because the sign-off run of 112660e lost that corner to the unsettled charge
+point of the failure log, 3.20. Replays of that settling run on the model,
+with the long-pulse current, the curve's shape and its gain changed one at a
+time, are in the failure log, 5.6. Only a curve scaled by 1.2 settles, in
+293 ns.
 
 The bench loop-counter runs the settling run with the transistor search
 counter. In its run at typical on commit 20f8ec9 (schematic, behavioural

@@ -805,6 +805,24 @@ with trtol at its default of 1 (297 s), with xtrtol 3 (315 s), with reltol
 machine with eight runs at once. The cause inside the trapezoidal step is not
 traced. The largest step is now 50 ps, which cost the least of the five.
 
+4.14 The sign-off took 109 minutes
+----------------------------------
+
+The CI run of e8dfab5 took 6554 s, near its 120-minute limit, of which 1422 s
+were the planted faults. In the fresh-clone run of 112660e the loop bench took
+79 minutes at tt and fast, because the charge curves ran after the fit and
+before the settling run, and the release bench ran its 17 decks a corner one
+after another (25 to 30 minutes a corner). The loop bench now runs the charge
+curves beside the settling and ten-cycle runs, which need only the fit and
+the search, the fit runs the pump, detector and filter decks beside the band
+curves, and the release bench runs its uniform phases four at a time and both
+ratios side by side. The loop bench then took 34 minutes at slow and the
+release bench 11, with the model bench at tt running beside them (signoff sim,
+schematic), against 67 and 13 minutes before. A largest step of 50 ps instead
+of 20 ps in the charge decks would have saved a third of their time, but it
+moved the charge by 3% at 200 ps, while 10 ps agreed with 20 ps within
+0.3 fC, so the step stays at 20 ps.
+
 5. Model
 ========
 
@@ -880,6 +898,25 @@ to the ratio step at 1.0 us, with the curves of 112660e and with those of the
 committed charge grid (loop bench, slow, and its replay on the model bench's
 parameters). The cause in the model is not traced.
 
+The slow case was replayed on the model with the kept settling run and the
+loop bench's parameters (slow, schematic, 20 compares a charge point). The
+model reaches 73 ps of overshoot 75 ns after the step, against 112 ps on
+transistors, and then decays with a time constant of about 100 ns, close to
+R1 C1 (129 ns), so it is still 600 ppm off at 800 ns and 145 ppm at 980 ns;
+the transistors come to 15 to 20 ps within 60 ns of their overshoot and drift
+below 100 ppm from there. Replays that change one thing at a time gave:
+the currents integrated beyond 200 ps scaled by 0.8, 1.2 and 1.5, or the
+hand-over moved to 100 ps, no settling; the charge curve replaced by the line
+S times the error, no settling; the whole curve scaled by 0.8, no settling,
+and by 1.2, 293 ns. A deck of the same charge points printing every compare
+showed that the incremental charge of +50 ps against 0 ps is 47 to 54 fC in
+every compare from the first to the eighteenth, so the curve measured after
+20 compares is not a steady state that the loop never sees; the zero-error
+charge rings by about 10 fC with a period near 50 ns for the first 15
+compares (3.20). The model's slow mode near the filter zero has a larger
+share in the response than on transistors, and no change to how the model
+applies the charge removes it. The row stays open at slow.
+
 5.7 With the measured slope the first pump's loop crossed over near 16 MHz
 --------------------------------------------------------------------------
 
@@ -910,6 +947,23 @@ charge test and the node capacitance test therefore passed with any value,
 and a doubled charge per compare in the loop passed the first charge test.
 These comparisons now give a relative tolerance and no absolute one, and a
 doubled or sign-swapped charge fails them.
+
+5.9 A swap of the trim weights stays inside the bandwidth window (open)
+---------------------------------------------------------------------
+
+The planted fault that swaps trim2 and trim0 at the pump's ports was not
+caught: bandwidth_trimmed_max passed with it at every corner (sign-off run of
+e8dfab5, faults). The trim table generated from S holds codes 0 to 4, and the
+swap leaves codes 0, 2, 5 and 7 as they are. Where it acts, code 3 takes the
+current of code 6 (1.23 times) and code 4 that of code 1 (0.79 times) at the
+lock voltage (DC table, typical, slow and fast parameters of tests/cases), but
+S falls against the DC current as the code rises, so the estimated bandwidths
+with the fault are about 9.5 MHz at ratio 20 (typical and slow) and 6.5 MHz at
+ratio 21 (slow), inside the 6.4 to 9.7 MHz of the trimmed rows. The fault
+stays listed as a miss. By count of units, the swap makes the current fall
+from code 3 (12 units over the base) to code 4 (2 units), which the pump
+bench's trim step row would judge; that was not run, and it is no row of the
+model.
 
 6. Controller
 =============

@@ -161,7 +161,26 @@ def measure_charge(header, netlist, folder, plan, vdd):
 # bench
 # ------------------------------------------------------------------------------
 
-def run(header, netlist, folder, corner):
+@dataclass
+class Prepared:
+    """The fit and the search at one corner, before the charge curves."""
+    blocks: object
+    record: dict
+    table: dict
+    bands: tuple
+    plan: list
+    search: dict
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    corner: str
+    started: float
+    fitted: float
+
+
+def prepare(header, netlist, folder, corner):
+    """Block fits and the band search, which make no compare; the lock points of the charge curves."""
     started = cpu_seconds()
     folder = Path(folder)
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
@@ -183,10 +202,28 @@ def run(header, netlist, folder, corner):
         band20, band21 = sequence.stored_bands(blocks, trim20, trim21)
     except sequence.SequenceError as error:
         raise BenchError(str(error)) from error
+    points = lock_voltages(blocks, table, band20, band21)
+    search = {"band20": band20, "band21": band21, "trim20": points[20]["trim"], "trim21": points[21]["trim"],
+              "vlock20": points[20]["vctrl"], "vlock21": points[21]["vctrl"]}
+    return Prepared(blocks=blocks, record=record, table=table, bands=(band20, band21), plan=charge_plan(points),
+                    search=search, folder=folder, header=header, netlist=netlist, vdd=vdd, corner=corner,
+                    started=started, fitted=fitted)
+
+
+def run(header, netlist, folder, corner):
+    return complete(prepare(header, netlist, folder, corner))
+
+
+def complete(prepared):
+    """Charge curves at the lock points, then the model's figures."""
+    blocks, record, table, folder, corner = (prepared.blocks, prepared.record, prepared.table,
+                                             prepared.folder, prepared.corner)
+    band20, band21 = prepared.bands
+    trim20, trim21 = trim_table.trims(table)
+    started, fitted = prepared.started, prepared.fitted
 
     # charge per compare at the lock points
-    plan = charge_plan(lock_voltages(blocks, table, band20, band21))
-    measured, curves = measure_charge(header, netlist, folder, plan, vdd)
+    measured, curves = measure_charge(prepared.header, prepared.netlist, folder, prepared.plan, prepared.vdd)
     try:
         parameters = dataclasses.replace(blocks, **charge_fields(measured))
     except ParameterError as error:
@@ -234,6 +271,4 @@ def run(header, netlist, folder, corner):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} came out as {value}")
-    search = {"band20": band20, "band21": band21, "trim20": points[20]["trim"], "trim21": points[21]["trim"],
-              "vlock20": points[20]["vctrl"], "vlock21": points[21]["vctrl"]}
-    return ModelRun(parameters=parameters, figures=figures, search=search)
+    return ModelRun(parameters=parameters, figures=figures, search=prepared.search)

@@ -657,36 +657,53 @@ def measure(header, netlist, folder, corner, vdd):
         codes = range(worker, 16, BAND_WORKERS)
         return ngspice(folder, f"fit_bands{worker}", band_deck(header, netlist, text, codes))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
-        band_hz = band_curves("\n".join(pool.map(bands, range(BAND_WORKERS))))
-    mid = VCTRL_GRID.index(0.6)
-    band = min(range(16), key=lambda code: abs(band_hz[code][mid] - 4.0e9))
-    charges = figures(ngspice(folder, "fit_varactor", varactor_deck(header, netlist, text, band)), ["qlow", "qhigh"])
-    varactor = (charges["qlow"] - charges["qhigh"]) / 0.02
+    # pump, detector and filter, which need no band, beside the band curves
+    def pump():
+        vout, icp_up, icp_dn = pump_tables(ngspice(folder, "fit_pump", pump_deck(header, netlist, text)), vdd)
+        pump_output = figures(ngspice(folder, "fit_pump_output", pump_output_deck(header, netlist, text)),
+                              ["pump_output"])["pump_output"]
+        if not 0 < pump_output < 2e-12:
+            raise FitError(f"pump output capacitance {pump_output:g} F is out of any sense")
+        return vout, icp_up, icp_dn, pump_output
+
+    def detector():
+        ngspice(folder, "fit_pfd", pfd_deck(header, netlist, text))
+        return reset_widths(folder / "fit_pfd.txt", vdd)
+
+    def loop_filter():
+        elements = figures(ngspice(folder, "fit_filter", filter_deck(header, netlist, text)), ["r1", "r3", "c1", "c2", "c3"])
+        for name, value in elements.items():
+            if not value > 0:
+                raise FitError(f"filter element {name} measured {value:g}")
+        return elements
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=BAND_WORKERS + 3) as pool:
+        curves = [pool.submit(bands, worker) for worker in range(BAND_WORKERS)]
+        pumped, detected, filtered = pool.submit(pump), pool.submit(detector), pool.submit(loop_filter)
+        band_hz = band_curves("\n".join(curve.result() for curve in curves))
+        mid = VCTRL_GRID.index(0.6)
+        band = min(range(16), key=lambda code: abs(band_hz[code][mid] - 4.0e9))
+
+        # varactor and divider at the band nearest 4.0 GHz
+        def varactor_node():
+            charges = figures(ngspice(folder, "fit_varactor", varactor_deck(header, netlist, text, band)), ["qlow", "qhigh"])
+            return (charges["qlow"] - charges["qhigh"]) / 0.02
+
+        def divider():
+            ngspice(folder, "fit_divider", divider_deck(header, netlist, text, band))
+            return divider_delay(folder / "fit_divider.txt", vdd)
+
+        varied, divided = pool.submit(varactor_node), pool.submit(divider)
+        vout, icp_up, icp_dn, pump_output = pumped.result()
+        reset_up, reset_dn = detected.result()
+        elements = filtered.result()
+        varactor = varied.result()
+        retime, chain, period = divided.result()
     if not 0 < varactor < 2e-12:
         raise FitError(f"control node capacitance {varactor:g} F is out of any sense")
-
-    # pump
-    vout, icp_up, icp_dn = pump_tables(ngspice(folder, "fit_pump", pump_deck(header, netlist, text)), vdd)
-    pump_output = figures(ngspice(folder, "fit_pump_output", pump_output_deck(header, netlist, text)),
-                          ["pump_output"])["pump_output"]
-    if not 0 < pump_output < 2e-12:
-        raise FitError(f"pump output capacitance {pump_output:g} F is out of any sense")
-
-    # detector and divider
-    ngspice(folder, "fit_pfd", pfd_deck(header, netlist, text))
-    reset_up, reset_dn = reset_widths(folder / "fit_pfd.txt", vdd)
-    ngspice(folder, "fit_divider", divider_deck(header, netlist, text, band))
-    retime, chain, period = divider_delay(folder / "fit_divider.txt", vdd)
     cycles = period * band_hz[band][mid]
     if abs(cycles - CHECK_RATIO) > 0.5:
         raise FitError(f"the divider period is {cycles:.2f} oscillator cycles at ratio {CHECK_RATIO}")
-
-    # filter
-    elements = figures(ngspice(folder, "fit_filter", filter_deck(header, netlist, text)), ["r1", "r3", "c1", "c2", "c3"])
-    for name, value in elements.items():
-        if not value > 0:
-            raise FitError(f"filter element {name} measured {value:g}")
 
     c1, c2, c3 = node_capacitances(elements, varactor, pump_output)
     record = {"varactor_node_pf": varactor * 1e12, "pump_output_pf": pump_output * 1e12, "divider_retime_ps": retime * 1e12,
