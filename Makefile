@@ -2,11 +2,12 @@
 # Makefile  build, benches and tests of coeur-lock
 # ==============================================================================
 
-CONFIG  := signoff/coeur_lock.toml
-CORNER  ?= tt
-PYTHON  ?= python3
+CONFIG     := signoff/coeur_lock.toml
+CORNER     ?= tt
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all test plots signoff vco drift divider pfd pump charge spur bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep sizing clean
+.PHONY: all test plots signoff vco drift divider pfd pump charge spur bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep sizing layout clean
 
 all: test signoff
 
@@ -37,6 +38,10 @@ divider-sweep:
 # ------------------------------------------------------------------ sizing sweeps
 sizing:
 	for script in sizing/*_*.py; do $(PYTHON) $$script || exit 1; done
+
+# ------------------------------------------------------------------ layout of the gated CML cells, GDS in build/layout
+layout:
+	$(PYTHON_EXE) layout/div23_cml.py
 
 # ------------------------------------------------------------------ datasheet plots, from the last sign-off run
 RUN ?= the last sign-off run

@@ -1,38 +1,65 @@
-coeur-lock divider, exact count at 3.5 and 4.8 GHz and gated CML current
+coeur-lock divider, exact count at 3.5 and 4.8 GHz, mod3 margin and gated CML current
 * ==============================================================================
-* divider.sp  divider count and gated CML cell current
+* divider.sp  divider count, mod3 margin and gated CML cell current
 * ==============================================================================
 
 .include ../circuits/divider.sp
-.include ../circuits/vco_buffer.sp
+.include ../circuits/vco.sp
 .include ../circuits/bias.sp
 
 * ------------------------------------------------------------------------------
 * conditions
 * ------------------------------------------------------------------------------
-.param vdd      = 1.2
-.param fin      = 4.8e9
-.param ratio21  = 0          $ p0, 0 for ratio 20 and 1 for ratio 21
-.param tank     = 0.25       $ V peak a side, the smallest tank swing
-.param counting = 1          $ 1 clocks the level divider, 0 the current chain
-.param held     = 0          $ 1 holds lc and lp of the current chain high
+.param vdd        = 1.2
+.param fin        = 4.8e9
+.param ratio21    = 0          $ p0, 0 for ratio 20 and 1 for ratio 21
+.param tank       = 0.19       $ V peak a side at the tank source, set from the oscillator run
+.param common     = 1.0        $ V, tank common mode, set from the oscillator run
+.param counting   = 1          $ 1 clocks the level divider, 0 the current chain
+.param held       = 0          $ 1 holds lc and lp of the current chain high
+.param oscillator = 0          $ 1 runs the oscillator for its tank swing
+.param vcm        = 1.0        $ V, centre of the oscillator's start-up kick
 
 * supplies
-* The buffers and bias blocks run from vdrive, so i(vdd) is the divider's own.
+* The buffers, bias blocks and oscillator run from vdrive, so i(vdd) is the
+* divider's own.
 vdd     vdd     0  {vdd}
 vcml    vcml    0  {vdd}
 vdrive  vdrive  0  {vdd}
+
+* ------------------------------------------------------------------------------
+* oscillator at its smallest swing
+* ------------------------------------------------------------------------------
+* Band code 15 at vctrl 0.35 V is the lowest frequency of the oscillator and
+* has the smallest tank swing of its 48 band points, 0.377 V differential peak
+* against 0.739 V at code 0 and 0.85 V (oscillator bench, slow, schematic).
+* The deck runs it first at its corner and drives both chains with that swing
+* and common mode. The oscillator's references are off in every other run.
+ibias_ov  vdrive  oib_vco  {50u*oscillator}
+ibias_ob  vdrive  oib_buf  {50u*oscillator}
+vctl_o    octl_s  0  0.35
+rctl_o    octl_s  octrl  1k
+cctl_o    octrl   0  0.1p
+rband_o   vdrive  oband  1k
+xvco      octrl oband oband oband oband oout_p oout_n oib_vco oib_buf vdrive 0 vco
+cosc_p    oout_p  0  110f
+cosc_n    oout_n  0  110f
+
+* The tank is held 32 mV apart about its own common mode during the operating
+* point, as in the oscillator bench, so the oscillation starts near its final
+* swing. vcm is read from an operating point first.
+.ic v(xvco.tank_p)={vcm+0.016} v(xvco.tank_n)={vcm-0.016}
 
 * ------------------------------------------------------------------------------
 * oscillator buffer
 * ------------------------------------------------------------------------------
 * Each chain is clocked by its own buffer from a tank source behind half the
 * tank's parallel resistance, and the buffer output carries the output port
-* load. The idle chain's tank is parked at vdd.
-vtank_p  tank_sp  0  sin({vdd} {tank*counting}     {fin} 0 0 0)
-vtank_n  tank_sn  0  sin({vdd} {tank*counting}     {fin} 0 0 180)
-vpow_p   pow_sp   0  sin({vdd} {tank*(1-counting)} {fin} 0 0 0)
-vpow_n   pow_sn   0  sin({vdd} {tank*(1-counting)} {fin} 0 0 180)
+* load. The idle chain's tank is parked at the tank common mode.
+vtank_p  tank_sp  0  sin({common} {tank*counting}     {fin} 0 0 0)
+vtank_n  tank_sn  0  sin({common} {tank*counting}     {fin} 0 0 180)
+vpow_p   pow_sp   0  sin({common} {tank*(1-counting)} {fin} 0 0 0)
+vpow_n   pow_sn   0  sin({common} {tank*(1-counting)} {fin} 0 0 180)
 rtank_p  tank_sp  tank_p   155
 rtank_n  tank_sn  tank_n   155
 rpow_p   pow_sp   gtank_p  155
@@ -86,8 +113,8 @@ cw_fdiv   fdiv      0  10f
 * The chain of the level from its leaf cells, with cells 1 and 2 on their own
 * supply. held ties their lc and lp to that supply through 1 ohm, so the same
 * cells give the current with every tail on.
-xgcell1   gfi_p   gfi_n   gfo1_p  gfo1_n  gmo2_p  gmo2_n  gmod1  gmo1_p  gmo1_n  0  glc1  glp1  gib_cml1  vcml  0  div23_cml_core  scale=2    boost=1  regen=1.5
-xgcell2   gfo1_n  gfo1_p  gfo2_n  gfo2_p  gmod3   gmod2   gmo2_p  gmo2_n  0      glc2    glp2  gib_cml2  vcml  0  div23_cml_cmos  scale=0.5  boost=2  regen=1.5
+xgcell1   gfi_p   gfi_n   gfo1_p  gfo1_n  gmo2_p  gmo2_n  gmod1  gmo1_p  gmo1_n  0  glc1  glp1  gib_cml1  vcml  0  div23_cml_cell1
+xgcell2   gfo1_n  gfo1_p  gfo2_n  gfo2_p  gmod3   gmod2   gmo2_p  gmo2_n  0      glc2    glp2  gib_cml2  vcml  0  div23_cml_cell2
 xgconv    gfo2_p  gfo2_n  gfo2    gib_c2c vdd    0      cml2cmos
 xgcell3   gfo2    gfo3    gmod4   gmod3   vdd    align  vdd  0  div23_tspc
 xgcell4   gfo3    gfo4    vdd     gmod4   0      align  vdd  0  div23_tspc
@@ -117,8 +144,8 @@ cgw_mod3   gmod3   0  10f
 cgw_mod4   gmod4   0  10f
 cgw_fdiv   gfdiv   0  10f
 
-* No start-up kick: the CML cells start from their balanced operating point,
-* as on the die.
+* No start-up kick on the divider: the CML cells start from their balanced
+* operating point, as on the die.
 
 .option method=trap
 
@@ -134,6 +161,7 @@ let counts   = 0*vector(4)
 let widths   = 0*vector(4)
 let delays   = 0*vector(4)
 let currents = 0*vector(4)
+let drives   = 0*vector(4)
 let worst    = 0
 let count20_f40 = 0
 let i_cml_ma    = 0
@@ -142,6 +170,43 @@ let saving_pct  = 0
 let stalled     = 0
 let duty_min    = 100
 let duty_max    = 0
+let drive_f40   = 0
+
+* Vectors that outlive one run are made before the first one, because a
+* vector made after a run belongs to that run's plot and is lost to the next.
+let tank_swing_v = 0
+let tank_cm_v    = 0
+let side         = 0
+let source       = 0
+let case         = 0
+let frequency    = 0
+let swallow      = 0
+let ratio        = 0
+let step         = 0
+let stop         = 0
+set wr_singlescale
+set wr_vecnames
+
+* ------------------------------------------------------------------ tank swing
+* oscillator alone, both chains at rest
+alterparam oscillator = 1
+alterparam tank = 0
+reset
+op
+let vop = v(xvco.tank_p)
+alterparam vcm = $&vop
+reset
+tran 4p 4.8n
+let vdiff = v(xvco.tank_p) - v(xvco.tank_n)
+let vsum = (v(xvco.tank_p) + v(xvco.tank_n))/2
+meas tran osc_max max vdiff from=2.5n to=4.8n
+meas tran osc_min min vdiff from=2.5n to=4.8n
+meas tran osc_cm avg vsum from=2.5n to=4.8n
+let tank_swing_v = (osc_max - osc_min)/2
+let tank_cm_v = osc_cm
+let side = tank_swing_v/2
+alterparam oscillator = 0
+alterparam common = $&tank_cm_v
 
 * ------------------------------------------------------------------ exact count
 * Each case runs to the fourth fdiv rising edge after 3 ns and counts the
@@ -150,8 +215,7 @@ let duty_max    = 0
 * miss the swallow. The count of a period is the number of fi crossings
 * between its two fdiv edges, of the polarity farther from the first edge, so
 * an edge that lands on a crossing cannot move it.
-let case = 0
-while case lt 4
+foreach table mod3_20_f35.txt mod3_21_f35.txt mod3_20_f48.txt mod3_21_f48.txt
   let frequency = frequencies[case]
   let swallow = swallows[case]
   let ratio = 20 + swallow
@@ -160,8 +224,36 @@ while case lt 4
   alterparam counting = 1
   alterparam fin = $&frequency
   alterparam ratio21 = $&swallow
+
+  * source for this frequency
+  * The buffer input loads the tank source behind its 155 ohm, so a 2 ns run
+  * measures the loss and the source is raised until the tank node swings
+  * as the oscillator's own tank does.
+  if swallow eq 0
+    alterparam tank = $&side
+    reset
+    tran $&step 2n
+    let node = v(tank_p) - v(tank_n)
+    meas tran node_max max node from=1n to=2n
+    meas tran node_min min node from=1n to=2n
+    let source = side*side/((node_max - node_min)/4)
+  end
+  alterparam tank = $&source
   reset
   tran $&step $&stop
+
+  * tank node swing against the oscillator's
+  let node = v(tank_p) - v(tank_n)
+  meas tran node_max max node from=3n to=$&stop
+  meas tran node_min min node from=3n to=$&stop
+  let drives[case] = 100*(node_max - node_min)/4/side
+
+  * mod3 return into cell 2's latch 3
+  let mi_b = v(xdivider.xcell2.mi_b)
+  let window = v(xdivider.xcell2.eck_p) - v(xdivider.xcell2.eck_n)
+  let latch3 = v(xdivider.mo2_p) - v(xdivider.mo2_n)
+  let divided = v(fdiv)
+  wrdata $table mi_b window latch3 divided
 
   * edges at sample resolution
   let samples = length(time)
@@ -250,8 +342,20 @@ alterparam counting = 0
 alterparam fin = 4.0e9
 alterparam ratio21 = 0
 alterparam held = 0
+alterparam tank = $&side
+reset
+tran 5p 2n
+let node = v(gtank_p) - v(gtank_n)
+meas tran node_max max node from=1n to=2n
+meas tran node_min min node from=1n to=2n
+let source = side*side/((node_max - node_min)/4)
+alterparam tank = $&source
 reset
 tran 5p 14n
+let node = v(gtank_p) - v(gtank_n)
+meas tran node_max max node from=3n to=14n
+meas tran node_min min node from=3n to=14n
+let drive_f40 = 100*(node_max - node_min)/4/side
 let samples = length(time)
 let later = time[1,samples-1]
 let fdiv_high = v(gfdiv) gt 0.6
@@ -330,6 +434,18 @@ echo fo2_duty_max_pct = $&duty_max
 echo i_cml_ma = $&i_cml_ma
 echo i_cml_on_ma = $&i_cml_on_ma
 echo saving_pct = $&saving_pct
+echo tank_swing_v = $&tank_swing_v
+echo tank_cm_v = $&tank_cm_v
+let value = vecmin(drives)
+if drive_f40 lt value
+  let value = drive_f40
+end
+echo drive_min_pct = $&value
+let value = vecmax(drives)
+if drive_f40 gt value
+  let value = drive_f40
+end
+echo drive_max_pct = $&value
 .endc
 
 .end

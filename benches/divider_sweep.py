@@ -4,7 +4,9 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -139,8 +141,9 @@ divider sweep, one input frequency and ratio
 .include ../circuits/vco_buffer.sp
 .include ../circuits/bias.sp
 
-.param fin  = {frequency}
-.param tank = 0.25
+.param fin    = {frequency}
+.param tank   = {side}
+.param common = {common}
 
 * supply and bias
 vdd       vdd   0  {{vdd}}
@@ -148,9 +151,9 @@ xbias     cp vco buf cml1 cml2 c2c vmid vdd 0 bias
 xload_cp  cp    cp    0  0  sg13_lv_nmos  w=20u   l=4u    ng=4
 xload_vco vco   vco   0  0  sg13_lv_nmos  w=2.4u  l=0.5u  ng=2
 
-* tank at its smallest swing, behind half its parallel resistance a side
-vtank_p   tank_sp  0  sin({{vdd}} {{tank}} {{fin}} 0 0 0)
-vtank_n   tank_sn  0  sin({{vdd}} {{tank}} {{fin}} 0 0 180)
+* tank at the oscillator's smallest swing, behind half its parallel resistance a side
+vtank_p   tank_sp  0  sin({{common}} {{tank}} {{fin}} 0 0 0)
+vtank_n   tank_sn  0  sin({{common}} {{tank}} {{fin}} 0 0 180)
 rtank_p   tank_sp  tank_p  155
 rtank_n   tank_sn  tank_n  155
 ctank_p   tank_p   0  10f
@@ -179,9 +182,70 @@ cw_fdiv   fdiv  0  10f
 
 .control
 set num_threads=1
+
+* The buffer input loads the source behind its 155 ohm, so a short run
+* measures the loss and the source is raised until the tank node swings as
+* the oscillator's own tank does.
+let side = {side}
+tran {step} 2n
+let node = v(tank_p) - v(tank_n)
+meas tran node_max max node from=1n to=2n
+meas tran node_min min node from=1n to=2n
+let source = side*side/((node_max - node_min)/4)
+alterparam tank = $&source
+reset
+
 tran {step} {stop}
 set wr_singlescale
 wrdata {table} v(out_p)-v(out_n) v(fdiv) v(fo2)
+.endc
+.end
+"""
+
+# Band code 15 at vctrl 0.35 V is the oscillator's lowest frequency and has
+# the smallest tank swing of its 48 band points (oscillator bench, slow,
+# schematic), so it sets the drive of every case at its corner.
+OSCILLATOR = """\
+oscillator tank swing at band code 15 and vctrl 0.35 V
+{header}
+.include ../models/coil.sp
+.include ../circuits/vco.sp
+
+.param vcm = 1.0
+
+vdd       vdd    0  {{vdd}}
+ibias_v   vdd    ib_vco  50u
+ibias_b   vdd    ib_buf  50u
+vctl      ctl_s  0  0.35
+rctl      ctl_s  vctrl   1k
+cctl      vctrl  0  0.1p
+rband     vdd    band    1k
+xvco      vctrl band band band band out_p out_n ib_vco ib_buf vdd 0 vco
+cout_p    out_p  0  110f
+cout_n    out_n  0  110f
+
+* The tank is held 32 mV apart about its own common mode during the
+* operating point, as in the oscillator bench, so the oscillation starts near
+* its final swing. vcm is read from an operating point first.
+.ic v(xvco.tank_p)={{vcm+0.016}} v(xvco.tank_n)={{vcm-0.016}}
+
+.option method=trap
+
+.control
+set num_threads=1
+op
+let vop = v(xvco.tank_p)
+alterparam vcm = $&vop
+reset
+tran 4p 4.8n
+let vdiff = v(xvco.tank_p) - v(xvco.tank_n)
+let vsum = (v(xvco.tank_p) + v(xvco.tank_n))/2
+meas tran osc_max max vdiff from=2.5n to=4.8n
+meas tran osc_min min vdiff from=2.5n to=4.8n
+meas tran osc_cm avg vsum from=2.5n to=4.8n
+let tank_swing_v = (osc_max - osc_min)/2
+echo tank_swing_v = $&tank_swing_v
+echo tank_cm_v = $&osc_cm
 .endc
 .end
 """
@@ -208,24 +272,26 @@ def header(corner):
     return "\n".join(lines)
 
 
-def simulate(corner, frequency, ratio, folder):
-    """One transient; returns counts, duties and the CPU seconds of ngspice."""
-    setting = CORNERS[corner]
-    name = f"{corner}_{ratio}_{frequency / 1e9:.1f}"
-    table = folder / f"{name}.txt"
-    deck = DECK.format(
-        header=header(corner),
-        frequency=f"{frequency:.4g}",
-        p0=setting["vdd"] if ratio == 21 else 0,
-        step=f"{1 / frequency / 50:.4g}",
-        stop=f"{START + (SKIP + PERIODS + 1.25) * ratio / frequency:.4g}",
-        table=table,
-    )
+def echoed(text, names):
+    """Values that a deck printed as "name = number", one for each name."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise SweepError(f"{len(found)} values of {name} in the log, expected one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SweepError(f"{name} = {found[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise SweepError(f"{name} = {found[0]} is not finite")
+    return values
+
+
+def run(folder, name, deck):
+    """One ngspice batch run; returns its log and CPU seconds."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
     environment = dict(os.environ, PDK="ihp-sg13g2")
 
     with open(folder / f"{name}.log", "w") as log:
@@ -233,13 +299,43 @@ def simulate(corner, frequency, ratio, folder):
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / f"{name}.log").read_text()
     if process.returncode != 0:
-        raise SweepError(f"ngspice failed on {name}: {(folder / f'{name}.log').read_text()[-400:]}")
+        raise SweepError(f"ngspice failed on {name}: {text[-400:]}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def tank_drive(corner, folder):
+    """Differential peak and common mode of the oscillator's smallest tank swing at a corner, and the CPU seconds."""
+    text, seconds = run(folder, f"{corner}_oscillator", OSCILLATOR.format(header=header(corner)))
+    values = echoed(text, ["tank_swing_v", "tank_cm_v"])
+    if not 0.05 < values["tank_swing_v"] < 2.0:
+        raise SweepError(f"the oscillator swings {values['tank_swing_v']:.3f} V at {corner}")
+    return values["tank_swing_v"], values["tank_cm_v"], seconds
+
+
+def simulate(corner, frequency, ratio, folder, drive):
+    """One transient at the drive of tank_drive; returns counts, duties and the CPU seconds of ngspice."""
+    setting = CORNERS[corner]
+    swing, common, _ = drive
+    name = f"{corner}_{ratio}_{frequency / 1e9:.1f}"
+    table = folder / f"{name}.txt"
+    deck = DECK.format(
+        header=header(corner),
+        frequency=f"{frequency:.4g}",
+        side=f"{swing / 2:.5g}",
+        common=f"{common:.5g}",
+        p0=setting["vdd"] if ratio == 21 else 0,
+        step=f"{1 / frequency / 50:.4g}",
+        stop=f"{START + (SKIP + PERIODS + 1.25) * ratio / frequency:.4g}",
+        table=table,
+    )
+    _, seconds = run(folder, name, deck)
 
     time_axis, clock, divided, fo2 = read_waveforms(table)
     counts = period_counts(time_axis, clock, divided)
     duties = duty_cycles(time_axis, fo2) if counts else []
-    return counts, duties, usage.ru_utime + usage.ru_stime
+    return counts, duties, seconds
 
 
 # ==============================================================================
@@ -254,7 +350,7 @@ def cell(counts, ratio):
     return text if judge(counts, ratio) == 0 else f"**{text}**"
 
 
-def record(results, cpu, run_name, frequencies=FREQUENCIES):
+def record(results, cpu, drives, run_name, frequencies=FREQUENCIES):
     corners = [corner for corner in CORNERS if any(key[0] == corner for key in results)]
     columns = [f"{corner} {ratio}" for corner in corners for ratio in RATIOS]
     misses = sum(1 for (corner, frequency, ratio), (counts, _) in results.items()
@@ -274,8 +370,10 @@ def record(results, cpu, run_name, frequencies=FREQUENCIES):
         "1. Count against input frequency",
         "================================",
         "",
-        "The divider is driven by the oscillator buffer at the smallest tank swing "
-        "(0.25 V a side) and loaded by the PFD, the search counter and the output "
+        "The divider is driven by the oscillator buffer from a tank source behind "
+        "155 ohm a side, raised until the tank node swings as the oscillator's "
+        "smallest tank swing at the same corner (band code 15 at vctrl 0.35 V, "
+        "section 2). It is loaded by the PFD, the search counter and the output "
         "port, with the bias block supplying every tail. Each entry gives the input "
         f"cycles counted in {PERIODS} division periods, from the second fdiv edge "
         "after 3 ns, and a "
@@ -297,17 +395,19 @@ def record(results, cpu, run_name, frequencies=FREQUENCIES):
 
     lines += [
         "",
-        "2. fo2 duty cycle",
-        "=================",
+        "2. Drive and fo2 duty cycle",
+        "===========================",
         "",
-        "The following table gives the extremes of the fo2 duty cycle over every "
-        "fo2 period counted at ratio 20, where cells 1 and 2 divide by 2 in every "
-        "period. The specification's window is 45 to 55%.",
+        "The following table gives the oscillator's tank swing that drives each "
+        "corner, as a differential peak, and the extremes of the fo2 duty cycle "
+        "over every fo2 period counted at ratio 20, where cells 1 and 2 divide by "
+        "2 in every period. The specification's window is 45 to 55%.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Corner",
+        "     - Tank V",
         "     - Lowest %",
         "     - Highest %",
         "     - CPU s",
@@ -317,7 +417,8 @@ def record(results, cpu, run_name, frequencies=FREQUENCIES):
                   if name == corner and ratio == 20 for duty in values]
         low = f"{min(duties):.1f}" if duties else "none"
         high = f"{max(duties):.1f}" if duties else "none"
-        lines += [f"   * - {corner}", f"     - {low}", f"     - {high}", f"     - {cpu[corner]:.0f}"]
+        lines += [f"   * - {corner}", f"     - {drives[corner][0]:.3f}", f"     - {low}", f"     - {high}",
+                  f"     - {cpu[corner]:.0f}"]
 
     lines += [
         "",
@@ -355,14 +456,27 @@ def main():
         # The level files include their leaf cells as ../circuits, so the
         # runs work one folder below a link to the repository's circuits.
         (Path(scratch) / "circuits").symlink_to(ROOT / "circuits")
+        (Path(scratch) / "models").symlink_to(ROOT / "models")
         folder = Path(scratch) / "run"
         folder.mkdir()
 
+        # The kit's start-up file is written once, because a run that starts
+        # while another rewrites it reads it empty and finds no device models.
+        spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise SweepError(f"the kit has no {spiceinit}")
+        (folder / ".spiceinit").write_text(spiceinit.read_text())
+
         def one(case):
-            counts, duties, seconds = simulate(*case, folder)
+            counts, duties, seconds = simulate(*case, folder, drives[case[0]])
             return case, (counts, duties), seconds
 
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            drives = dict(zip(arguments.corners, pool.map(lambda corner: tank_drive(corner, folder),
+                                                          arguments.corners)))
+            for corner, (swing, common, seconds) in drives.items():
+                cpu[corner] += seconds
+                print(f"{corner}: tank swing {swing:.3f} V about {common:.3f} V", flush=True)
             for case, (counts, duties), seconds in pool.map(one, cases):
                 results[case] = (counts, duties)
                 cpu[case[0]] += seconds
@@ -371,7 +485,7 @@ def main():
                     failed.append(case)
                 print(f"{case[0]} {case[1] / 1e9:.1f} GHz ratio {case[2]}: counts {counts}", flush=True)
 
-    Path(arguments.output).write_text(record(results, cpu, arguments.run, frequencies))
+    Path(arguments.output).write_text(record(results, cpu, drives, arguments.run, frequencies))
     for corner in arguments.corners:
         print(f"divider_sweep.{corner}_cpu_s = {cpu[corner]:.0f}")
     print(f"divider_sweep.misses = {len(failed)}")

@@ -28,6 +28,7 @@ TSTEP    = 10e-12      # 25 points a cycle at 4.0 GHz
 EDGES    = 2           # divider edges measured after the release
 LONG     = 3           # the same in the first phase, for the next period
 WORKERS  = 4           # single-threaded ngspice runs of one ratio side by side
+COUNT    = " ".join(f"count{bit}" for bit in range(10, -1, -1))
 
 
 class ReleaseError(Exception):
@@ -187,6 +188,16 @@ xl_pfd_p   l_pfd   hold  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 xl_pfd_n   l_pfd   hold  0    0    sg13_lv_nmos  w=0.5u  l=0.13u
 xl_cp_p    l_cp    hold  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
 xl_cp_n    l_cp    hold  0    0    sg13_lv_nmos  w=1u    l=0.13u
+
+* search counter on fo2
+* Enable is held low and clear high, as the controller holds them up to the
+* first lock window after a release.
+vc_enable  d_enable  0  0
+vc_clear   d_clear   0  {{vdd}}
+rc_enable  d_enable  count_enable  1k
+rc_clear   d_clear   count_clear   1k
+xcounter   fo2 count_enable count_clear {COUNT} vdd 0 search_counter
+
 cw_ref     ref     0  10f
 cw_hold    hold    0  10f
 cw_align   align   0  10f

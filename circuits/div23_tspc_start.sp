@@ -21,10 +21,11 @@
 .subckt div23_tspc_start d fi q vdd vss
 
 * clock delay
-* Eight equal inverters rather than fewer slow ones, because fo2 is high for
-* only 0.25 ns at slow and a slow stage swallows the pulse. Ten stages put the
-* falling q 0.82 ns after the fo2 edge at slow, past its low phase, and the
-* first edge came one fo2 period late (release deck, ratio 21, schematic).
+* Six equal inverters and two clock drivers rather than fewer slow stages,
+* because fo2 is high for only 0.25 ns at slow and a slow stage swallows the
+* pulse. Ten stages put the falling q 0.82 ns after the fo2 edge at slow, past
+* its low phase, and the first edge came one fo2 period late (release deck,
+* ratio 21, schematic).
 xdl1_p  dl1   fi    vdd   vdd  sg13_lv_pmos  w=1u     l=0.13u              $ about 30 ps a stage at fast
 xdl1_n  dl1   fi    vss   vss  sg13_lv_nmos  w=0.5u   l=0.13u              $ about 30 ps a stage at fast
 xdl2_p  dl2   dl1   vdd   vdd  sg13_lv_pmos  w=1u     l=0.13u              $ equal stages

@@ -2,7 +2,8 @@
 * divider.sp  multi-modulus divider level, ratios 16 to 31
 * ==============================================================================
 
-.include ../circuits/div23_cml.sp
+.include ../circuits/div23_cml_cell1.sp
+.include ../circuits/div23_cml_cell2.sp
 .include ../circuits/cml2cmos.sp
 .include ../circuits/div23_tspc.sp
 .include ../circuits/div23_tspc_start.sp
@@ -19,12 +20,12 @@
 * from cell 2's latch 3 as a CML pair (mo2_p, mo2_n). The CMOS copy mod2
 * came back up to 2.2 input periods late at slow, and it now only gates the
 * tails of cell 1 and feeds the retime flop.
-* regen sets the hold pairs of both cells at 1.5 times their base width. At 1
-* each cell also has a balanced state at slow, a 0.08 V toggle at half its
-* input that the clock alone never leaves; at 2 cell 1 lost counts at 4.8 GHz
-* at slow (fit divider deck and divider bench, schematic).
-xcell1  fi_p   fi_n   fo1_p  fo1_n  mo2_p  mo2_n  mod1  mo1_p  mo1_n  p0  mod3  mod2  ibias_cml1  vdd  vss  div23_cml_core  scale=2    boost=1  regen=1.5
-xcell2  fo1_n  fo1_p  fo2_n  fo2_p  mod3  mod2  mo2_p  mo2_n  p1  mod4  mod3  ibias_cml2  vdd  vss  div23_cml_cmos  scale=0.5  boost=2  regen=1.5
+* The hold pairs of both cells are 1.5 times their sample pairs. At 1 each
+* cell also has a balanced state at slow, a 0.08 V toggle at half its input
+* that the clock alone never leaves; at 2 cell 1 lost counts at 4.8 GHz at
+* slow (fit divider deck and divider bench, schematic).
+xcell1  fi_p   fi_n   fo1_p  fo1_n  mo2_p  mo2_n  mod1  mo1_p  mo1_n  p0  mod3  mod2  ibias_cml1  vdd  vss  div23_cml_cell1
+xcell2  fo1_n  fo1_p  fo2_n  fo2_p  mod3  mod2  mo2_p  mo2_n  p1  mod4  mod3  ibias_cml2  vdd  vss  div23_cml_cell2
 
 * conversion
 xconvert  fo2_p  fo2_n  fo2  ibias_c2c  vdd  vss  cml2cmos

@@ -5,7 +5,8 @@
 .subckt vco_buffer in_p in_n out_p out_n ibias vdd vss
 
 * ------------------------------------------------------------------ input coupling
-* The tank common mode is vdd, so the pair gates are AC coupled and biased at 0.9 V.
+* The tank sits about 0.2 V below vdd behind the core's centre-tap resistor (1.01 V at
+* tt, oscillator bench, schematic), so the pair gates are AC coupled and biased at 0.9 V.
 xcin_p   in_p   gate_p         cap_cmim w=16u l=16u                       $ 0.39 pF, most of the tank swing reaches the gate
 xcin_n   in_n   gate_n         cap_cmim w=16u l=16u
 xrtop    vdd    vbias  vss     rppd w=0.5u l=20u                          $ 10 kohm, divider to 0.9 V

@@ -374,6 +374,62 @@ Both latches of the flop are bistable. The deck now gives .nodeset values for
 them in the start state that align high gives, and the same deck then
 converged at slow in a run by hand.
 
+2.28 The divider benches drove the buffer harder than the oscillator does
+-------------------------------------------------------------------------
+
+The divider bench and the divider sweep clocked the buffer from a tank source
+of 0.25 V a side behind 155 ohm. The oscillator's smallest tank swing is
+0.377 V differential peak at slow, about 0.19 V a side, at band code 15 and
+vctrl 0.35 V (oscillator bench, slow, schematic), so divider_count was
+proven with a third more drive than the chip has. The buffer input also
+takes about 9% of the source swing at 4.8 GHz and 6% at 3.5 GHz (a copy of
+the divider bench, slow, schematic). Both benches now run the oscillator at
+that band point at their own corner and drive the tank node with its swing
+and common mode, after a 2 ns run at each frequency that measures the loss
+and raises the source to match. The tank node then swings within 0.6% of
+the oscillator's tank at every corner. The divider still counts exactly,
+with the fo2 duty at 46.1 to 48.5% at slow, 48.5 to 50.4% at tt and 51.2 to
+54.2% at fast (divider bench, schematic), and the sweep from 3.5 to 4.8 GHz
+counts every case exactly at every corner (make divider-sweep, schematic).
+
+2.29 The release bench left fo2 without the search counter
+-----------------------------------------------------------
+
+The release bench loaded fdiv and hold with their next stages but left fo2
+with its wire alone, while in the loop fo2 also clocks the search counter's
+enable latches and clock gate. The bench now instances search_counter on
+fo2, with enable held low and clear high as the controller holds them up to
+the first lock window. fo2, and with it every first divider edge, comes
+19 ps later at slow (0.666 to 0.685 ns at ratio 20 and phase 0) and 14 ps
+later at tt. Over all release phases the first edge spans 0.209 to 1.435 ns
+at slow against 0.212 to 1.432 ns before, and 0.130 to 1.361 ns at tt
+against 0.123 to 1.362 ns, with every first period exact (release bench,
+slow and tt, schematic).
+
+2.30 The mod3 margin was thinner than noted
+-------------------------------------------
+
+Entry 2.23 gives mi_b 19 ps ahead of the window at slow and 4.8 GHz. The
+divider bench now measures it as the lead of mi_b falling through mid-rail
+over the rising zero crossing of cell 2's latch 3 clock, and on the cells and
+the 0.25 V drive of 2.23 that lead is 2.0 ps at ratio 20 and 4.5 ps at ratio
+21 (old divider deck with tables, slow, schematic). The drawn cells of
+section 7 give 10.4 ps on the same deck and 11.5 ps at the oscillator's own
+swing, against 129 ps at tt (divider bench, slow and tt, schematic). The
+row divider_mod3_margin now holds it above zero at every corner.
+
+2.31 The cell benches drove the tank a tenth below its swing
+------------------------------------------------------------
+
+The cell1 and cell2 benches first set their tank source to the oscillator's
+smallest swing, 0.377 V differential peak at slow, behind 155 ohm. The buffer
+input took about a tenth of it, so the tank node peaked near 0.34 V at
+4.8 GHz, and cell 1 lost swallows at 4.8 GHz with p high (fmax 4.7 GHz, cell1
+bench, slow, schematic). A 3 ns run at each frequency now raises the source
+until the tank node reaches the swing, and a point whose tank ends more than
+2% off fails the bench. Cell 1 then divides up to 4.8 GHz and cell 2 up to
+2.6 GHz at slow (cell1 and cell2 benches, slow, schematic).
+
 3. Phase detector, pump and bias
 ================================
 
@@ -992,3 +1048,126 @@ multiplexer.
 
 CTRL returned the internal restart pulse in bit 2, and a read on the cycle
 after a restart write saw it set. Bit 2 now always reads 0.
+
+7. Layout
+=========
+
+The entries below come from layout/div23_cml.py, its own wiring check and the
+kit's KLayout DRC decks (main and maximal), run on the GDS of cell 2 unless an
+entry names cell 1.
+
+7.1 Wires going down crossed wires coming up in the first floorplan
+-------------------------------------------------------------------
+
+The first build of cell 2 gave the script's wiring check 40 faults between
+nets on Metal2 to Metal4. Ten were pads exactly 0.21 um apart, or diagonal
+neighbours whose corners lay far enough apart, which the deck accepts, and
+the check now measures spaces as the deck does. The other 30 would have been
+shorts or space errors.
+Most were a wire coming down from one row to a low track of its channel that
+ran past a wire coming up from the row below to a higher track at the same
+place. The loads of each latch sat over the drains of the other output, and
+the gates of the mod pair sat over the drains of its gate switches. Each
+channel now gives its upper tracks to wires that come down and its lower
+tracks to wires that come up, and each load sits over the drains of its own
+output. Two smaller faults went with them. The gate pad of the 0.3 um finger
+of xp_n came within 0.205 um of its drain pad, so the gate via now sits
+0.12 um lower. The bias end of xshift landed on the vss spine of the
+capacitor lane, so it now shares the spine of xcbias, which carries bias too.
+The check reports no fault in either cell.
+
+7.2 Two landings of one net merged their Via2 cuts
+--------------------------------------------------
+
+Where two wires of one net reach the same track less than 0.45 um apart (the
+load and a drain of fo_n in latch 2), each drew a Via2, and the overlapping
+cuts formed one cut of 0.23 by 0.19 um that V2.a refuses (2 errors). The
+second landing now joins the first on Metal2 and draws no cut of its own.
+
+7.3 The fi_p and fi_n labels were off their TopMetal1
+-----------------------------------------------------
+
+The pin of each input was placed at the centre of the smaller coupling
+capacitor, while the TopMetal1 bridge between the two top plates runs at the
+centre of the larger one, so Pin.g found each pin without metal under it
+(2 errors). The label now takes the position of the bridge.
+
+7.4 The well ties left slivers of nBuLay under NBL.a
+----------------------------------------------------
+
+The maximal deck grows nBuLay inside every NWell that is wider than about
+3 um. Around the park pairs of latches 3 and 4 the grown layer met the
+nBuLay that the ntap1 PCell draws and left pieces narrower than 1 um
+(4 errors). The NWell is now widened by 1.3 um around each tie, so the grown
+layer covers the nBuLay of the tie whole.
+
+7.5 The 0.3 um finger had too little Metal1 under its vias
+----------------------------------------------------------
+
+The source and drain pads of xp_n (w = 0.3 um) cover the whole finger, which
+left 0.061 um2 of Metal1 against the 0.09 um2 of M1.d (2 errors). Pads on
+fingers under 0.6 um are now 0.32 um wide.
+
+7.6 The far end of the mod column was out of reach of its ties
+--------------------------------------------------------------
+
+The mod column is the widest in the cell. xmi_n lay more than 20 um from the
+substrate tie in the lane of the column (LU.b), and xmi_p lay as far from the
+well tie at the start of its PMOS group (LU.a). A second substrate tie now
+closes row E of the column, and each well tie sits in the middle of its
+group. Both cells then passed DRC with no error.
+
+7.7 The clock lines of the first clean layout were not matched
+--------------------------------------------------------------
+
+In the first layout that passed DRC and LVS, the extracted wiring of cell 1
+put 18.6 fF on ck_p and 25.1 fF on ck_n (signoff extract, cell 1). The four
+clock tracks ran in the order ck_p, ck_n, eck_p, eck_n, so ck_n had eck_p of
+the opposite phase beside it (7.9 fF) and ck_p had no neighbour on its outer
+side. The tracks now run in the order ck_p, eck_p, a free track, eck_n, ck_n,
+so each clock line has at most a neighbour of its own phase. The coupling
+capacitors also moved to the foot of their stacks, just above the clock
+channel, which took the Metal4 drop of each clock line from about 54 um to
+3 um. The extracted wiring is now 18.7 fF on ck_p and 20.4 fF on ck_n.
+
+7.8 The two lines of each output pair ran side by side
+------------------------------------------------------
+
+The p and n lines of every latch output shared adjacent tracks and adjacent
+spines at the 0.5 um pitch. Their coupling, which a differential swing
+doubles, was 12.0 fF between fo_p and fo_n, 10.9 fF between mo_p and mo_n,
+6.0 fF between q1_p and q1_n and 6.2 fF between q4_p and q4_n (signoff
+extract, cell 1). The tracks of each channel and the spines of each lane now
+alternate between pairs, and a free track parts the sample and hold nodes of
+the clock pairs. The same couplings are now 1.5, 2.4, 1.7 and 1.7 fF, and
+fo_n carries 22.0 fF of wiring in all instead of 27.8 fF. Both cells pass DRC
+with no error, and LVS matches 76 devices and 15 ports in cell 1 and
+78 devices and 14 ports in cell 2 (signoff run of signoff/div23_cml.toml,
+drc, lvs and pex).
+
+7.9 Cell 1 on the extracted layout misses 4.5 GHz at slow (open)
+----------------------------------------------------------------
+
+The cell speed bench was run by hand at single input frequencies, with the
+slow header that signoff writes and the netlists of signoff extract for both
+cells. Cell 1 divides at 3.8 GHz and fails at 4.0 GHz, where with p high it
+swallows in every fourth output period instead of every second. The cell2
+bench divides at 2.0 GHz into cell 2 and fails at 2.25 GHz, where cell 1
+already miscounts. The schematic reaches 4.7 GHz with 2 fF of estimated wire
+on each net (cell1 bench, slow, schematic), and the layout's devices without
+their wiring reach 4.7 GHz too. The wiring is 509.0 fF in cell 1 and
+523.1 fF in cell 2. Each latch output of cell 1 carries 11 to 22 fF, of which
+3 to 5 fF goes to ground and the rest to neighbouring wires. With the wiring
+of both cells scaled to 30% cell 1 divides at 4.5 GHz, and at 50% it still
+fails. Each cell's wiring alone, with the other's removed, breaks 4.5 GHz.
+
+Three further layout changes were tried and taken back. A track pitch of
+0.8 um lowered fo_n to 17.9 fF, but cell 1 still failed at 4.2 GHz and the
+taller cell broke LU.b. Fingers of at most 2 um, tried before the pairs were
+parted, shortened the rows but widened every column, and fo_n rose from 27.8
+to 38.7 fF. Latch 4 moved beside latch 1 cut fo_n to 16.8 fF but raised mo_p
+to 22.4 fF, and cell 1 still failed at 4.0 GHz. With one shared channel a
+row across all latches, each latch output of cell 1 runs 65 to 110 um, and
+the row needs about a third of that. That takes a compact layout of each
+latch with short channels of its own, or more speed in the schematic, whose
+margin over 4.5 GHz is 4%.

@@ -150,9 +150,8 @@ def oscillator(netlist):
     inputs = {"fi_p": "out_p", "fi_n": "out_n", "p0": "0", "mod2": "vdd", "mod3": "vdd", "mo2_p": "mi_low",
               "mo2_n": "vdd", "ibias_cml1": "ibias_cml1", "vdd": "vdd", "vss": "0"}
     outputs = [net for net in nets if net not in inputs]
-    options = re.search(rf"(?mi)^\s*xcell1\s.*?{name}\s*(.*)$", (ROOT / "circuits" / "divider.sp").read_text())
     cell = instance(netlist, name, "xcell1", inputs | {net: f"load_{net}" for net in outputs},
-                    options.group(1) if options else "", level=("divider", "xcell1"))
+                    level=("divider", "xcell1"))
     loads = "\n".join(f"cw_{net} load_{net} 0 {WIRE_BETWEEN:.4e}" for net in outputs)
     return f"""{bias(netlist, ("ibias_vco", "ibias_buf", "ibias_cml1"))}
 {vco}

@@ -171,3 +171,23 @@ def test_kit_is_required(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(divider_sweep.SweepError):
         divider_sweep.header("slow")
+
+
+# ------------------------------------------------------------------ oscillator drive
+
+def test_echoed_values_of_a_log():
+    text = "Circuit: oscillator\ntank_swing_v = 0.377336\ntank_cm_v = 0.937698\nNote: done\n"
+    values = divider_sweep.echoed(text, ["tank_swing_v", "tank_cm_v"])
+    assert values == {"tank_swing_v": pytest.approx(0.377336), "tank_cm_v": pytest.approx(0.937698)}
+
+
+@pytest.mark.parametrize("text", [
+    "tank_cm_v = 0.94\n",
+    "tank_swing_v = 0.38\ntank_swing_v = 0.39\ntank_cm_v = 0.94\n",
+    "tank_swing_v = 0.38x\ntank_cm_v = 0.94\n",
+    "tank_swing_v = nan\ntank_cm_v = 0.94\n",
+    "old_tank_swing_v = 0.38\ntank_cm_v = 0.94\n",
+])
+def test_missing_or_garbled_echo_fails(text):
+    with pytest.raises(divider_sweep.SweepError):
+        divider_sweep.echoed(text, ["tank_swing_v", "tank_cm_v"])

@@ -158,7 +158,8 @@ def test_lock_point_on_a_known_bank(monkeypatch, tmp_path):
 
 
 def netlist_text():
-    cells = ["vco_core", "vco_bank", "vco_buffer", "div23_cml", "pfd", "cp", "loop_filter", "bias"]
+    cells = ["vco_core", "vco_bank", "vco_buffer", "div23_cml_cell1", "div23_cml_cell2", "pfd", "cp", "loop_filter",
+             "bias"]
     text = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells)
     return text + "\n" + fit.level("vco") + "\n" + fit.level("divider")
 

@@ -1,0 +1,650 @@
+# ==============================================================================
+# div23_cml.py  layout of the two gated CML 2/3 cells
+# ==============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path += [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import pya                  # noqa: E402
+import sg13g2_pycell_lib    # noqa: E402,F401  registers the SG13_dev PCells
+
+# ------------------------------------------------------------------------------
+# layers and rules
+# ------------------------------------------------------------------------------
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
+PIN = {M3: (30, 2), TM1: (126, 2)}
+TEXT = {M3: (30, 25), TM1: (126, 25)}
+
+VIA = 0.19                  # Via1 to Via4
+PAD = 0.29                  # 0.05 of metal around a via on every side
+WIRE = 0.20
+SPACE = 0.21                # Metal2 to Metal4
+PITCH = 0.5                 # tracks and spines, 0.21 between pads
+EDGE = 0.7                  # device to first track
+RAIL = 1.0
+GAP = 0.8                   # between devices in a row
+
+# cell 1 takes mi as a pair, cell 2 makes mi_b itself
+RENAME = {"div23_cml_cell1": {"mi": "mi_p", "mi_b": "mi_n"}, "div23_cml_cell2": {}}
+
+
+# ------------------------------------------------------------------------------
+# netlist
+# ------------------------------------------------------------------------------
+def read_netlist(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    devices, ports, name = {}, [], None
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".subckt":
+            name, ports = words[1], words[2:]
+        elif words[0].startswith("x"):
+            params = dict(word.split("=") for word in words if "=" in word)
+            nets = [word for word in words[1:] if "=" not in word]
+            devices[words[0]] = {"model": nets[-1], "nets": nets[:-1], "params": params}
+    return name, ports, devices
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+# ------------------------------------------------------------------------------
+# kit devices
+# ------------------------------------------------------------------------------
+KLAYOUT = pya.Layout()
+KLAYOUT.dbu = 0.001
+PCELLS = {}
+
+
+def pcell(kind, **params):
+    name = f"{kind}_" + "_".join(f"{value}".replace(".", "p") for value in params.values())
+    if name in PCELLS:
+        return PCELLS[name]
+    cell = KLAYOUT.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+    shapes = PCELLS[name] = gdstk.Cell(name)
+    for index in KLAYOUT.layer_indexes():
+        info = KLAYOUT.get_info(index)
+        if info.datatype != 0:
+            continue
+        region = pya.Region(cell.begin_shapes_rec(index)).merged()
+        for polygon in region.each():
+            points = [(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()]
+            shapes.add(gdstk.Polygon(points, layer=info.layer, datatype=0))
+    return shapes
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, cut, below, above, x, y, size=VIA, pad=PAD):
+    box(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for layer in (below, above):
+        box(cell, layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def stripes(shapes, layer, height):
+    found = set()
+    for polygon in shapes.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) == layer and abs(y0) < 1e-6 and abs(y1 - height) < 1e-6:
+            found.add((round(x0, 3), round(x1, 3)))
+    return sorted(found)
+
+
+class Device:
+    """A placed kit device and the points where its wires leave it."""
+
+    def __init__(self, name, cell, pins, flip=False):
+        self.name, self.cell, self.pins, self.flip = name, cell, pins, flip
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        self.x = self.y = 0.0
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def place(self, x, bottom):
+        self.x = x - self.x0
+        self.y = bottom + self.y1 if self.flip else bottom - self.y0
+
+    def reference(self):
+        return gdstk.Reference(self.cell, (self.x, self.y), x_reflection=self.flip)
+
+    def point(self, x, y):
+        return self.x + x, self.y - y if self.flip else self.y + y
+
+    def extent(self):
+        (x0, y0), (x1, y1) = self.point(self.x0, self.y0), self.point(self.x1, self.y1)
+        return x0, min(y0, y1), x1, max(y0, y1)
+
+    def exits(self):
+        """(net, x, y, direction) for each pin, direction +1 up and -1 down."""
+        sign = -1 if self.flip else 1
+        return [(net, *self.point(x, y), direction * sign) for net, x, y, direction in self.pins]
+
+
+CACHE = {}
+
+
+def mos(name, model, drain, gate, source, w, l, ng, flip=False):
+    key = (model, w, l, ng)
+    if key not in CACHE:
+        kind = "nmos" if model.endswith("nmos") else "pmos"
+        cell = pcell(kind, model=model, w=f"{w}u", l=f"{l}u", ng=ng)
+        finger = round(w / ng, 3)
+        centres = [(x0 + x1) / 2 for x0, x1 in stripes(cell, M1, finger)]
+        gates = sorted(polygon.bounding_box()[0][0] for polygon in cell.polygons if (polygon.layer, polygon.datatype) == POLY)
+
+        # gate contact row below the fingers
+        left, right = gates[0] - 0.10, gates[-1] + l + 0.10
+        if right - left < 0.30:
+            right = left + 0.30
+        box(cell, POLY, left, -0.50, right, -0.17)
+        count = int((right - left - 0.30) / 0.34) + 1
+        first = (left + right) / 2 - (count - 1) * 0.17
+        for index in range(count):
+            x = first + index * 0.34
+            box(cell, CONT, x - 0.08, -0.42, x + 0.08, -0.26)
+        box(cell, M1, left, -0.47, max(right, centres[1] + 0.145), -0.21)
+        box(cell, M1, centres[1] - 0.145, -0.61, centres[1] + 0.145, -0.21)
+        box(cell, VIA1, centres[1] - VIA / 2, -0.555, centres[1] + VIA / 2, -0.365)
+        box(cell, M2, centres[1] - PAD / 2, -0.605, centres[1] + PAD / 2, -0.315)
+
+        # sources on the even stripes, tied above the fingers
+        even, odd = centres[0::2], centres[1::2]
+        if len(even) > 1:
+            for x in even:
+                box(cell, M1, x - 0.08, finger - 0.01, x + 0.08, finger + 0.46)
+            box(cell, M1, even[0] - 0.08, finger + 0.20, even[-1] + 0.08, finger + 0.46)
+
+        # a pad on a short finger is widened to the least Metal1 area
+        half = 0.105 if finger > 0.6 else 0.16
+        box(cell, VIA1, even[0] - VIA / 2, 0.05, even[0] + VIA / 2, 0.24)
+        box(cell, M1, even[0] - half, 0.0, even[0] + half, 0.29)
+        box(cell, M2, even[0] - PAD / 2, 0.0, even[0] + PAD / 2, 0.29)
+
+        # drains on the odd stripes, tied on Metal2
+        for x in odd:
+            box(cell, VIA1, x - VIA / 2, finger - 0.24, x + VIA / 2, finger - 0.05)
+            box(cell, M1, x - half, finger - 0.29, x + half, finger)
+            box(cell, M2, x - PAD / 2, finger - 0.29, x + PAD / 2, finger)
+        if len(odd) > 1:
+            box(cell, M2, odd[0] - PAD / 2, finger - 0.29, odd[-1] + PAD / 2, finger)
+        CACHE[key] = (cell, centres, finger)
+    cell, centres, finger = CACHE[key]
+    pins = [("drain", centres[1], finger - 0.145, 1), ("gate", centres[1], -0.46, -1), ("source", centres[0], 0.145, -1)]
+    nets = {"drain": drain, "gate": gate, "source": source}
+    return Device(name, cell, [(nets[pin], x, y, direction) for pin, x, y, direction in pins], flip)
+
+
+def rppd(name, top, bottom, w, l):
+    key = ("rppd", w, l)
+    if key not in CACHE:
+        cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
+        for y in (-0.28, l + 0.28):
+            via(cell, VIA1, M1, M2, w / 2, y)
+        CACHE[key] = cell
+    return Device(name, CACHE[key], [(top, w / 2, l + 0.28, 1), (bottom, w / 2, -0.28, -1)])
+
+
+def tap(name, kind, net, direction):
+    key = (kind,)
+    if key not in CACHE:
+        cell = pcell(kind, w="1u", l="0.78u")
+        via(cell, VIA1, M1, M2, 0.5, 0.39)
+
+        # The deck grows a buried layer inside any NWell over 3 um wide, and
+        # that layer must swallow the tie's own nBuLay whole, or the two
+        # leave a sliver under NBL.a. The well is widened around the tie.
+        if kind == "ntap1":
+            box(cell, NWELL, -1.3, -1.3, 2.3, 2.08)
+        CACHE[key] = cell
+    return Device(name, CACHE[key], [(net, 0.5, 0.39, direction)])
+
+
+# ------------------------------------------------------------------------------
+# floorplan
+# ------------------------------------------------------------------------------
+# Rows from the top: L loads and PMOS, A sample and hold, B AND stack, C clock
+# pairs, D gate switches and clock bias, E tails. Channel i lies above row i,
+# channel 6 below row E, and each holds the tracks named below, top first.
+ROWS = "LABCDE"
+COLUMNS = {
+    "bias": {"D": ["xbias_ep", "xbias_p", "xbias_n", "xbias_en"], "E": ["xdiode"]},
+    "l2": {"L": ["xl2_load_n", "xl2_load_p"],
+           "A": ["xl2_sample_p", "xl2_hold_p", "xl2_hold_n", "xl2_sample_n"],
+           "C": ["xl2_clock_p", "xl2_clock_n"],
+           "E": ["xl2_tail"]},
+    "l1": {"L": ["xl1_load_n", "xl1_load_p"],
+           "A": ["xl1_swallow", "xl1_sample_p", "xl1_hold_p", "xl1_hold_n", "xl1_sample_n"],
+           "B": ["xl1_keep", "xl1_enable"],
+           "C": ["xl1_clock_p", "xl1_clock_n"],
+           "E": ["xl1_tail"]},
+    "l4": {"L": ["xl4_load_n", "xl4_park_c", "xl4_park_p", "xl4_load_p"],
+           "A": ["xl4_sample_p", "xl4_hold_p", "xl4_hold_n", "xl4_sample_n", "xl4_and_b"],
+           "B": ["xl4_and"],
+           "C": ["xl4_clock_p", "xl4_clock_n"],
+           "D": ["xl4_gate_c", "xl4_gate_p"],
+           "E": ["xl4_tail"]},
+    "l3": {"L": ["xl3_load_n", "xl3_park_c", "xl3_park_p", "xl3_load_p"],
+           "A": ["xl3_sample_p", "xl3_hold_p", "xl3_hold_n", "xl3_sample_n", "xl3_and_b"],
+           "B": ["xl3_and"],
+           "C": ["xl3_clock_p", "xl3_clock_n"],
+           "D": ["xl3_gate_c", "xl3_gate_p"],
+           "E": ["xl3_tail"]},
+    "mod": {"L": ["xmod_d", "xmod_m", "xmask_c", "xmask_p", "xout_p", "xp_p", "xmi_p"],
+            "A": ["xmod_p", "xmod_n"],
+            "D": ["xmod_c", "xmod_g"],
+            "E": ["xmod_t", "xout_n", "xp_n", "xmi_n", "ptap"]},
+}
+
+# PMOS that share one NWell and its tie
+NWELL_GROUPS = [["xl3_park_c", "xl3_park_p"], ["xl4_park_c", "xl4_park_p"],
+                ["xmod_d", "xmod_m", "xmask_c", "xmask_p", "xout_p", "xp_p", "xmi_p"]]
+
+# xbias ends are swapped so that the clock end faces the clock channel
+SWAPPED = {"xbias_p", "xbias_n", "xbias_ep", "xbias_en"}
+
+# rows whose axis runs between the two devices of their hold pair
+ALIGN = {"A": ("xl1_hold_p", "xl1_hold_n", "xl2_hold_p", "xl2_hold_n", "xl3_hold_p", "xl3_hold_n",
+               "xl4_hold_p", "xl4_hold_n")}
+
+# Wires that come down into a channel take its upper tracks and wires that
+# come up take its lower ones, so that two of them at one place never meet.
+# The two lines of a pair never run on neighbouring tracks or spines, because
+# a differential swing doubles their coupling. An empty name is a free track.
+TRACKS = [
+    ["lc", "lp", "l3_parked l4_parked mirror", "masked", "copy", "p", "mi"],
+    ["l3_parked l4_parked masked", "q1_n fo_n mo_n q4_n mirror", "", "q1_p fo_p mo_p q4_p copy", "mo", "p_b", "mi_b"],
+    ["fo_p", "q1_p mo_p", "q4_p", "fo_n", "q1_n mo_n", "q4_n", "mi_b", "l1_sample l2_sample l3_sample l4_sample", "p_b",
+     "l1_hold l2_hold l3_hold l4_hold", "l1_series l3_and l4_and", "l1_gate mtail"],
+    ["q4_n", "lp", "mi", "p", "l1_sample l2_sample l3_sample l4_sample", "", "l1_hold l2_hold l3_hold l4_hold"],
+    ["ck_p", "eck_p", "", "eck_n", "ck_n", "", "l1_tail l2_tail l3_common l4_common mtail"],
+    ["lc", "lp", "ibias", "l1_tail l2_tail l3_tail l4_tail msource", "bias mo", "p_b", "mi_b"],
+    ["bias", "copy", "p", "mi"],
+]
+
+# Metal4 spines in the lane left of each column join a net's tracks across
+# rows, named by the channels that they reach.
+LANES = {
+    "bias": [("bias", (5, 6))],
+    "l1": [("q1_p", (1, 2)), ("l1_sample", (2, 3)), ("l1_tail", (4, 5)), ("q1_n", (1, 2)), ("l1_hold", (2, 3))],
+    "l2": [("fo_p", (1, 2)), ("l2_sample", (2, 3)), ("l2_tail", (4, 5)), ("fo_n", (1, 2)), ("l2_hold", (2, 3))],
+    "l3": [("mo_p", (1, 2)), ("l3_sample", (2, 3)), ("l3_parked", (0, 1)), ("mo_n", (1, 2)), ("l3_hold", (2, 3))],
+    "l4": [("q4_p", (1, 2)), ("l4_sample", (2, 3)), ("l4_parked", (0, 1)), ("q4_n", (1, 2, 3)), ("l4_hold", (2, 3))],
+    "mod": [("lc", (0, 5)), ("lp", (0, 3, 5)), ("mirror", (0, 1)), ("copy", (0, 1, 6)), ("masked", (0, 1)),
+            ("mo", (1, 5)), ("mtail", (2, 4)), ("p_b", (1, 2, 5)), ("mi_b", (1, 2, 5)), ("p", (0, 3, 6)), ("mi", (0, 3, 6))],
+}
+
+# Coupling and bias capacitors, two stacks from the top: (device, top plate
+# wire, bottom plate wire). A top plate shared by two capacitors is bridged on
+# TopMetal1 and carries the port label there. The coupling capacitors sit at
+# the foot of the stacks, just above the clock channel.
+STACKS = [
+    [("xcbias", 6, "rail"), ("xcouple_ep", "fi_p", 4), ("xcouple_p", "fi_p", 4)],
+    [("xcshift", 5, "rail"), ("xcouple_en", "fi_n", 4), ("xcouple_n", "fi_n", 4)],
+]
+CAP_GAP = 2.4
+CAP_LANE = 6.0
+
+
+# ------------------------------------------------------------------------------
+# wiring
+# ------------------------------------------------------------------------------
+class Wiring:
+    """Metal2 exits, Metal3 tracks and Metal4 spines, each shape with its net."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.shapes = []
+        self.segments = {}
+        self.landings = []
+
+    def rect(self, layer, net, x0, y0, x1, y1):
+        box(self.cell, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.shapes.append((layer, net, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def pad(self, layer, net, x, y, size=PAD):
+        self.rect(layer, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cut(self, layer, x, y):
+        box(self.cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def vertical(self, layer, net, x, y0, y1):
+        self.rect(layer, net, x - WIRE / 2, y0, x + WIRE / 2, y1)
+
+    def exit(self, net, x, y, target):
+        self.pad(M2, net, x, y)
+        self.vertical(M2, net, x, y, target)
+
+        # A second landing of the net close to the first joins it on Metal2,
+        # because two overlapping Via2 cuts merge into one that V2.a refuses.
+        for other, vx, vy in self.landings:
+            if other == net and abs(vy - target) < 0.01 and abs(vx - x) < 0.45:
+                self.rect(M2, net, min(x, vx) - PAD / 2, target - PAD / 2, max(x, vx) + PAD / 2, target + PAD / 2)
+                return
+        self.landings.append((net, x, target))
+        self.pad(M2, net, x, target)
+        self.cut(VIA2, x, target)
+        self.pad(M3, net, x, target)
+
+    def stack(self, net, x, y, size=0.4):
+        """Via2 and Via3 over a Metal2 pad, up to Metal4."""
+        for layer in (M2, M3, M4):
+            self.pad(layer, net, x, y, size)
+        self.cut(VIA2, x, y)
+        self.cut(VIA3, x, y)
+
+    def spine(self, net, x, y0, y1, stops):
+        self.vertical(M4, net, x, min(y0, y1) - PAD / 2 + 0.045, max(y0, y1) + PAD / 2 - 0.045)
+        for y in stops:
+            self.pad(M4, net, x, y)
+            self.cut(VIA3, x, y)
+            self.pad(M3, net, x, y)
+
+    def check(self):
+        """Different nets closer than the metal space, which the DRC would call a short or a space error."""
+        faults = []
+        by_layer = {}
+        for shape in self.shapes:
+            by_layer.setdefault(shape[0], []).append(shape)
+        for layer, shapes in by_layer.items():
+            shapes.sort(key=lambda shape: shape[2])
+            for index, (_, net, x0, y0, x1, y1) in enumerate(shapes):
+                wide = max(x1 - x0, y1 - y0) > 0 and min(x1 - x0, y1 - y0) > 0.3
+                for _, other, u0, v0, u1, v1 in shapes[index + 1:]:
+                    if u0 > x1 + 0.3:
+                        break
+                    space = 0.24 if wide or min(u1 - u0, v1 - v0) > 0.3 else SPACE
+                    gap = math.hypot(max(0.0, u0 - x1, x0 - u1), max(0.0, v0 - y1, y0 - v1))
+                    if other != net and gap < space - 0.001:
+                        faults.append(f"layer {layer[0]}: {net} at ({x0:.2f}, {y0:.2f}) is {gap:.3f} um from {other}")
+        return faults
+
+
+# ------------------------------------------------------------------------------
+# cell
+# ------------------------------------------------------------------------------
+class LayoutError(Exception):
+    pass
+
+
+def make_devices(parts):
+    devices = {}
+    for column, rows in COLUMNS.items():
+        for row, names in rows.items():
+            for device in names:
+                if device == "ptap":
+                    devices[f"ptap_{column}"] = tap(f"ptap_{column}", "ptap1", "vss", -1)
+                if device not in parts:
+                    continue
+                part, params = parts[device], parts[device]["params"]
+                if part["model"] == "rppd":
+                    first, second = part["nets"][:2]
+                    top, bottom = (second, first) if device in SWAPPED else (first, second)
+                    devices[device] = rppd(device, top, bottom, microns(params["w"]), microns(params["l"]))
+                elif part["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                    # PMOS are mirrored, so that their sources and gates leave upwards
+                    drain, gate, source = part["nets"][:3]
+                    devices[device] = mos(device, part["model"], drain, gate, source, microns(params["w"]),
+                                          microns(params["l"]), int(params.get("ng", 1)), part["model"].endswith("pmos"))
+                else:
+                    raise LayoutError(f"{device}: no layout for model {part['model']}")
+    placed = set(devices) | {device for stack in STACKS for device, _, _ in stack} | {"xshift"}
+    if set(parts) - placed:
+        raise LayoutError(f"devices without a place: {', '.join(sorted(set(parts) - placed))}")
+    return devices
+
+
+def build(name):
+    netlist = ROOT / "circuits" / f"{name}.sp"
+    subckt, ports, parts = read_netlist(netlist)
+    if subckt != name:
+        raise LayoutError(f"{netlist.relative_to(ROOT)} holds {subckt}, not {name}")
+    rename = RENAME[name]
+    tracks = [{rename.get(net, net): index for index, group in enumerate(channel) for net in group.split()} for channel in TRACKS]
+    lanes = {column: [(rename.get(net, net), reach) for net, reach in spines] for column, spines in LANES.items()}
+    devices = make_devices(parts)
+
+    # rows, each NMOS row with a substrate tie in its lane and each PMOS group
+    # with a well tie in its middle
+    layout = {column: {row: [devices[f"ptap_{column}" if device == "ptap" else device] for device in names
+                             if device in devices or device == "ptap"] for row, names in rows.items()}
+              for column, rows in COLUMNS.items()}
+    taps = {(column, row): tap(f"ptap_{column}_{row}", "ptap1", "vss", -1)
+            for column, rows in layout.items() for row, row_devices in rows.items() if row != "L" and row_devices}
+    wells = []
+    for group in NWELL_GROUPS:
+        members = [devices[device] for device in group if device in devices]
+        well = tap(f"ntap_{group[0]}", "ntap1", "vdd", 1)
+        row = next(rows["L"] for rows in layout.values() if members[0] in rows.get("L", []))
+        row.insert(row.index(members[len(members) // 2]), well)
+        wells.append([well] + members)
+    row_of = {device: ROWS.index(row) for rows in layout.values() for row, row_devices in rows.items() for device in row_devices}
+    row_of.update({device: ROWS.index(row) for (_, row), device in taps.items()})
+
+    # vertical plan from the vdd rail down, stretched where the capacitor
+    # stacks need more height than the rows
+    heights = [max(device.height for device, index in row_of.items() if index == row) for row in range(len(ROWS))]
+    channels = [2 * EDGE + (len(channel) - 1) * PITCH for channel in TRACKS]
+    stacked = max(sum(microns(parts[device]["params"]["l"]) for device, _, _ in stack) + CAP_GAP * (len(stack) - 1)
+                  for stack in STACKS) + 2.4
+    vdd_rail = (-RAIL, 0.0)
+    y = -RAIL - 0.5 - max(0.0, stacked - sum(heights) - sum(channels))
+    channel_top, row_bottom = [], []
+    for index in range(len(ROWS)):
+        channel_top.append(y)
+        y -= channels[index] + heights[index]
+        row_bottom.append(y)
+    channel_top.append(y)
+    vss_rail = (y - channels[-1] - 0.5 - RAIL, y - channels[-1] - 0.5)
+    track_y = [[top - EDGE - index * PITCH for index in range(len(TRACKS[channel]))] for channel, top in enumerate(channel_top)]
+    vdd_y, vss_y = sum(vdd_rail) / 2, sum(vss_rail) / 2
+
+    def track(channel, net):
+        if net not in tracks[channel]:
+            raise LayoutError(f"{name}: {net} has no track in channel {channel}")
+        return track_y[channel][tracks[channel][net]]
+
+    cell = gdstk.Cell(name)
+    wiring = Wiring(cell)
+
+    # horizontal plan: the capacitor stacks, mirrored about one lane that
+    # takes all their wires so that the p and n clock lines start side by
+    # side, then the columns, each with its lane of spines on the left
+    widths = [max(microns(parts[device]["params"]["w"]) for device, _, _ in stack) for stack in STACKS]
+    centre = 0.6 + widths[0] + 0.6 + CAP_LANE / 2
+    stacks = [(centre - CAP_LANE / 2 - 0.6, -1, STACKS[0]), (centre + CAP_LANE / 2 + 0.6, 1, STACKS[1])]
+    x = centre + CAP_LANE / 2 + 0.6 + widths[1] + 1.0
+    lane_x = {}
+    for column, rows in layout.items():
+        lane = 1.6 + PITCH * len(lanes[column]) + 0.6
+        offsets, axes = {}, {}
+        for row, row_devices in rows.items():
+            left = 0.0
+            for device in row_devices:
+                offsets[device] = left
+                left += device.width + GAP
+            pair = [device for device in row_devices if device.name in ALIGN.get(row, ())]
+            middle = (offsets[pair[0]] + pair[0].width + offsets[pair[1]]) / 2 if len(pair) == 2 else (left - GAP) / 2
+            axes[row] = (middle, left - GAP)
+        half = max(max(middle, span - middle) for middle, span in axes.values() if span > 0)
+        lane_x[column] = x + 1.6
+        for row, row_devices in rows.items():
+            for device in row_devices:
+                device.place(x + lane + half - axes[row][0] + offsets[device], row_bottom[ROWS.index(row)])
+            if (column, row) in taps:
+                taps[(column, row)].place(x + 0.3, row_bottom[ROWS.index(row)])
+        x += lane + 2 * half + 1.0
+    right = x
+
+    # devices and their exits to the tracks
+    for device in row_of:
+        cell.add(device.reference())
+    for device, row in row_of.items():
+        for net, px, py, direction in device.exits():
+            channel = row if direction > 0 else row + 1
+            if net == "vdd" and channel == 0:
+                wiring.exit(net, px, py, vdd_y)
+            elif net == "vss" and channel == len(ROWS):
+                wiring.exit(net, px, py, vss_y)
+            elif net == "vss":
+                wiring.stack(net, px, py)
+                wiring.spine(net, px, py, vss_y, [vss_y])
+            else:
+                wiring.exit(net, px, py, track(channel, net))
+                wiring.segments.setdefault((channel, net), []).append(px)
+
+    # level shift resistor, turned under the vss rail with its bias end on
+    # the spine of the bias capacitor
+    part = parts["xshift"]
+    shift = rppd("xshift", *part["nets"][:2], microns(part["params"]["w"]), microns(part["params"]["l"]))
+    ox, oy = centre - (0.25 + len(STACKS[0]) * PITCH) + 0.28, vss_rail[0] - 1.0
+    cell.add(gdstk.Reference(shift.cell, (ox, oy), rotation=-math.pi / 2))
+    for net, px, py, _ in shift.pins:
+        channel = 5 if net == "ibias" else 6
+        wiring.stack(net, ox + py, oy - px)
+        wiring.spine(net, ox + py, oy - px, track(channel, net), [track(channel, net)])
+        wiring.segments.setdefault((channel, net), []).append(ox + py)
+
+    # spines
+    for column, spines in lanes.items():
+        for index, (net, reach) in enumerate(spines):
+            reach = [channel for channel in reach if (channel, net) in wiring.segments]
+            if len(reach) < 2:
+                continue
+            stops = [track(channel, net) for channel in reach]
+            wiring.spine(net, lane_x[column] + index * PITCH, min(stops), max(stops), stops)
+            for channel in reach:
+                wiring.segments[(channel, net)].append(lane_x[column] + index * PITCH)
+
+    # capacitors, bottom plates on Metal5 and top plates on TopMetal1
+    labels = {}
+    for edge, side, stack in stacks:
+        height = sum(microns(parts[device]["params"]["l"]) for device, _, _ in stack) + CAP_GAP * (len(stack) - 1)
+        top = min(-RAIL - 1.1, track(4, "ck_p") + 1.5 + height)
+        bridge = []
+        for position, (device, top_wire, bottom_wire) in enumerate(stack):
+            slot = len(stack) - 1 - position
+            plate_net, bottom_net = parts[device]["nets"][:2]
+            size = microns(parts[device]["params"]["w"])
+            near = edge if side > 0 else edge - size
+            cell.add(gdstk.Reference(pcell("cmim", w=f"{size}u", l=f"{size}u"), (near, top - size)))
+            bottom = top - size
+
+            # bottom plate, by a tab of Metal5 into the lane
+            sx = centre + side * (0.25 + slot * PITCH)
+            target = vss_y if bottom_wire == "rail" else track(bottom_wire, bottom_net)
+            ty = top - 0.8 if bottom_wire == "rail" else min(max(target + 0.6, bottom + 0.8), top - 0.8)
+            box(cell, M5, edge, ty - 0.3, sx - side * PAD / 2, ty + 0.3)
+            box(cell, VIA4, sx - VIA / 2, ty - VIA / 2, sx + VIA / 2, ty + VIA / 2)
+            wiring.pad(M4, bottom_net, sx, ty)
+            wiring.spine(bottom_net, sx, ty, target, [target])
+            if bottom_wire != "rail":
+                wiring.segments[(bottom_wire, bottom_net)].append(sx)
+
+            # top plate, through TopVia1 to an island of Metal5 in the lane
+            if isinstance(top_wire, str):
+                bridge.append((near + size / 2, top, bottom))
+                labels.setdefault(plate_net, (TM1, near + size / 2, bottom - CAP_GAP / 2))
+            else:
+                sx, iy = centre + side * (0.25 + len(stack) * PITCH), bottom + 1.2
+                target = track(top_wire, plate_net)
+                box(cell, TM1, edge + side * 1.0, iy - 0.82, sx - side * 0.63, iy + 0.82)
+                box(cell, M5, sx - 0.31, iy - 0.9, sx + 0.31, iy + 0.31)
+                box(cell, TOPVIA1, sx - 0.21, iy - 0.21, sx + 0.21, iy + 0.21)
+                box(cell, VIA4, sx - VIA / 2, iy - 0.7 - VIA / 2, sx + VIA / 2, iy - 0.7 + VIA / 2)
+                wiring.pad(M4, plate_net, sx, iy - 0.7)
+                wiring.spine(plate_net, sx, iy - 0.7, target, [target])
+                wiring.segments.setdefault((top_wire, plate_net), []).append(sx)
+            if abs(sx - (edge - side * 0.6)) < 0.9:
+                raise LayoutError(f"{device}: the capacitor lane is too narrow")
+            top = bottom - CAP_GAP
+        for (bx, y0, _), (_, _, y1) in zip(bridge, bridge[1:]):
+            box(cell, TM1, bx - 0.82, y0 - 1.0, bx + 0.82, y1 + 1.0)
+
+    # tracks and rails
+    for (channel, net), xs in sorted(wiring.segments.items()):
+        y = track(channel, net)
+        x0 = min(xs) - PAD / 2
+        x1 = max(max(xs) + PAD / 2, x0 + 0.8)
+        wiring.rect(M3, net, x0, y - WIRE / 2, x1, y + WIRE / 2)
+        labels.setdefault(net, (M3, (x0 + x1) / 2, y))
+    wiring.rect(M3, "vdd", 0.0, vdd_rail[0], right, vdd_rail[1])
+    wiring.rect(M3, "vss", 0.0, vss_rail[0], right, vss_rail[1])
+    labels["vdd"], labels["vss"] = (M3, 1.0, vdd_y), (M3, 1.0, vss_y)
+
+    # wells over the PMOS groups and their ties
+    for group in wells:
+        corners = [device.extent() for device in group]
+        box(cell, NWELL, min(c[0] for c in corners), min(c[1] for c in corners),
+            max(c[2] for c in corners), max(c[3] for c in corners))
+
+    # port labels
+    for port in ports:
+        if port not in labels:
+            raise LayoutError(f"{name}: port {port} has no wire")
+        layer, lx, ly = labels[port]
+        size = 0.2 if layer == M3 else 1.0
+        box(cell, PIN[layer], lx - size / 2, ly - size / 2, lx + size / 2, ly + size / 2)
+        cell.add(gdstk.Label(port, (lx, ly), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    return cell, wiring.check()
+
+
+# ------------------------------------------------------------------------------
+# output
+# ------------------------------------------------------------------------------
+def picture(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(str(png), 900, 700)
+
+
+def main():
+    folder = ROOT / "build" / "layout"
+    folder.mkdir(parents=True, exist_ok=True)
+    failed = False
+    for name in ("div23_cml_cell2", "div23_cml_cell1"):
+        cell, faults = build(name)
+        library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        gds = folder / f"{name}.gds"
+        library.write_gds(gds)
+        picture(gds, ROOT / "doc" / f"{name}.png")
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"{gds.relative_to(ROOT)}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(faults)} wiring faults")
+        for fault in faults[:40]:
+            print("   ", fault)
+        failed |= bool(faults)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,7 +19,7 @@ gives the loop's bandwidth, phase margin, relock and cold-start figures.
 ref_in ──┬──────────────► pfd ──up/dn──► cp ──► loop_filter ──vctrl──► vco_core + vco_bank ──► vco_buffer ──► out_p/out_n
          │                 ▲ hold         ▲ trim, hold, vmid                 ▲ band[3:0]              │
          └► ref_div2 ─► clk100            │                                                         ▼
-                           │            bias ──► pump, core, buffer, CML cells          div23_cml ×2 (gated) ─► cml2cmos
+                           │            bias ──► pump, core, buffer, CML cells     div23_cml_cell1/2 (gated) ─► cml2cmos
                            │                                                                        │
                           fdiv ◄──────── retime_tspc ◄──────── div23_tspc ×2 ◄────────────────────────┘
                                           ▲ align                ▲ align, p[3:0]
