@@ -823,6 +823,12 @@ of 20 ps in the charge decks would have saved a third of their time, but it
 moved the charge by 3% at 200 ps, while 10 ps agreed with 20 ps within
 0.3 fC, so the step stays at 20 ps.
 
+A fresh-clone run of that change, on a machine that also ran other
+simulations (load 25 to 28 on 8 cores), took the pfd and pump benches at tt
+to their 25-minute limits (12 and 21 minutes in the sign-off run of 112660e),
+so they would have failed as time-outs. Every bench's limit is now at least
+five times its time alone where CI runs it.
+
 5. Model
 ========
 
