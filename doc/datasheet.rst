@@ -115,12 +115,10 @@ Every bench runs at the three corners of the following table.
 =====================================
 
 The following table holds every row of the specification. The figures come
-from the fresh-clone sign-off run of commit 112660e (``bash .ci/run``),
-except the model and loop benches at slow, which that run lost to a charge
-point that had not settled after 16 compares. Those come from ``signoff sim
-signoff/coeur_lock.toml model`` and ``loop`` at slow on the committed code,
-which runs 20. The worst corner is given. No block is drawn, so every
-transistor figure is from the schematic.
+from the fresh-clone sign-off run of commit c15adb2 (``bash .ci/run``,
+113 minutes on a machine that also ran other simulations). The worst corner
+is given. No block is drawn, so every transistor figure is from the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -147,17 +145,17 @@ transistor figure is from the schematic.
      - schematic
    * - bandwidth_min
      - at least 6 MHz
-     - 7.79 MHz at tt (7.93 at slow, 8.06 at fast)
+     - 7.79 MHz at tt (7.93 at slow, 8.01 at fast)
      - model bench
      - model
    * - bandwidth_max
      - at most 10 MHz
-     - 8.16 MHz at fast (7.96 at tt, 8.12 at slow)
+     - 8.80 MHz at fast (8.00 at tt, 8.12 at slow)
      - model bench
      - model
    * - phase_margin
      - at least 50 degrees
-     - 54.7 degrees at slow (55.3 at tt, 55.1 at fast)
+     - 54.4 degrees at fast (55.2 at tt, 54.7 at slow)
      - model bench
      - model
    * - relock
@@ -207,12 +205,12 @@ transistor figure is from the schematic.
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - 15.1% at tt (5.0% at slow, 4.4% at fast)
+     - 15.1% at tt (5.0% at slow, 2.2% at fast)
      - loop bench, settling run and model replay
      - schematic against model
    * - agreement_phase_step
      - at most 20%
-     - missed at slow, where the model does not settle to 100 ppm before the ratio step (transistors 228 ns); 7.6% at tt and 8.6% at fast
+     - missed at slow, where the model does not settle to 100 ppm before the ratio step (transistors 228 ns); 9.5% at tt and 8.6% at fast
      - loop bench, settling run and model replay
      - schematic against model
    * - gating_saving
@@ -485,10 +483,7 @@ down current until a replica of one unit sits at c1, a second amplifier
 integrates the replica error on 2.4 pF and steers a 60 uA balance pair
 against the down reference, and a follower holds the dummy node at out. In hold a
 unity-gain buffer drives out and c1 to vmid. The pump, PFD and charge
-benches give the following figures (sign-off run above, schematic). The
-charge rows come from ``signoff sim signoff/coeur_lock.toml charge`` at tt and
-fast on the same circuits with 16 compares a point, because the sign-off run
-was stopped before its charge bench ended.
+benches give the following figures (sign-off run above, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -534,17 +529,17 @@ was stopped before its charge bench ended.
      - 0
      - 0
    * - charge slope against DC, trim 0
-     - -5.8%
-     - no figure
-     - +14.2%
+     - -7.3%
+     - -1.7%
+     - +11.1%
    * - charge slope against DC, trim 7
-     - -15.5%
-     - no figure
-     - +5.9%
+     - -10.7%
+     - -15.2%
+     - +10.5%
    * - charge departure at 20 to 200 ps, worst trim
-     - 21.5%
-     - no figure
-     - 29.2%
+     - 25.6%
+     - 28.4%
+     - 31.8%
    * - spur_dbc
      - not run
      - -44.9
@@ -557,9 +552,8 @@ holds c1 at 0.6 V with 30 nF and measures the charge per compare at trims 0
 and 7 from -2 to +2 ns, 20 compares a point within 250 ps. Near the static
 offset the charge follows a straight line within 5% up to 50 ps, but out
 moves 0.15 to 0.3 V within a 200 ps compare and the half that is on leaves
-saturation, so the charge bends 20 to 30% at 200 ps (failure log, 3.19). At
-slow the bench gave no figure in the sign-off run, because the pump's bias
-still rang after 16 compares (3.20). The spur bench holds the PFD, pump and
+saturation, so the charge bends 20 to 32% at 200 ps (failure log, 3.19). The
+pump's bias rings for 15 to 20 compares after the first ones (3.20). The spur bench holds the PFD, pump and
 filter at their own static offset with the trim that the table gives for the
 band nearest 4.0 GHz and turns the 200 and 400 MHz components of vctrl into
 narrowband FM sidebands with the Kvco that it measures at that corner. At
@@ -669,19 +663,19 @@ the following figures (sign-off run above, model fitted to the schematic).
    * - bw_min_mhz
      - 7.79
      - 7.93
-     - 8.06
+     - 8.01
    * - bw_max_mhz
-     - 7.96
+     - 8.00
      - 8.12
-     - 8.16
+     - 8.80
    * - pm_min_deg
-     - 55.3
+     - 55.2
      - 54.7
-     - 55.1
+     - 54.4
    * - relock_ns
      - 455
      - 475
-     - 445
+     - 440
    * - cold_start_us
      - 5.58
      - 6.12
@@ -811,28 +805,26 @@ divider of the settling run fitted by the model).
      - 0
      - 0
    * - model phase_settle_ns
-     - 283
+     - 288
      - not settled before the ratio step
      - 253
    * - model ratio_settle_ns
      - 478
      - 568
-     - 438
+     - 448
    * - phase_step_error_pct
-     - 7.6
+     - 9.5
      - not measured
      - 8.6
    * - ratio_step_error_pct
      - 15.1
      - 5.0
-     - 4.4
+     - 2.2
 
-The slow column comes from ``signoff sim signoff/coeur_lock.toml loop`` at
-slow on the code of this release (charge curves beside the settling run),
-because the sign-off run of 112660e lost that corner to the unsettled charge
-point of the failure log, 3.20. Replays of that settling run on the model,
-with the long-pulse current, the curve's shape and its gain changed one at a
-time, are in the failure log, 5.6. Only a curve scaled by 1.2 settles, in
+At slow the transistors settle in 228 ns after the phase step, but the model
+stays above 100 ppm until the ratio step. Replays of that settling run on the
+model, with the long-pulse current, the curve's shape and its gain changed one
+at a time, are in the failure log, 5.6. Only a curve scaled by 1.2 settles, in
 293 ns.
 
 The bench loop-counter runs the settling run with the transistor search
@@ -859,10 +851,12 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
 
 - The jitter estimate, the controller's OpenROAD flow and the drawn gated
   cells are not built.
-- The charge per compare bends 20 to 30% away from its slope at 200 ps, its
-  slope departs up to 15.5% below and 14.2% above the DC current at trims 0
-  and 7, and the charge bench gave no figure at slow in the sign-off run
-  (failure log, 3.19 and 3.20).
+- The charge per compare bends 20 to 32% away from its slope at 200 ps, and
+  its slope departs up to 15.2% below and 11.1% above the DC current at
+  trims 0 and 7 (failure log, 3.19 and 3.20).
+- After the phase step the model does not settle at slow (failure log, 5.6).
+- The planted swap of the pump's trim weights is not caught by the trimmed
+  bandwidth rows (failure log, 5.9).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
 - The divider draws 3.3 to 3.45 mA at typical against the plan's 2.3 mA.

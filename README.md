@@ -27,11 +27,8 @@ ref_in ──┬──────────────► pfd ──up/dn─
 
 ## 2. Results
 
-The figures below come from the fresh-clone sign-off run of commit 112660e
-(`bash .ci/run`), except the slow corner of the model and loop benches, which
-that run lost to a charge measurement that had not settled. Those come from
-`signoff sim signoff/coeur_lock.toml model` and `loop` at slow on the
-committed code (20 compares a charge point). No block is drawn yet, so every
+The figures below come from the fresh-clone sign-off run of commit c15adb2
+(`bash .ci/run`). No block is drawn yet, so every
 transistor figure is from the schematic with junction areas and estimated
 wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 
@@ -41,8 +38,8 @@ wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 | range_high | at least 4.2 GHz | 4.287 GHz at slow | vco bench | schematic |
 | band_overlap | at least 20% | 81.8% at slow | vco bench | schematic |
 | bandwidth_min | at least 6 MHz | 7.79 MHz at tt | model bench, pump gain from the measured charge per compare | model |
-| bandwidth_max | at most 10 MHz | 8.16 MHz at fast | model bench | model |
-| phase_margin | at least 50 degrees | 54.7 degrees at slow | model bench | model |
+| bandwidth_max | at most 10 MHz | 8.80 MHz at fast | model bench | model |
+| phase_margin | at least 50 degrees | 54.4 degrees at fast | model bench | model |
 | relock | at most 600 ns | 475 ns at slow | model bench | model |
 | cold_start | at most 8 us | 6.12 us at slow | model bench | model |
 | reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur bench, 255 MHz/V measured | schematic |
@@ -51,17 +48,17 @@ wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 | lock_every_corner | at most 100 ppm | 96.5 ppm at slow | loop bench, settling run | as above |
 | power | at most 30 mW at tt | 14.24 mW at tt | loop bench, ten-cycle run with the counter counting | schematic |
 | agreement_ratio_step | at most 20% | 15.1% at tt | loop bench, settling run and model replay | schematic against model |
-| agreement_phase_step | at most 20% | missed at slow, where the model does not settle before the ratio step; 7.6% at tt, 8.6% at fast | loop bench, settling run and model replay | schematic against model |
+| agreement_phase_step | at most 20% | missed at slow, where the model does not settle before the ratio step; 9.5% at tt, 8.6% at fast | loop bench, settling run and model replay | schematic against model |
 | logic_bench | 0 failures | 0 | logic bench | model |
 | logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
 | jitter, flow, gated saving on layout | | not built yet | | |
 
 The PFD and pump were redesigned so that the charge they deliver per
 reference period follows the DC table near lock. Its slope at the static
-offset is 0.85 to 1.14 times the DC current at 0.6 V at tt and fast (charge
-bench of the same run, trims 0 and 7, no figure at slow, where its 16
-compares had not settled) against 2.0 to 2.5 times before, but it bends 21 to
-29% away from a straight line at 200 ps, so the charge rows stay open. The model now applies
+offset is 0.85 to 1.11 times the DC current at 0.6 V (charge bench of the
+same run, trims 0 and 7, every corner) against 2.0 to 2.5 times before, but
+it bends 26 to 32% away from a straight line at 200 ps at trim 7, so the
+charge rows stay open. The model now applies
 the measured charge per compare and takes its loop gain from that slope, and
 the trim table is generated from it. The gated CML cells draw 33.3 to 33.6%
 less than the same cells held on at ratio 20 (divider bench, schematic); the
