@@ -167,7 +167,6 @@ class Prepared:
     blocks: object
     record: dict
     table: dict
-    bands: tuple
     plan: list
     search: dict
     folder: Path
@@ -205,7 +204,7 @@ def prepare(header, netlist, folder, corner):
     points = lock_voltages(blocks, table, band20, band21)
     search = {"band20": band20, "band21": band21, "trim20": points[20]["trim"], "trim21": points[21]["trim"],
               "vlock20": points[20]["vctrl"], "vlock21": points[21]["vctrl"]}
-    return Prepared(blocks=blocks, record=record, table=table, bands=(band20, band21), plan=charge_plan(points),
+    return Prepared(blocks=blocks, record=record, table=table, plan=charge_plan(points),
                     search=search, folder=folder, header=header, netlist=netlist, vdd=vdd, corner=corner,
                     started=started, fitted=fitted)
 
@@ -218,7 +217,7 @@ def complete(prepared):
     """Charge curves at the lock points, then the model's figures."""
     blocks, record, table, folder, corner = (prepared.blocks, prepared.record, prepared.table,
                                              prepared.folder, prepared.corner)
-    band20, band21 = prepared.bands
+    band20, band21 = prepared.search["band20"], prepared.search["band21"]
     trim20, trim21 = trim_table.trims(table)
     started, fitted = prepared.started, prepared.fitted
 
