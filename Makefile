@@ -7,7 +7,7 @@ CORNER     ?= tt
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all test plots signoff vco drift divider pfd pump charge spur bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep sizing layout clean
+.PHONY: all test plots signoff vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep divider-sweep-extracted sizing layout clean
 
 all: test signoff
 
@@ -20,7 +20,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------ benches, one corner
-vco drift divider pfd pump charge spur bias search_counter release settling model loop loop-counter loop-whole loop-slice logic:
+vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------ model parameters and trim table, generated
@@ -34,6 +34,10 @@ params:
 # ------------------------------------------------------------------ divider sweep, outside CI
 divider-sweep:
 	$(PYTHON) benches/divider_sweep.py
+
+divider-sweep-extracted: layout
+	signoff extract signoff/div23_cml.toml
+	$(PYTHON) benches/divider_sweep.py --extracted --run "make divider-sweep-extracted"
 
 # ------------------------------------------------------------------ sizing sweeps
 sizing:

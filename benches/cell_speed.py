@@ -38,17 +38,22 @@ TANK = {"tt": 0.515, "slow": 0.377, "fast": 0.614}
 CELLS = {
     "cell1": {
         "program": "p0",
+        "supply":  "supply1",
         "divisor": 1,
         "low":  [("fo1", 1, (2,))],
         "high": [("fo1", 1, (3, 2))],
     },
     "cell2": {
         "program": "p1",
+        "supply":  "supply2",
         "divisor": 2,
         "low":  [("fo1", 1, (2,)), ("fo2", 2, (2,))],
         "high": [("fo1", 1, (2,)), ("fo2", 2, (3,))],
     },
 }
+
+
+COLUMNS = ("tank", "fo1", "fo2", "supply1", "supply2")
 
 
 class BenchError(Exception):
@@ -142,6 +147,19 @@ def read_table(path, names):
     return {name: table[:, column] for column, name in enumerate(["time"] + list(names))}
 
 
+def mean_current(time, current, start):
+    """Mean of a supply current after start, in mA, weighted by the time steps."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    later = time >= start
+    if numpy.count_nonzero(later) < 2:
+        raise BenchError("no current samples after the settling time")
+    if not numpy.all(numpy.isfinite(current[later])):
+        raise BenchError("the supply current is not finite")
+    span = time[later][-1] - time[later][0]
+    return numpy.trapezoid(current[later], time[later]) / span * 1e3
+
+
 # ------------------------------------------------------------------ deck
 
 def deck(header, netlist, cell, frequency, corner):
@@ -190,9 +208,13 @@ v{program}     {program}    0  {{program*vdd}}
 v{other}     {other}    0  0
 vmod3   mod3  0  {{vdd}}
 vmod4   mod4  0  {{vdd}}
-xcell1    fi_p   fi_n   fo1_p  fo1_n  mo2_p  mo2_n  mod1  mo1_p  mo1_n  p0  mod3  mod2  ib_cml1  vdd  0  div23_cml_cell1
-xcell2    fo1_n  fo1_p  fo2_n  fo2_p  mod3   mod2   mo2_p  mo2_n  p1     mod4  mod3  ib_cml2  vdd  0  div23_cml_cell2
+xcell1    fi_p   fi_n   fo1_p  fo1_n  mo2_p  mo2_n  mod1  mo1_p  mo1_n  p0  mod3  mod2  ib_cml1  vdd1  0  div23_cml_cell1
+xcell2    fo1_n  fo1_p  fo2_n  fo2_p  mod3   mod2   mo2_p  mo2_n  p1     mod4  mod3  ib_cml2  vdd2  0  div23_cml_cell2
 xconvert  fo2_p  fo2_n  fo2    ib_c2c  vdd  0  cml2cmos
+
+* supply meters
+vmeter1   vdd  vdd1  0
+vmeter2   vdd  vdd2  0
 
 * wire load
 cw_fo1_p  fo1_p  0  10f
@@ -205,9 +227,10 @@ cw_mod2   mod2   0  10f
 cw_mo2_p  mo2_p  0  10f
 cw_mo2_n  mo2_n  0  10f
 
-* Gmin stepping fails on the CML latches, so the operating point goes straight
-* to source stepping.
-.option method=trap gminsteps=0
+* Gmin stepping alone fails on the CML latches, and source stepping alone
+* failed on the schematic with p high at slow, so the operating point may
+* take either.
+.option method=trap gminsteps=10
 
 .control
 set num_threads=1
@@ -229,7 +252,9 @@ tran {step:.4e} {stop:.4e} 0 {step:.4e}
 let tank = v(tank_p) - v(tank_n)
 let fo1 = v(fo1_p) - v(fo1_n)
 let fo2 = v(fo2_p) - v(fo2_n)
-wrdata low.txt tank fo1 fo2
+let supply1 = i(vmeter1)
+let supply2 = i(vmeter2)
+wrdata low.txt tank fo1 fo2 supply1 supply2
 destroy all
 alterparam program = 1
 reset
@@ -237,7 +262,9 @@ tran {step:.4e} {stop:.4e} 0 {step:.4e}
 let tank = v(tank_p) - v(tank_n)
 let fo1 = v(fo1_p) - v(fo1_n)
 let fo2 = v(fo2_p) - v(fo2_n)
-wrdata high.txt tank fo1 fo2
+let supply1 = i(vmeter1)
+let supply2 = i(vmeter2)
+wrdata high.txt tank fo1 fo2 supply1 supply2
 .endc
 .end
 """
@@ -246,12 +273,12 @@ wrdata high.txt tank fo1 fo2
 # ------------------------------------------------------------------ one point
 
 def judge(folder, cell, frequency, target):
-    """Whether the cell divides exactly in both program states, with a line for the log."""
+    """Whether the cell divides exactly in both program states, a line for the log and its current with p high."""
     settle = SETTLE / frequency
     notes = []
     passed = True
     for state in ("low", "high"):
-        waves = read_table(Path(folder) / f"{state}.txt", ("tank", "fo1", "fo2"))
+        waves = read_table(Path(folder) / f"{state}.txt", COLUMNS)
         tank = swing(waves["time"], waves["tank"], settle)
         if abs(tank / target - 1) > SWING_TOL:
             raise BenchError(f"the tank swung {tank:.4f} V against {target:.4f} V in {Path(folder).name}")
@@ -260,7 +287,9 @@ def judge(folder, cell, frequency, target):
             counts, good = check(waves["time"], waves[output], frequency / divisor, pattern, settle)
             passed = passed and good
             notes.append(f"p {state} {output} {' '.join(map(str, counts)) or 'stalled'}")
-    return passed, ", ".join(notes)
+    current = mean_current(waves["time"], waves[CELLS[cell]["supply"]], settle)
+    notes.append(f"{current:.3f} mA")
+    return passed, ", ".join(notes), current
 
 
 def run_point(base, header, netlist, cell, frequency, corner):
@@ -297,18 +326,19 @@ def main():
     count = int(round((arguments.top - arguments.start) * 1e9 / STEP)) + 1
     frequencies = [arguments.start * 1e9 + index * STEP for index in range(count)]
     divisor = CELLS[arguments.cell]["divisor"]
-    results = []
+    results, currents = [], {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for first in range(0, len(frequencies), WORKERS):
             batch = frequencies[first:first + WORKERS]
             outcomes = list(pool.map(lambda frequency: run_point(folder, header, netlist, arguments.cell,
                                                                  frequency, corner), batch))
-            for frequency, (passed, note) in zip(batch, outcomes):
+            for frequency, (passed, note, current) in zip(batch, outcomes):
                 verdict = "divides" if passed else "fails"
                 print(f"{frequency / 1e9:.2f} GHz into the buffer, {frequency / divisor / 1e9:.3f} GHz into "
                       f"{arguments.cell}: {verdict} ({note})", flush=True)
                 results.append((frequency, passed))
-            if not all(passed for passed, _ in outcomes):
+                currents[frequency] = current
+            if not all(passed for passed, _, _ in outcomes):
                 break
 
     highest = highest_passing(results)
@@ -318,6 +348,11 @@ def main():
     if highest == frequencies[-1]:
         print(f"{arguments.cell} divides at the top of the sweep, so fmax is at least this")
     print(f"fmax_ghz = {highest / divisor / 1e9:.3f}")
+
+    # The current is taken at the lowest point, which every sweep runs, with
+    # p high and all tails on, so that every corner and netlist compare alike.
+    print(f"{arguments.cell} draws {currents[frequencies[0]]:.3f} mA at {frequencies[0] / divisor / 1e9:.2f} GHz, p high")
+    print(f"current_ma = {currents[frequencies[0]]:.3f}")
 
 
 if __name__ == "__main__":

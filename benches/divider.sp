@@ -1,6 +1,6 @@
-coeur-lock divider, exact count at 3.5 and 4.8 GHz, mod3 margin and gated CML current
+coeur-lock divider, exact count at 3.5 and 4.8 GHz and mod3 margin
 * ==============================================================================
-* divider.sp  divider count, mod3 margin and gated CML cell current
+* divider.sp  divider count and mod3 margin
 * ==============================================================================
 
 .include ../circuits/divider.sp
@@ -15,8 +15,6 @@ coeur-lock divider, exact count at 3.5 and 4.8 GHz, mod3 margin and gated CML cu
 .param ratio21    = 0          $ p0, 0 for ratio 20 and 1 for ratio 21
 .param tank       = 0.19       $ V peak a side at the tank source, set from the oscillator run
 .param common     = 1.0        $ V, tank common mode, set from the oscillator run
-.param counting   = 1          $ 1 clocks the level divider, 0 the current chain
-.param held       = 0          $ 1 holds lc and lp of the current chain high
 .param oscillator = 0          $ 1 runs the oscillator for its tank swing
 .param vcm        = 1.0        $ V, centre of the oscillator's start-up kick
 
@@ -24,7 +22,6 @@ coeur-lock divider, exact count at 3.5 and 4.8 GHz, mod3 margin and gated CML cu
 * The buffers, bias blocks and oscillator run from vdrive, so i(vdd) is the
 * divider's own.
 vdd     vdd     0  {vdd}
-vcml    vcml    0  {vdd}
 vdrive  vdrive  0  {vdd}
 
 * ------------------------------------------------------------------------------
@@ -33,7 +30,7 @@ vdrive  vdrive  0  {vdd}
 * Band code 15 at vctrl 0.35 V is the lowest frequency of the oscillator and
 * has the smallest tank swing of its 48 band points, 0.377 V differential peak
 * against 0.739 V at code 0 and 0.85 V (oscillator bench, slow, schematic).
-* The deck runs it first at its corner and drives both chains with that swing
+* The deck runs it first at its corner and drives the divider with that swing
 * and common mode. The oscillator's references are off in every other run.
 ibias_ov  vdrive  oib_vco  {50u*oscillator}
 ibias_ob  vdrive  oib_buf  {50u*oscillator}
@@ -53,40 +50,28 @@ cosc_n    oout_n  0  110f
 * ------------------------------------------------------------------------------
 * oscillator buffer
 * ------------------------------------------------------------------------------
-* Each chain is clocked by its own buffer from a tank source behind half the
+* The divider is clocked by the buffer from a tank source behind half the
 * tank's parallel resistance, and the buffer output carries the output port
-* load. The idle chain's tank is parked at the tank common mode.
-vtank_p  tank_sp  0  sin({common} {tank*counting}     {fin} 0 0 0)
-vtank_n  tank_sn  0  sin({common} {tank*counting}     {fin} 0 0 180)
-vpow_p   pow_sp   0  sin({common} {tank*(1-counting)} {fin} 0 0 0)
-vpow_n   pow_sn   0  sin({common} {tank*(1-counting)} {fin} 0 0 180)
+* load.
+vtank_p  tank_sp  0  sin({common} {tank} {fin} 0 0 0)
+vtank_n  tank_sn  0  sin({common} {tank} {fin} 0 0 180)
 rtank_p  tank_sp  tank_p   155
 rtank_n  tank_sn  tank_n   155
-rpow_p   pow_sp   gtank_p  155
-rpow_n   pow_sn   gtank_n  155
 ctank_p  tank_p   0  10f
 ctank_n  tank_n   0  10f
-cgtank_p gtank_p  0  10f
-cgtank_n gtank_n  0  10f
 
 xbuffer   tank_p   tank_n   fi_p   fi_n   ib_buf   vdrive  0  vco_buffer
-xgbuffer  gtank_p  gtank_n  gfi_p  gfi_n  gib_buf  vdrive  0  vco_buffer
 cout_p    fi_p   0  110f
 cout_n    fi_n   0  110f
-cgout_p   gfi_p  0  110f
-cgout_n   gfi_n  0  110f
 
 * ------------------------------------------------------------------------------
-* bias blocks
+* bias block
 * ------------------------------------------------------------------------------
 xbias   ib_cp   ib_vco   ib_buf   ib_cml1   ib_cml2   ib_c2c   vmid   vdrive  0  bias
-xgbias  gib_cp  gib_vco  gib_buf  gib_cml1  gib_cml2  gib_c2c  gvmid  vdrive  0  bias
 
 * pump and core reference diodes
 xload_cp    ib_cp    ib_cp    0  0  sg13_lv_nmos  w=20u   l=4u    ng=4
 xload_vco   ib_vco   ib_vco   0  0  sg13_lv_nmos  w=2.4u  l=0.5u  ng=2
-xgload_cp   gib_cp   gib_cp   0  0  sg13_lv_nmos  w=20u   l=4u    ng=4
-xgload_vco  gib_vco  gib_vco  0  0  sg13_lv_nmos  w=2.4u  l=0.5u  ng=2
 
 * ------------------------------------------------------------------------------
 * divider under test
@@ -107,43 +92,6 @@ xcount_p  count_in  fo2   vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u  $ the search 
 xcount_n  count_in  fo2   0    0    sg13_lv_nmos  w=2u    l=0.13u  $ the search counter's fo2 gates
 cw_fdiv   fdiv      0  10f
 
-* ------------------------------------------------------------------------------
-* current chain, ratio 20
-* ------------------------------------------------------------------------------
-* The chain of the level from its leaf cells, with cells 1 and 2 on their own
-* supply. held ties their lc and lp to that supply through 1 ohm, so the same
-* cells give the current with every tail on.
-xgcell1   gfi_p   gfi_n   gfo1_p  gfo1_n  gmo2_p  gmo2_n  gmod1  gmo1_p  gmo1_n  0  glc1  glp1  gib_cml1  vcml  0  div23_cml_cell1
-xgcell2   gfo1_n  gfo1_p  gfo2_n  gfo2_p  gmod3   gmod2   gmo2_p  gmo2_n  0      glc2    glp2  gib_cml2  vcml  0  div23_cml_cell2
-xgconv    gfo2_p  gfo2_n  gfo2    gib_c2c vdd    0      cml2cmos
-xgcell3   gfo2    gfo3    gmod4   gmod3   vdd    align  vdd  0  div23_tspc
-xgcell4   gfo3    gfo4    vdd     gmod4   0      align  vdd  0  div23_tspc
-xgretime  gmod2   gfo2    align   gfdiv   vdd    0      retime_tspc
-
-* gating ties
-rg_lc1  gmod3  glc1  {1+1e9*held}
-rg_lp1  gmod2  glp1  {1+1e9*held}
-rg_lc2  gmod4  glc2  {1+1e9*held}
-rg_lp2  gmod3  glp2  {1+1e9*held}
-rh_lc1  vcml   glc1  {1+1e9*(1-held)}
-rh_lp1  vcml   glp1  {1+1e9*(1-held)}
-rh_lc2  vcml   glc2  {1+1e9*(1-held)}
-rh_lp2  vcml   glp2  {1+1e9*(1-held)}
-
-* wire load
-cgw_fo1_p  gfo1_p  0  10f
-cgw_fo1_n  gfo1_n  0  10f
-cgw_fo2_p  gfo2_p  0  10f
-cgw_fo2_n  gfo2_n  0  10f
-cgw_fo2    gfo2    0  10f
-cgw_fo3    gfo3    0  10f
-cgw_mod2   gmod2   0  10f
-cgw_mo2_p  gmo2_p  0  10f
-cgw_mo2_n  gmo2_n  0  10f
-cgw_mod3   gmod3   0  10f
-cgw_mod4   gmod4   0  10f
-cgw_fdiv   gfdiv   0  10f
-
 * No start-up kick on the divider: the CML cells start from their balanced
 * operating point, as on the die.
 
@@ -163,14 +111,8 @@ let delays   = 0*vector(4)
 let currents = 0*vector(4)
 let drives   = 0*vector(4)
 let worst    = 0
-let count20_f40 = 0
-let i_cml_ma    = 0
-let i_cml_on_ma = 0
-let saving_pct  = 0
-let stalled     = 0
 let duty_min    = 100
 let duty_max    = 0
-let drive_f40   = 0
 
 * Vectors that outlive one run are made before the first one, because a
 * vector made after a run belongs to that run's plot and is lost to the next.
@@ -188,7 +130,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ------------------------------------------------------------------ tank swing
-* oscillator alone, both chains at rest
+* oscillator alone, divider at rest
 alterparam oscillator = 1
 alterparam tank = 0
 reset
@@ -221,7 +163,6 @@ foreach table mod3_20_f35.txt mod3_21_f35.txt mod3_20_f48.txt mod3_21_f48.txt
   let ratio = 20 + swallow
   let step = 1/frequency/50
   let stop = 3e-9 + 4.25*ratio/frequency
-  alterparam counting = 1
   alterparam fin = $&frequency
   alterparam ratio21 = $&swallow
 
@@ -335,65 +276,6 @@ foreach table mod3_20_f35.txt mod3_21_f35.txt mod3_20_f48.txt mod3_21_f48.txt
   let case = case + 1
 end
 
-* ------------------------------------------------------------------ cell current
-* ratio 20 at 4.0 GHz, gated over the first division period after 3 ns and
-* held on over eight input periods, as the tails then draw a steady current
-alterparam counting = 0
-alterparam fin = 4.0e9
-alterparam ratio21 = 0
-alterparam held = 0
-alterparam tank = $&side
-reset
-tran 5p 2n
-let node = v(gtank_p) - v(gtank_n)
-meas tran node_max max node from=1n to=2n
-meas tran node_min min node from=1n to=2n
-let source = side*side/((node_max - node_min)/4)
-alterparam tank = $&source
-reset
-tran 5p 14n
-let node = v(gtank_p) - v(gtank_n)
-meas tran node_max max node from=3n to=14n
-meas tran node_min min node from=3n to=14n
-let drive_f40 = 100*(node_max - node_min)/4/side
-let samples = length(time)
-let later = time[1,samples-1]
-let fdiv_high = v(gfdiv) gt 0.6
-let fdiv_rise = ((fdiv_high[1,samples-1] - fdiv_high[0,samples-2]) gt 0.5)*(later gt 3e-9)
-let edges = floor(mean(fdiv_rise)*length(fdiv_rise) + 0.5)
-if edges lt 2
-  let worst = 99
-  let stalled = 1
-else
-  meas tran power_edge2 when v(gfdiv)=0.6 rise=1 td=3n
-  meas tran power_edge3 when v(gfdiv)=0.6 rise=2 td=3n
-  meas tran gate_current avg i(vcml) from=$&power_edge2 to=$&power_edge3
-  let fi_high = (v(gfi_p) - v(gfi_n)) gt 0
-  let fi_rise = (fi_high[1,samples-1] - fi_high[0,samples-2]) gt 0.5
-  let fi_fall = (fi_high[0,samples-2] - fi_high[1,samples-1]) gt 0.5
-  let rise_margin = vecmin(abs(later - power_edge2) + (1 - fi_rise))
-  let fall_margin = vecmin(abs(later - power_edge2) + (1 - fi_fall))
-  let by_rise = rise_margin gt fall_margin
-  let crossings = by_rise*fi_rise + (1 - by_rise)*fi_fall
-  let period = (later gt power_edge2)*(later le power_edge3)
-  let count20_f40 = floor(mean(crossings*period)*length(period) + 0.5)
-  let i_cml_ma = -gate_current*1e3
-  if abs(count20_f40 - 20) gt worst
-    let worst = abs(count20_f40 - 20)
-  end
-end
-
-alterparam held = 1
-reset
-tran 5p 5n
-meas tran held_current avg i(vcml) from=3n to=5n
-let i_cml_on_ma = -held_current*1e3
-let saving_pct = 100*(1 - i_cml_ma/i_cml_on_ma)
-if stalled gt 0
-  let i_cml_ma = 99
-  let saving_pct = -99
-end
-
 * ------------------------------------------------------------------ figures
 let count20_f35 = counts[0]
 let count21_f35 = counts[1]
@@ -403,7 +285,6 @@ echo count20_f35 = $&count20_f35
 echo count21_f35 = $&count21_f35
 echo count20_f48 = $&count20_f48
 echo count21_f48 = $&count21_f48
-echo count20_f40 = $&count20_f40
 echo count_error = $&worst
 let value = widths[0]
 echo fdiv_width20_f35_ns = $&value
@@ -431,20 +312,11 @@ let value = currents[3]
 echo i_divider21_f48_ma = $&value
 echo fo2_duty_min_pct = $&duty_min
 echo fo2_duty_max_pct = $&duty_max
-echo i_cml_ma = $&i_cml_ma
-echo i_cml_on_ma = $&i_cml_on_ma
-echo saving_pct = $&saving_pct
 echo tank_swing_v = $&tank_swing_v
 echo tank_cm_v = $&tank_cm_v
 let value = vecmin(drives)
-if drive_f40 lt value
-  let value = drive_f40
-end
 echo drive_min_pct = $&value
 let value = vecmax(drives)
-if drive_f40 gt value
-  let value = drive_f40
-end
 echo drive_max_pct = $&value
 .endc
 

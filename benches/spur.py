@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import itertools
 import math
 import os
 import re
@@ -26,6 +27,7 @@ KVCO_STEP   = 0.05         # vctrl either side of the lock point
 OSC_STOP    = 6.0e-9
 OSC_CYCLES  = 12
 WINDOW      = (0.35, 0.85)
+BANDS       = 16
 
 COMPARES    = 16           # compares a spur run
 MEASURED    = charge.AVERAGED  # last periods in the Fourier window and the net charge
@@ -183,14 +185,53 @@ def oscillate(header, netlist, folder, text, label, groups, workers):
         return [run.result() for run in runs]
 
 
+def ordered_bands(measured):
+    """True when the measured frequencies fall or rise with the code throughout."""
+    steps = numpy.diff([measured[code] for code in sorted(measured)])
+    return bool(numpy.all(steps < 0) or numpy.all(steps > 0))
+
+
+def nearest_band(evaluate, target, bands=BANDS):
+    """Band nearest the target at vmid, and its frequency, from as few bands as an ordered bank needs.
+
+    The end bands give a guess by linear interpolation. Bands are then added between the two
+    measured bands that bracket the target until they are neighbours, so that the nearest band is
+    one of them. If the measured frequencies are out of order, every band is measured.
+    """
+    measured = dict(zip((0, bands - 1), evaluate([0, bands - 1])))
+    low, high = measured[0], measured[bands - 1]
+    if low == high:
+        raise SpurError(f"bands 0 and {bands - 1} both run at {low:g} Hz")
+    guess = min(max(int(round((target - low) / (high - low) * (bands - 1))), 0), bands - 1)
+    wanted = [code for code in (guess - 1, guess, guess + 1) if 0 < code < bands - 1]
+    while wanted:
+        measured.update(zip(wanted, evaluate(wanted)))
+        if not ordered_bands(measured):
+            rest = [code for code in range(bands) if code not in measured]
+            if rest:
+                measured.update(zip(rest, evaluate(rest)))
+            break
+        codes, wanted = sorted(measured), []
+        for below, above in zip(codes, codes[1:]):
+            if (measured[below] - target) * (measured[above] - target) <= 0 and above > below + 1:
+                wanted = sorted({below + 1, above - 1})
+                break
+    band = min(sorted(measured), key=lambda code: abs(measured[code] - target))
+    return band, measured[band], len(measured)
+
+
 def lock_point(header, netlist, folder, text, workers):
     """Band nearest 4.0 GHz at vmid, the vctrl of 4.0 GHz in it, and Kvco about that vctrl."""
-    codes = list(range(16))
-    groups = [[(band, VMID) for band in codes[index::workers]] for index in range(workers)]
-    measured = {}
-    for group, values in zip(groups, oscillate(header, netlist, folder, text, "bands", groups, workers)):
-        measured.update({band: value for (band, _), value in zip(group, values)})
-    band = min(codes, key=lambda code: abs(measured[code] - TARGET))
+    rounds = itertools.count()
+
+    def evaluate(codes):
+        groups = [[(band, VMID) for band in codes[index::workers]] for index in range(workers) if codes[index::workers]]
+        values = {}
+        for group, found in zip(groups, oscillate(header, netlist, folder, text, f"bands{next(rounds)}", groups, workers)):
+            values |= {band: value for (band, _), value in zip(group, found)}
+        return [values[code] for code in codes]
+
+    band, centre, _ = nearest_band(evaluate, TARGET)
 
     # Kvco about vmid, then about the lock point
     about_vmid = [[(band, VMID - KVCO_STEP)], [(band, VMID + KVCO_STEP)]]
@@ -198,7 +239,7 @@ def lock_point(header, netlist, folder, text, workers):
     rough = (high[0] - low[0]) / (2 * KVCO_STEP)
     if not rough > 0:
         raise SpurError(f"band {band} does not rise with vctrl ({rough:g} Hz/V)")
-    vlock = VMID + (TARGET - measured[band]) / rough
+    vlock = VMID + (TARGET - centre) / rough
     if not WINDOW[0] + KVCO_STEP <= vlock <= WINDOW[1] - KVCO_STEP:
         raise SpurError(f"4.0 GHz lies at vctrl {vlock:.3f} V in band {band}, outside the tuning window")
     about_lock = [[(band, vlock - KVCO_STEP)], [(band, vlock + KVCO_STEP)]]
@@ -206,7 +247,7 @@ def lock_point(header, netlist, folder, text, workers):
     kvco = (high[0] - low[0]) / (2 * KVCO_STEP)
     if not kvco > 0:
         raise SpurError(f"band {band} does not rise with vctrl about {vlock:.3f} V")
-    return band, measured[band], vlock, kvco
+    return band, centre, vlock, kvco
 
 
 # ------------------------------------------------------------------------------
@@ -320,9 +361,15 @@ def main():
     runs = {}
 
     def net(error):
-        runs[error] = ripple(header, netlist, folder, text, trim, vlock, vdd, error, len(runs))
+        if error not in runs:
+            runs[error] = ripple(header, netlist, folder, text, trim, vlock, vdd, error, len(runs))
         return runs[error][0]
 
+    # The secant's first two runs do not depend on each other, so they run side by side.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(arguments.workers, len(FIRST_GUESS)))) as pool:
+        first = [pool.submit(ripple, header, netlist, folder, text, trim, vlock, vdd, error, index)
+                 for index, error in enumerate(FIRST_GUESS)]
+        runs |= {error: run.result() for error, run in zip(FIRST_GUESS, first)}
     offset, _ = secant(net, *FIRST_GUESS)
     values = figures(kvco, runs[offset][1], offset, trim)
     values.update({"band": band, "vlock_v": vlock, "net_charge_fc": runs[offset][0] * 1e15})

@@ -885,6 +885,86 @@ to their 25-minute limits (12 and 21 minutes in the sign-off run of 112660e),
 so they would have failed as time-outs. Every bench's limit is now at least
 five times its time alone where CI runs it.
 
+4.15 The settling run spends two thirds of its steps on the time grid (open)
+----------------------------------------------------------------------------
+
+The settling run at tt wrote 113,373 time points over 1.7 us, and 77,664 of
+them lie in the 1 ns windows of the time grid about the reference edges, with
+a median step of 3.2 ps there against 49 ps outside (sign-off run of c15adb2,
+loop bench, schematic). After every breakpoint ngspice cuts the next step to a
+tenth of the gap to the following one, so the grid's breakpoints every 20 ps
+give steps of 2 to 8 ps, well below the 20 ps that the grid was written for.
+The same deck was run to 200 ns in four forms, one ngspice process each, and
+the following table gives ngspice's own counts (tt, schematic).
+
+==========================================  ========  ===========
+deck                                        points    analysis s
+==========================================  ========  ===========
+as run                                      13,115    150
+without the grid                            5,103     74
+without the grid, largest step 20 ps        10,610    111
+fo2 held low at the controller's bridge     13,122    148
+==========================================  ========  ===========
+
+Matrix load takes 88% of the analysis time, so the cost is the evaluation of
+the transistor blocks at each point, and the controller and its bridges add
+no points. Scaled by its points, the whole run takes about 21 CPU minutes at
+tt, the longest single chain of the sign-off. The whole run without the grid
+took 11.6 CPU minutes for 47,348 points, but it moved the figures, as the
+following table gives (same parameters and controller, tt, schematic).
+
+=======================  ========  ============
+figure                   grid      no grid
+=======================  ========  ============
+phase_settle_ns          263.016   248.018
+ratio_settle_ns          563.007   583.007
+freq_error_ppm           44.7517   45.5533
+phase_step_error_pct     9.50337   16.1251
+ratio_step_error_pct     15.0992   18.0117
+=======================  ========  ============
+
+The grid therefore stays. A grid with fewer breakpoints must keep the steps
+at the divider edges, and needs a comparison of every loop figure at every
+corner before it replaces this one.
+
+4.16 The spur bench measured every band to find one
+---------------------------------------------------
+
+The spur bench found the band nearest 4.0 GHz by running all 16 bands at
+vmid, 16 of its 20 oscillator points, in each of its nine runs, and it ran
+the first two runs of the offset search one after the other. It now runs the
+two end bands, interpolates, and adds the bands between the two measured ones
+that bracket 4.0 GHz until they are neighbours, which took 5 bands at slow.
+If the measured frequencies are not in order it runs every band. The offset
+search's first two runs, at 0 and -20 ps, now run side by side. On the
+netlist of c15adb2 at slow the bench gave the same band 5, 4.0024 GHz at
+vmid, Kvco 255.1 MHz/V, offset -2.2031 ps and -44.8999 dBc as that sign-off
+run, in 242 CPU seconds and 151 s on two cores against 356 and 280 s.
+
+4.17 The sign-off is bound by CPU time, not by its order (open)
+---------------------------------------------------------------
+
+The spec stage of the PLL configuration needs about 485 CPU minutes, 61
+minutes on 8 cores, and its faults stage about 120 CPU minutes, from the CPU
+times of each bench at tt (the runs of 4.15 and 4.16 and the record of the
+sign-off run of c15adb2, schematic). The charge decks of the model, loop and
+charge benches take about 200 of them, the settling runs 63, the spur runs 36
+and the search counter 36. More runs at once (signoff run -j 12 to 40) gave
+no gain in a processor-sharing estimate, because the settling run, the
+longest chain, then shares its core and ends last. The model and loop benches
+each repeat the block fit and the charge curves at every corner, and every
+point of those decks is read by a figure, so the stage stays near an hour.
+
+4.18 The divider bench simulated a second divider in every run
+--------------------------------------------------------------
+
+The divider bench carried a second divider chain, clocked by its own buffer,
+for the gated current, and its transistors were evaluated in every run of the
+deck, the count cases included, where its tank was parked. A run at tt with
+the first extracted cells took 20.8 CPU minutes (divider bench, tt). The
+gating bench now measures the gated and held-on current of cells 1 and 2, so
+the chain left the divider bench.
+
 5. Model
 ========
 
@@ -1151,8 +1231,8 @@ with no error, and LVS matches 76 devices and 15 ports in cell 1 and
 78 devices and 14 ports in cell 2 (signoff run of signoff/div23_cml.toml,
 drc, lvs and pex).
 
-7.9 Cell 1 on the extracted layout misses 4.5 GHz at slow (open)
-----------------------------------------------------------------
+7.9 Cell 1 on the extracted layout missed 4.5 GHz at slow
+---------------------------------------------------------
 
 The cell speed bench was run by hand at single input frequencies, with the
 slow header that signoff writes and the netlists of signoff extract for both
@@ -1177,3 +1257,80 @@ row across all latches, each latch output of cell 1 runs 65 to 110 um, and
 the row needs about a third of that. That takes a compact layout of each
 latch with short channels of its own, or more speed in the schematic, whose
 margin over 4.5 GHz is 4%.
+
+Cell 1 now reaches 5.4 GHz and cell 2 2.7 GHz at slow on their extracted
+layouts (signoff sim, cell1 and cell2, slow, extracted), with the speed
+gained in the circuit (7.10 and 7.11). The floorplan is unchanged, with one shared channel a row and the
+same wiring of about 480 fF in each cell, so the latch outputs still run
+65 to 110 um.
+
+7.10 Cell 2 returned mi to cell 1 too late
+------------------------------------------
+
+Probes of the cell1 bench at 5.0 GHz at slow showed that the mod pulse of
+latch 3 in cell 1 peaked only 0.06 to 0.22 V above zero, so latch 4 barely
+toggled and the swallow went astray (cell1 bench, slow, schematic). The mi
+pair of cell 1 is driven by latch 3 of cell 2, which ran at 0.2 mA on
+1.9 kohm into the 16 um and 8 um gates of the AND pair. Sample, hold and
+clock pairs at 0.7 times their former widths, at the same current, raised
+the schematic from 4.8 to 5.2 GHz. At 0.5 and 0.6 times the latches lost
+the swallow, and halving the AND pair of cell 1 without a faster driver
+failed at 5.5 GHz. Latch 3 of cell 2 now runs at 0.4 mA on 0.94 kohm and
+the AND pair of cell 1 has half its former width. The schematic then
+divides at 5.8 GHz and fails at 6.1 GHz (cell1 bench, slow, schematic,
+single points).
+
+7.11 Division by 2 stalled on the extracted layout at 5.0 GHz
+-------------------------------------------------------------
+
+With the sizes of 7.10, the extracted cell 1 still swallowed correctly at
+5.0 GHz at slow, but with p low its output stalled (cell1 bench, slow,
+extracted, single points). Latch 2 drives the sample pairs of latches 1 and
+3, 17 to 21 fF of wiring of its own and, through the coupling capacitors,
+the clock lines of cell 2 (18 to 25 fF each). A faster latch 2 alone
+(0.8 mA) restored division by 2 but broke the swallow at 5.0 GHz. All four
+latches of cell 1 now run at 1.25 times their former current at the same
+0.4 V swing: latch 2 at 0.75 mA on 0.5 kohm and the others at 0.5 mA on
+0.75 kohm. Cell 1 then divides at every point from 4.0 to 5.4 GHz at slow.
+
+7.12 The extracted cell 1 miscounts at fast from 4.8 GHz (open)
+---------------------------------------------------------------
+
+At fast the extracted cell 1 divides by 2 at every point but, with p high,
+puts a period of 4 input cycles into the 3 2 pattern from 4.8 GHz on
+(2 4 3 or 3 2 4 3), so its fmax is 4.7 GHz against 5.4 GHz at slow
+(signoff sim, cell1, fast, extracted). A clean count at 4.8 GHz is needed
+by the divider at every corner. The schematic divides at 5.0 GHz at fast. The
+layout before 7.10 and 7.11 failed at 4.8 GHz at fast too, with every
+second swallow missed (2 3 2 2), so the fault comes with the wiring rather
+than with the new sizes. Restoring the full width of the AND pair of cell 1
+did not clear it. The swallow depends on the mi window from cell 2 and on
+lp, the CMOS mod2 line that runs across the whole cell. The extraction puts
+46.9 fF of wiring on lp in cell 1 and 56.2 fF in cell 2, 22 to 23 fF of it
+to lc, where the schematic has gate loads only (signoff extract, both
+cells). Its cause has not been found, and the compact layout of 7.9 with short local wiring is the
+next step.
+
+7.13 The schematic bench found no operating point with p high at slow
+---------------------------------------------------------------------
+
+With the sizes of 7.11, the cell1 bench on the schematic at slow stopped at
+its first point: the operating point of the run with p high failed in source
+stepping and then in the transient fallback (timestep too small), while the
+runs with p low converged (signoff sim, cell1, slow, schematic). The deck
+allowed source stepping only, because gmin stepping alone fails on the CML
+latches. It now allows ten gmin steps before source stepping, and the same
+point then converges in all three runs.
+
+7.14 The schematic miscounts at slow at the low end of the range (open)
+-----------------------------------------------------------------------
+
+With the operating point of 7.13, the schematic of the sizes of 7.11 fails
+at slow at 3.5 and 4.0 GHz and divides at 4.2, 4.5 and 5.0 GHz. At 3.5 GHz
+it divides by 3 in every period with p low, as if latch 4 stayed set, and at
+4.0 GHz it gives 2 4 2 2 6 with p high (cell1 bench, slow, schematic, single
+points and signoff sim). The extracted layout divides at 3.5, 3.7 and 4.0
+to 5.4 GHz at slow, and the sizes of 7.10 without the higher currents of 7.11
+divide at 4.0 GHz on the schematic. Benches that use the schematic cells,
+such as the divider bench, can therefore miscount at slow below 4.2 GHz. The
+cause has not been found.

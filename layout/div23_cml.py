@@ -274,13 +274,13 @@ ALIGN = {"A": ("xl1_hold_p", "xl1_hold_n", "xl2_hold_p", "xl2_hold_n", "xl3_hold
 # The two lines of a pair never run on neighbouring tracks or spines, because
 # a differential swing doubles their coupling. An empty name is a free track.
 TRACKS = [
-    ["lc", "lp", "l3_parked l4_parked mirror", "masked", "copy", "p", "mi"],
+    ["lc", "l3_parked l4_parked mirror", "lp", "masked", "copy", "p", "mi"],
     ["l3_parked l4_parked masked", "q1_n fo_n mo_n q4_n mirror", "", "q1_p fo_p mo_p q4_p copy", "mo", "p_b", "mi_b"],
     ["fo_p", "q1_p mo_p", "q4_p", "fo_n", "q1_n mo_n", "q4_n", "mi_b", "l1_sample l2_sample l3_sample l4_sample", "p_b",
      "l1_hold l2_hold l3_hold l4_hold", "l1_series l3_and l4_and", "l1_gate mtail"],
     ["q4_n", "lp", "mi", "p", "l1_sample l2_sample l3_sample l4_sample", "", "l1_hold l2_hold l3_hold l4_hold"],
     ["ck_p", "eck_p", "", "eck_n", "ck_n", "", "l1_tail l2_tail l3_common l4_common mtail"],
-    ["lc", "lp", "ibias", "l1_tail l2_tail l3_tail l4_tail msource", "bias mo", "p_b", "mi_b"],
+    ["lc", "ibias", "lp", "l1_tail l2_tail l3_tail l4_tail msource", "bias mo", "p_b", "mi_b"],
     ["bias", "copy", "p", "mi"],
 ]
 
@@ -292,7 +292,7 @@ LANES = {
     "l2": [("fo_p", (1, 2)), ("l2_sample", (2, 3)), ("l2_tail", (4, 5)), ("fo_n", (1, 2)), ("l2_hold", (2, 3))],
     "l3": [("mo_p", (1, 2)), ("l3_sample", (2, 3)), ("l3_parked", (0, 1)), ("mo_n", (1, 2)), ("l3_hold", (2, 3))],
     "l4": [("q4_p", (1, 2)), ("l4_sample", (2, 3)), ("l4_parked", (0, 1)), ("q4_n", (1, 2, 3)), ("l4_hold", (2, 3))],
-    "mod": [("lc", (0, 5)), ("lp", (0, 3, 5)), ("mirror", (0, 1)), ("copy", (0, 1, 6)), ("masked", (0, 1)),
+    "mod": [("lc", (0, 5)), ("mirror", (0, 1)), ("lp", (0, 3, 5)), ("copy", (0, 1, 6)), ("masked", (0, 1)),
             ("mo", (1, 5)), ("mtail", (2, 4)), ("p_b", (1, 2, 5)), ("mi_b", (1, 2, 5)), ("p", (0, 3, 6)), ("mi", (0, 3, 6))],
 }
 

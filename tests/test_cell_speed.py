@@ -46,10 +46,13 @@ def output(counts, swing=SWING, duty=0.5):
     return time, wave(time, edges, swing, duty), edges
 
 
-def write_table(path, time, fo1, fo2, tank=TANK):
+def write_table(path, time, fo1, fo2, tank=TANK, supply1=2.5e-3, supply2=1.1e-3):
     swing = tank * numpy.sin(2 * numpy.pi * FIN * time)
-    rows = "\n".join(f"{t:.6e} {s:.6e} {a:.6e} {b:.6e}" for t, s, a, b in zip(time, swing, fo1, fo2))
-    Path(path).write_text(" time tank fo1 fo2\n" + rows + "\n")
+    first = numpy.broadcast_to(supply1, time.shape)
+    second = numpy.broadcast_to(supply2, time.shape)
+    rows = "\n".join(f"{t:.6e} {s:.6e} {a:.6e} {b:.6e} {c:.6e} {d:.6e}"
+                     for t, s, a, b, c, d in zip(time, swing, fo1, fo2, first, second))
+    Path(path).write_text(" time tank fo1 fo2 supply1 supply2\n" + rows + "\n")
 
 
 # ------------------------------------------------------------------ edges and counts
@@ -158,7 +161,7 @@ def good_point(folder, low_counts, high_counts):
 def test_judge_passes_cell1_and_fails_a_swallow_in_either_state(tmp_path):
     many = cell_speed.PERIODS + cell_speed.SETTLE
     good_point(tmp_path, [2] * many, [3, 2] * many)
-    passed, _ = cell_speed.judge(tmp_path, "cell1", FIN, TANK)
+    passed, _, _ = cell_speed.judge(tmp_path, "cell1", FIN, TANK)
     assert passed
     good_point(tmp_path, [2] * many, [3, 2, 2, 2] * many)
     assert not cell_speed.judge(tmp_path, "cell1", FIN, TANK)[0]
@@ -175,6 +178,56 @@ def test_a_tank_off_its_swing_fails(tmp_path, tank):
     write_table(tmp_path / "high.txt", time, values, values)
     with pytest.raises(cell_speed.BenchError):
         cell_speed.judge(tmp_path, "cell1", FIN, TANK)
+
+
+# ------------------------------------------------------------------ supply current
+
+def test_mean_current_weighs_the_time_steps():
+    # 2 mA for the first half and 4 mA for the second, sampled ten times more
+    # densely in the first half, averages 3 mA only if the steps are weighed.
+    dense = numpy.linspace(0, 1e-9, 1001)
+    sparse = numpy.linspace(1e-9, 2e-9, 101)[1:]
+    time = numpy.concatenate((dense, sparse))
+    current = numpy.where(time <= 1e-9, 2e-3, 4e-3)
+    assert cell_speed.mean_current(time, current, 0.0) == pytest.approx(3.0, abs=0.01)
+    assert cell_speed.mean_current(time, current, 1e-9) == pytest.approx(4.0, abs=0.01)
+    assert cell_speed.mean_current(time, -current, 0.0) == pytest.approx(-3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("time, current, start", [
+    (numpy.linspace(0, 1e-9, 11), numpy.full(11, 1e-3), 2e-9),
+    (numpy.linspace(0, 1e-9, 11), numpy.array([1e-3] * 5 + [numpy.nan] + [1e-3] * 5), 0.0),
+])
+def test_a_current_without_samples_fails(time, current, start):
+    with pytest.raises(cell_speed.BenchError):
+        cell_speed.mean_current(time, current, start)
+
+
+@pytest.mark.parametrize("first, second", [(2.5e-3, 1.1e-3), (1.1e-3, 2.5e-3)])
+def test_each_bench_reads_its_own_cell_current(tmp_path, first, second):
+    many = cell_speed.PERIODS + cell_speed.SETTLE
+    for state, counts in (("low", [2] * many), ("high", [3, 2] * many)):
+        time, values, _ = output(counts)
+        write_table(tmp_path / f"{state}.txt", time, values, values, supply1=first, supply2=second)
+    assert cell_speed.judge(tmp_path, "cell1", FIN, TANK)[2] == pytest.approx(first * 1e3, rel=1e-3)
+    assert cell_speed.judge(tmp_path, "cell2", FIN, TANK)[2] == pytest.approx(second * 1e3, rel=1e-3)
+
+
+def test_a_table_without_the_currents_fails(tmp_path):
+    time, values, _ = output([2] * 8)
+    rows = "\n".join(f"{t:.6e} 0.3 {v:.6e} {v:.6e}" for t, v in zip(time, values))
+    for state in ("low", "high"):
+        (tmp_path / f"{state}.txt").write_text(" time tank fo1 fo2\n" + rows + "\n")
+    with pytest.raises(cell_speed.BenchError):
+        cell_speed.judge(tmp_path, "cell1", FIN, TANK)
+
+
+def test_deck_meters_each_cell_supply():
+    text = cell_speed.deck("header.spice", "cells.spice", "cell2", FIN, "tt")
+    assert "vmeter1   vdd  vdd1  0" in text and "vmeter2   vdd  vdd2  0" in text
+    assert "ib_cml1  vdd1  0  div23_cml_cell1" in text
+    assert "ib_cml2  vdd2  0  div23_cml_cell2" in text
+    assert text.count("wrdata") == 2 and text.count("supply1 supply2") == 2
 
 
 def test_swing_is_half_the_peak_to_peak_after_settling():

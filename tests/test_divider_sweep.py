@@ -191,3 +191,37 @@ def test_echoed_values_of_a_log():
 def test_missing_or_garbled_echo_fails(text):
     with pytest.raises(divider_sweep.SweepError):
         divider_sweep.echoed(text, ["tank_swing_v", "tank_cm_v"])
+
+
+# ------------------------------------------------------------------ extracted cells
+
+def test_extracted_cells_replace_the_schematic_ones(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "circuits").mkdir(parents=True)
+    (root / "build" / "extracted").mkdir(parents=True)
+    for name in ("divider", "div23_cml_cell1", "div23_cml_cell2"):
+        (root / "circuits" / f"{name}.sp").write_text(f".subckt {name} a\n.ends\n")
+    for name in divider_sweep.DRAWN:
+        (root / "build" / "extracted" / f"{name}.spice").write_text(f"* extracted\n.subckt {name} a b\n.ends\n")
+    monkeypatch.setattr(divider_sweep, "ROOT", root)
+
+    divider_sweep.link_circuits(tmp_path / "run_circuits", extracted=True)
+    assert "* extracted" in (tmp_path / "run_circuits" / "div23_cml_cell1.sp").read_text()
+    assert "* extracted" in (tmp_path / "run_circuits" / "div23_cml_cell2.sp").read_text()
+    assert "* extracted" not in (tmp_path / "run_circuits" / "divider.sp").read_text()
+
+
+def test_missing_or_wrong_extraction_fails(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "circuits").mkdir(parents=True)
+    (root / "build" / "extracted").mkdir(parents=True)
+    for name in divider_sweep.DRAWN:
+        (root / "circuits" / f"{name}.sp").write_text(f".subckt {name} a\n.ends\n")
+    (root / "build" / "extracted" / "div23_cml_cell1.spice").write_text(".subckt div23_cml_cell1 a\n.ends\n")
+    monkeypatch.setattr(divider_sweep, "ROOT", root)
+    with pytest.raises(divider_sweep.SweepError):
+        divider_sweep.link_circuits(tmp_path / "one", extracted=True)
+
+    (root / "build" / "extracted" / "div23_cml_cell2.spice").write_text(".subckt other a\n.ends\n")
+    with pytest.raises(divider_sweep.SweepError):
+        divider_sweep.link_circuits(tmp_path / "two", extracted=True)

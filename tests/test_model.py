@@ -291,7 +291,9 @@ def test_charge_measured_at_each_planned_point(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text("")
     curves, by_ratio = bench.measure_charge("header.spice", tmp_path / "cells.spice", tmp_path,
                                             [(3, 0.55, (20,)), (5, 0.62, (21,))], 1.2)
-    assert calls == [("charge_20", 3, 0.55, 2, "near"), ("charge_21", 5, 0.62, 2, "near")]
+    # the curves run side by side, so the calls may come in either order
+    workers = bench.CHARGE_WORKERS
+    assert sorted(calls) == [("charge_20", 3, 0.55, workers, "near"), ("charge_21", 5, 0.62, workers, "near")]
     assert [curve.trim for curve in curves] == [3, 5] and by_ratio[21].trim == 5
     with pytest.raises(bench.BenchError):
         bench.measure_charge("header.spice", tmp_path / "cells.spice", tmp_path, [(7, 0.6, (20, 21))], 1.2)

@@ -127,6 +127,65 @@ def test_secant_gives_up():
         spur.secant(lambda x: 1e-13 + 1e-3 * x * x * 1e9, 0.0, -20e-12)
 
 
+# ------------------------------------------------------------------ band search
+SLOW_BANK = [4.2416, 4.1928, 4.1421, 4.0964, 4.0452, 4.0024, 3.9578, 3.9176, 3.8692, 3.8314, 3.7919, 3.7563,
+             3.7162, 3.6827, 3.6475, 3.6157]
+
+
+def bank(frequencies_ghz):
+    """Stand-in oscillator of known band frequencies, which records every band it measures."""
+    asked = []
+
+    def evaluate(codes):
+        asked.extend(codes)
+        return [frequencies_ghz[code] * 1e9 for code in codes]
+    return evaluate, asked
+
+
+def exhaustive(frequencies_ghz, target):
+    return min(range(len(frequencies_ghz)), key=lambda code: abs(frequencies_ghz[code] * 1e9 - target))
+
+
+@pytest.mark.parametrize("target", [4.0e9, 3.98e9, 4.24e9, 3.62e9, 3.90e9, 4.5e9, 3.0e9])
+def test_nearest_band_of_a_falling_bank(target):
+    evaluate, asked = bank(SLOW_BANK)
+    band, frequency, count = spur.nearest_band(evaluate, target)
+    assert band == exhaustive(SLOW_BANK, target)
+    assert frequency == pytest.approx(SLOW_BANK[band] * 1e9, rel=1e-12)
+    assert count == len(asked) == len(set(asked)) <= 7
+
+
+@pytest.mark.parametrize("target", [4.0e9, 3.70e9, 4.20e9])
+def test_nearest_band_of_a_rising_bank(target):
+    rising = SLOW_BANK[::-1]
+    evaluate, asked = bank(rising)
+    band, _, count = spur.nearest_band(evaluate, target)
+    assert band == exhaustive(rising, target)
+    assert count <= 7
+
+
+def test_nearest_band_of_a_bank_with_a_crowded_end():
+    crowded = [4.6, 4.3, 4.1, 4.06, 4.03, 4.01, 3.995, 3.98, 3.97, 3.96, 3.95, 3.94, 3.93, 3.92, 3.91, 3.90]
+    evaluate, asked = bank(crowded)
+    band, _, _ = spur.nearest_band(evaluate, 4.0e9)
+    assert band == exhaustive(crowded, 4.0e9) == 6
+
+
+def test_nearest_band_of_an_unordered_bank_measures_every_band():
+    unordered = list(SLOW_BANK)
+    unordered[6], unordered[7] = unordered[7], unordered[6]
+    evaluate, asked = bank(unordered)
+    band, _, count = spur.nearest_band(evaluate, 3.955e9)
+    assert sorted(asked) == list(range(16)) and count == 16
+    assert band == exhaustive(unordered, 3.955e9)
+
+
+def test_nearest_band_needs_different_ends():
+    evaluate, _ = bank([4.0] * 16)
+    with pytest.raises(spur.SpurError):
+        spur.nearest_band(evaluate, 4.0e9)
+
+
 # ------------------------------------------------------------------ parsing
 def test_frequencies_read_in_point_order():
     log = "frequency 3 0.60000 4.1e9\nfrequency 2 0.60000 4.2e9\n"
