@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------ sweep plan
 START     = 4.0e9       # buffer input, lowest point
-STEP      = 0.1e9
-TOP       = 6.0e9       # buffer input, highest point
+STEP      = 0.2e9       # a lower bound on fmax within 0.2 GHz, at 2 CPU minutes a point
+TOP       = 5.2e9       # buffer input, highest point, 0.4 GHz above the divider's top
 SETTLE    = 40          # buffer input cycles before the first counted edge
 PERIODS   = 12          # output periods counted in each program state
 POINTS    = 50          # time steps a buffer input cycle

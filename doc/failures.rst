@@ -1231,8 +1231,8 @@ with no error, and LVS matches 76 devices and 15 ports in cell 1 and
 78 devices and 14 ports in cell 2 (signoff run of signoff/div23_cml.toml,
 drc, lvs and pex).
 
-7.9 Cell 1 on the extracted layout missed 4.5 GHz at slow
----------------------------------------------------------
+7.9 Cell 1 on the extracted layout misses 4.5 GHz at slow (open)
+----------------------------------------------------------------
 
 The cell speed bench was run by hand at single input frequencies, with the
 slow header that signoff writes and the netlists of signoff extract for both
@@ -1258,11 +1258,8 @@ the row needs about a third of that. That takes a compact layout of each
 latch with short channels of its own, or more speed in the schematic, whose
 margin over 4.5 GHz is 4%.
 
-Cell 1 now reaches 5.4 GHz and cell 2 2.7 GHz at slow on their extracted
-layouts (signoff sim, cell1 and cell2, slow, extracted), with the speed
-gained in the circuit (7.10 and 7.11). The floorplan is unchanged, with one shared channel a row and the
-same wiring of about 480 fF in each cell, so the latch outputs still run
-65 to 110 um.
+The faster sizes of 7.10 and 7.11 met the row at slow but broke the divider
+on the extraction, and they were taken back (7.16).
 
 7.10 Cell 2 returned mi to cell 1 too late
 ------------------------------------------
@@ -1293,8 +1290,8 @@ latches of cell 1 now run at 1.25 times their former current at the same
 0.4 V swing: latch 2 at 0.75 mA on 0.5 kohm and the others at 0.5 mA on
 0.75 kohm. Cell 1 then divides at every point from 4.0 to 5.4 GHz at slow.
 
-7.12 The extracted cell 1 miscounts at fast from 4.8 GHz (open)
----------------------------------------------------------------
+7.12 The extracted cell 1 miscounted at fast from 4.8 GHz
+---------------------------------------------------------
 
 At fast the extracted cell 1 divides by 2 at every point but, with p high,
 puts a period of 4 input cycles into the 3 2 pattern from 4.8 GHz on
@@ -1308,8 +1305,12 @@ did not clear it. The swallow depends on the mi window from cell 2 and on
 lp, the CMOS mod2 line that runs across the whole cell. The extraction puts
 46.9 fF of wiring on lp in cell 1 and 56.2 fF in cell 2, 22 to 23 fF of it
 to lc, where the schematic has gate loads only (signoff extract, both
-cells). Its cause has not been found, and the compact layout of 7.9 with short local wiring is the
-next step.
+cells). The lc and lp tracks ran side by side in two channels and their
+spines in the mod lane, so every edge of mod3 on lc kicked lp, the enable of
+latch 1 and the second gate of the end-of-cycle tails. One track or spine of
+another net now parts them in each place, which leaves 6.4 fF between lc and
+lp in cell 1 and 6.0 fF in cell 2. The extracted cell 1 then divides at 4.8
+and 4.9 GHz at fast (cell1 bench, fast, extracted, those two points).
 
 7.13 The schematic bench found no operating point with p high at slow
 ---------------------------------------------------------------------
@@ -1322,8 +1323,8 @@ allowed source stepping only, because gmin stepping alone fails on the CML
 latches. It now allows ten gmin steps before source stepping, and the same
 point then converges in all three runs.
 
-7.14 The schematic miscounts at slow at the low end of the range (open)
------------------------------------------------------------------------
+7.14 The schematic of the faster sizes miscounted at slow at the low end
+------------------------------------------------------------------------
 
 With the operating point of 7.13, the schematic of the sizes of 7.11 fails
 at slow at 3.5 and 4.0 GHz and divides at 4.2, 4.5 and 5.0 GHz. At 3.5 GHz
@@ -1334,3 +1335,34 @@ to 5.4 GHz at slow, and the sizes of 7.10 without the higher currents of 7.11
 divide at 4.0 GHz on the schematic. Benches that use the schematic cells,
 such as the divider bench, can therefore miscount at slow below 4.2 GHz. The
 cause has not been found.
+
+7.15 The extracted divider stalled at 4.8 GHz at slow
+-----------------------------------------------------
+
+With both cells extracted, the divider bench at slow counted 20 and 21 at
+3.5 GHz but gave no fdiv edge at 4.8 GHz (divider bench, slow, extracted).
+Cells 1 and 2, cell 3 and cell 4 all toggled, but mod2, the CMOS copy of cell
+2's latch 3, peaked at 0.82 V of 1.14 V, and the retime flop never took it.
+That copy drives lp of cell 1, whose wiring alone is 41.8 fF in the layout,
+besides the gates of its enable, gate switches and park pairs and the retime
+input, from an inverter of 6 and 3 um. The inverter is now 12 and 6 um. The
+same deck at 4.8 GHz then gave mod2 a peak of 0.97 V and three periods of 20
+input cycles (single case of the divider bench's deck, slow, extracted).
+
+7.16 The divider with the faster cells miscounted, so they were taken back (open)
+---------------------------------------------------------------------------------
+
+With the sizes of 7.10 and 7.11, the inverter of 7.15 and lc and lp parted
+(7.12), both cells met their rows on the extraction at slow and fast (cell1
+5.4 GHz at slow and 4.9 GHz at fast, cell2 2.6 GHz at fast, 0.1 GHz steps),
+but the divider bench with both cells extracted still gave no fdiv edge at
+4.8 GHz at slow and one wrong count at fast, and the release bench a first
+period one cycle off at slow (divider and release benches, slow and fast,
+extracted). The single case of 7.15 counted because it ran without the
+bench's earlier cases and its own source trim. The schematic of those sizes
+miscounts at slow below 4.2 GHz (7.14), so the PLL could take neither view.
+The cells are back at the sizes of 7.9, which every PLL bench meets on the
+schematic, and the PLL configuration simulates them as schematic. The layout
+keeps lc and lp apart. The cause of the divider's failures with the faster
+cells on the extraction is not found, and the compact floorplan of 7.9 is
+still the next step.
