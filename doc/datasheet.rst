@@ -24,9 +24,12 @@ signals need them (Huang et al., *A 1.78–3.05 GHz fractional-N frequency
 synthesizer with power reduced multi-modulus divider*, sections 3.3 and 3.4).
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. No block is drawn yet, so every
-transistor figure is a schematic figure with junction areas and estimated
-wire loads (2 fF an internal net, 10 fF a net between blocks).
+schematic, the model or an extracted layout. The two gated CML cells are
+drawn, checked and extracted, and their own rows are judged on the
+extraction (section 5.2). The PLL's benches still simulate them as
+schematic, because the extracted cell 1 does not divide at 4.0 GHz yet, so
+every other transistor figure is a schematic figure with junction areas and
+estimated wire loads (2 fF an internal net, 10 fF a net between blocks).
 
 2. Pins
 =======
@@ -353,9 +356,13 @@ above 1 at slow, so the cells leave their balanced operating point on the
 clock alone. cml2cmos converts cell 2's output to fo2, and cells 3 and 4 and
 the retime flop are TSPC, with the mod3 path of cell 3 sized to reach cell
 2's end-of-cycle window at 4.8 GHz at slow. The divider
-bench drives the divider from the transistor buffer at the smallest tank
-swing and counts the input cycles between fdiv edges at 3.5 and 4.8 GHz for
-both ratios (sign-off run above, schematic).
+bench runs the oscillator first at its smallest tank swing (band code 15,
+vctrl 0.35 V), drives the divider through the transistor buffer from a
+source trimmed to that swing, and counts the input cycles between fdiv edges
+at 3.5 and 4.8 GHz for both ratios. mod3_margin_min_ps is the lead of cell
+2's mi_b over the clock edge that opens latch 3's window, the return path of
+mod3 through cml2cmos and cell 3 (fresh-clone sign-off run of cbb8687,
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -369,32 +376,161 @@ both ratios (sign-off run above, schematic).
      - 0
      - 0
    * - fo2_duty_min_pct
-     - 48.4
+     - 48.5
      - 46.1
      - 51.2
    * - fo2_duty_max_pct
      - 50.4
-     - 48.4
-     - 54.2
-   * - gated cells, ratio 20 (mA)
-     - 2.06
-     - 2.18
-     - 1.95
-   * - same cells held on (mA)
-     - 3.09
-     - 3.28
-     - 2.92
-   * - saving_pct
-     - 33.4
-     - 33.6
-     - 33.3
+     - 48.5
+     - 54.1
+   * - mod3_margin_min_ps
+     - 129.4
+     - 11.5
+     - 217
+   * - tank swing (V differential peak)
+     - 0.516
+     - 0.377
+     - 0.615
 
-No bench starts the divider with an initial condition. The specification
-judges the gated saving on the extracted layout, which is not drawn yet, so
-the figures above are from the schematic. The sweep from 3.5 to 4.8 GHz in
-0.1 GHz steps counts exactly for both ratios at every corner
-(doc/divider_sweep.rst, ``make divider-sweep`` on commit 20f8ec9, before the
-start flop became a static master-slave flop, schematic).
+The gating bench runs the same divider at 4.0 GHz with ratio 20 and at
+4.2 GHz with ratio 21, and again with lc and lp of cells 1 and 2 tied to vdd,
+so that their end-of-cycle tails run all the time. It gives the mean supply
+current of the two cells over four fdiv periods after settling, in the
+following table (fresh-clone sign-off run of cbb8687, schematic cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - gated, ratio 20 (mA)
+     - 2.10
+     - 2.19
+     - 1.99
+   * - held on, ratio 20 (mA)
+     - 3.12
+     - 3.30
+     - 2.95
+   * - saving_pct, ratio 20
+     - 32.8
+     - 33.5
+     - 32.5
+   * - gated, ratio 21 (mA)
+     - 2.09
+     - 2.19
+     - 1.99
+   * - held on, ratio 21 (mA)
+     - 3.12
+     - 3.29
+     - 2.95
+   * - saving_21_pct, ratio 21
+     - 33.0
+     - 33.6
+     - 32.7
+   * - count_error
+     - 0
+     - 0
+     - 0
+
+The saving hardly changes from ratio 20 to 21, because the extra input cycle
+of ratio 21 falls in the part of the division cycle where cell 1's tails run
+alone, near the cells' mean current. No bench starts the divider with an
+initial condition. The sweep from 3.5 to 4.8 GHz in 0.1 GHz steps counts
+exactly for both ratios at every corner (doc/divider_sweep.rst, ``make
+divider-sweep``, schematic).
+
+The two cells are drawn by layout/div23_cml.py from the kit's PCells. Each
+has six rows of devices under the vdd rail (loads and PMOS, sample and hold
+pairs, AND stacks, clock pairs, gate switches with the clock bias, and
+tails), a channel of Metal3 tracks above each row and a lane of Metal4 spines
+beside each latch. The coupling and bias capacitors stand in two stacks
+mirrored about the clock lines, whose tracks are matched. Both cells pass
+DRC with no error and LVS with 76 devices and 15 ports in cell 1 and 78
+devices and 14 ports in cell 2, and the extraction gives the wiring in the
+following table (sign-off run of signoff/div23_cml.toml in the fresh-clone
+run of cbb8687).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - div23_cml_cell1
+     - 147.5 x 95.3
+     - 14061
+     - 506.5
+   * - div23_cml_cell2
+     - 150.3 x 83.1
+     - 12489
+     - 520.6
+
+.. image:: div23_cml_cell1.png
+   :width: 45%
+
+.. image:: div23_cml_cell2.png
+   :width: 45%
+
+The cell benches drive one cell through the oscillator buffer at each
+corner's tank swing, cell 1 loaded by cell 2 and cell 2 by cml2cmos, and
+sweep the buffer input from 4.0 GHz upward. fmax is the highest point below
+which the cell divides exactly by 2 with p low and by 3 with p high, and the
+current is the cell's own supply current at 4.0 GHz with p high, printed
+only when that point divides. The following table gives both on the
+schematic and on the extraction. The extracted figures are from the sign-off
+run of signoff/div23_cml.toml in the fresh-clone run of cbb8687, in 0.2 GHz steps up to
+5.2 GHz. The schematic fmax is from runs of the same benches in 0.1 GHz steps
+up to 6.0 GHz on commit f1ac65f, and the schematic currents from single runs
+of their 4.0 GHz deck on commit 82a1dbc, both with the same cell sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - cell 1 fmax, schematic (GHz)
+     - 5.6
+     - 4.8
+     - 5.5
+   * - cell 1 fmax, extracted (GHz)
+     - 4.0
+     - fails at 4.0
+     - fails at 4.0
+   * - cell 1 current, schematic (mA)
+     - 2.33
+     - 2.44
+     - 2.21
+   * - cell 1 current, extracted (mA)
+     - 2.29
+     - not printed
+     - not printed
+   * - cell 2 fmax, schematic (GHz)
+     - 3.0 or more
+     - 2.6
+     - 3.0 or more
+   * - cell 2 fmax, extracted (GHz)
+     - 2.6 or more
+     - 2.1
+     - 2.5
+   * - cell 2 current, schematic (mA)
+     - 0.88
+     - 0.91
+     - 0.85
+   * - cell 2 current, extracted (mA)
+     - 0.89
+     - 0.93
+     - 0.86
+
+On the extraction cell 1 fails from 4.0 GHz at slow and fast, because 11 to
+22 fF of wiring on each latch output slows it. Faster sizes met both rows
+on the extraction but broke the divider there and were taken back (failure
+log, 7.9 to 7.16). The PLL's benches therefore keep the schematic cells, and
+the cell rows stand open.
 
 5.3 Release of hold and align
 -----------------------------
@@ -849,8 +985,13 @@ near 14.8 mW.
 
 Every open item stands in ``signoff/pending`` with its reason. In short:
 
-- The jitter estimate, the controller's OpenROAD flow and the drawn gated
-  cells are not built.
+- The jitter estimate and the controller's OpenROAD flow are not built.
+- On its extracted layout cell 1 divides only to 4.0 GHz at tt and fails
+  at 4.0 GHz at slow and fast, and cell 2 reaches 2.1 GHz at slow, so both
+  cell rows are open and the PLL's benches keep the schematic cells
+  (failure log, 7.9 and 7.16).
+- CI takes about an hour and a half against its 30-minute aim
+  (failure log, 4.17).
 - The charge per compare bends 20 to 32% away from its slope at 200 ps, and
   its slope departs up to 15.2% below and 11.1% above the DC current at
   trims 0 and 7 (failure log, 3.19 and 3.20).

@@ -1366,3 +1366,20 @@ schematic, and the PLL configuration simulates them as schematic. The layout
 keeps lc and lp apart. The cause of the divider's failures with the faster
 cells on the extraction is not found, and the compact floorplan of 7.9 is
 still the next step.
+
+7.17 The PLL moved with the fixed cells on the schematic (open)
+---------------------------------------------------------------
+
+The fixed-size cells carry no estimated wire loads on their internal nets,
+because the drawn cells can hold no ideal capacitor, where the
+parameterised cell had 2 fF on each. In the fresh-clone sign-off run of
+cbb8687, with the PLL's benches on these schematic cells, the ten-cycle
+transistor run at slow found no operating point (transient operating point,
+timestep too small at ref_in), so the loop rows had no figure at slow. The
+same deck with the lock voltage of the run of c15adb2 (0.5918 V against
+0.5921 V) fails in the same way. At tt the settling run gave a phase settling
+of 223 ns against 263 ns, a ratio settling of 493 ns against 563 ns,
+68.7 ppm against 44.8 ppm, and a phase-step agreement of 29.1% against 9.5%
+(loop bench, tt and slow, schematic, against the run of c15adb2). The cause is
+not traced, and these cells are not in the PLL's landed configuration.
+

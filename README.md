@@ -8,7 +8,8 @@ cells whose end-of-cycle latches are powered only while the divider's own mod
 signals need them (Huang et al., *A 1.78–3.05 GHz fractional-N frequency
 synthesizer with power reduced multi-modulus divider*, sections 3.3 and 3.4).
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices,
-rppd and cap_cmim. A SystemVerilog controller searches the bank by counting,
+rppd and cap_cmim, and the two gated cells are also drawn by a short gdstk
+script, checked and extracted. A SystemVerilog controller searches the bank by counting,
 trims the pump for each band and ratio and relocks when the ratio changes, and
 an edge-by-edge Python model, fitted to the block benches at each corner,
 gives the loop's bandwidth, phase margin, relock and cold-start figures.
@@ -77,18 +78,23 @@ kind, from the repository's root:
 
 The project needs the sign-off command `signoff`, ngspice with the kit's OSDI
 models, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with the packages of `requirements.txt` (numpy,
-scipy, pytest and cocotb; `make plots` also needs matplotlib). `signoff run
-signoff/coeur_lock.toml` judges every row of the specification. Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item
-still missed stands in `signoff/pending` with its reason.
+`$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (numpy,
+scipy, pytest and cocotb; `make plots` also needs matplotlib), and the
+KLayout Python named by `$PYTHON_EXE` with gdstk (`layout/requirements.txt`)
+for `make layout`, which writes the cells' GDS to build/layout. `signoff run
+signoff/coeur_lock.toml` judges every row of the specification on the PLL,
+and `signoff run signoff/div23_cml.toml` judges the drawn cells: DRC, LVS
+and their speed rows on the extracted netlist. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item still
+missed stands in `signoff/pending` with its reason.
 
 Single benches run at one corner with `make vco`, `make drift`, `make divider`,
 `make pfd`, `make pump`, `make charge`, `make spur`, `make bias`, `make search_counter`, `make release`,
-`make model`, `make loop`, `make loop-counter`, `make loop-slice` or
+`make model`, `make loop`, `make loop-counter`, `make loop-slice`, `make gating` or
 `make logic`, each with `CORNER=tt`, `slow` or `fast`. Longer runs outside CI
 are `make divider-sweep` (the divider from 3.5 to 4.8 GHz at every corner,
-recorded in doc/divider_sweep.rst) and `make params` (the fitted model
+recorded in doc/divider_sweep.rst), `make divider-sweep-extracted` (the same
+with cells 1 and 2 extracted, written to doc/divider_sweep_extracted.rst and not run yet) and `make params` (the fitted model
 parameters in tests/cases and the generated trim table rtl/trim_table.svh).
 
 ## 4. Repository
@@ -101,9 +107,10 @@ The folders follow the blocks and their views.
 | models/ | the coil's pi model |
 | benches/ | ngspice benches, the loop run and its measurements |
 | sizing/ | gm/ID and delay sweeps that size the blocks |
+| layout/ | the gdstk script of the two gated CML cells |
 | rtl/ | the controller and its generated trim table |
 | tb/ | the controller's Icarus reset test and cocotb bench |
 | model/ | the edge-by-edge model, its fit and its trim table generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the PLL and of the drawn cells, the locked limits and the pending list |
 | doc/ | datasheet, review log, failure notes and plots |
 | tests/ | unit tests of the measurement code and the model, cases/ with the fitted parameters, faults/ with the planted faults |
