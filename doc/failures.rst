@@ -954,6 +954,9 @@ no gain in a processor-sharing estimate, because the settling run, the
 longest chain, then shares its core and ends last. The model and loop benches
 each repeat the block fit and the charge curves at every corner, and every
 point of those decks is read by a figure, so the stage stays near an hour.
+The fresh-clone run of cbb8687, with the gating bench and the drawn cells'
+configuration beside it, took 94.8 minutes and 705 CPU minutes in all, with
+4575 s for the spec stage and 1084 s for the faults of the PLL configuration.
 
 4.18 The divider bench simulated a second divider in every run
 --------------------------------------------------------------
