@@ -1383,6 +1383,11 @@ same deck with the lock voltage of the run of c15adb2 (0.5918 V against
 0.5921 V) fails in the same way. At tt the settling run gave a phase settling
 of 223 ns against 263 ns, a ratio settling of 493 ns against 563 ns,
 68.7 ppm against 44.8 ppm, and a phase-step agreement of 29.1% against 9.5%
-(loop bench, tt and slow, schematic, against the run of c15adb2). The cause is
-not traced, and these cells are not in the PLL's landed configuration.
+(loop bench, tt and slow, schematic, against the run of c15adb2). The same
+ten-cycle deck at slow finds its operating point once 2 fF is put back on
+each of the 35 and 36 internal nets of the two cells (a copy of the run's
+netlist, first time points only), so the missing wire loads are the cause at
+slow. The PLL must therefore simulate these cells with their wiring, from the
+extraction or with estimated loads, and the settling at tt must be read again
+with them. These cells are not in the PLL's landed configuration.
 
