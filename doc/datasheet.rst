@@ -120,8 +120,9 @@ Every bench runs at the three corners of the following table.
 The following table holds every row of the specification. The figures come
 from the fresh-clone sign-off run of commit c15adb2 (``bash .ci/run``,
 113 minutes on a machine that also ran other simulations). The worst corner
-is given. No block is drawn, so every transistor figure is from the
-schematic.
+is given. The run was made before the gated cells were drawn, so every
+transistor figure is from the schematic. The gating and cell rows come from
+the fresh-clone run of cbb8687 (section 5.2).
 
 .. list-table::
    :header-rows: 1
@@ -218,8 +219,18 @@ schematic.
      - schematic against model
    * - gating_saving
      - at least 10% (stretch)
-     - not measured
-     - not built on layout
+     - 32.5% at fast (32.8 at tt, 33.5 at slow)
+     - gating bench, fresh-clone run of cbb8687
+     - schematic cells, not yet the extracted layout
+   * - cell1_speed
+     - at least 4.5 GHz
+     - fails at 4.0 GHz at slow and fast, 4.0 GHz at tt
+     - cell1 bench, fresh-clone run of cbb8687
+     - extracted layout
+   * - cell2_speed
+     - at least 2.25 GHz
+     - 2.1 GHz at slow (2.6 at tt, 2.5 at fast)
+     - cell2 bench, fresh-clone run of cbb8687
      - extracted layout
    * - logic_bench
      - 0 failures

@@ -29,7 +29,7 @@ ref_in ──┬──────────────► pfd ──up/dn─
 ## 2. Results
 
 The figures below come from the fresh-clone sign-off run of commit c15adb2
-(`bash .ci/run`). No block is drawn yet, so every
+(`bash .ci/run`), before the gated cells were drawn, so every
 transistor figure is from the schematic with junction areas and estimated
 wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 
@@ -52,7 +52,9 @@ wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 | agreement_phase_step | at most 20% | missed at slow, where the model does not settle before the ratio step; 9.5% at tt, 8.6% at fast | loop bench, settling run and model replay | schematic against model |
 | logic_bench | 0 failures | 0 | logic bench | model |
 | logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
-| jitter, flow, gated saving on layout | | not built yet | | |
+| gating_saving (stretch) | at least 10% at ratio 20 | 32.5% at fast | gating bench, fresh-clone run of cbb8687 | schematic cells; not yet on the extracted layout |
+| cell1_speed, cell2_speed | at least 4.5 and 2.25 GHz | cell 1 fails at 4.0 GHz at slow and fast, cell 2 2.1 GHz at slow | cell benches, fresh-clone run of cbb8687 | extracted |
+| jitter, flow | | not built yet | | |
 
 The PFD and pump were redesigned so that the charge they deliver per
 reference period follows the DC table near lock. Its slope at the static
@@ -61,10 +63,12 @@ same run, trims 0 and 7, every corner) against 2.0 to 2.5 times before, but
 it bends 26 to 32% away from a straight line at 200 ps at trim 7, so the
 charge rows stay open. The model now applies
 the measured charge per compare and takes its loop gain from that slope, and
-the trim table is generated from it. The gated CML cells draw 33.3 to 33.6%
-less than the same cells held on at ratio 20 (divider bench, schematic); the
-specification judges that saving on the extracted layout, which is not drawn
-yet. Everything still open stands in `signoff/pending`.
+the trim table is generated from it. The gated cells draw 32.5 to 33.5% less than the same cells held on at
+ratio 20 (gating bench, fresh-clone run of cbb8687, schematic cells). The two
+cells are drawn and pass DRC and LVS, but on the extraction cell 1 does not
+divide at 4.0 GHz at slow and fast, and with the fixed-size cells on the
+schematic the ten-cycle loop run at slow finds no operating point (failure
+log, 7.16 and 7.17), so that run ended in SIGNOFF FAIL for the PLL. Everything still open stands in `signoff/pending`.
 
 ## 3. Running it
 
