@@ -7,7 +7,7 @@ CORNER     ?= tt
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all test plots signoff vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep divider-sweep-extracted sizing layout clean
+.PHONY: all test plots signoff vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic params divider-sweep divider-sweep-extracted sizing layout wired clean
 
 all: test signoff
 
@@ -16,15 +16,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------ sign-off
-signoff:
+signoff: layout wired
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------ benches, one corner
-vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic:
+vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic: wired
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------ model parameters and trim table, generated
-params:
+params: wired
 	for corner in tt slow fast; do \
 	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 	    $(PYTHON) model/params.py $$corner || exit 1; \
@@ -32,7 +32,7 @@ params:
 	$(PYTHON) model/trim_table.py
 
 # ------------------------------------------------------------------ divider sweep, outside CI
-divider-sweep:
+divider-sweep: wired
 	$(PYTHON) benches/divider_sweep.py
 
 divider-sweep-extracted: layout
@@ -46,6 +46,10 @@ sizing:
 # ------------------------------------------------------------------ layout of the gated CML cells, GDS in build/layout
 layout:
 	$(PYTHON_EXE) layout/div23_cml.py
+
+# ------------------------------------------------------------------ drawn cells with estimated wire loads, for the PLL benches
+wired:
+	$(PYTHON) sizing/wire_loads.py
 
 # ------------------------------------------------------------------ datasheet plots, from the last sign-off run
 RUN ?= the last sign-off run

@@ -51,7 +51,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = bench.supply(header)
-    text = Path(netlist).read_text() + "\n" + fit.level("vco") + "\n" + fit.level("divider")
+    text = fit.netlist_text(netlist) + "\n" + fit.level("vco") + "\n" + fit.level("divider")
 
     # both trims side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(TRIMS)) as pool:

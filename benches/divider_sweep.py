@@ -436,25 +436,29 @@ def record(results, cpu, drives, run_name, frequencies=FREQUENCIES, source="sche
 # main
 # ==============================================================================
 
-SOURCES = {"schematic": "schematic", "extracted": "cells 1 and 2 from their extracted layout, the rest schematic"}
+SOURCES = {
+    "schematic": "schematic, cells 1 and 2 with estimated wire loads",
+    "extracted": "cells 1 and 2 from their extracted layout, the rest schematic",
+}
 OUTPUTS = {"schematic": "divider_sweep.rst", "extracted": "divider_sweep_extracted.rst"}
 DRAWN = ["div23_cml_cell1", "div23_cml_cell2"]
 
 
 def link_circuits(folder, extracted):
-    """The circuits folder of the runs, with the drawn cells swapped for their extraction."""
-    if not extracted:
-        folder.symlink_to(ROOT / "circuits")
-        return
+    """The circuits folder of the runs, with the drawn cells swapped for the view simulated."""
     folder.mkdir()
     for path in (ROOT / "circuits").glob("*.sp"):
         (folder / path.name).symlink_to(path)
     for name in DRAWN:
-        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+        if extracted:
+            netlist, maker = ROOT / "build" / "extracted" / f"{name}.spice", "signoff extract"
+        else:
+            netlist, maker = ROOT / "build" / "wired" / f"{name}.sp", "make wired"
         if not netlist.is_file() or f".subckt {name} " not in netlist.read_text():
-            raise SweepError(f"no extracted {name} in {netlist.relative_to(ROOT)}; run signoff extract first")
+            raise SweepError(f"no {name} in {netlist.relative_to(ROOT)}; run {maker} first")
         (folder / f"{name}.sp").unlink()
         (folder / f"{name}.sp").symlink_to(netlist)
+
 
 def main():
     parser = argparse.ArgumentParser(description="divider count sweep at tt, slow and fast")

@@ -17,7 +17,11 @@ BENCHES = Path(__file__).resolve().parent
 if str(BENCHES) not in sys.path:
     sys.path.insert(0, str(BENCHES))
 
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
 from cell_speed import TANK, BenchError, read_table, rising_edges  # noqa: E402
+from model.fit import FitError, netlist_text  # noqa: E402
 
 # ------------------------------------------------------------------ run plan
 CASES     = ((20, 4.0e9), (21, 4.2e9))   # ratio, buffer input
@@ -287,7 +291,10 @@ def main():
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
 
     # level copies from the netlist that this run simulates
-    cells = Path(netlist).read_text()
+    try:
+        cells = netlist_text(netlist)
+    except FitError as error:
+        raise GatingError(str(error)) from None
     levels = {}
     for state in ("gated", "held"):
         levels[state] = folder / f"divider_{state}.spice"

@@ -346,7 +346,7 @@ def main():
     vdd = bench.supply(header)
     levels = fit.level("vco") + "\n" + fit.level("divider")
     (folder / "levels.spice").write_text(levels)
-    text = Path(netlist).read_text() + "\n" + levels
+    text = fit.netlist_text(netlist) + "\n" + levels
 
     # oscillator
     band, centre, vlock, kvco = lock_point(header, netlist, folder, text, arguments.workers)

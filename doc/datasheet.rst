@@ -27,9 +27,10 @@ Every figure below names the run that made it and whether it comes from the
 schematic, the model or an extracted layout. The two gated CML cells are
 drawn, checked and extracted, and their own rows are judged on the
 extraction (section 5.2). The PLL's benches still simulate them as
-schematic, because the extracted cell 1 does not divide at 4.0 GHz yet, so
-every other transistor figure is a schematic figure with junction areas and
-estimated wire loads (2 fF an internal net, 10 fF a net between blocks).
+schematic with estimated wire loads (make wired), because the extracted cell 1
+does not divide at 4.0 GHz yet, so every other transistor figure is a
+schematic figure with junction areas and estimated wire loads (2 fF an
+internal net, 10 fF a net between blocks).
 
 2. Pins
 =======

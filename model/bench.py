@@ -137,7 +137,7 @@ def charge_fields(curves):
 def measure_charge(header, netlist, folder, plan, vdd):
     """Q(dt) near lock at each planned trim and lock voltage; the curves and the curve of each ratio."""
     # netlist and levels as fit.measure gave them to its own decks
-    text = Path(netlist).read_text() + "\n" + (folder / "levels.spice").read_text()
+    text = fit.netlist_text(netlist) + "\n" + (folder / "levels.spice").read_text()
     def measure(trim, vlock, ratios):
         # decks are named by trim alone, so each curve gets a folder of its own
         place = folder / ("charge_" + "_".join(str(ratio) for ratio in ratios))

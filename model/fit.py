@@ -50,6 +50,20 @@ def ngspice(folder, name, text):
     return log
 
 
+def netlist_text(path):
+    """A netlist's text with its .include lines put in place, so that every subcircuit can be read."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise FitError(f"netlist {path.name} can't be read: {error}") from None
+    text = []
+    for line in lines:
+        found = re.match(r"(?i)\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line)
+        text.append(netlist_text(path.parent / found.group(1)) if found else line)
+    return "\n".join(text)
+
+
 def level(name):
     """A level file without its includes, so that every leaf cell comes from the given netlist."""
     lines = (ROOT / "circuits" / f"{name}.sp").read_text().split("\n")
@@ -649,7 +663,7 @@ def measure(header, netlist, folder, corner, vdd):
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     levels = level("vco") + "\n" + level("divider")
     (folder / "levels.spice").write_text(levels)
-    text = Path(netlist).read_text() + "\n" + levels
+    text = netlist_text(netlist) + "\n" + levels
 
     # oscillator
     def bands(worker):

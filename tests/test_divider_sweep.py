@@ -225,3 +225,21 @@ def test_missing_or_wrong_extraction_fails(tmp_path, monkeypatch):
     (root / "build" / "extracted" / "div23_cml_cell2.spice").write_text(".subckt other a\n.ends\n")
     with pytest.raises(divider_sweep.SweepError):
         divider_sweep.link_circuits(tmp_path / "two", extracted=True)
+
+
+def test_schematic_sweep_takes_the_wired_cells(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "circuits").mkdir(parents=True)
+    (root / "build" / "wired").mkdir(parents=True)
+    for name in ("divider", "div23_cml_cell1", "div23_cml_cell2"):
+        (root / "circuits" / f"{name}.sp").write_text(f".subckt {name} a\n.ends\n")
+    monkeypatch.setattr(divider_sweep, "ROOT", root)
+    with pytest.raises(divider_sweep.SweepError):
+        divider_sweep.link_circuits(tmp_path / "none", extracted=False)
+
+    for name in divider_sweep.DRAWN:
+        (root / "build" / "wired" / f"{name}.sp").write_text(f"* wired\n.subckt {name} a\n.ends\n")
+    divider_sweep.link_circuits(tmp_path / "run_circuits", extracted=False)
+    assert "* wired" in (tmp_path / "run_circuits" / "div23_cml_cell1.sp").read_text()
+    assert "* wired" in (tmp_path / "run_circuits" / "div23_cml_cell2.sp").read_text()
+    assert "* wired" not in (tmp_path / "run_circuits" / "divider.sp").read_text()

@@ -585,3 +585,23 @@ def test_pump_tables_by_side_and_code():
     assert up[7][3] == pytest.approx(1.7e-3) and dn[7][3] == pytest.approx(1.53e-3)
     with pytest.raises(fit.FitError):
         fit.pump_tables("\n".join(line for line in lines if not line.startswith("pump dn 5")), 1.2)
+
+
+# ------------------------------------------------------------------ netlist includes
+
+def test_netlist_includes_are_put_in_place(tmp_path):
+    (tmp_path / "wired").mkdir()
+    (tmp_path / "wired" / "cell.sp").write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
+    (tmp_path / "cells.spice").write_text('* cells\n.include "wired/cell.sp"\n.subckt other c\n.ends\n')
+    text = fit.netlist_text(tmp_path / "cells.spice")
+    assert text.index(".subckt cell a b") < text.index(".subckt other c")
+    assert ".include" not in text
+    assert fit.ports(text, "cell") == ["a", "b"]
+
+
+def test_missing_netlist_include_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text('.include "wired/none.sp"\n')
+    with pytest.raises(fit.FitError):
+        fit.netlist_text(tmp_path / "cells.spice")
+    with pytest.raises(fit.FitError):
+        fit.netlist_text(tmp_path / "absent.spice")

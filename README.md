@@ -85,8 +85,10 @@ models, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (numpy,
 scipy, pytest and cocotb; `make plots` also needs matplotlib), and the
 KLayout Python named by `$PYTHON_EXE` with gdstk (`layout/requirements.txt`)
-for `make layout`, which writes the cells' GDS to build/layout. `signoff run
-signoff/coeur_lock.toml` judges every row of the specification on the PLL,
+for `make layout`, which writes the cells' GDS to build/layout. `make wired`
+writes the view of the drawn cells that the PLL's benches simulate, their
+schematic with 2 fF of estimated wire on each internal net, to build/wired.
+`signoff run signoff/coeur_lock.toml` judges every row of the specification on the PLL,
 and `signoff run signoff/div23_cml.toml` judges the drawn cells: DRC, LVS
 and their speed rows on the extracted netlist. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item still
@@ -110,7 +112,7 @@ The folders follow the blocks and their views.
 | circuits/ | one subcircuit a block, and the levels vco, divider and pll_core |
 | models/ | the coil's pi model |
 | benches/ | ngspice benches, the loop run and its measurements |
-| sizing/ | gm/ID and delay sweeps that size the blocks |
+| sizing/ | gm/ID and delay sweeps that size the blocks, and the wired view of the drawn cells |
 | layout/ | the gdstk script of the two gated CML cells |
 | rtl/ | the controller and its generated trim table |
 | tb/ | the controller's Icarus reset test and cocotb bench |
