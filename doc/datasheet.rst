@@ -453,15 +453,17 @@ exactly for both ratios at every corner (doc/divider_sweep.rst, ``make
 divider-sweep``, schematic).
 
 The two cells are drawn by layout/div23_cml.py from the kit's PCells. Each
-has six rows of devices under the vdd rail (loads and PMOS, sample and hold
-pairs, AND stacks, clock pairs, gate switches with the clock bias, and
-tails), a channel of Metal3 tracks above each row and a lane of Metal4 spines
-beside each latch. The coupling and bias capacitors stand in two stacks
-mirrored about the clock lines, whose tracks are matched. Both cells pass
-DRC with no error and LVS with 76 devices and 15 ports in cell 1 and 78
-devices and 14 ports in cell 2, and the extraction gives the wiring in the
-following table (sign-off run of signoff/div23_cml.toml in the fresh-clone
-run of cbb8687).
+stands in two tiers of rows mirrored about a vdd rail in the middle, latches
+1 and 2 over latches 4 and 3, with a channel of Metal3 tracks between rows
+and Metal4 spines in a lane beside each column and over the gates that join
+the tiers. The sample and hold devices take their gate contact on the drain
+side, so that each latch output meets all its pins in the channel beside its
+row. The coupling and bias capacitors stand in two stacks mirrored about the
+clock lines, each coupling capacitor next to its own clock channel. Both
+cells pass DRC with no error and LVS with 76 devices and 15 ports in cell 1
+and 78 devices and 14 ports in cell 2, and the extraction gives the wiring
+in the following table (signoff run of signoff/div23_cml.toml with drc, lvs
+and pex, and signoff extract, on the layout of failure log 7.24).
 
 .. list-table::
    :header-rows: 1
@@ -471,13 +473,13 @@ run of cbb8687).
      - Area (um2)
      - Wiring (fF)
    * - div23_cml_cell1
-     - 147.5 x 95.3
-     - 14061
-     - 506.5
+     - 133.4 x 151.3
+     - 20195
+     - 422.9
    * - div23_cml_cell2
-     - 150.3 x 83.1
-     - 12489
-     - 520.6
+     - 136.2 x 135.0
+     - 18384
+     - 402.3
 
 .. image:: div23_cml_cell1.png
    :width: 45%

@@ -1391,3 +1391,126 @@ slow. The PLL must therefore simulate these cells with their wiring, from the
 extraction or with estimated loads, and the settling at tt must be read again
 with them. These cells are not in the PLL's landed configuration.
 
+
+7.18 The first two-tier floorplan left the latch outputs as loaded as before
+----------------------------------------------------------------------------
+
+The two-tier floorplan of 7.24 first kept the old device cells, whose gate
+contact lies opposite the drain. Each latch output then left its sample and
+hold row at both ends, its drains into one channel and the gates that it
+drives into the next, and still carried 12.9 to 19.7 fF in cell 1 against
+10.9 to 22.0 fF before (signoff extract, cell 1). fo_p alone ran 22.9 um on
+Metal2 exits, 45.1 um on Metal3 and 47.0 um on Metal4 spines. Magic puts
+0.88 fF between drain and source of one 8 um pair of fingers extracted alone,
+so about 3 fF of each output lies within its devices, and only the wiring can
+be cut. The sample, hold, keep and swallow devices and the mod pair now take
+their gate contact on the drain side, with the gate via over the last stripe,
+1 um from the drain exit, so that each output meets all its pins in the
+channel beside its row. Those rows line up at that channel, the spines
+between the tiers stand over the gate that they feed, and free tracks part
+the outputs. The latch outputs of cell 1 then carry 8.9 to 13.3 fF.
+
+7.19 Port labels fell off the 5 nm grid
+---------------------------------------
+
+A label at the middle of a track took an odd coordinate, and
+metal3_pin_Offgrid found 8 pin corners off the 5 nm grid in each cell.
+Label positions are now rounded to the grid.
+
+7.20 Two landings of one net under 0.5 um apart left a notch
+------------------------------------------------------------
+
+The landings of 7.2 were joined only when closer than 0.45 um. In the new
+rows two landings of one net lay between 0.45 and 0.5 um apart, which left
+less than 0.21 um between their pads (M2.b 2 and M3.b 4 errors, cell 2).
+Landings closer than a pad and a space (0.5 um) now join on Metal2.
+
+7.21 The far ends of two A rows were out of reach of their ties
+---------------------------------------------------------------
+
+With the mod pair at the end of row A of latch 3, and xout_n and xmi_n moved
+to row A of the mod column, devices lay more than 20 um from the substrate
+tie in the lane (LU.b, 2 errors in each row, cell 2). Each of those rows now
+ends in a substrate tie.
+
+7.22 xp_n in row A put its vss stack too close to its drain
+-----------------------------------------------------------
+
+Moved to row A with xout_n, xp_n (0.3 um finger) tied its source to vss
+through a via stack, whose 0.4 um pad came within 0.165 um of its drain pad
+(the script's wiring check, cell 1). xp_n stays in row E, where its source
+reaches the rail directly.
+
+7.23 A shifted latch 2 shorted ibias to vss
+-------------------------------------------
+
+A trial that pushed latch 2 against the lane of its column gave its axis the
+name of the centre of the capacitor lane. xshift then moved 10 um to the
+left under the lower rail, and LVS found ibias shorted to vss in both cells.
+With the name fixed, the shift took 0.4 to 0.9 fF off q1 and fo of cell 1,
+but cell 1 then divided only at 4.0 GHz at slow against 4.2 GHz without it
+(signoff sim, cell1, slow, extracted), so the shift was taken back.
+
+7.24 The compact floorplan of the gated cells (open)
+----------------------------------------------------
+
+The floorplan of 7.9 ran one channel a row across all four latches. Both
+cells now stand in two tiers mirrored about a vdd rail in the middle, with
+latches 1 and 2 in the upper tier over latches 4 and 3. q1 and fo pass between
+neighbouring latches in one channel, and q4 and fo reach the other tier on a
+spine over the gate that they feed. Each latch has its own part of every
+row, with its pairs and loads mirrored about its axis, and the gated tails
+and their switches stay below latches 3 and 4. The mod pair stands at the
+end of row A of latch 3 and xout_n and xmi_n in row A of the mod column, and
+each coupling capacitor sits above its own clock channel, which took eck_p
+and eck_n of cell 1 from 25.3 and 26.2 fF to 11.3 and 12.0 fF. lp runs
+between free tracks and stays a free track or spine away from lc. The long
+lines run at 0.75 um pitch, and the channels beside the vdd rail keep
+0.5 um. The following table gives the wiring of each latch output in the
+layout of 7.12 and in the new one (signoff extract).
+
+======  ==============  =============  ==============  =============
+net     cell 1 before   cell 1 after   cell 2 before   cell 2 after
+======  ==============  =============  ==============  =============
+q1_p    13.8 fF         8.9 fF         10.4 fF         6.3 fF
+q1_n    10.9 fF         9.7 fF         8.4 fF          7.7 fF
+fo_p    18.5 fF         12.1 fF        14.7 fF         10.0 fF
+fo_n    22.0 fF         13.3 fF        18.7 fF         11.1 fF
+mo_p    17.2 fF         11.2 fF        14.6 fF         9.4 fF
+mo_n    17.3 fF         10.3 fF        15.3 fF         8.5 fF
+q4_p    15.3 fF         9.6 fF         12.7 fF         9.0 fF
+q4_n    16.6 fF         10.3 fF        13.2 fF         9.2 fF
+======  ==============  =============  ==============  =============
+
+Both cells pass DRC with no error, and LVS matches 76 devices and 15 ports
+in cell 1 and 78 devices and 14 ports in cell 2 (signoff run of
+signoff/div23_cml.toml, drc, lvs and pex). The wiring in all is 422.9 fF in
+cell 1 and 402.3 fF in cell 2, against 506.5 and 520.6 fF. lp of cell 1
+carries 29.6 fF against 44.4 fF, and mo of cell 2, which drives that lp in
+the cell1 bench, 2.6 fF against 19.3 fF. The cells grew to 133.4 by 151.3 um
+(20195 um2) and 136.2 by 135.0 um (18384 um2), from 14061 and 12489 um2,
+because the upper tier leaves the width of the mod column empty. The
+following table gives fmax and the current with 4.0 GHz into the buffer from
+the cell benches (signoff sim, each cell and corner, extracted, 0.2 GHz
+steps), with the fmax of the layout of 7.12 from the fresh-clone run of
+cbb8687.
+
+======  ===========  =========  ============  ===========  =========  ==========
+corner  cell 1 fmax  cell 1 mA  before        cell 2 fmax  cell 2 mA  before
+======  ===========  =========  ============  ===========  =========  ==========
+tt      4.8 GHz      2.319      4.0 GHz       2.6 GHz      0.874      2.6 GHz
+slow    4.2 GHz      2.414      fails at 4.0  2.2 GHz      0.915      2.1 GHz
+fast    4.8 GHz      2.202      fails at 4.0  2.5 GHz      0.843      2.5 GHz
+======  ===========  =========  ============  ===========  =========  ==========
+
+Cell 1 meets 4.5 GHz at tt and fast but not at slow, and cell 2 misses
+2.25 GHz at slow. Cell 2 divides at the top of the sweep at tt, so its fmax
+there is 2.6 GHz or more. At slow cell 1 splits or misses the swallow with
+p high from 4.4 GHz, giving periods that are not whole input cycles, and
+from 4.6 GHz division by 2 fails as well, which also ends the cell2 bench at
+2.3 GHz. With the wiring of either cell taken out of the netlist, cell 1
+divides at 4.6 GHz at slow, but with the wiring of both scaled to 70% it
+still fails there (cell1 bench by hand at single points, slow, extracted).
+Most of the remaining wiring lies within the devices and their exits, so
+slow still needs more than 30% less wiring in both cells together, or more
+speed in the schematic.

@@ -30,7 +30,8 @@ VIA = 0.19                  # Via1 to Via4
 PAD = 0.29                  # 0.05 of metal around a via on every side
 WIRE = 0.20
 SPACE = 0.21                # Metal2 to Metal4
-PITCH = 0.5                 # tracks and spines, 0.21 between pads
+PITCH = 0.75                # tracks and spines, 0.46 between pads
+NARROW = 0.5                # tracks of the channels between the tiers
 EDGE = 0.7                  # device to first track
 RAIL = 1.0
 GAP = 0.8                   # between devices in a row
@@ -146,36 +147,47 @@ class Device:
 CACHE = {}
 
 
-def mos(name, model, drain, gate, source, w, l, ng, flip=False):
-    key = (model, w, l, ng)
+def mos(name, model, drain, gate, source, w, l, ng, flip=False, gate_top=False):
+    key = (model, w, l, ng, gate_top)
     if key not in CACHE:
         kind = "nmos" if model.endswith("nmos") else "pmos"
-        cell = pcell(kind, model=model, w=f"{w}u", l=f"{l}u", ng=ng)
+        base = pcell(kind, model=model, w=f"{w}u", l=f"{l}u", ng=ng)
+        cell = base.copy(base.name + ("_top" if gate_top else ""))
         finger = round(w / ng, 3)
         centres = [(x0 + x1) / 2 for x0, x1 in stripes(cell, M1, finger)]
         gates = sorted(polygon.bounding_box()[0][0] for polygon in cell.polygons if (polygon.layer, polygon.datatype) == POLY)
 
-        # gate contact row below the fingers
+        # The gate row and the source ties lie below the fingers, or mirrored
+        # above them on the drain side for devices whose gate and drain meet
+        # in one channel.
+        def row_box(layer, x0, y0, x1, y1):
+            if gate_top:
+                y0, y1 = finger - y1, finger - y0
+            box(cell, layer, x0, y0, x1, y1)
+
+        # gate contact row, with its via over the last stripe on the drain
+        # side, the farthest from the drain exit
+        contact = centres[-1] if gate_top else centres[1]
         left, right = gates[0] - 0.10, gates[-1] + l + 0.10
         if right - left < 0.30:
             right = left + 0.30
-        box(cell, POLY, left, -0.50, right, -0.17)
+        row_box(POLY, left, -0.50, right, -0.17)
         count = int((right - left - 0.30) / 0.34) + 1
         first = (left + right) / 2 - (count - 1) * 0.17
         for index in range(count):
             x = first + index * 0.34
-            box(cell, CONT, x - 0.08, -0.42, x + 0.08, -0.26)
-        box(cell, M1, left, -0.47, max(right, centres[1] + 0.145), -0.21)
-        box(cell, M1, centres[1] - 0.145, -0.61, centres[1] + 0.145, -0.21)
-        box(cell, VIA1, centres[1] - VIA / 2, -0.555, centres[1] + VIA / 2, -0.365)
-        box(cell, M2, centres[1] - PAD / 2, -0.605, centres[1] + PAD / 2, -0.315)
+            row_box(CONT, x - 0.08, -0.42, x + 0.08, -0.26)
+        row_box(M1, left, -0.47, max(right, contact + 0.145), -0.21)
+        row_box(M1, contact - 0.145, -0.61, contact + 0.145, -0.21)
+        row_box(VIA1, contact - VIA / 2, -0.555, contact + VIA / 2, -0.365)
+        row_box(M2, contact - PAD / 2, -0.605, contact + PAD / 2, -0.315)
 
-        # sources on the even stripes, tied above the fingers
+        # sources on the even stripes, tied beyond the fingers
         even, odd = centres[0::2], centres[1::2]
         if len(even) > 1:
             for x in even:
-                box(cell, M1, x - 0.08, finger - 0.01, x + 0.08, finger + 0.46)
-            box(cell, M1, even[0] - 0.08, finger + 0.20, even[-1] + 0.08, finger + 0.46)
+                row_box(M1, x - 0.08, finger - 0.01, x + 0.08, finger + 0.46)
+            row_box(M1, even[0] - 0.08, finger + 0.20, even[-1] + 0.08, finger + 0.46)
 
         # a pad on a short finger is widened to the least Metal1 area
         half = 0.105 if finger > 0.6 else 0.16
@@ -188,26 +200,32 @@ def mos(name, model, drain, gate, source, w, l, ng, flip=False):
             box(cell, VIA1, x - VIA / 2, finger - 0.24, x + VIA / 2, finger - 0.05)
             box(cell, M1, x - half, finger - 0.29, x + half, finger)
             box(cell, M2, x - PAD / 2, finger - 0.29, x + PAD / 2, finger)
-        if len(odd) > 1:
-            box(cell, M2, odd[0] - PAD / 2, finger - 0.29, odd[-1] + PAD / 2, finger)
+        if len(odd) > 1 or gate_top:
+            box(cell, M2, centres[0] - PAD / 2 if gate_top else odd[0] - PAD / 2, finger - 0.29, odd[-1] + PAD / 2, finger)
         CACHE[key] = (cell, centres, finger)
     cell, centres, finger = CACHE[key]
-    pins = [("drain", centres[1], finger - 0.145, 1), ("gate", centres[1], -0.46, -1), ("source", centres[0], 0.145, -1)]
+
+    # With the gate on the drain side the drain leaves over the first source
+    # stripe and the gate over the last, 1 um apart.
+    if gate_top:
+        pins = [("drain", centres[0], finger - 0.145, 1), ("gate", centres[-1], finger + 0.46, 1), ("source", centres[0], 0.145, -1)]
+    else:
+        pins = [("drain", centres[1], finger - 0.145, 1), ("gate", centres[1], -0.46, -1), ("source", centres[0], 0.145, -1)]
     nets = {"drain": drain, "gate": gate, "source": source}
     return Device(name, cell, [(nets[pin], x, y, direction) for pin, x, y, direction in pins], flip)
 
 
-def rppd(name, top, bottom, w, l):
+def rppd(name, top, bottom, w, l, flip=False):
     key = ("rppd", w, l)
     if key not in CACHE:
         cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
         for y in (-0.28, l + 0.28):
             via(cell, VIA1, M1, M2, w / 2, y)
         CACHE[key] = cell
-    return Device(name, CACHE[key], [(top, w / 2, l + 0.28, 1), (bottom, w / 2, -0.28, -1)])
+    return Device(name, CACHE[key], [(top, w / 2, l + 0.28, 1), (bottom, w / 2, -0.28, -1)], flip)
 
 
-def tap(name, kind, net, direction):
+def tap(name, kind, net, direction, flip=False):
     key = (kind,)
     if key not in CACHE:
         cell = pcell(kind, w="1u", l="0.78u")
@@ -219,43 +237,49 @@ def tap(name, kind, net, direction):
         if kind == "ntap1":
             box(cell, NWELL, -1.3, -1.3, 2.3, 2.08)
         CACHE[key] = cell
-    return Device(name, CACHE[key], [(net, 0.5, 0.39, direction)])
+    return Device(name, CACHE[key], [(net, 0.5, 0.39, direction)], flip)
 
 
 # ------------------------------------------------------------------------------
 # floorplan
 # ------------------------------------------------------------------------------
-# Rows from the top: L loads and PMOS, A sample and hold, B AND stack, C clock
-# pairs, D gate switches and clock bias, E tails. Channel i lies above row i,
-# channel 6 below row E, and each holds the tracks named below, top first.
-ROWS = "LABCDE"
+# Two tiers mirrored about the vdd rail, so that every latch output stays
+# beside the rail and next to the latch that takes it. Latches 1 and 2 stand
+# in the upper tier over latches 4 and 3, with the rows from the top:
+#   e tails, c clock pairs, a sample and hold, l loads (latches 1 and 2)
+#   L loads and PMOS, A sample and hold, B AND stack, C clock pairs,
+#   D gate switches and clock bias, E tails (latches 4 and 3, mod copy)
+# Devices of the upper tier are flipped. Channel i lies above row i, channel
+# 10 below row E, and channel 4 holds the vdd rail above its tracks.
+ROWS = ["e", "c", "a", "l", "L", "A", "B", "C", "D", "E"]
+UPPER = {"e", "c", "a", "l"}
+VDD_CHANNEL = 4
 COLUMNS = {
-    "bias": {"D": ["xbias_ep", "xbias_p", "xbias_n", "xbias_en"], "E": ["xdiode"]},
-    "l2": {"L": ["xl2_load_n", "xl2_load_p"],
-           "A": ["xl2_sample_p", "xl2_hold_p", "xl2_hold_n", "xl2_sample_n"],
-           "C": ["xl2_clock_p", "xl2_clock_n"],
-           "E": ["xl2_tail"]},
-    "l1": {"L": ["xl1_load_n", "xl1_load_p"],
-           "A": ["xl1_swallow", "xl1_sample_p", "xl1_hold_p", "xl1_hold_n", "xl1_sample_n"],
-           "B": ["xl1_keep", "xl1_enable"],
-           "C": ["xl1_clock_p", "xl1_clock_n"],
-           "E": ["xl1_tail"]},
-    "l4": {"L": ["xl4_load_n", "xl4_park_c", "xl4_park_p", "xl4_load_p"],
-           "A": ["xl4_sample_p", "xl4_hold_p", "xl4_hold_n", "xl4_sample_n", "xl4_and_b"],
-           "B": ["xl4_and"],
-           "C": ["xl4_clock_p", "xl4_clock_n"],
-           "D": ["xl4_gate_c", "xl4_gate_p"],
-           "E": ["xl4_tail"]},
-    "l3": {"L": ["xl3_load_n", "xl3_park_c", "xl3_park_p", "xl3_load_p"],
-           "A": ["xl3_sample_p", "xl3_hold_p", "xl3_hold_n", "xl3_sample_n", "xl3_and_b"],
-           "B": ["xl3_and"],
-           "C": ["xl3_clock_p", "xl3_clock_n"],
-           "D": ["xl3_gate_c", "xl3_gate_p"],
-           "E": ["xl3_tail"]},
+    "bias": {"c": ["xbias_p", "xbias_n"], "D": ["xbias_ep", "xbias_en"], "E": ["xdiode"]},
+    "one": {"e": ["xl1_tail"],
+            "c": ["xl1_clock_p", "xl1_clock_n"],
+            "a": ["xl1_keep", "xl1_sample_p", "xl1_hold_p", "xl1_hold_n", "xl1_sample_n", "xl1_swallow", "xl1_enable"],
+            "l": ["xl1_load_p", "xl1_load_n"],
+            "L": ["xl4_load_n", "xl4_park_c", "xl4_park_p", "xl4_load_p"],
+            "A": ["xl4_sample_p", "xl4_hold_p", "xl4_hold_n", "xl4_sample_n", "xl4_and_b"],
+            "B": ["xl4_and"],
+            "C": ["xl4_clock_p", "xl4_clock_n"],
+            "D": ["xl4_gate_c", "xl4_gate_p"],
+            "E": ["xl4_tail"]},
+    "two": {"e": ["xl2_tail"],
+            "c": ["xl2_clock_p", "xl2_clock_n"],
+            "a": ["xl2_sample_p", "xl2_hold_p", "xl2_hold_n", "xl2_sample_n"],
+            "l": ["xl2_load_p", "xl2_load_n"],
+            "L": ["xl3_load_n", "xl3_park_c", "xl3_park_p", "xl3_load_p"],
+            "A": ["xl3_sample_p", "xl3_hold_p", "xl3_hold_n", "xl3_sample_n", "xl3_and_b", "xmod_n", "xmod_p", "ptap"],
+            "B": ["xl3_and"],
+            "C": ["xl3_clock_p", "xl3_clock_n"],
+            "D": ["xl3_gate_c", "xl3_gate_p"],
+            "E": ["xl3_tail"]},
     "mod": {"L": ["xmod_d", "xmod_m", "xmask_c", "xmask_p", "xout_p", "xp_p", "xmi_p"],
-            "A": ["xmod_p", "xmod_n"],
+            "A": ["xout_n", "xmi_n", "ptap"],
             "D": ["xmod_c", "xmod_g"],
-            "E": ["xmod_t", "xout_n", "xp_n", "xmi_n", "ptap"]},
+            "E": ["xmod_t", "xp_n", "ptap"]},
 }
 
 # PMOS that share one NWell and its tie
@@ -263,49 +287,72 @@ NWELL_GROUPS = [["xl3_park_c", "xl3_park_p"], ["xl4_park_c", "xl4_park_p"],
                 ["xmod_d", "xmod_m", "xmask_c", "xmask_p", "xout_p", "xp_p", "xmi_p"]]
 
 # xbias ends are swapped so that the clock end faces the clock channel
-SWAPPED = {"xbias_p", "xbias_n", "xbias_ep", "xbias_en"}
+SWAPPED = {"xbias_ep", "xbias_en"}
+
+# Devices whose gate contact lies on the drain side, so that each latch
+# output meets its loads, drains, hold gates and the sample gates of the next
+# latch in the one channel beside its sample and hold row
+GATE_TOP = {f"xl{latch}_{device}" for latch in range(1, 5) for device in ("sample_p", "sample_n", "hold_p", "hold_n")}
+GATE_TOP |= {"xl1_keep", "xl1_swallow", "xmod_p", "xmod_n"}
+
+# rows whose devices line up at the top, next to the output channel
+TOP_ALIGNED = {"l", "A"}
 
 # rows whose axis runs between the two devices of their hold pair
-ALIGN = {"A": ("xl1_hold_p", "xl1_hold_n", "xl2_hold_p", "xl2_hold_n", "xl3_hold_p", "xl3_hold_n",
-               "xl4_hold_p", "xl4_hold_n")}
+ALIGN = {"a": ("xl1_hold_p", "xl1_hold_n", "xl2_hold_p", "xl2_hold_n"),
+         "A": ("xl3_hold_p", "xl3_hold_n", "xl4_hold_p", "xl4_hold_n")}
 
 # Wires that come down into a channel take its upper tracks and wires that
 # come up take its lower ones, so that two of them at one place never meet.
 # The two lines of a pair never run on neighbouring tracks or spines, because
 # a differential swing doubles their coupling. An empty name is a free track.
 TRACKS = [
-    ["lc", "l3_parked l4_parked mirror", "lp", "masked", "copy", "p", "mi"],
-    ["l3_parked l4_parked masked", "q1_n fo_n mo_n q4_n mirror", "", "q1_p fo_p mo_p q4_p copy", "mo", "p_b", "mi_b"],
-    ["fo_p", "q1_p mo_p", "q4_p", "fo_n", "q1_n mo_n", "q4_n", "mi_b", "l1_sample l2_sample l3_sample l4_sample", "p_b",
-     "l1_hold l2_hold l3_hold l4_hold", "l1_series l3_and l4_and", "l1_gate mtail"],
-    ["q4_n", "lp", "mi", "p", "l1_sample l2_sample l3_sample l4_sample", "", "l1_hold l2_hold l3_hold l4_hold"],
-    ["ck_p", "eck_p", "", "eck_n", "ck_n", "", "l1_tail l2_tail l3_common l4_common mtail"],
-    ["lc", "ibias", "lp", "l1_tail l2_tail l3_tail l4_tail msource", "bias mo", "p_b", "mi_b"],
-    ["bias", "copy", "p", "mi"],
+    ["bias"],
+    ["l1_tail l2_tail", "", "ck_p", "", "ck_n"],
+    ["ibias", "l1_sample l2_sample", "", "l1_hold l2_hold", "l1_series", "l1_gate", "lp"],
+    ["q1_p", "q4_n l1_gate", "fo_n", "l1_series q4_p", "q1_n", "", "fo_p"],
+    ["lc", "", "l3_parked l4_parked mirror", "", "lp", "", "masked", "", "copy", "", "p", "mi"],
+    ["l3_parked l4_parked masked", "mirror", "q4_n mo", "fo_p", "mo_p", "p_b", "q4_p", "copy", "mo_n", "fo_n mi_b"],
+    ["copy", "mi", "mi_b", "p_b", "", "l3_sample l4_sample", "", "l3_hold l4_hold", "l3_and l4_and", "mtail"],
+    ["mi", "p", "l3_sample l4_sample", "", "l3_hold l4_hold"],
+    ["eck_p", "", "eck_n", "", "l3_common l4_common mtail"],
+    ["lc", "ibias", "", "lp", "", "l3_tail l4_tail msource", "bias", "p_b"],
+    ["bias", "p"],
 ]
 
+# The channels beside the vdd rail carry the latch outputs. Their tracks keep
+# the narrow pitch, which keeps the exits and the spines between the tiers
+# short, and free tracks part the outputs instead.
+NARROW_CHANNELS = {3, 4, 5}
+
 # Metal4 spines in the lane left of each column join a net's tracks across
-# rows, named by the channels that they reach.
+# rows, named by the channels that they reach. An empty name is a free place.
 LANES = {
-    "bias": [("bias", (5, 6))],
-    "l1": [("q1_p", (1, 2)), ("l1_sample", (2, 3)), ("l1_tail", (4, 5)), ("q1_n", (1, 2)), ("l1_hold", (2, 3))],
-    "l2": [("fo_p", (1, 2)), ("l2_sample", (2, 3)), ("l2_tail", (4, 5)), ("fo_n", (1, 2)), ("l2_hold", (2, 3))],
-    "l3": [("mo_p", (1, 2)), ("l3_sample", (2, 3)), ("l3_parked", (0, 1)), ("mo_n", (1, 2)), ("l3_hold", (2, 3))],
-    "l4": [("q4_p", (1, 2)), ("l4_sample", (2, 3)), ("l4_parked", (0, 1)), ("q4_n", (1, 2, 3)), ("l4_hold", (2, 3))],
-    "mod": [("lc", (0, 5)), ("mirror", (0, 1)), ("lp", (0, 3, 5)), ("copy", (0, 1, 6)), ("masked", (0, 1)),
-            ("mo", (1, 5)), ("mtail", (2, 4)), ("p_b", (1, 2, 5)), ("mi_b", (1, 2, 5)), ("p", (0, 3, 6)), ("mi", (0, 3, 6))],
+    "bias": [("bias", (0, 9, 10)), ("ibias", (2, 9))],
+    "one": [("l4_sample", (6, 7)), ("l4_parked", (4, 5)), ("l4_hold", (6, 7))],
+    "two": [("l3_sample", (6, 7)), ("l3_parked", (4, 5)), ("l3_hold", (6, 7))],
+    "mod": [("lc", (4, 9)), ("mirror", (4, 5)), ("masked", (4, 5)), ("", ()), ("lp", (4, 9)), ("", ()), ("p", (4, 7, 10)),
+            ("mi", (4, 6, 7)), ("p_b", (5, 6, 9)), ("mi_b", (5, 6)), ("mtail", (6, 8)), ("copy", (4, 5, 6))],
 }
+
+# Spines that stand over a pin of the device named, so that the tracks at
+# either end stay within their latch: (net, device, net of the pin, reach).
+# lp stands over the source of xl1_enable, beside the riser of its drain.
+RISERS = [("q4_p", "xl1_swallow", "q4_p", (3, 5)), ("q4_n", "xl1_keep", "q4_n", (3, 5)),
+          ("fo_p", "xl3_sample_p", "fo_p", (3, 5)), ("fo_n", "xl3_sample_n", "fo_n", (3, 5)),
+          ("l1_series", "xl1_keep", "l1_series", (2, 3)), ("l1_gate", "xl1_enable", "l1_gate", (2, 3)),
+          ("lp", "xl1_enable", "l1_sample", (2, 4))]
 
 # Coupling and bias capacitors, two stacks from the top: (device, top plate
 # wire, bottom plate wire). A top plate shared by two capacitors is bridged on
-# TopMetal1 and carries the port label there. The coupling capacitors sit at
-# the foot of the stacks, just above the clock channel.
+# TopMetal1 and carries the port label there. Each coupling capacitor sits
+# just above the channel of its clock lines.
 STACKS = [
-    [("xcbias", 6, "rail"), ("xcouple_ep", "fi_p", 4), ("xcouple_p", "fi_p", 4)],
-    [("xcshift", 5, "rail"), ("xcouple_en", "fi_n", 4), ("xcouple_n", "fi_n", 4)],
+    [("xcouple_p", "fi_p", 1), ("xcouple_ep", "fi_p", 8), ("xcbias", 10, "rail")],
+    [("xcouple_n", "fi_n", 1), ("xcouple_en", "fi_n", 8), ("xcshift", 9, "rail")],
 ]
 CAP_GAP = 2.4
-CAP_LANE = 6.0
+CAP_LANE = 9.0
 
 
 # ------------------------------------------------------------------------------
@@ -340,7 +387,7 @@ class Wiring:
         # A second landing of the net close to the first joins it on Metal2,
         # because two overlapping Via2 cuts merge into one that V2.a refuses.
         for other, vx, vy in self.landings:
-            if other == net and abs(vy - target) < 0.01 and abs(vx - x) < 0.45:
+            if other == net and abs(vy - target) < 0.01 and abs(vx - x) < PAD + SPACE:
                 self.rect(M2, net, min(x, vx) - PAD / 2, target - PAD / 2, max(x, vx) + PAD / 2, target + PAD / 2)
                 return
         self.landings.append((net, x, target))
@@ -393,21 +440,24 @@ def make_devices(parts):
     devices = {}
     for column, rows in COLUMNS.items():
         for row, names in rows.items():
+            upper = row in UPPER
             for device in names:
                 if device == "ptap":
-                    devices[f"ptap_{column}"] = tap(f"ptap_{column}", "ptap1", "vss", -1)
+                    devices[f"ptap_{column}{row}"] = tap(f"ptap_{column}{row}", "ptap1", "vss", -1)
                 if device not in parts:
                     continue
                 part, params = parts[device], parts[device]["params"]
                 if part["model"] == "rppd":
                     first, second = part["nets"][:2]
                     top, bottom = (second, first) if device in SWAPPED else (first, second)
-                    devices[device] = rppd(device, top, bottom, microns(params["w"]), microns(params["l"]))
+                    devices[device] = rppd(device, top, bottom, microns(params["w"]), microns(params["l"]), upper)
                 elif part["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                    # PMOS are mirrored, so that their sources and gates leave upwards
+                    # PMOS are mirrored, so that their sources and gates leave
+                    # upwards, and every device of the upper tier once more
                     drain, gate, source = part["nets"][:3]
+                    flip = part["model"].endswith("pmos") != upper
                     devices[device] = mos(device, part["model"], drain, gate, source, microns(params["w"]),
-                                          microns(params["l"]), int(params.get("ng", 1)), part["model"].endswith("pmos"))
+                                          microns(params["l"]), int(params.get("ng", 1)), flip, device in GATE_TOP)
                 else:
                     raise LayoutError(f"{device}: no layout for model {part['model']}")
     placed = set(devices) | {device for stack in STACKS for device, _, _ in stack} | {"xshift"}
@@ -428,11 +478,11 @@ def build(name):
 
     # rows, each NMOS row with a substrate tie in its lane and each PMOS group
     # with a well tie in its middle
-    layout = {column: {row: [devices[f"ptap_{column}" if device == "ptap" else device] for device in names
+    layout = {column: {row: [devices[f"ptap_{column}{row}" if device == "ptap" else device] for device in names
                              if device in devices or device == "ptap"] for row, names in rows.items()}
               for column, rows in COLUMNS.items()}
-    taps = {(column, row): tap(f"ptap_{column}_{row}", "ptap1", "vss", -1)
-            for column, rows in layout.items() for row, row_devices in rows.items() if row != "L" and row_devices}
+    taps = {(column, row): tap(f"ptap_{column}_{row}", "ptap1", "vss", -1, row in UPPER)
+            for column, rows in layout.items() for row, row_devices in rows.items() if row not in "lL" and row_devices}
     wells = []
     for group in NWELL_GROUPS:
         members = [devices[device] for device in group if device in devices]
@@ -443,23 +493,29 @@ def build(name):
     row_of = {device: ROWS.index(row) for rows in layout.values() for row, row_devices in rows.items() for device in row_devices}
     row_of.update({device: ROWS.index(row) for (_, row), device in taps.items()})
 
-    # vertical plan from the vdd rail down, stretched where the capacitor
-    # stacks need more height than the rows
+    # vertical plan from the upper vss rail down, with the vdd rail at the
+    # head of its channel between the tiers
     heights = [max(device.height for device, index in row_of.items() if index == row) for row in range(len(ROWS))]
-    channels = [2 * EDGE + (len(channel) - 1) * PITCH for channel in TRACKS]
-    stacked = max(sum(microns(parts[device]["params"]["l"]) for device, _, _ in stack) + CAP_GAP * (len(stack) - 1)
-                  for stack in STACKS) + 2.4
-    vdd_rail = (-RAIL, 0.0)
-    y = -RAIL - 0.5 - max(0.0, stacked - sum(heights) - sum(channels))
+    pitches = [NARROW if index in NARROW_CHANNELS else PITCH for index in range(len(TRACKS))]
+    channels = [2 * EDGE + (len(channel) - 1) * pitch for channel, pitch in zip(TRACKS, pitches)]
+    upper_rail = (-RAIL, 0.0)
+    y = -RAIL - 0.5
     channel_top, row_bottom = [], []
     for index in range(len(ROWS)):
+        if index == VDD_CHANNEL:
+            vdd_rail = (y - 0.5 - RAIL, y - 0.5)
+            y -= RAIL + 1.0
         channel_top.append(y)
         y -= channels[index] + heights[index]
         row_bottom.append(y)
     channel_top.append(y)
-    vss_rail = (y - channels[-1] - 0.5 - RAIL, y - channels[-1] - 0.5)
-    track_y = [[top - EDGE - index * PITCH for index in range(len(TRACKS[channel]))] for channel, top in enumerate(channel_top)]
-    vdd_y, vss_y = sum(vdd_rail) / 2, sum(vss_rail) / 2
+    lower_rail = (y - channels[-1] - 0.5 - RAIL, y - channels[-1] - 0.5)
+    track_y = [[top - EDGE - index * pitches[channel] for index in range(len(TRACKS[channel]))]
+               for channel, top in enumerate(channel_top)]
+    vdd_y, upper_y, lower_y = sum(vdd_rail) / 2, sum(upper_rail) / 2, sum(lower_rail) / 2
+
+    def nearest_vss(y):
+        return upper_y if y > vdd_y else lower_y
 
     def track(channel, net):
         if net not in tracks[channel]:
@@ -475,7 +531,7 @@ def build(name):
     widths = [max(microns(parts[device]["params"]["w"]) for device, _, _ in stack) for stack in STACKS]
     centre = 0.6 + widths[0] + 0.6 + CAP_LANE / 2
     stacks = [(centre - CAP_LANE / 2 - 0.6, -1, STACKS[0]), (centre + CAP_LANE / 2 + 0.6, 1, STACKS[1])]
-    x = centre + CAP_LANE / 2 + 0.6 + widths[1] + 1.0
+    x = first = centre + CAP_LANE / 2 + 0.6 + widths[1] + 1.0
     lane_x = {}
     for column, rows in layout.items():
         lane = 1.6 + PITCH * len(lanes[column]) + 0.6
@@ -491,8 +547,10 @@ def build(name):
         half = max(max(middle, span - middle) for middle, span in axes.values() if span > 0)
         lane_x[column] = x + 1.6
         for row, row_devices in rows.items():
+            index = ROWS.index(row)
             for device in row_devices:
-                device.place(x + lane + half - axes[row][0] + offsets[device], row_bottom[ROWS.index(row)])
+                bottom = row_bottom[index] + (heights[index] - device.height if row in TOP_ALIGNED else 0.0)
+                device.place(x + lane + half - axes[row][0] + offsets[device], bottom)
             if (column, row) in taps:
                 taps[(column, row)].place(x + 0.3, row_bottom[ROWS.index(row)])
         x += lane + 2 * half + 1.0
@@ -504,13 +562,13 @@ def build(name):
     for device, row in row_of.items():
         for net, px, py, direction in device.exits():
             channel = row if direction > 0 else row + 1
-            if net == "vdd" and channel == 0:
+            if net == "vdd" and channel == VDD_CHANNEL:
                 wiring.exit(net, px, py, vdd_y)
-            elif net == "vss" and channel == len(ROWS):
-                wiring.exit(net, px, py, vss_y)
+            elif net == "vss" and channel in (0, len(ROWS)):
+                wiring.exit(net, px, py, nearest_vss(py))
             elif net == "vss":
                 wiring.stack(net, px, py)
-                wiring.spine(net, px, py, vss_y, [vss_y])
+                wiring.spine(net, px, py, nearest_vss(py), [nearest_vss(py)])
             else:
                 wiring.exit(net, px, py, track(channel, net))
                 wiring.segments.setdefault((channel, net), []).append(px)
@@ -519,10 +577,10 @@ def build(name):
     # the spine of the bias capacitor
     part = parts["xshift"]
     shift = rppd("xshift", *part["nets"][:2], microns(part["params"]["w"]), microns(part["params"]["l"]))
-    ox, oy = centre - (0.25 + len(STACKS[0]) * PITCH) + 0.28, vss_rail[0] - 1.0
+    ox, oy = centre - (0.25 + len(STACKS[0]) * PITCH) + 0.28, lower_rail[0] - 1.0
     cell.add(gdstk.Reference(shift.cell, (ox, oy), rotation=-math.pi / 2))
     for net, px, py, _ in shift.pins:
-        channel = 5 if net == "ibias" else 6
+        channel = len(ROWS) - 1 if net == "ibias" else len(ROWS)
         wiring.stack(net, ox + py, oy - px)
         wiring.spine(net, ox + py, oy - px, track(channel, net), [track(channel, net)])
         wiring.segments.setdefault((channel, net), []).append(ox + py)
@@ -538,23 +596,31 @@ def build(name):
             for channel in reach:
                 wiring.segments[(channel, net)].append(lane_x[column] + index * PITCH)
 
+    for net, device, pin_net, reach in RISERS:
+        sx = next(px for pin, px, _, _ in devices[device].exits() if pin == pin_net)
+        stops = [track(channel, net) for channel in reach]
+        wiring.spine(net, sx, min(stops), max(stops), stops)
+        for channel in reach:
+            wiring.segments[(channel, net)].append(sx)
+
     # capacitors, bottom plates on Metal5 and top plates on TopMetal1
     labels = {}
     for edge, side, stack in stacks:
-        height = sum(microns(parts[device]["params"]["l"]) for device, _, _ in stack) + CAP_GAP * (len(stack) - 1)
-        top = min(-RAIL - 1.1, track(4, "ck_p") + 1.5 + height)
+        top = -RAIL - 1.1
         bridge = []
         for position, (device, top_wire, bottom_wire) in enumerate(stack):
             slot = len(stack) - 1 - position
             plate_net, bottom_net = parts[device]["nets"][:2]
             size = microns(parts[device]["params"]["w"])
             near = edge if side > 0 else edge - size
+            if bottom_wire != "rail":
+                top = min(top, track(bottom_wire, bottom_net) + 1.5 + size)
             cell.add(gdstk.Reference(pcell("cmim", w=f"{size}u", l=f"{size}u"), (near, top - size)))
             bottom = top - size
 
             # bottom plate, by a tab of Metal5 into the lane
             sx = centre + side * (0.25 + slot * PITCH)
-            target = vss_y if bottom_wire == "rail" else track(bottom_wire, bottom_net)
+            target = nearest_vss(top) if bottom_wire == "rail" else track(bottom_wire, bottom_net)
             ty = top - 0.8 if bottom_wire == "rail" else min(max(target + 0.6, bottom + 0.8), top - 0.8)
             box(cell, M5, edge, ty - 0.3, sx - side * PAD / 2, ty + 0.3)
             box(cell, VIA4, sx - VIA / 2, ty - VIA / 2, sx + VIA / 2, ty + VIA / 2)
@@ -590,9 +656,11 @@ def build(name):
         x1 = max(max(xs) + PAD / 2, x0 + 0.8)
         wiring.rect(M3, net, x0, y - WIRE / 2, x1, y + WIRE / 2)
         labels.setdefault(net, (M3, (x0 + x1) / 2, y))
-    wiring.rect(M3, "vdd", 0.0, vdd_rail[0], right, vdd_rail[1])
-    wiring.rect(M3, "vss", 0.0, vss_rail[0], right, vss_rail[1])
-    labels["vdd"], labels["vss"] = (M3, 1.0, vdd_y), (M3, 1.0, vss_y)
+    wiring.rect(M3, "vdd", first, vdd_rail[0], right, vdd_rail[1])
+    wiring.rect(M3, "vss", 0.0, upper_rail[0], right, upper_rail[1])
+    wiring.rect(M3, "vss", 0.0, lower_rail[0], right, lower_rail[1])
+    wiring.spine("vss", right - 0.5, upper_y, lower_y, [upper_y, lower_y])
+    labels["vdd"], labels["vss"] = (M3, first + 1.0, vdd_y), (M3, 1.0, lower_y)
 
     # wells over the PMOS groups and their ties
     for group in wells:
@@ -605,6 +673,7 @@ def build(name):
         if port not in labels:
             raise LayoutError(f"{name}: port {port} has no wire")
         layer, lx, ly = labels[port]
+        lx, ly = round(lx / 0.005) * 0.005, round(ly / 0.005) * 0.005
         size = 0.2 if layer == M3 else 1.0
         box(cell, PIN[layer], lx - size / 2, ly - size / 2, lx + size / 2, ly + size / 2)
         cell.add(gdstk.Label(port, (lx, ly), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
