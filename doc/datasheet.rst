@@ -225,13 +225,13 @@ the fresh-clone run of cbb8687 (section 5.2).
      - schematic cells, not yet the extracted layout
    * - cell1_speed
      - at least 4.5 GHz
-     - fails at 4.0 GHz at slow and fast, 4.0 GHz at tt
-     - cell1 bench, fresh-clone run of cbb8687
+     - missed at slow, 4.2 GHz (4.8 at tt and fast)
+     - cell1 bench, signoff sim at each corner
      - extracted layout
    * - cell2_speed
      - at least 2.25 GHz
-     - 2.1 GHz at slow (2.6 at tt, 2.5 at fast)
-     - cell2 bench, fresh-clone run of cbb8687
+     - missed at slow, 2.2 GHz (2.6 at tt, 2.5 at fast)
+     - cell2 bench, signoff sim at each corner
      - extracted layout
    * - logic_bench
      - 0 failures
@@ -494,9 +494,9 @@ sweep the buffer input from 4.0 GHz upward. fmax is the highest point below
 which the cell divides exactly by 2 with p low and by 3 with p high, and the
 current is the cell's own supply current at 4.0 GHz with p high, printed
 only when that point divides. The following table gives both on the
-schematic and on the extraction. The extracted figures are from the sign-off
-run of signoff/div23_cml.toml in the fresh-clone run of cbb8687, in 0.2 GHz steps up to
-5.2 GHz. The schematic fmax is from runs of the same benches in 0.1 GHz steps
+schematic and on the extraction. The extracted figures are from signoff sim
+of the cell1 and cell2 benches at each corner on the two-tier floorplan
+(failure log, 7.24), in 0.2 GHz steps up to 5.2 GHz. The schematic fmax is from runs of the same benches in 0.1 GHz steps
 up to 6.0 GHz on commit f1ac65f, and the schematic currents from single runs
 of their 4.0 GHz deck on commit 82a1dbc, both with the same cell sizes.
 
@@ -512,39 +512,42 @@ of their 4.0 GHz deck on commit 82a1dbc, both with the same cell sizes.
      - 4.8
      - 5.5
    * - cell 1 fmax, extracted (GHz)
-     - 4.0
-     - fails at 4.0
-     - fails at 4.0
+     - 4.8
+     - 4.2
+     - 4.8
    * - cell 1 current, schematic (mA)
      - 2.33
      - 2.44
      - 2.21
    * - cell 1 current, extracted (mA)
-     - 2.29
-     - not printed
-     - not printed
+     - 2.32
+     - 2.41
+     - 2.20
    * - cell 2 fmax, schematic (GHz)
      - 3.0 or more
      - 2.6
      - 3.0 or more
    * - cell 2 fmax, extracted (GHz)
      - 2.6 or more
-     - 2.1
+     - 2.2
      - 2.5
    * - cell 2 current, schematic (mA)
      - 0.88
      - 0.91
      - 0.85
    * - cell 2 current, extracted (mA)
-     - 0.89
-     - 0.93
-     - 0.86
+     - 0.87
+     - 0.92
+     - 0.84
 
-On the extraction cell 1 fails from 4.0 GHz at slow and fast, because 11 to
-22 fF of wiring on each latch output slows it. Faster sizes met both rows
-on the extraction but broke the divider there and were taken back (failure
-log, 7.9 to 7.16). The PLL's benches therefore keep the schematic cells, and
-the cell rows stand open.
+On the extraction cell 1 meets its row at tt and fast but reaches only
+4.2 GHz at slow, where from 4.4 GHz it misses or splits the swallow with p
+high, because 9 to 13 fF of wiring on each latch output slows it. Cell 2,
+driven by the extracted cell 1, reaches 2.2 GHz at slow. Faster sizes met
+both rows on the extraction but broke the divider there and were taken back
+(failure log, 7.9 to 7.16). The PLL's benches therefore simulate the cells'
+schematic with estimated wire loads (failure log, 7.17), and the cell rows
+stand open at slow.
 
 5.3 Release of hold and align
 -----------------------------

@@ -1370,8 +1370,8 @@ keeps lc and lp apart. The cause of the divider's failures with the faster
 cells on the extraction is not found, and the compact floorplan of 7.9 is
 still the next step.
 
-7.17 The PLL moved with the fixed cells on the schematic (open)
----------------------------------------------------------------
+7.17 The PLL moved with the fixed cells on the schematic
+--------------------------------------------------------
 
 The fixed-size cells carry no estimated wire loads on their internal nets,
 because the drawn cells can hold no ideal capacitor, where the
@@ -1390,6 +1390,17 @@ netlist, first time points only), so the missing wire loads are the cause at
 slow. The PLL must therefore simulate these cells with their wiring, from the
 extraction or with estimated loads, and the settling at tt must be read again
 with them. These cells are not in the PLL's landed configuration.
+
+The PLL's benches now simulate a wired view of the drawn cells, which make
+wired writes to build/wired from each cell's schematic with 2 fF on each
+internal net, the estimate that every other schematic block carries. The
+loop bench at slow then finds its operating point, counts exactly and locks
+at 90.9 ppm with a phase settling of 233 ns, and at tt it locks at 51.5 ppm
+with a phase settling of 263 ns and a phase-step agreement of 9.5% (signoff
+sim of the loop bench at slow and at tt, schematic with the wired view). The
+extraction puts 9 to 13 fF on each latch output (7.24), so this view is
+lighter than the drawn cells, and the PLL takes the extraction only once
+cell 1 divides at 4.8 GHz at slow.
 
 
 7.18 The first two-tier floorplan left the latch outputs as loaded as before

@@ -53,7 +53,7 @@ wire loads. The datasheet (doc/datasheet.rst) gives the runs in full.
 | logic_bench | 0 failures | 0 | logic bench | model |
 | logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
 | gating_saving (stretch) | at least 10% at ratio 20 | 32.5% at fast | gating bench, fresh-clone run of cbb8687 | schematic cells; not yet on the extracted layout |
-| cell1_speed, cell2_speed | at least 4.5 and 2.25 GHz | cell 1 fails at 4.0 GHz at slow and fast, cell 2 2.1 GHz at slow | cell benches, fresh-clone run of cbb8687 | extracted |
+| cell1_speed, cell2_speed | at least 4.5 and 2.25 GHz | missed at slow: cell 1 4.2 GHz, cell 2 2.2 GHz | cell benches, signoff sim at each corner | extracted |
 | jitter, flow | | not built yet | | |
 
 The PFD and pump were redesigned so that the charge they deliver per
@@ -65,10 +65,11 @@ charge rows stay open. The model now applies
 the measured charge per compare and takes its loop gain from that slope, and
 the trim table is generated from it. The gated cells draw 32.5 to 33.5% less than the same cells held on at
 ratio 20 (gating bench, fresh-clone run of cbb8687, schematic cells). The two
-cells are drawn and pass DRC and LVS, but on the extraction cell 1 does not
-divide at 4.0 GHz at slow and fast, and with the fixed-size cells on the
-schematic the ten-cycle loop run at slow finds no operating point (failure
-log, 7.16 and 7.17), so that run ended in SIGNOFF FAIL for the PLL. Everything still open stands in `signoff/pending`.
+cells are drawn in a two-tier floorplan and pass DRC and LVS. On the
+extraction both meet their rows at tt and fast but not at slow, where cell 1
+reaches 4.2 GHz (failure log, 7.24), so the PLL's benches simulate the
+cells' schematic with estimated wire loads (failure log, 7.17). Everything
+still open stands in `signoff/pending`.
 
 ## 3. Running it
 
