@@ -195,20 +195,29 @@ def test_missing_or_garbled_echo_fails(text):
 
 # ------------------------------------------------------------------ extracted cells
 
-def test_extracted_cells_replace_the_schematic_ones(tmp_path, monkeypatch):
+def circuits_root(tmp_path, monkeypatch, view):
+    """A project root with the divider and both cells, and an empty folder for the view's cells."""
     root = tmp_path / "root"
     (root / "circuits").mkdir(parents=True)
-    (root / "build" / "extracted").mkdir(parents=True)
+    (root / "build" / view).mkdir(parents=True)
     for name in ("divider", "div23_cml_cell1", "div23_cml_cell2"):
         (root / "circuits" / f"{name}.sp").write_text(f".subckt {name} a\n.ends\n")
-    for name in divider_sweep.DRAWN:
-        (root / "build" / "extracted" / f"{name}.spice").write_text(f"* extracted\n.subckt {name} a b\n.ends\n")
     monkeypatch.setattr(divider_sweep, "ROOT", root)
+    return root / "build" / view
 
+
+def assert_cells_swapped(folder, mark):
+    assert mark in (folder / "div23_cml_cell1.sp").read_text()
+    assert mark in (folder / "div23_cml_cell2.sp").read_text()
+    assert mark not in (folder / "divider.sp").read_text()
+
+
+def test_extracted_cells_replace_the_schematic_ones(tmp_path, monkeypatch):
+    extracted = circuits_root(tmp_path, monkeypatch, "extracted")
+    for name in divider_sweep.DRAWN:
+        (extracted / f"{name}.spice").write_text(f"* extracted\n.subckt {name} a b\n.ends\n")
     divider_sweep.link_circuits(tmp_path / "run_circuits", extracted=True)
-    assert "* extracted" in (tmp_path / "run_circuits" / "div23_cml_cell1.sp").read_text()
-    assert "* extracted" in (tmp_path / "run_circuits" / "div23_cml_cell2.sp").read_text()
-    assert "* extracted" not in (tmp_path / "run_circuits" / "divider.sp").read_text()
+    assert_cells_swapped(tmp_path / "run_circuits", "* extracted")
 
 
 def test_missing_or_wrong_extraction_fails(tmp_path, monkeypatch):
@@ -228,18 +237,11 @@ def test_missing_or_wrong_extraction_fails(tmp_path, monkeypatch):
 
 
 def test_schematic_sweep_takes_the_wired_cells(tmp_path, monkeypatch):
-    root = tmp_path / "root"
-    (root / "circuits").mkdir(parents=True)
-    (root / "build" / "wired").mkdir(parents=True)
-    for name in ("divider", "div23_cml_cell1", "div23_cml_cell2"):
-        (root / "circuits" / f"{name}.sp").write_text(f".subckt {name} a\n.ends\n")
-    monkeypatch.setattr(divider_sweep, "ROOT", root)
+    wired = circuits_root(tmp_path, monkeypatch, "wired")
     with pytest.raises(divider_sweep.SweepError):
         divider_sweep.link_circuits(tmp_path / "none", extracted=False)
 
     for name in divider_sweep.DRAWN:
-        (root / "build" / "wired" / f"{name}.sp").write_text(f"* wired\n.subckt {name} a\n.ends\n")
+        (wired / f"{name}.sp").write_text(f"* wired\n.subckt {name} a\n.ends\n")
     divider_sweep.link_circuits(tmp_path / "run_circuits", extracted=False)
-    assert "* wired" in (tmp_path / "run_circuits" / "div23_cml_cell1.sp").read_text()
-    assert "* wired" in (tmp_path / "run_circuits" / "div23_cml_cell2.sp").read_text()
-    assert "* wired" not in (tmp_path / "run_circuits" / "divider.sp").read_text()
+    assert_cells_swapped(tmp_path / "run_circuits", "* wired")
