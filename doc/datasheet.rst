@@ -120,10 +120,11 @@ Every bench runs at the three corners of the following table.
 
 The following table holds every row of the specification. The figures come
 from the fresh-clone sign-off run of commit c15adb2 (``bash .ci/run``,
-113 minutes on a machine that also ran other simulations). The worst corner
-is given. The run was made before the gated cells were drawn, so every
-transistor figure is from the schematic. The gating and cell rows come from
-the fresh-clone run of cbb8687 (section 5.2).
+113 minutes on a machine that also ran other simulations), except where a row
+names the fresh-clone run of 0728e1c, in which the PLL's benches simulate
+the drawn cells' schematic with estimated wire loads. The worst corner is
+given, and every transistor figure is from the schematic. The cell rows come
+from the extracted layout (section 5.2).
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +166,7 @@ the fresh-clone run of cbb8687 (section 5.2).
      - model
    * - relock
      - at most 600 ns
-     - 475 ns at slow (455 at tt, 445 at fast)
+     - 475 ns at slow (455 at tt, 440 at fast), fresh-clone run of 0728e1c
      - model bench
      - model
    * - cold_start
@@ -195,13 +196,13 @@ the fresh-clone run of cbb8687 (section 5.2).
      - schematic
    * - lock_typical
      - at most 100 ppm at tt
-     - 44.8 ppm at tt
-     - loop bench, settling run
+     - 51.5 ppm at tt
+     - loop bench, settling run, fresh-clone run of 0728e1c
      - schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider
    * - lock_every_corner
      - at most 100 ppm
-     - 96.5 ppm at slow (44.8 at tt, 4.8 at fast)
-     - loop bench, settling run
+     - 90.9 ppm at slow (51.5 at tt, 5.9 at fast)
+     - loop bench, settling run, fresh-clone run of 0728e1c
      - as above
    * - power
      - at most 30 mW at tt
@@ -210,28 +211,28 @@ the fresh-clone run of cbb8687 (section 5.2).
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - 15.1% at tt (5.0% at slow, 2.2% at fast)
-     - loop bench, settling run and model replay
+     - 5.0% at slow (2.1% at tt, 3.2% at fast)
+     - loop bench, settling run and model replay, fresh-clone run of 0728e1c
      - schematic against model
    * - agreement_phase_step
      - at most 20%
-     - missed at slow, where the model does not settle to 100 ppm before the ratio step (transistors 228 ns); 9.5% at tt and 8.6% at fast
-     - loop bench, settling run and model replay
+     - missed at slow, where the model does not settle to 100 ppm before the ratio step (transistors 233 ns); 9.5% at tt and 8.6% at fast
+     - loop bench, settling run and model replay, fresh-clone run of 0728e1c
      - schematic against model
    * - gating_saving
      - at least 10% (stretch)
-     - 32.5% at fast (32.8 at tt, 33.5 at slow)
-     - gating bench, fresh-clone run of cbb8687
-     - schematic cells, not yet the extracted layout
+     - 32.5% at fast (32.8 at tt, 33.4 at slow)
+     - gating bench, fresh-clone run of 0728e1c
+     - schematic cells with estimated wire loads, not yet the extracted layout
    * - cell1_speed
      - at least 4.5 GHz
      - missed at slow, 4.2 GHz (4.8 at tt and fast)
-     - cell1 bench, signoff sim at each corner
+     - cell1 bench, fresh-clone run of 0728e1c
      - extracted layout
    * - cell2_speed
      - at least 2.25 GHz
      - missed at slow, 2.2 GHz (2.6 at tt, 2.5 at fast)
-     - cell2 bench, signoff sim at each corner
+     - cell2 bench, fresh-clone run of 0728e1c
      - extracted layout
    * - logic_bench
      - 0 failures
@@ -373,8 +374,8 @@ vctrl 0.35 V), drives the divider through the transistor buffer from a
 source trimmed to that swing, and counts the input cycles between fdiv edges
 at 3.5 and 4.8 GHz for both ratios. mod3_margin_min_ps is the lead of cell
 2's mi_b over the clock edge that opens latch 3's window, the return path of
-mod3 through cml2cmos and cell 3 (fresh-clone sign-off run of cbb8687,
-schematic).
+mod3 through cml2cmos and cell 3 (fresh-clone sign-off run of 0728e1c,
+schematic, cells 1 and 2 with estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -388,27 +389,34 @@ schematic).
      - 0
      - 0
    * - fo2_duty_min_pct
-     - 48.5
-     - 46.1
+     - 48.4
+     - 45.9
      - 51.2
    * - fo2_duty_max_pct
      - 50.4
-     - 48.5
-     - 54.1
+     - 48.4
+     - 54.2
    * - mod3_margin_min_ps
-     - 129.4
-     - 11.5
-     - 217
+     - 122.4
+     - 2.6
+     - 211.9
    * - tank swing (V differential peak)
      - 0.516
      - 0.377
      - 0.615
 
+The mod3 margin at slow is thin. At 4.8 GHz, 0.6 GHz above the top of the
+band, mod3 reaches cell 2's latch 3 only 2.6 ps before its window opens,
+against 11.5 ps with the cells carrying no wire loads (fresh-clone run of
+cbb8687), so the return path of cell 3 and cml2cmos is the divider's next
+speed limit at slow.
+
 The gating bench runs the same divider at 4.0 GHz with ratio 20 and at
 4.2 GHz with ratio 21, and again with lc and lp of cells 1 and 2 tied to vdd,
 so that their end-of-cycle tails run all the time. It gives the mean supply
 current of the two cells over four fdiv periods after settling, in the
-following table (fresh-clone sign-off run of cbb8687, schematic cells).
+following table (fresh-clone sign-off run of 0728e1c, schematic cells with
+estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -427,19 +435,19 @@ following table (fresh-clone sign-off run of cbb8687, schematic cells).
      - 2.95
    * - saving_pct, ratio 20
      - 32.8
-     - 33.5
+     - 33.4
      - 32.5
    * - gated, ratio 21 (mA)
      - 2.09
      - 2.19
-     - 1.99
+     - 1.98
    * - held on, ratio 21 (mA)
      - 3.12
      - 3.29
      - 2.95
    * - saving_21_pct, ratio 21
      - 33.0
-     - 33.6
+     - 33.5
      - 32.7
    * - count_error
      - 0
@@ -496,7 +504,8 @@ current is the cell's own supply current at 4.0 GHz with p high, printed
 only when that point divides. The following table gives both on the
 schematic and on the extraction. The extracted figures are from signoff sim
 of the cell1 and cell2 benches at each corner on the two-tier floorplan
-(failure log, 7.24), in 0.2 GHz steps up to 5.2 GHz. The schematic fmax is from runs of the same benches in 0.1 GHz steps
+(failure log, 7.24), in 0.2 GHz steps up to 5.2 GHz, the same as in the
+sign-off run of signoff/div23_cml.toml in the fresh-clone run of 0728e1c. The schematic fmax is from runs of the same benches in 0.1 GHz steps
 up to 6.0 GHz on commit f1ac65f, and the schematic currents from single runs
 of their 4.0 GHz deck on commit 82a1dbc, both with the same cell sizes.
 
@@ -906,7 +915,7 @@ than the rest of the run (215 against 63 CPU-s for a 150 ns slice of the
 settling deck at typical, each run once by hand outside the bench). The bench loop-counter (``make loop-counter``) runs the same with
 the transistor counter, outside the sign-off run.
 
-The loop bench gives the following figures (sign-off run above; the ten-cycle
+The loop bench gives the following figures (fresh-clone run of 0728e1c; the ten-cycle
 run and the settling run are schematic with the behavioural oscillator and
 divider of the settling run fitted by the model).
 
@@ -939,16 +948,16 @@ divider of the settling run fitted by the model).
      - 15.54
    * - phase_settle_ns
      - 263
-     - 228
+     - 233
      - 233
    * - ratio_settle_ns
-     - 563
+     - 488
      - 598
-     - 458
+     - 463
    * - freq_error_ppm
-     - 44.8
-     - 96.5
-     - 4.8
+     - 51.5
+     - 90.9
+     - 5.9
    * - locked at the end
      - 1
      - 1
@@ -970,11 +979,11 @@ divider of the settling run fitted by the model).
      - not measured
      - 8.6
    * - ratio_step_error_pct
-     - 15.1
+     - 2.1
      - 5.0
-     - 2.2
+     - 3.2
 
-At slow the transistors settle in 228 ns after the phase step, but the model
+At slow the transistors settle in 233 ns after the phase step, but the model
 stays above 100 ppm until the ratio step. Replays of that settling run on the
 model, with the long-pulse current, the curve's shape and its gain changed one
 at a time, are in the failure log, 5.6. Only a curve scaled by 1.2 settles, in
@@ -1003,12 +1012,12 @@ near 14.8 mW.
 Every open item stands in ``signoff/pending`` with its reason. In short:
 
 - The jitter estimate and the controller's OpenROAD flow are not built.
-- On its extracted layout cell 1 divides only to 4.0 GHz at tt and fails
-  at 4.0 GHz at slow and fast, and cell 2 reaches 2.1 GHz at slow, so both
-  cell rows are open and the PLL's benches keep the schematic cells
-  (failure log, 7.9 and 7.16).
-- CI takes about an hour and a half against its 30-minute aim
-  (failure log, 4.17).
+- On its extracted layout cell 1 divides only to 4.2 GHz at slow and cell 2
+  to 2.2 GHz, so both cell rows are open at slow, and the PLL's benches
+  simulate the cells' schematic with estimated wire loads (failure log, 7.17
+  and 7.24).
+- CI took 106 minutes in the fresh-clone run of 0728e1c against its
+  30-minute aim (failure log, 4.17).
 - The charge per compare bends 20 to 32% away from its slope at 200 ps, and
   its slope departs up to 15.2% below and 11.1% above the DC current at
   trims 0 and 7 (failure log, 3.19 and 3.20).

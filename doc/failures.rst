@@ -1400,7 +1400,9 @@ with a phase settling of 263 ns and a phase-step agreement of 9.5% (signoff
 sim of the loop bench at slow and at tt, schematic with the wired view). The
 extraction puts 9 to 13 fF on each latch output (7.24), so this view is
 lighter than the drawn cells, and the PLL takes the extraction only once
-cell 1 divides at 4.8 GHz at slow.
+cell 1 divides at 4.8 GHz at slow. With the wire loads the mod3 margin at
+slow fell from 11.5 to 2.6 ps at 4.8 GHz (divider bench, fresh-clone runs of
+cbb8687 and 0728e1c), still met but now the divider's thinnest figure.
 
 
 7.18 The first two-tier floorplan left the latch outputs as loaded as before
