@@ -257,7 +257,7 @@ first stage, so q4 falls in the first low phase after release whatever the
 phase.
 
 2.19 First edge just ahead of its reference edge at fast, ratio 21
------------------------------------------------------------------
+------------------------------------------------------------------
 
 Both ends of the first-edge span are set by one sum, the release flop delay
 plus the start flop's setup, less its clock delay, plus the delay from fo2 to
@@ -349,7 +349,7 @@ controller holds it up to the first lock window. The cause inside the
 counter was not traced further.
 
 2.26 Half-way start next to the capture edge
--------------------------------------------
+--------------------------------------------
 
 With a release a few ps from the start flop's capture edge, the TSPC start
 flop left its input node half-way when its clock rose, and start sat near
@@ -1094,7 +1094,7 @@ These comparisons now give a relative tolerance and no absolute one, and a
 doubled or sign-swapped charge fails them.
 
 5.9 A swap of the trim weights stays inside the bandwidth window (open)
----------------------------------------------------------------------
+-----------------------------------------------------------------------
 
 The planted fault that swaps trim2 and trim0 at the pump's ports was not
 caught: bandwidth_trimmed_max passed with it at every corner (sign-off run of
