@@ -28,6 +28,11 @@ RATIOS = [20, 21]
 START = 3e-9
 SKIP = 1
 PERIODS = 2
+
+# Periods simulated beyond the counted ones. The first fdiv edge of the extracted
+# cells comes up to 1.5 ns later than on the schematic at slow.
+SPARE = 2.25
+
 CLOCK_LEVEL = 0.0
 LOGIC_LEVEL = 0.6
 
@@ -327,7 +332,7 @@ def simulate(corner, frequency, ratio, folder, drive):
         common=f"{common:.5g}",
         p0=setting["vdd"] if ratio == 21 else 0,
         step=f"{1 / frequency / 50:.4g}",
-        stop=f"{START + (SKIP + PERIODS + 1.25) * ratio / frequency:.4g}",
+        stop=f"{START + (SKIP + PERIODS + SPARE) * ratio / frequency:.4g}",
         table=table,
     )
     _, seconds = run(folder, name, deck)
