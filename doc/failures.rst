@@ -968,6 +968,17 @@ the first extracted cells took 20.8 CPU minutes (divider bench, tt). The
 gating bench now measures the gated and held-on current of cells 1 and 2, so
 the chain left the divider bench.
 
+4.19 The model fit found no drawn cell in the netlist
+-----------------------------------------------------
+
+With the cells' wired view given to signoff as a netlist of its own, the
+cell netlist of each run holds an .include line for each drawn cell instead
+of its subcircuit. The model fit read that file as text to find each cell's
+ports and stopped with "subcircuit div23_cml_cell1 is not in the netlist"
+(loop bench, slow, signoff sim). The fit, the charge, spur and gating benches
+now read the netlist with its .include lines put in place (model/fit.py,
+netlist_text), and a missing included file fails the run.
+
 5. Model
 ========
 

@@ -78,7 +78,7 @@ def with_loads(text, source):
 # ------------------------------------------------------------------ main
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="drawn cells with estimated wire loads")
     parser.add_argument("--out", default="build/wired")
     args = parser.parse_args()
 
@@ -87,11 +87,12 @@ def main():
     for cell in CELLS:
         source = f"circuits/{cell}.sp"
         try:
-            text = with_loads((ROOT / source).read_text(), source)
+            text = (ROOT / source).read_text()
+            nets = internal_nets(text)[1]
+            (out / f"{cell}.sp").write_text(with_loads(text, source))
         except (OSError, NetlistError) as error:
             sys.exit(f"{cell}: {error}")
-        (out / f"{cell}.sp").write_text(text)
-        print(f"{cell}: {text.count(chr(10) + 'cw_')} wire loads")
+        print(f"{cell}: {len(nets)} wire loads")
 
 
 if __name__ == "__main__":
