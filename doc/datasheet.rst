@@ -1015,7 +1015,15 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
 - On its extracted layout cell 1 divides only to 4.2 GHz at slow and cell 2
   to 2.2 GHz, so both cell rows are open at slow, and the PLL's benches
   simulate the cells' schematic with estimated wire loads (failure log, 7.17
-  and 7.24).
+  and 7.24). Narrower pairs with a faster mod3 return and converter meet
+  both cell rows at every corner on the extraction and keep the divider
+  rows, but moved the loop's lock error at slow to 91 to 160 ppm, because
+  the transistor loop relocks at slow in about 600 ns, where the lock
+  window opens; they are kept on the branch explore (failure log, 7.25 to
+  7.29).
+- The committed parameters in tests/cases were fitted on the parameterised
+  CML cell before the cells were drawn; the model and loop benches fit
+  their own at each corner.
 - CI took 106 minutes in the fresh-clone run of 0728e1c against its
   30-minute aim (failure log, 4.17).
 - The charge per compare bends 20 to 32% away from its slope at 200 ps, and

@@ -1538,3 +1538,219 @@ still fails there (cell1 bench by hand at single points, slow, extracted).
 Most of the remaining wiring lies within the devices and their exits, so
 slow still needs more than 30% less wiring in both cells together, or more
 speed in the schematic.
+
+7.25 The narrower pairs of 7.10 on the two-tier floorplan (not adopted, 7.29)
+-----------------------------------------------------------------------------
+
+The sizes of 7.10 were tried again on the floorplan of 7.24, without the
+higher currents of 7.11 and without the inverter of 7.15. The sample, keep,
+swallow, enable, hold and clock devices of cell 1 are 0.7 times their widths
+at the same currents, the AND pair of its latch 3 is 5.6 and 2.8 um, and
+latch 3 of cell 2 runs at 0.4 mA on 0.94 kohm. Both cells pass DRC with no
+error, and LVS matches 76 devices and 15 ports in cell 1 and 78 devices and
+14 ports in cell 2 (signoff run of signoff/div23_cml.toml, drc, lvs and pex).
+The latch outputs of cell 1 carry 7.9 to 12.1 fF against 8.9 to 13.3 fF, and
+the wiring in all is 397.6 fF in cell 1 and 405.9 fF in cell 2. Cell 1 is
+133.4 by 142.1 um and cell 2 136.2 by 139.0 um. The following table gives
+fmax and the current with 4.0 GHz into the buffer (signoff sim, each cell and
+corner, extracted, 0.2 GHz steps).
+
+======  ===========  =========  ===========  =========
+corner  cell 1 fmax  cell 1 mA  cell 2 fmax  cell 2 mA
+======  ===========  =========  ===========  =========
+tt      5.2 GHz      2.223      2.6 GHz      1.071
+slow    4.8 GHz      2.304      2.4 GHz      1.114
+fast    5.2 GHz      2.107      2.5 GHz      1.022
+======  ===========  =========  ===========  =========
+
+Both cells meet their rows at every corner. Cell 1 divides at the top of
+the sweep at tt and fast, and cell 2 at tt. At slow cell 1 stalls at
+5.0 GHz with p low and p high, and in the cell2 bench it divides by 4 there
+with p low. Cell 2 draws about 0.2 mA more, which is the current added to
+its latch 3, and cell 1 about 0.1 mA less at the same tail currents.
+
+On the schematic with the wired view, the divider bench counts exactly at
+slow and at fast, with fo2 duty cycles of 46.7 to 48.8% at slow and 51.1 to
+54.3% at fast. The mod3 margin at slow fell from 2.6 to 0.09 ps, at 4.8 GHz
+and ratio 20, with 4.6 ps at ratio 21 and 220 ps at 3.5 GHz, and it is
+213.3 ps at fast (divider bench, slow and fast, schematic). The row is met
+with no margin left, and its cause was not probed. The miscount of 7.14 did
+not return, and the divider counts 20 and 21 at 3.5, 3.7, 4.0, 4.2 and
+4.8 GHz at slow (divider sweep, slow, schematic with the wired view).
+
+With both cells extracted, the divider sweep at slow counts 20 and 21 at 3.5
+and 4.0 GHz and 20 at 4.2 GHz, and reports ratio 21 at 4.2 GHz and both
+ratios at 4.8 GHz as stalled after two periods (divider sweep, slow,
+extracted). The same three cases run over six periods count exactly in
+every period. Their first fdiv edge comes at 8.49 ns at 4.8 GHz and 9.79 ns
+at 4.2 GHz, against 7.58 and 8.31 ns with the wired view, because the first
+mod2 pulse rises about 1 ns later. The sweep counts from 3 ns over 4.25
+division periods, so the fourth edge falls after the end of the run. The
+stall of 7.15 did not return, and mod2 peaks at 1.055 V of 1.14 V with the
+inverter of 6 and 3 um (cases of the sweep's deck over six periods, slow,
+extracted and wired view). At tt and at fast the extracted divider counts 20
+and 21 in seven periods at 3.5 and 4.8 GHz (cases of the sweep's deck, tt
+and fast, extracted). The sweep's count window must be longer before it can
+judge the extracted cells, and the release bench was not run with them.
+
+The mod3 margin, measured as the divider bench measures it on the same
+deck, is 0.09 ps with the wired view, as in the bench, but -75.2 ps at ratio
+20 and -74.9 ps at ratio 21 with both cells extracted (cases of the sweep's
+deck at 4.8 GHz over six periods, slow). mi_b then reaches latch 3 of cell 2
+75 ps after its window opens, and the latch still takes it, so the count
+holds, but the divider_mod3_margin row would miss on the extraction.
+At ratio 20 the extracted margin is 155 ps at 3.5 GHz, 52 ps at 4.0 GHz and
+17 ps at 4.2 GHz, against 220 ps at 3.5 GHz with the wired view, so it falls
+through zero near 4.3 GHz (the same deck, slow, extracted). The mod3 return
+on the extraction is therefore the next limit of the divider at slow.
+
+7.26 The inverter of 7.15 took the rest of the mod3 margin
+----------------------------------------------------------
+
+With the sizes of 7.25 and the mod2 inverter of cell 2 at 12 and 6 um, as in
+7.15, both cells pass DRC and LVS, and cell 2 grows to 138.2 by 139.0 um
+with 409.7 fF of wiring. Cell 2 divides at 2.5 GHz at fast with 1.042 mA
+(cell2 bench, fast, extracted). The extracted divider sweep at slow gives
+the same entries as in 7.25, and the case at 4.8 GHz and ratio 20 counts 20
+in all six periods (divider sweep and a case of its deck, slow, extracted).
+On the schematic, however, the divider bench at slow gives a mod3 margin of
+-0.60 ps at 4.8 GHz and ratio 20 and misses the row, although it still counts
+exactly (divider bench, slow, schematic). mod2 already peaks at 1.055 V
+without the larger inverter (7.25), so it was taken back.
+
+7.27 The mod3 return was too slow for the extracted cells (not adopted, 7.29)
+-----------------------------------------------------------------------------
+
+With the sizes of 7.25 and both cells extracted, cell 2's mi_b fell 75 ps
+after latch 3's window had opened, at 4.8 GHz and ratio 20 at slow (7.25).
+The edges of one return on that deck give its parts: 131 ps from q3 in
+latch 3 of cell 3 through the two mo inverters into mod3, and 71 ps through
+cell 2's mi inverter into mi_b. Before q3, 105 ps passed from cell 2's output
+crossing to the amplifier output of cml2cmos, 72 and 93 ps through its two
+inverters into fo2, and 126 ps from fo2 to q3 (the same deck with the mq copy
+below added, which moves only the part after q3). The mo pair carried the
+80 fF of the gating switches of both CML cells as well as cell 2's mi pair,
+and cml2cmos drove about 60 fF of clock gates and the search counter from a
+2 um inverter, so each of these stages took two to three times a loaded
+inverter delay at slow.
+
+The fix is at the three causes. Cell 3 gives cell 2 its own copy of mo, mq,
+from a second inverter pair of 4/2 um and 12/6 um, so the gating switches
+stay on mod3 and off the return, and the first mo inverter is halved, to
+take half the load off q3. Latch 3 of the TSPC cell runs at drive 3 instead
+of 2.2. cml2cmos runs at 400 uA instead of 200 uA with its mirror devices
+and tail doubled, and its inverters are 4/4 um and 12/6 um instead of 2/2 um
+and 4/2 um (the first inverter and the pair then moved again for the duty
+cycle, 7.28). The drawn cells did not change. The following table gives the
+margin on the same deck as each change was added (a case of the divider
+sweep's deck over 16 ns, 4.8 GHz, ratio 20, slow, both cells extracted). In
+these trials the pair of cml2cmos was doubled with its mirror.
+
+================================================================  ==========
+change                                                            margin
+================================================================  ==========
+none (7.25)                                                       -75.2 ps
+mq alone                                                          -43.4 ps
+cml2cmos at 400 uA alone                                          -51.3 ps
+cml2cmos at 400 uA, inverters 3/3 and 8/4 um                      -17.7 ps
+the same with mq                                                   15.2 ps
+the same with inverters 4/4 and 12/6 um                            18.6 ps
+mq, 400 uA, 3/3 and 8/4 um, first mo inverter halved               22.9 ps
+mq, 400 uA, 3/3 and 8/4 um, latch 3 at drive 3                     31.9 ps
+mq, 400 uA, 4/4 and 12/6 um, mo inverter halved, drive 3           41.1 ps
+================================================================  ==========
+
+With the last row's sizes the divider bench gives a mod3 margin of 40.8 ps
+at slow with both cells extracted, with an exact count and fo2 duty cycles
+of 46.0 to 48.4%, and 98.0 ps with the cells' schematic and estimated wire
+loads, with duty cycles of 46.5 to 48.6% (divider bench, slow, signoff
+sim). Over 4.25 division periods the extracted divider's fourth fdiv edge
+fell after the end of the run at 4.8 GHz, as in the sweep of 7.25, so the
+bench on that branch runs for 5.25 periods. The extra 200 uA of cml2cmos
+costs 0.24 mW at 1.2 V.
+
+
+7.28 The extracted divider's fo2 duty cycle at fast (not adopted, 7.29)
+-----------------------------------------------------------------------
+
+With both cells extracted and the cml2cmos of 7.27, the divider bench gave
+fo2 duty cycles of 50.5 to 55.9% at fast, above the 55% of
+divider_duty_max, against 46.9 to 49.5% at tt and 46.0 to 48.4% at slow
+(divider bench, each corner, extracted). The duty cycle changes from one
+fo2 period to the next within a division cycle: at 4.8 GHz and ratio 20 it
+ran 51.9, 52.6, 53.8, 56.0 and 52.0% over the five fo2 periods at fast,
+51.6 to 55.6% with the cml2cmos of before 7.27, and 51.7 to 53.1% with the
+cells' wired schematic (cases of the divider sweep's deck, fast). Cell 2's
+own output crossing moves only from 47.1 to 49.0% over those periods. The
+amplifier output of cml2cmos, which rises slower than it falls, is above
+its mid-level for 38.7 to 43.8% of each period, and the first inverter,
+whose trip point sits low to make up for that slow rise, turns it into the
+rest. So the converter's slow, asymmetric edge multiplies the small changes
+of the extracted cell 2's output from period to period, and its trip point
+had been set at slow alone.
+
+The trials ran on the same deck at 4.8 GHz and ratio 20, each at fast and
+slow, and gave the following fo2 duty cycles.
+
+=============================================================  =============  =============
+cml2cmos                                                       fast           slow
+=============================================================  =============  =============
+of 7.27: pair 4 um, inverter 1 of 4/4 um                       51.9 to 56.0%  46.4 to 47.9%
+inverter 1 of 5/3 um                                           46.8 to 51.1%  42.0 to 43.4%
+inverter 1 of 3/5 um                                           no run         51.7 to 52.9%
+inverter 1 of 3/3 um                                           52.9 to 56.8%  47.8 to 49.3%
+two amplifiers on swapped inputs, first inverters coupled      53.6 to 65.9%  50.9 to 55.6%
+pair 2 um                                                      52.3 to 55.8%  50.1 to 51.7%
+pair 2 um, mirror 2 um                                         19.2 to 36.1%  36.5 to 38.2%
+pair 2 um, inverter 1 of 4.3/3.7 um                            51.0 to 54.6%  48.8 to 50.4%
+pair 2 um, inverter 1 of 4.5/3.5 um                            50.2 to 53.8%  47.9 to 49.6%
+=============================================================  =============  =============
+
+The 3/5 um run at fast stopped at its operating point. The trip point moves
+the duty cycle by 4 to 5 points per um moved from one device of inverter 1
+to the other, the same way at both corners, so on its own it cannot close
+the 5-point spread between slow and fast. The doubled pair loaded cell 2's
+output twice and had lowered the duty cycle at slow by 3 points, while
+hardly moving it at fast. The two-amplifier converter loaded cell 2's
+outputs with two pairs each, and the changes from period to period grew.
+The fix keeps the 400 uA of 7.27 on the 2 um pair, with inverter 1 at
+4.5/3.5 um, which gave 46.8 to 48.5% at tt on the same deck.
+The divider bench with both cells extracted then counts exactly at every
+corner, with fo2 duty cycles of 46.9 to 49.2% at tt, 47.5 to 49.1% at slow
+and 49.6 to 54.0% at fast, and mod3 margins of 146.2, 33.3 and 220.3 ps
+(divider bench, each corner, signoff sim, extracted). A converter whose
+edges rise and fall alike would remove the cause; the fast corner keeps
+1.0 point of the row.
+
+7.29 The loop's lock at slow with the divider of 7.25 to 7.28 (open)
+---------------------------------------------------------------------
+
+With the cell sizes of 7.25 and the mod3 return and converter of 7.27 and
+7.28, the loop bench at slow ends with a frequency error of 136.7 ppm in its
+last 100 ns with both cells extracted, and 136.1 ppm with their wired
+schematic, against the 100 ppm of lock_every_corner. With the converter of
+7.27 (pair 4 um, inverter 1 of 4/4 um) it gave 91.1 ppm extracted and
+159.9 ppm wired (loop bench, slow, signoff sim, each of the four). With the
+converter of 7.27 and both cells extracted, the loop locks at tt and fast
+at 42.5 and 4.5 ppm, with phase-step agreement of 13.8 and 6.3% and
+ratio-step agreement of 4.0 and 2.2% (the same bench at tt and fast).
+
+The error in the last window is the tail of the relock after the 20-to-21
+ratio step at 1.0 us. The transistors come within 100 ppm 538 ns after the
+step (extracted, converter of 7.27), 643 ns after it (wired, either
+converter) or not before the end of the run (extracted, converter of 7.28),
+and the window opens 600 ns after the step. The committed divider relocks in
+598 ns at slow (fresh-clone sign-off run of 0728e1c, 90.9 ppm), so the row
+is met at slow by 2 ns of relock time. The model relocks in 568 to 573 ns
+in all five runs. The divider's first edge after the release moved from
+1.35 ns to 1.05 ns with the wired view of the new divider, which changes the
+phase error from which the relock starts.
+
+Cause: the transistor loop relocks at slow in about 600 ns, at the opening
+of the lock window, so any change of the divider's timing can move the
+row's figure by tens of ppm. Not fixed: the divider of 7.25 to 7.28 stays
+on the branch explore of the repository, the committed cells, converter and
+TSPC cells are unchanged, and the cell rows stay open at slow. The next
+attempt is a faster relock of the loop at slow, before the divider is
+changed again.
+
