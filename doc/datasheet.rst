@@ -1019,8 +1019,8 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
   both cell rows at every corner on the extraction and keep the divider
   rows, but moved the loop's lock error at slow to 91 to 160 ppm, because
   the transistor loop relocks at slow in about 600 ns, where the lock
-  window opens; they are kept on the branch explore (failure log, 7.25 to
-  7.29).
+  window opens; they are not in the product, and their sizes are those of
+  the failure log, 7.25 to 7.29.
 - The committed parameters in tests/cases were fitted on the parameterised
   CML cell before the cells were drawn; the model and loop benches fit
   their own at each corner.

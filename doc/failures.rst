@@ -979,6 +979,24 @@ ports and stopped with "subcircuit div23_cml_cell1 is not in the netlist"
 now read the netlist with its .include lines put in place (model/fit.py,
 netlist_text), and a missing included file fails the run.
 
+4.20 CI ran past its two hours (open)
+-------------------------------------
+
+The CI run of the landing of 053dc06, whose circuits and benches are those of
+82f280e, was stopped at its 120-minute limit, with 6467 s for the PLL's spec
+stage and 4553 s for the cells' spec stage, against 5129 and 3462 s in the
+fresh-clone run of 82f280e on this machine, which took 106 minutes in all.
+The same benches thus take 25 to 30% longer there, and the margin of the
+fresh-clone run is not enough.
+
+One trial on the charge decks, which the model, loop and charge benches run
+at every corner: the largest step of a point deck raised from 20 to 50 ps
+cut its CPU time from 29.3 to 23.5 s, and 100 ps to 19.8 s, but the charge
+of each averaged compare moved from -136.3 fC to -123.5 fC (one point deck,
+trim 7, divider 100 ps early, tt, run by hand). A 9% error in the charge is
+out of the question for the model, so the 20 ps step stays. Not fixed: the
+CI time stays open (signoff/pending, ci_time).
+
 5. Model
 ========
 
@@ -1748,9 +1766,9 @@ phase error from which the relock starts.
 
 Cause: the transistor loop relocks at slow in about 600 ns, at the opening
 of the lock window, so any change of the divider's timing can move the
-row's figure by tens of ppm. Not fixed: the divider of 7.25 to 7.28 stays
-on the branch explore of the repository, the committed cells, converter and
-TSPC cells are unchanged, and the cell rows stay open at slow. The next
+row's figure by tens of ppm. Not fixed: the divider of 7.25 to 7.28 is not
+committed and is given by the sizes in those entries, the committed cells,
+converter and TSPC cells are unchanged, and the cell rows stay open at slow. The next
 attempt is a faster relock of the loop at slow, before the divider is
 changed again.
 
