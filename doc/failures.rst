@@ -993,8 +993,11 @@ One trial on the charge decks, which the model, loop and charge benches run
 at every corner: the largest step of a point deck raised from 20 to 50 ps
 cut its CPU time from 29.3 to 23.5 s, and 100 ps to 19.8 s, but the charge
 of each averaged compare moved from -136.3 fC to -123.5 fC (one point deck,
-trim 7, divider 100 ps early, tt, run by hand). A 9% error in the charge is
-out of the question for the model, so the 20 ps step stays. Not fixed: the
+trim 7, divider 100 ps early, tt, run by hand). The same deck gives
+-133.4 fC with a largest step of 10 ps (49.8 s) and -133.8 fC with 5 ps
+(94.1 s), so the 20 ps step carries about 2% of the charge and a 50 ps step
+about 8%. The 20 ps step stays, and its 2% is an error of the fitted charge
+that no figure printed before. Not fixed: the
 CI time stays open (signoff/pending, ci_time).
 
 5. Model
