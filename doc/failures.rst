@@ -997,8 +997,22 @@ trim 7, divider 100 ps early, tt, run by hand). The same deck gives
 -133.4 fC with a largest step of 10 ps (49.8 s) and -133.8 fC with 5 ps
 (94.1 s), so the 20 ps step carries about 2% of the charge and a 50 ps step
 about 8%. The 20 ps step stays, and its 2% is an error of the fitted charge
-that no figure printed before. Not fixed: the
-CI time stays open (signoff/pending, ci_time).
+that no figure printed before.
+
+A fresh-clone run of f23f87f (the same circuits and benches, with the
+failure log and the open items' reasons changed) then took 3477 s in all:
+2879 s for the PLL's spec stage, 578 s for its faults and 1958 s for the
+cells' spec stage beside it. The figures that the CI output of the landing
+of 053dc06 prints came out the same (Kvco spread 32.73%, charge departure
+31.81%, gating saving 32.53%), and the loop at slow ended at 90.89 ppm, as
+in the run of 0728e1c (90.9 ppm). The settling runs had used 12.1 to 13.0
+CPU minutes each at their last sample, and from the 27th minute of the
+PLL's spec stage on only its three loop benches and a few short benches
+ran beside the cells' benches (one sample of the running processes a
+minute). The same benches have thus taken
+from 58 to over 120 minutes, and the run time of CI is set by the machine's
+speed and load as much as by the benches. Not fixed: the 30-minute aim
+stays open (signoff/pending, ci_time).
 
 5. Model
 ========
