@@ -1024,9 +1024,11 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
 - The committed parameters in tests/cases were fitted on the parameterised
   CML cell before the cells were drawn; the model and loop benches fit
   their own at each corner.
-- CI took 58 minutes in the fresh-clone run of f23f87f and 106 minutes in
-  those of 0728e1c and 82f280e, with the same benches and figures, against
-  its 30-minute aim (failure log, 4.17 and 4.20).
+- CI took 58 and 62 minutes in the fresh-clone runs of f23f87f and
+  49c353b and 106 minutes in those of 0728e1c and 82f280e, with the same
+  benches (the loop at slow ended at 90.9 ppm in each, schematic with the
+  cells' wired view), against its 30-minute aim (failure log, 4.17 and
+  4.20).
 - The charge per compare bends 20 to 32% away from its slope at 200 ps, and
   its slope departs up to 15.2% below and 11.1% above the DC current at
   trims 0 and 7 (failure log, 3.19 and 3.20).

@@ -993,7 +993,7 @@ One trial on the charge decks, which the model, loop and charge benches run
 at every corner: the largest step of a point deck raised from 20 to 50 ps
 cut its CPU time from 29.3 to 23.5 s, and 100 ps to 19.8 s, but the charge
 of each averaged compare moved from -136.3 fC to -123.5 fC (one point deck,
-trim 7, divider 100 ps early, tt, run by hand). The same deck gives
+trim 7, divider 100 ps early, tt, schematic, run by hand). The same deck gives
 -133.4 fC with a largest step of 10 ps (49.8 s) and -133.8 fC with 5 ps
 (94.1 s), so the 20 ps step carries about 2% of the charge and a 50 ps step
 about 8%. The 20 ps step stays, and its 2% is an error of the fitted charge
@@ -1004,8 +1004,11 @@ failure log and the open items' reasons changed) then took 3477 s in all:
 2879 s for the PLL's spec stage, 578 s for its faults and 1958 s for the
 cells' spec stage beside it. The figures that the CI output of the landing
 of 053dc06 prints came out the same (Kvco spread 32.73%, charge departure
-31.81%, gating saving 32.53%), and the loop at slow ended at 90.89 ppm, as
-in the run of 0728e1c (90.9 ppm). The settling runs had used 12.1 to 13.0
+31.81%, gating saving 32.53%; schematic, with the cells' wired view in the
+PLL's benches), and the loop at slow ended at 90.89 ppm, as in the run of
+0728e1c (90.9 ppm). A fresh-clone run of 49c353b, which changes only these
+docs, took 3712 s, with 2984 s, 707 s and 2063 s for the same stages and
+90.89 ppm again. The settling runs had used 12.1 to 13.0
 CPU minutes each at their last sample, and from the 27th minute of the
 PLL's spec stage on only its three loop benches and a few short benches
 ran beside the cells' benches (one sample of the running processes a
