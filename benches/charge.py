@@ -42,7 +42,7 @@ def figures(curves):
 
 def main():
     parser = argparse.ArgumentParser(description="charge per compare at the lowest and highest trim")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=1, help="runs of a curve side by side")
     parser.add_argument("--span", choices=("full", "near"), default="full")
     arguments = parser.parse_args()
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]

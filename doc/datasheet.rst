@@ -711,7 +711,10 @@ The trim codes give 1.01 to 1.72 mA at typical in steps of 6.2 to 10%, and
 the pump table of up and down current against the pump output from 0 to vdd
 for every code is written by the pump bench (icp_table.txt). The charge bench
 holds c1 at 0.6 V with 30 nF and measures the charge per compare at trims 0
-and 7 from -2 to +2 ns, 20 compares a point within 250 ps. Near the static
+and 7 from -2 to +2 ns. Each pass of a curve is one run that steps the
+divider through its errors in rising order: the first error gets 20
+compares, past the ringing of the pump's bias after the start (failure log,
+3.20), and each later one 10, of which the last four are averaged (4.21). Near the static
 offset the charge follows a straight line within 5% up to 50 ps, but out
 moves 0.15 to 0.3 V within a 200 ps compare and the half that is on leaves
 saturation, so the charge bends 20 to 32% at 200 ps (failure log, 3.19). The
@@ -801,7 +804,9 @@ between edges. A compare of up to 200 ps puts on the pump output the charge
 Q(dt) that the PFD, pump and filter deliver on transistors, measured in the
 same run at the trim and lock voltage of each lock point with c1 held (11
 errors from -200 to +200 ps, four of them 10 and 20 ps either side of the
-static offset, 20 compares a point, the last four averaged). A longer compare takes Q at 200 ps and then
+static offset, each pass one run in rising order of the error, 20 compares
+for its first error and 10 for each later one, the last four averaged;
+failure log, 4.21). A longer compare takes Q at 200 ps and then
 integrates the up and down currents measured against the pump output, so
 the charge is continuous at the hand-over. A trim that was not measured
 scales the curve by the ratio of the two codes' DC currents. Bandwidth and

@@ -1017,6 +1017,46 @@ from 58 to over 120 minutes, and the run time of CI is set by the machine's
 speed and load as much as by the benches. Not fixed: the 30-minute aim
 stays open (signoff/pending, ci_time).
 
+4.21 Every charge point paid the start-up ringing of the pump's bias
+--------------------------------------------------------------------
+
+The fresh-clone run of 18782a1 took 3586 s: 2964 s for the PLL's spec stage,
+597 s for its faults and 1970 s for the cells' spec stage beside it. A
+sample of the running processes every 10 s gave about 380 CPU minutes in
+all, with the machine loaded above its 8 cores from start to end, so the
+stages are bound by CPU time. The charge decks of the model, loop and charge
+benches and of the model bench in the faults stage took about 130 of them,
+the fits 50, the release bench 44, the settling runs 39, the cells' benches
+30 and the ten-cycle runs 21. The charge and release benches, whose own
+rows were the last of the file, started at the 41st and 34th minute and
+ended the stage.
+
+Each charge point was a deck of its own, started from the idle pump, and
+ran 20 compares because the pump's bias rings for 15 to 20 compares after
+the first pulses (3.20). A deck that steps the divider from -200 to -100,
+-50 and 0 ps every 16 compares showed that a step from one point to the next
+settles within 5 to 6 compares and does not ring (slow, trim 3, c1 at
+0.592 V, schematic, run by hand). Single points run for 60 compares give
+the settled charge: -91.62 fC at -100 ps, -11.50 fC at -15.03 ps and
++10.13 fC at +4.97 ps. The 20-compare decks of the sign-off run gave
+-91.18 fC at -100 ps and +11.13 fC at +4.65 ps, where the settled charge is
+about 9.8 fC, so the ringing left up to 1.3 fC in their averages and raised
+the slope at the static offset.
+
+Each pass of a curve is now one run through its errors in rising order: 20
+compares for the first and 10 for each later one, 6 to settle and 4
+averaged, with the same check of the last four. The same near curve then
+gave -91.57, -11.65 and +10.13 fC at those errors, an offset of -4.46 ps
+against -5.00 ps and a slope of 1.095 mA against 1.137 mA, in 195 CPU
+seconds against about 330 (slow, schematic, by hand). The model bench at
+slow took 9.7 CPU minutes, 337 s of them for its two curves against 676 s
+at tt before, with 7.75 to 7.85 MHz, 55.3 degrees and 490 ns against 7.93 to
+8.12 MHz, 54.7 degrees and 475 ns before; the charge bench at slow took 9.0
+CPU minutes against 13.1, with a departure of 31.4% and a slope 13.8% below
+the DC current at trim 7 (signoff sim, slow, schematic). The own rows of
+the release, charge and search counter benches now come first among the own
+rows, so that these benches start before the short ones.
+
 5. Model
 ========
 

@@ -20,7 +20,7 @@ RELEASE_PHASES = 8         # fo2 phases at release, spread over one fo2 period
 OFFSET_STEP    = 10e6      # target step of the lock offset sweep
 SETTLE_PPM     = 100
 SHARED_VLOCK   = 25e-3     # lock points this close on one trim share a charge curve
-CHARGE_WORKERS = 2         # ngspice runs of a charge curve side by side
+CHARGE_WORKERS = 1         # runs of a charge curve side by side, each through its points in turn (failure log 4.21)
 
 
 class BenchError(Exception):

@@ -17,8 +17,8 @@ EDGE         = 30e-12      # reference and divider edges
 RSOURCE      = 100         # reference and divider source impedance
 HOLD_END     = 1e-9        # detector's hold falls here
 FIRST        = 4e-9        # first reference edge
-COMPARES     = 20          # compares a point, past the pump bias ringing (failure log 3.20)
-LONG_COMPARES = 10         # compares a point beyond SETTLED_NEAR, which no settling check reads
+COMPARES     = 20        # compares of a run's first point, past the pump bias ringing after the start (failure log 3.20)
+STEP_COMPARES = 10        # compares of each later point of a run: 6 to settle from the step, 4 averaged (failure log 4.21)
 AVERAGED     = 4           # last compares averaged
 TSTEP        = 5e-12
 TMAX         = 20e-12      # largest step, 1.3 fC from a 5 ps step
@@ -40,9 +40,9 @@ SLACK        = 2e-12       # the fit moves the offset off the second pass's cent
 SLOPE_SPAN   = 12e-12
 
 # settling of the points within 250 ps
-# The pump's bias rings for 15 to 20 compares after the first ones at slow. Each of
-# the last four compares must lie this close to their mean, which then lay within
-# 1 fC of a 40-compare run.
+# The pump's bias rings for 15 to 20 compares after the start at slow; a step of
+# the error from one point to the next settles within 6 compares without ringing.
+# Each of the last four compares must lie this close to their mean.
 SETTLED_NEAR = 250e-12
 SETTLED_ABS  = 3e-15
 SETTLED_REL  = 0.03
@@ -159,37 +159,74 @@ def instance(text, cell, name, connections, level):
         raise ChargeError(str(error)) from None
 
 
-def window(error):
-    """Start and end of the averaged compares, each boundary half a period from the compares."""
-    compares = COMPARES if abs(error) <= SETTLED_NEAR else LONG_COMPARES
-    end = FIRST + (compares - 1) * TREF + error / 2 + TREF / 2
+def divider_edges(errors):
+    """Rising edge time of every divider compare of one run, and the first compare of each point.
+
+    The first point runs COMPARES compares from the start and each later point STEP_COMPARES,
+    so a run pays the start-up ringing of the pump's bias once. The errors must rise, so that
+    the divider edges stay in order however far apart two points lie."""
+    errors = [float(error) for error in errors]
+    if not errors:
+        raise ChargeError("a run needs at least one phase error")
+    if any(later <= earlier for earlier, later in zip(errors, errors[1:])):
+        raise ChargeError("the phase errors of a run must rise")
+    edges, firsts, index = [], [], 0
+    for point, error in enumerate(errors):
+        firsts.append(index)
+        count = COMPARES if point == 0 else STEP_COMPARES
+        edges += [FIRST + (index + compare) * TREF + error for compare in range(count)]
+        index += count
+    return edges, firsts
+
+
+def window(errors, point):
+    """Start and end of the averaged compares of one point of a run, each boundary half a
+    period from the compares."""
+    _, firsts = divider_edges(errors)
+    count = COMPARES if point == 0 else STEP_COMPARES
+    end = FIRST + (firsts[point] + count - 1) * TREF + errors[point] / 2 + TREF / 2
     return end - AVERAGED * TREF, end
 
 
-def compares(start):
+def compares(start, prefix="compare"):
     """Charge of each averaged compare, one reference period each."""
     lines = []
     for index in range(AVERAGED):
         begin = start + index * TREF
-        lines.append(f"meas tran compare_{index} integ i(vsense) from={begin:.7e} to={begin + TREF:.7e}")
-        lines.append(f'echo "compare_{index} = $&compare_{index}"')
+        lines.append(f"meas tran {prefix}_{index} integ i(vsense) from={begin:.7e} to={begin + TREF:.7e}")
+        lines.append(f'echo "{prefix}_{index} = $&{prefix}_{index}"')
     return "\n".join(lines)
 
 
-def point_deck(header, netlist, text, trim, vlock, vdd, error):
-    start, end = window(error)
-    return f"""charge per compare: trim {trim}, c1 {vlock:.4f} V, divider {error * 1e12:+.2f} ps late
+def divider_source(errors, vdd):
+    """Divider square wave through RSOURCE with the edges of one run."""
+    edges, _ = divider_edges(errors)
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.7e} 0", f"{edge + EDGE:.7e} {vdd:.4f}",
+                   f"{edge + TREF / 2:.7e} {vdd:.4f}", f"{edge + TREF / 2 + EDGE:.7e} 0"]
+    return ("vdiv div_s 0 pwl\n" + "\n".join(f"+ {point}" for point in points) +
+            f"\nrdiv div_s div {RSOURCE}")
+
+
+def run_deck(header, netlist, text, trim, vlock, vdd, errors):
+    """One transient through the points of a run, in rising order of the phase error."""
+    ends = [window(errors, point)[1] for point in range(len(errors))]
+    listing = "\n".join(f"* point {point}: divider {error * 1e12:+.2f} ps late" for point, error in enumerate(errors))
+    measures = "\n".join(compares(window(errors, point)[0], f"p{point}") for point in range(len(errors)))
+    return f"""charge per compare: trim {trim}, c1 {vlock:.4f} V, {len(errors)} points
+{listing}
 .include {header}
 .include {netlist}
 vsupply vdd 0 {vdd:.4f}
 {fit.bias(text, ("iref_cp",))}
 {pulses("ref", "ref", FIRST, vdd)}
-{pulses("div", "div", FIRST + error, vdd)}
+{divider_source(errors, vdd)}
 {trim_bits(trim, vdd)}
 {blocks(text)}
 cvar  vctrl 0 {VARACTOR:.4e}
 * Bench aid: 30 nF holds c1 at the lock voltage, so every compare sees the same
-* operating point and the last compares are periodic.
+* operating point and the last compares of each point are periodic.
 chold c1 0 {HOLD_CAP:.4e}
 .ic v(out)={vlock:.4f} v(pump)={vlock:.4f} v(c1)={vlock:.4f} v(vctrl)={vlock:.4f}
 * The pump's hold is low from the operating point on, and only the detector's
@@ -199,7 +236,7 @@ vhold hold_s 0 pwl(0 {vdd:.4f} {HOLD_END:.4e} {vdd:.4f} {HOLD_END + EDGE:.4e} 0)
 rhold_pfd hold_s hold_pfd {RSOURCE}
 rhold hold 0 {RSOURCE}
 .option method=trap
-.tran {TSTEP:.3e} {end:.7e} 0 {TMAX:.3e}
+.tran {TSTEP:.3e} {max(ends):.7e} 0 {TMAX:.3e}
 
 .control
 set num_threads=1
@@ -208,7 +245,7 @@ let up_start = v(up)[0]
 let dn_start = v(dn)[0]
 echo "up_start = $&up_start"
 echo "dn_start = $&dn_start"
-{compares(start)}
+{measures}
 .endc
 .end
 """
@@ -278,13 +315,32 @@ def settled(name, error, values, vdd):
 
 
 def charges_at(header, netlist, folder, text, trim, vlock, vdd, errors, first_index, workers):
-    names = [f"charge_t{trim}_{first_index + index}" for index in range(len(errors))]
-    decks = [point_deck(header, netlist, text, trim, vlock, vdd, error) for error in errors]
-    wanted = ["up_start", "dn_start"] + [f"compare_{index}" for index in range(AVERAGED)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        runs = [pool.submit(simulate, folder, name, deck, wanted) for name, deck in zip(names, decks)]
-        results = [run.result() for run in runs]
-    return [settled(name, error, values, vdd) for name, error, values in zip(names, errors, results)]
+    """Mean charge of each error, from runs side by side that each take a rising share of them."""
+    order = sorted(range(len(errors)), key=lambda index: errors[index])
+    runs = max(1, min(workers, len(errors)))
+    shares = [order[run * len(order) // runs:(run + 1) * len(order) // runs] for run in range(runs)]
+
+    def measure(share):
+        name = f"charge_t{trim}_{first_index + share[0]}"
+        points = [errors[index] for index in share]
+        wanted = ["up_start", "dn_start"] + [f"p{point}_{index}" for point in range(len(points))
+                                             for index in range(AVERAGED)]
+        values = simulate(folder, name, run_deck(header, netlist, text, trim, vlock, vdd, points), wanted)
+        means = []
+        for point, error in enumerate(points):
+            own = {"up_start": values["up_start"], "dn_start": values["dn_start"]}
+            own |= {f"compare_{index}": values[f"p{point}_{index}"] for index in range(AVERAGED)}
+            means.append(settled(f"{name} point {point}", error, own, vdd))
+        return means
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs) as pool:
+        results = [pool.submit(measure, share) for share in shares]
+        measured = [run.result() for run in results]
+    charges = [0.0] * len(errors)
+    for share, means in zip(shares, measured):
+        for index, mean in zip(share, means):
+            charges[index] = mean
+    return charges
 
 
 def curve(header, netlist, folder, text, trim, vlock, vdd, workers=2, span="full"):

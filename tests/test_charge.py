@@ -133,21 +133,36 @@ def netlist_text():
 
 
 start_lines = "up_start = 1e-6\ndn_start = 2e-6\n"
-settled_lines = "compare_0 = 1e-14\ncompare_1 = 1e-14\ncompare_2 = 1e-14\ncompare_3 = 1e-14\n"
 
 
-def stand_in(model, dc="current_up = 1.0e-3\ncurrent_dn = 0.9e-3\n"):
-    """ngspice stand-in that answers each deck from the divider lateness in its title."""
+def lateness(text):
+    """Divider lateness of each point of a run deck, from its listing."""
+    return [float(value) * 1e-12 for value in re.findall(r"(?m)^\* point \d+: divider ([-+0-9.]+) ps late", text)]
+
+
+def answers(text, model, start=start_lines, steps=(0.0, 0.0, 0.0, 0.0)):
+    """A log that gives every point of a run deck its charge from model, plus steps on its compares."""
+    lines = [start]
+    for point, late in enumerate(lateness(text)):
+        lines += [f"p{point}_{index} = {model(late) + step:.6e}\n" for index, step in enumerate(steps)]
+    return "".join(lines)
+
+
+def stand_in(model, dc="current_up = 1.0e-3\ncurrent_dn = 0.9e-3\n", start=start_lines, steps=(0.0, 0.0, 0.0, 0.0)):
+    """ngspice stand-in that answers each run deck from the divider lateness of its points."""
     def run(folder, name, text):
         if name.endswith("_dc"):
             return dc
-        late = float(re.search(r"divider ([-+0-9.]+) ps late", text).group(1)) * 1e-12
-        return start_lines + "".join(f"compare_{index} = {model(late):.6e}\n" for index in range(4))
+        return answers(text, model, start, steps)
     return run
 
 
+def line(late):
+    return SLOPE * (late - OFFSET)
+
+
 def test_curve_on_a_known_line(monkeypatch, tmp_path):
-    monkeypatch.setattr(fit, "ngspice", stand_in(lambda late: SLOPE * (late - OFFSET)))
+    monkeypatch.setattr(fit, "ngspice", stand_in(line))
     result = charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 3, 0.6, 1.2, span="near")
     assert result.offset == pytest.approx(OFFSET, abs=0.05e-12)
     assert result.slope == pytest.approx(SLOPE, rel=1e-4)
@@ -157,21 +172,47 @@ def test_curve_on_a_known_line(monkeypatch, tmp_path):
     assert result.trim == 3 and result.vlock == 0.6
 
 
-def test_curve_full_span_grid(monkeypatch, tmp_path):
-    monkeypatch.setattr(fit, "ngspice", stand_in(lambda late: SLOPE * (late - OFFSET)))
-    result = charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2)
+@pytest.mark.parametrize("workers", [1, 2, 3])
+def test_curve_full_span_grid(monkeypatch, tmp_path, workers):
+    monkeypatch.setattr(fit, "ngspice", stand_in(line))
+    result = charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2, workers=workers)
     assert min(result.errors) == pytest.approx(-2e-9) and max(result.errors) == pytest.approx(2e-9)
     assert len(result.errors) == len(charge.FULL_GRID) + len(charge.ABOUT_OFFSET)
+    assert result.charges == pytest.approx([line(error) for error in result.errors], rel=1e-5)
 
 
-@pytest.mark.parametrize("log", [
-    start_lines + "compare_0 = 1e-14\ncompare_1 = 1e-14\ncompare_2 = 1e-14\n",
-    start_lines + "compare_0 = 1e-14\ncompare_1 = 1e-14\ncompare_2 = 1e-14\ncompare_3 = 1.0e-1x4\n",
-    start_lines + "compare_0 = 1e-14\ncompare_1 = 1e-14\ncompare_2 = nan\ncompare_3 = 1e-14\n",
-    "",
+@pytest.mark.parametrize("order", [[-50e-12, 100e-12, -200e-12, 20e-12], [100e-12, 20e-12, -50e-12, -200e-12]])
+@pytest.mark.parametrize("workers", [1, 2])
+def test_charges_return_in_the_order_given(monkeypatch, tmp_path, order, workers):
+    # Each run takes its points in rising order; the charges come back in the caller's order.
+    monkeypatch.setattr(fit, "ngspice", stand_in(line))
+    charges = charge.charges_at("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2, order, 0, workers)
+    assert charges == pytest.approx([line(error) for error in order], rel=1e-5)
+
+
+def garbled(text, old, new):
+    """The run's log with one answer changed or dropped."""
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("p0_3 = ", "p0_3x = "),
+    ("p1_3 = ", "p1_3 = 1.0e-1x4 # "),
+    ("p2_2 = ", "p2_2 = nan # "),
+    ("up_start = ", "up_stort = "),
 ])
-def test_curve_fails_on_missing_or_garbled_output(monkeypatch, tmp_path, log):
-    monkeypatch.setattr(fit, "ngspice", lambda folder, name, text: log)
+def test_curve_fails_on_missing_or_garbled_output(monkeypatch, tmp_path, old, new):
+    def run(folder, name, text):
+        if name.endswith("_dc"):
+            return "current_up = 1.0e-3\ncurrent_dn = 0.9e-3\n"
+        return garbled(answers(text, line), old, new)
+    monkeypatch.setattr(fit, "ngspice", run)
+    with pytest.raises(charge.ChargeError):
+        charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2, span="near")
+
+
+def test_curve_fails_on_an_empty_log(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit, "ngspice", lambda folder, name, text: "")
     with pytest.raises(charge.ChargeError):
         charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2, span="near")
 
@@ -185,50 +226,63 @@ def test_curve_fails_when_ngspice_fails(monkeypatch, tmp_path):
 
 
 def test_curve_fails_on_a_detector_that_starts_set(monkeypatch, tmp_path):
-    monkeypatch.setattr(fit, "ngspice", lambda folder, name, text:
-                        "up_start = 1.1\ndn_start = 1.1\n" + settled_lines)
+    monkeypatch.setattr(fit, "ngspice", stand_in(line, start="up_start = 1.1\ndn_start = 1.1\n"))
     with pytest.raises(charge.ChargeError):
         charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2, span="near")
 
 
 def test_curve_averages_the_last_compares(monkeypatch, tmp_path):
-    def run(folder, name, text):
-        if name.endswith("_dc"):
-            return "current_up = 1.0e-3\ncurrent_dn = 0.9e-3\n"
-        late = float(re.search(r"divider ([-+0-9.]+) ps late", text).group(1)) * 1e-12
-        middle = SLOPE * (late - OFFSET)
-        return start_lines + "".join(f"compare_{index} = {middle + step:.6e}\n"
-                                     for index, step in enumerate((-1e-15, 1e-15, -1e-15, 1e-15)))
-    monkeypatch.setattr(fit, "ngspice", run)
+    monkeypatch.setattr(fit, "ngspice", stand_in(line, steps=(-1e-15, 1e-15, -1e-15, 1e-15)))
     result = charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 3, 0.6, 1.2, span="near")
     assert result.offset == pytest.approx(OFFSET, abs=0.05e-12)
 
 
 def test_curve_fails_on_an_unsettled_point(monkeypatch, tmp_path):
-    def run(folder, name, text):
-        return start_lines + "compare_0 = 70e-15\ncompare_1 = 75e-15\ncompare_2 = 80e-15\ncompare_3 = 85e-15\n"
-    monkeypatch.setattr(fit, "ngspice", run)
+    monkeypatch.setattr(fit, "ngspice", stand_in(lambda late: 70e-15, steps=(0.0, 5e-15, 10e-15, 15e-15)))
     with pytest.raises(charge.ChargeError):
         charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2, span="near")
 
 
 def test_curve_fails_without_dc_current(monkeypatch, tmp_path):
-    monkeypatch.setattr(fit, "ngspice", stand_in(lambda late: SLOPE * (late - OFFSET),
-                                                 dc="current_up = 1.0e-3\ncurrent_dn = -1e-9\n"))
+    monkeypatch.setattr(fit, "ngspice", stand_in(line, dc="current_up = 1.0e-3\ncurrent_dn = -1e-9\n"))
     with pytest.raises(charge.ChargeError):
         charge.curve("header.spice", "cells.spice", tmp_path, netlist_text(), 0, 0.6, 1.2, span="near")
 
 
-def test_deck_sign_and_window():
-    # A late divider starts its pulse train later, and the averaged window holds whole periods.
-    deck = charge.point_deck("header.spice", "cells.spice", netlist_text(), 0, 0.6, 1.2, 100e-12)
-    ref = re.search(r"(?m)^vref \S+ 0 pulse\(0 \S+ (\S+)", deck).group(1)
-    div = re.search(r"(?m)^vdiv \S+ 0 pulse\(0 \S+ (\S+)", deck).group(1)
-    assert float(div) - float(ref) == pytest.approx(100e-12, rel=1e-6, abs=0)
-    start, end = charge.window(100e-12)
-    assert end - start == pytest.approx(charge.AVERAGED * charge.TREF)
+def pwl_rises(deck):
+    """Rising edge times of the divider's PWL: the points where it leaves 0 for vdd."""
+    body = re.search(r"(?ms)^vdiv div_s 0 pwl\n(.*?)^rdiv", deck).group(1)
+    pairs = [tuple(float(value) for value in row.split()[1:3]) for row in body.strip().split("\n")]
+    return [time for (time, level), (_, after) in zip(pairs, pairs[1:]) if level == 0 and after > 0]
+
+
+def test_run_deck_edges_and_windows():
+    # Point 0 runs COMPARES compares and point 1 STEP_COMPARES; a late divider edge comes after
+    # the reference edge by its lateness, and each averaged window holds whole periods at the end
+    # of its own point.
+    errors = [-100e-12, 50e-12]
+    deck = charge.run_deck("header.spice", "cells.spice", netlist_text(), 0, 0.6, 1.2, errors)
+    ref = float(re.search(r"(?m)^vref \S+ 0 pulse\(0 \S+ (\S+)", deck).group(1))
+    rises = pwl_rises(deck)
+    assert len(rises) == charge.COMPARES + charge.STEP_COMPARES
+    assert rises[0] - ref == pytest.approx(-100e-12, abs=1e-15)
+    assert rises[charge.COMPARES - 1] - ref == pytest.approx((charge.COMPARES - 1) * charge.TREF - 100e-12, abs=1e-15)
+    assert rises[charge.COMPARES] - ref == pytest.approx(charge.COMPARES * charge.TREF + 50e-12, abs=1e-15)
+    for point, error in enumerate(errors):
+        start, end = charge.window(errors, point)
+        assert end - start == pytest.approx(charge.AVERAGED * charge.TREF)
+        last = rises[charge.COMPARES - 1] if point == 0 else rises[-1]
+        assert end == pytest.approx(last - error / 2 + charge.TREF / 2, abs=1e-15)
+    assert charge.window(errors, 1)[0] > rises[charge.COMPARES + charge.STEP_COMPARES - charge.AVERAGED - 1]
     assert "vsense pump out 0" in deck
-    assert len(re.findall(r"(?m)^meas tran compare_\d integ i\(vsense\)", deck)) == charge.AVERAGED
+    assert len(re.findall(r"(?m)^meas tran p\d_\d integ i\(vsense\)", deck)) == charge.AVERAGED * len(errors)
+
+
+def test_run_deck_needs_rising_errors():
+    with pytest.raises(charge.ChargeError):
+        charge.run_deck("header.spice", "cells.spice", netlist_text(), 0, 0.6, 1.2, [50e-12, -100e-12])
+    with pytest.raises(charge.ChargeError):
+        charge.divider_edges([])
 
 
 # ------------------------------------------------------------------ bench figures
