@@ -122,7 +122,9 @@ The following table holds every row of the specification. The figures come
 from the fresh-clone sign-off run of commit c15adb2 (``bash .ci/run``,
 113 minutes on a machine that also ran other simulations), except where a row
 names the fresh-clone run of 0728e1c, in which the PLL's benches simulate
-the drawn cells' schematic with estimated wire loads. The worst corner is
+the drawn cells' schematic with estimated wire loads, or that of e673282,
+whose charge curves run each pass through its errors in one run (failure
+log, 4.21). The worst corner is
 given, and every transistor figure is from the schematic. The cell rows come
 from the extracted layout (section 5.2).
 
@@ -151,28 +153,28 @@ from the extracted layout (section 5.2).
      - schematic
    * - bandwidth_min
      - at least 6 MHz
-     - 7.79 MHz at tt (7.93 at slow, 8.01 at fast)
-     - model bench
+     - 7.75 MHz at slow (7.78 at tt, 8.03 at fast)
+     - model bench, fresh-clone run of e673282
      - model
    * - bandwidth_max
      - at most 10 MHz
-     - 8.80 MHz at fast (8.00 at tt, 8.12 at slow)
-     - model bench
+     - 8.79 MHz at fast (8.14 at tt, 7.85 at slow)
+     - model bench, fresh-clone run of e673282
      - model
    * - phase_margin
      - at least 50 degrees
-     - 54.4 degrees at fast (55.2 at tt, 54.7 at slow)
-     - model bench
+     - 54.4 degrees at fast (55.0 at tt, 55.3 at slow)
+     - model bench, fresh-clone run of e673282
      - model
    * - relock
      - at most 600 ns
-     - 475 ns at slow (455 at tt, 440 at fast), fresh-clone run of 0728e1c
-     - model bench
+     - 490 ns at slow (450 at tt, 440 at fast)
+     - model bench, fresh-clone run of e673282
      - model
    * - cold_start
      - at most 8 us
      - 6.12 us at slow (5.58 at tt and fast)
-     - model bench
+     - model bench, fresh-clone run of e673282
      - model
    * - jitter
      - at most 1.5 ps at slow
@@ -211,13 +213,13 @@ from the extracted layout (section 5.2).
      - schematic
    * - agreement_ratio_step
      - at most 20%
-     - 5.0% at slow (2.1% at tt, 3.2% at fast)
-     - loop bench, settling run and model replay, fresh-clone run of 0728e1c
+     - 3.2% at fast (2.1% at tt, 2.5% at slow)
+     - loop bench, settling run and model replay, fresh-clone run of e673282
      - schematic against model
    * - agreement_phase_step
      - at most 20%
      - missed at slow, where the model does not settle to 100 ppm before the ratio step (transistors 233 ns); 9.5% at tt and 8.6% at fast
-     - loop bench, settling run and model replay, fresh-clone run of 0728e1c
+     - loop bench, settling run and model replay, fresh-clone runs of 0728e1c and e673282
      - schematic against model
    * - gating_saving
      - at least 10% (stretch)
@@ -644,8 +646,9 @@ rides on out. The sources always conduct. A replica amplifier trims the
 down current until a replica of one unit sits at c1, a second amplifier
 integrates the replica error on 2.4 pF and steers a 60 uA balance pair
 against the down reference, and a follower holds the dummy node at out. In hold a
-unity-gain buffer drives out and c1 to vmid. The pump, PFD and charge
-benches give the following figures (sign-off run above, schematic).
+unity-gain buffer drives out and c1 to vmid. The pump and PFD benches give
+the following figures (sign-off run above, schematic), and the charge rows
+come from the fresh-clone run of e673282 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -691,17 +694,17 @@ benches give the following figures (sign-off run above, schematic).
      - 0
      - 0
    * - charge slope against DC, trim 0
-     - -7.3%
-     - -1.7%
-     - +11.1%
+     - -7.2%
+     - -0.5%
+     - +24.5%
    * - charge slope against DC, trim 7
-     - -10.7%
-     - -15.2%
-     - +10.5%
+     - -15.7%
+     - -13.8%
+     - +7.1%
    * - charge departure at 20 to 200 ps, worst trim
-     - 25.6%
-     - 28.4%
-     - 31.8%
+     - 22.2%
+     - 31.4%
+     - 29.8%
    * - spur_dbc
      - not run
      - -44.9
@@ -818,7 +821,8 @@ S at every corner by model/trim_table.py, and a test holds the committed
 table equal to what the generator makes from tests/cases. Relock is the
 slower of 20 to 21 and 21 to 20 over eight release phases of fo2, and cold
 start runs the controller's sequence against the loop. The model bench gives
-the following figures (sign-off run above, model fitted to the schematic).
+the following figures (fresh-clone run of e673282, model fitted to the
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -828,20 +832,20 @@ the following figures (sign-off run above, model fitted to the schematic).
      - slow
      - fast
    * - bw_min_mhz
-     - 7.79
-     - 7.93
-     - 8.01
+     - 7.78
+     - 7.75
+     - 8.03
    * - bw_max_mhz
-     - 8.00
-     - 8.12
-     - 8.80
+     - 8.14
+     - 7.85
+     - 8.79
    * - pm_min_deg
-     - 55.2
-     - 54.7
+     - 55.0
+     - 55.3
      - 54.4
    * - relock_ns
-     - 455
-     - 475
+     - 450
+     - 490
      - 440
    * - cold_start_us
      - 5.58
@@ -920,7 +924,9 @@ than the rest of the run (215 against 63 CPU-s for a 150 ns slice of the
 settling deck at typical, each run once by hand outside the bench). The bench loop-counter (``make loop-counter``) runs the same with
 the transistor counter, outside the sign-off run.
 
-The loop bench gives the following figures (fresh-clone run of 0728e1c; the ten-cycle
+The loop bench gives the following figures (fresh-clone run of 0728e1c, with
+the model's rows from that of e673282, whose transistor figures are the same;
+the ten-cycle
 run and the settling run are schematic with the behavioural oscillator and
 divider of the settling run fitted by the model).
 
@@ -977,7 +983,7 @@ divider of the settling run fitted by the model).
      - 253
    * - model ratio_settle_ns
      - 478
-     - 568
+     - 583
      - 448
    * - phase_step_error_pct
      - 9.5
@@ -985,7 +991,7 @@ divider of the settling run fitted by the model).
      - 8.6
    * - ratio_step_error_pct
      - 2.1
-     - 5.0
+     - 2.5
      - 3.2
 
 At slow the transistors settle in 233 ns after the phase step, but the model
@@ -1034,12 +1040,11 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
   benches (the loop at slow ended at 90.9 ppm in each, schematic with the
   cells' wired view), against its 30-minute aim (failure log, 4.17 and
   4.20).
-- The charge per compare bends 20 to 32% away from its slope at 200 ps, and
-  its slope departs up to 15.2% below and 11.1% above the DC current at
-  trims 0 and 7 (failure log, 3.19 and 3.20).
+- The charge per compare bends 22 to 31% away from its slope at 200 ps, and
+  its slope departs up to 15.7% below and 24.5% above the DC current at
+  trims 0 and 7 (fresh-clone run of e673282; failure log, 3.19, 3.20 and
+  4.21).
 - After the phase step the model does not settle at slow (failure log, 5.6).
-- The planted swap of the pump's trim weights is not caught by the trimmed
-  bandwidth rows (failure log, 5.9).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
 - The divider draws 3.3 to 3.45 mA at typical against the plan's 2.3 mA.

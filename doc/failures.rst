@@ -1057,6 +1057,19 @@ the DC current at trim 7 (signoff sim, slow, schematic). The own rows of
 the release, charge and search counter benches now come first among the own
 rows, so that these benches start before the short ones.
 
+The fresh-clone run of e673282, with both changes, took 3342 s: 2681 s for
+the PLL's spec stage, 640 s for its faults and 2191 s for the cells' spec
+stage beside it, and about 360 CPU minutes. The release and charge benches
+started at the 14th and 19th minute, and the stage now ends with the loop
+benches at the 41st minute and the short benches after them. Every model,
+loop and spur row came out as in the run of 18782a1 within the changes
+above (bandwidth 7.75 to 8.79 MHz, 54.4 degrees, relock 490 ns at slow,
+phase-step agreement 9.5% at tt and 8.6% at fast, lock error 90.9 ppm at
+slow; schematic), and the planted swap of the trim weights was caught
+(5.9), so its open item was removed and that run ended in SIGNOFF FAIL on
+the item left under it. The stages stay bound by CPU time (open,
+signoff/pending, ci_time).
+
 5. Model
 ========
 
@@ -1182,8 +1195,8 @@ and a doubled charge per compare in the loop passed the first charge test.
 These comparisons now give a relative tolerance and no absolute one, and a
 doubled or sign-swapped charge fails them.
 
-5.9 A swap of the trim weights stays inside the bandwidth window (open)
------------------------------------------------------------------------
+5.9 A swap of the trim weights stayed inside the bandwidth window
+----------------------------------------------------------------
 
 The planted fault that swaps trim2 and trim0 at the pump's ports was not
 caught: bandwidth_trimmed_max passed with it at every corner (sign-off run of
@@ -1198,6 +1211,13 @@ stays listed as a miss. By count of units, the swap makes the current fall
 from code 3 (12 units over the base) to code 4 (2 units), which the pump
 bench's trim step row would judge; that was not run, and it is no row of the
 model.
+
+With the charge curves of 4.21 the same fault gave 10.02 MHz at ratio 20 at
+tt against the 9.7 MHz of bandwidth_trimmed_max, 1.23 times the 8.14 MHz
+without it, and 9.30 and 8.79 MHz at slow and fast (fresh-clone run of
+e673282, faults stage, model fitted to the schematic), so the row now
+catches it. The estimate above came from the parameters of tests/cases,
+fitted with the 20-compare decks before the cells were drawn.
 
 6. Controller
 =============

@@ -31,7 +31,8 @@ ref_in ──┬──────────────► pfd ──up/dn─
 The figures below come from the fresh-clone sign-off run of commit c15adb2
 (`bash .ci/run`), except where a row names the fresh-clone run of 0728e1c,
 in which the PLL's benches simulate the drawn cells' schematic with
-estimated wire loads. Every transistor figure is from the schematic with
+estimated wire loads, or that of e673282, whose charge curves run each pass
+through its errors in one run. Every transistor figure is from the schematic with
 junction areas and estimated wire loads, and the cell rows from the
 extracted layout. The datasheet (doc/datasheet.rst) gives the runs in full.
 
@@ -40,18 +41,18 @@ extracted layout. The datasheet (doc/datasheet.rst) gives the runs in full.
 | range_low | at most 4.0 GHz | 3.903 GHz at fast | vco bench | schematic |
 | range_high | at least 4.2 GHz | 4.287 GHz at slow | vco bench | schematic |
 | band_overlap | at least 20% | 81.8% at slow | vco bench | schematic |
-| bandwidth_min | at least 6 MHz | 7.79 MHz at tt | model bench, pump gain from the measured charge per compare | model |
-| bandwidth_max | at most 10 MHz | 8.80 MHz at fast | model bench | model |
-| phase_margin | at least 50 degrees | 54.4 degrees at fast | model bench | model |
-| relock | at most 600 ns | 475 ns at slow | model bench, run of 0728e1c | model |
-| cold_start | at most 8 us | 6.12 us at slow | model bench | model |
+| bandwidth_min | at least 6 MHz | 7.75 MHz at slow | model bench, pump gain from the measured charge per compare, run of e673282 | model |
+| bandwidth_max | at most 10 MHz | 8.79 MHz at fast | model bench, run of e673282 | model |
+| phase_margin | at least 50 degrees | 54.4 degrees at fast | model bench, run of e673282 | model |
+| relock | at most 600 ns | 490 ns at slow | model bench, run of e673282 | model |
+| cold_start | at most 8 us | 6.12 us at slow | model bench, run of e673282 | model |
 | reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur bench, 255 MHz/V measured | schematic |
 | reference_spur_mismatch | at most -42 dBc, 8 samples | -46.7 dBc worst sample at tt | spur bench | schematic |
 | lock_typical | at most 100 ppm at tt | 51.5 ppm at tt | loop bench, settling run, run of 0728e1c | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
 | lock_every_corner | at most 100 ppm | 90.9 ppm at slow | loop bench, settling run, run of 0728e1c | as above |
 | power | at most 30 mW at tt | 14.24 mW at tt | loop bench, ten-cycle run with the counter counting | schematic |
-| agreement_ratio_step | at most 20% | 5.0% at slow | loop bench, settling run and model replay, run of 0728e1c | schematic against model |
-| agreement_phase_step | at most 20% | missed at slow, where the model does not settle before the ratio step; 9.5% at tt, 8.6% at fast | loop bench, settling run and model replay, run of 0728e1c | schematic against model |
+| agreement_ratio_step | at most 20% | 3.2% at fast | loop bench, settling run and model replay, run of e673282 | schematic against model |
+| agreement_phase_step | at most 20% | missed at slow, where the model does not settle before the ratio step; 9.5% at tt, 8.6% at fast | loop bench, settling run and model replay, runs of 0728e1c and e673282 | schematic against model |
 | logic_bench | 0 failures | 0 | logic bench | model |
 | logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
 | gating_saving (stretch) | at least 10% at ratio 20 | 32.5% at fast | gating bench, run of 0728e1c | schematic cells with estimated wire loads; not yet on the extracted layout |
@@ -60,10 +61,10 @@ extracted layout. The datasheet (doc/datasheet.rst) gives the runs in full.
 
 The PFD and pump were redesigned so that the charge they deliver per
 reference period follows the DC table near lock. Its slope at the static
-offset is 0.85 to 1.11 times the DC current at 0.6 V (charge bench of the
-same run, trims 0 and 7, every corner) against 2.0 to 2.5 times before, but
-it bends 26 to 32% away from a straight line at 200 ps at trim 7, so the
-charge rows stay open. The model now applies
+offset is 0.84 to 1.25 times the DC current at 0.6 V (charge bench,
+fresh-clone run of e673282, trims 0 and 7, every corner) against 2.0 to 2.5
+times before, but it bends 22 to 31% away from a straight line at 200 ps,
+so the charge rows stay open. The model now applies
 the measured charge per compare and takes its loop gain from that slope, and
 the trim table is generated from it. The gated cells draw 32.5 to 33.4% less than the same cells held on at
 ratio 20 (gating bench, fresh-clone run of 0728e1c, schematic cells with
