@@ -1022,7 +1022,7 @@ stays open (signoff/pending, ci_time).
 
 The fresh-clone run of 18782a1 took 3586 s: 2964 s for the PLL's spec stage,
 597 s for its faults and 1970 s for the cells' spec stage beside it. A
-sample of the running processes every 10 s gave about 380 CPU minutes in
+sample of the running processes every 10 s gave about 410 CPU minutes in
 all, with the machine loaded above its 8 cores from start to end, so the
 stages are bound by CPU time. The charge decks of the model, loop and charge
 benches and of the model bench in the faults stage took about 130 of them,
@@ -1059,7 +1059,7 @@ rows, so that these benches start before the short ones.
 
 The fresh-clone run of e673282, with both changes, took 3342 s: 2681 s for
 the PLL's spec stage, 640 s for its faults and 2191 s for the cells' spec
-stage beside it, and about 360 CPU minutes. The release and charge benches
+stage beside it, and about 370 CPU minutes. The release and charge benches
 started at the 14th and 19th minute, and the stage now ends with the loop
 benches at the 41st minute and the short benches after them. Every model,
 loop and spur row came out as in the run of 18782a1 within the changes
