@@ -1067,8 +1067,11 @@ above (bandwidth 7.75 to 8.79 MHz, 54.4 degrees, relock 490 ns at slow,
 phase-step agreement 9.5% at tt and 8.6% at fast, lock error 90.9 ppm at
 slow; schematic), and the planted swap of the trim weights was caught
 (5.9), so its open item was removed and that run ended in SIGNOFF FAIL on
-the item left under it. The stages stay bound by CPU time (open,
-signoff/pending, ci_time).
+the item left under it. The fresh-clone run of f25e441, which removes that
+item, ended in SIGNOFF OPEN with exit 0 after 3037 s: 2423 s for the PLL's
+spec stage, 595 s for its faults, all four planted faults caught, and 1993 s
+for the cells' spec stage, with every figure as in the run of e673282. The
+stages stay bound by CPU time (open, signoff/pending, ci_time).
 
 5. Model
 ========
