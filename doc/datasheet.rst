@@ -1039,8 +1039,7 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
   e673282 and f25e441 on this machine, and 106 minutes in those of 0728e1c
   and 82f280e with the same benches as 18782a1, against its 30-minute aim;
   its stages are bound by CPU time, about 370 CPU minutes in that of
-  e673282 (failure
-  log, 4.17, 4.20 and 4.21).
+  e673282 (failure log, 4.17, 4.20 and 4.21).
 - The charge per compare bends 22 to 31% away from its slope at 200 ps, and
   its slope departs up to 15.7% below and 24.5% above the DC current at
   trims 0 and 7 (fresh-clone run of e673282; failure log, 3.19, 3.20 and
