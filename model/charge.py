@@ -159,6 +159,11 @@ def instance(text, cell, name, connections, level):
         raise ChargeError(str(error)) from None
 
 
+def point_compares(point):
+    """Compares of one point of a run: the first pays the start-up ringing, the later ones a step."""
+    return COMPARES if point == 0 else STEP_COMPARES
+
+
 def divider_edges(errors):
     """Rising edge time of every divider compare of one run, and the first compare of each point.
 
@@ -173,9 +178,8 @@ def divider_edges(errors):
     edges, firsts, index = [], [], 0
     for point, error in enumerate(errors):
         firsts.append(index)
-        count = COMPARES if point == 0 else STEP_COMPARES
-        edges += [FIRST + (index + compare) * TREF + error for compare in range(count)]
-        index += count
+        edges += [FIRST + (index + compare) * TREF + error for compare in range(point_compares(point))]
+        index += point_compares(point)
     return edges, firsts
 
 
@@ -183,8 +187,7 @@ def window(errors, point):
     """Start and end of the averaged compares of one point of a run, each boundary half a
     period from the compares."""
     _, firsts = divider_edges(errors)
-    count = COMPARES if point == 0 else STEP_COMPARES
-    end = FIRST + (firsts[point] + count - 1) * TREF + errors[point] / 2 + TREF / 2
+    end = FIRST + (firsts[point] + point_compares(point) - 1) * TREF + errors[point] / 2 + TREF / 2
     return end - AVERAGED * TREF, end
 
 
@@ -343,7 +346,7 @@ def charges_at(header, netlist, folder, text, trim, vlock, vdd, errors, first_in
     return charges
 
 
-def curve(header, netlist, folder, text, trim, vlock, vdd, workers=2, span="full"):
+def curve(header, netlist, folder, text, trim, vlock, vdd, workers=1, span="full"):
     """Charge per reference period against the phase error at one trim code and lock voltage.
 
     A positive error is a late divider edge, which widens up and gives positive charge.
