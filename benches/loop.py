@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -37,12 +38,10 @@ WINDOW_CYCLES = 2           # clk100 cycles of count_enable
 READ_CYCLES   = 2           # clk100 cycles from enable low to the read
 SHORT_STOP    = OWN_EDGE + 10 * TREF + 0.6e-9
 
-# settling run, controller RTL in d_cosim
+# settling runs, controller RTL in d_cosim
 RESET_END     = 12e-9       # rst_n rises
-STEP          = 700e-9      # reference 0.5 ns late from here on, after acquisition from vmid
-RATIO_TIME    = 1000e-9     # ratio changes to 21
-STOP          = 1700e-9
 SETTLING_STEP = 50e-12      # largest step away from the reference edges, see the failure log 4.13
+LOCK_WINDOW   = (900e-9, 1100e-9)   # lock judged here after the ratio step, the relock row's 600 ns and 300 ns more
 
 # whole transistor run, no controller
 WHOLE_RELEASE = 20e-9
@@ -57,17 +56,43 @@ class LoopError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Run:
+    """One settling run: the reference 0.5 ns late from late on, ratio 21 from ratio on."""
+    name: str
+    late: float
+    ratio: float
+    stop: float
+
+
+# Each step comes 700 ns into its run, after the acquisition from vmid has come
+# within 100 ppm (acquisition_end_ns, under 640 ns at every corner), so that the
+# step starts from lock and not from the tail of the acquisition. The phase run goes
+# on 700 ns after its step, over twice the model's settling at slow (303 ns), and
+# the ratio run just past its lock window.
+PHASE_RUN = Run("settling_phase", 700e-9, math.inf, 1400e-9)
+RATIO_RUN = Run("settling_ratio", math.inf, 700e-9, 700e-9 + LOCK_WINDOW[1] + 20e-9)
+
+
 # ------------------------------------------------------------------ tools
 
+def counted(command, folder, log):
+    """Run a command with its output in log; its exit code and its own CPU seconds, user and system."""
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def ngspice(folder, name, text):
-    """Run one deck in the run folder; any error line fails the run."""
+    """Run one deck in the run folder; any error line fails the run. Returns the run's CPU seconds."""
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|aborted", log):
-        raise LoopError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
-    return log
+    log = folder / f"{name}.log"
+    code, seconds = counted(["ngspice", "-b", f"{name}.sp"], folder, log)
+    if code != 0 or re.search(r"(?mi)^\s*error|timestep too small|aborted", log.read_text(errors="replace")):
+        raise LoopError(f"ngspice failed on {name}.sp; see {log}")
+    return seconds
 
 
 def levels(names):
@@ -225,9 +250,10 @@ cl_fdiv  fdiv  0 20f
 * The centre-tap resistor drops about 0.2 V, so the tank is kicked from there.
 .ic v(xcore.xvco.tank_p)={{vdd-0.2+0.016}} v(xcore.xvco.tank_n)={{vdd-0.2-0.016}}
 * The operating point with the preset voltages held fails gmin and source stepping
-* on the whole core. A 1 Gohm shunt on every node lets it converge and draws under
-* 1.3 nA a node.
-.option method=trap rshunt=1e9
+* on the whole core, and with the extracted cells at slow it still failed with a
+* 1 Gohm shunt. A 100 Mohm shunt on every node lets dynamic gmin stepping converge
+* and draws under 13 nA a node.
+.option method=trap rshunt=1e8
 .tran {TSTEP:.3e} {stop:.4e} 0 {TSTEP:.3e}
 
 .control
@@ -257,11 +283,13 @@ def bridge_models(vdd):
 .model to_analog  dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=30p t_fall=30p)"""
 
 
-def settling_deck(header, netlist, parameters, search, varactor, vdd, own_counter):
+def settling_deck(header, netlist, parameters, search, varactor, vdd, own_counter, run):
     """Transistor PFD, pump, filter, bias, halver and release with the controller, around a
     behavioural oscillator and divider fitted at this corner. The search counter is either
     the transistor block or the controller wrapper's own count of fo2."""
     from model.loop import Oscillator
+    if not run.stop > min(run.late, run.ratio):
+        raise LoopError(f"{run.name} stops before its step")
     oscillator = Oscillator(parameters)
     band20, band21 = search["band20"], search["band21"]
     if band20 == band21:
@@ -280,10 +308,10 @@ def settling_deck(header, netlist, parameters, search, varactor, vdd, own_counte
 .include {netlist}
 
 vsupply vdd 0 {{vdd}}
-{reference(STOP, STEP)}
-{time_grid(STOP, STEP)}
+{reference(run.stop, run.late)}
+{time_grid(run.stop, run.late)}
 {rising("d_rst", RESET_END)}
-{rising("d_ratio", RATIO_TIME)}
+{rising("d_ratio", run.ratio) if math.isfinite(run.ratio) else "vc_d_ratio d_ratio 0 0"}
 
 * ------------------------------------------------------------------ transistor blocks
 xbias    iref_cp ibias_vco ibias_buf ibias_cml1 ibias_cml2 ibias_c2c vmid vdd 0 bias
@@ -342,16 +370,17 @@ rdivout d_fdiv fdiv 200
 * Without a shunt the run stopped at 1.12 us with "timestep too small" on ref_in at typical.
 * A 1 Gohm shunt on every node clears it and draws under 1.3 nA a node.
 .option method=trap rshunt=1e9
-.tran 20p {STOP:.4e} 0 {SETTLING_STEP:.3e}
+.tran 20p {run.stop:.4e} 0 {SETTLING_STEP:.3e}
 
 .control
-* XSPICE lowers trtol to 1 in any deck with bridges. The analog default is
-* put back, which nearly halves the run time.
-set xtrtol=7
+* trtol stays at 1, the value that XSPICE sets in a deck with bridges. With the
+* analog default of 7 the divider edges in lock moved by up to 1.3 ps from one
+* period to the next at slow, which a count over four periods reads as 190 ppm.
+set xtrtol=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settling.txt v(fdiv) v(ref_in) v(vctrl) v(hold) v(align) v(fo2phase) v(band3) v(band2) v(band1) v(band0) v(p0) v(trim2) v(trim1) v(trim0) v(locked) v(cal_fail)
+wrdata {run.name}.txt v(fdiv) v(ref_in) v(vctrl) v(hold) v(align) v(fo2phase) v(band3) v(band2) v(band1) v(band0) v(p0) v(trim2) v(trim1) v(trim0) v(locked) v(cal_fail)
 .endc
 .end
 """
@@ -487,16 +516,37 @@ def counter_error(table, read, vdd, cycles=WINDOW_CYCLES):
 
 # ------------------------------------------------------------------ settling figures
 
-def settling_figures(divider_edges, end):
-    """Settling after the phase step and after the ratio step, and the error in the final window."""
+def error_points(divider_edges, end):
+    """Divider frequency error in ppm at each gate's end; a divider that stopped before the end fails."""
     times, errors = measure.divider_error_ppm(divider_edges, TREF, GATE)
     if len(times) == 0 or times[-1] < end - WINDOW / 4:
         raise LoopError("the divider stopped before the end of the run")
-    return {
-        "phase_settle_ns": measure.settling_time(times, errors, LIMIT_PPM, STEP, RATIO_TIME) * 1e9,
-        "ratio_settle_ns": measure.settling_time(times, errors, LIMIT_PPM, RATIO_TIME) * 1e9,
-        "freq_error_ppm": measure.largest_error(times, errors, end - WINDOW, end),
-    }
+    return times, errors
+
+
+def phase_figures(divider_edges, end, run=PHASE_RUN):
+    """Settling after the reference phase step."""
+    times, errors = error_points(divider_edges, end)
+    return {"phase_settle_ns": measure.settling_time(times, errors, LIMIT_PPM, run.late) * 1e9}
+
+
+def ratio_figures(divider_edges, end, run=RATIO_RUN):
+    """End of the acquisition from vmid, settling after the ratio step and the largest error in the
+    lock window, which is fixed in time after the step."""
+    times, errors = error_points(divider_edges, end)
+    begin, finish = (run.ratio + offset for offset in LOCK_WINDOW)
+    acquired = measure.settling_time(times, errors, LIMIT_PPM, RESET_END, run.ratio)
+    return {"acquisition_end_ns": (RESET_END + acquired) * 1e9,
+            "ratio_settle_ns": measure.settling_time(times, errors, LIMIT_PPM, run.ratio) * 1e9,
+            "freq_error_ppm": measure.window_error(times, errors, begin, finish)}
+
+
+def step_figures(divider_edges, end, run):
+    if math.isfinite(run.late) == math.isfinite(run.ratio):
+        raise LoopError(f"{run.name} must carry exactly one step")
+    if math.isfinite(run.late):
+        return phase_figures(divider_edges, end, run)
+    return ratio_figures(divider_edges, end, run)
 
 
 def controls(table, times):
@@ -510,19 +560,32 @@ def controls(table, times):
             for hold, align, code, p0, setting in zip(level("v(hold)"), level("v(align)"), band, level("v(p0)"), trim)]
 
 
-def model_edges(parameters, table, start_band, start_trim):
-    """The settling run replayed on the model: same controls on the same reference edges,
-    the same phase step, and the fo2 phase of each release taken from the run."""
-    from model.loop import Loop
-    loop = Loop(parameters, start_band, 20, start_trim, vctrl=parameters.vmid)
+def model_edges(parameters, table, start_band, start_trim, late=math.inf, settled=False):
+    """A settling run replayed on the model: same controls on the same reference edges, the same
+    phase step, and the fo2 phase of each release taken from the run. A settled replay starts the
+    model in lock with the controls that the run has just before its phase step, and holds them
+    up to the step."""
+    from model.loop import Loop, Oscillator
     periods = int((table["time"][-1] - TREF / 2) // TREF)
     ideal = TREF / 2 + TREF * numpy.arange(periods)
-    actual = ideal + numpy.where(ideal >= STEP, LATE, 0.0)
+    actual = ideal + numpy.where(ideal >= late, LATE, 0.0)
     settings = controls(table, actual + 1e-9)
     align_falls = measure.crossings(table["time"], table["v(align)"], 0.6, rising=False)
-    stepped, aligned, edges = False, True, []
+    if settled:
+        first = int(numpy.searchsorted(ideal, late))
+        if not 0 < first < periods:
+            raise LoopError("a settled replay needs a phase step inside the run")
+        held = settings[first - 1]
+        if held["hold"] or held["align"]:
+            raise LoopError("hold or align is still high at the phase step")
+        settings[:first] = [held] * first
+        vlock = Oscillator(parameters).voltage(held["band"], held["ratio"] / parameters.tref)
+        loop = Loop(parameters, held["band"], held["ratio"], held["trim"], vctrl=vlock)
+    else:
+        loop = Loop(parameters, start_band, 20, start_trim, vctrl=parameters.vmid)
+    stepped, aligned, edges = False, not settled, []
     for index, setting in enumerate(settings):
-        if ideal[index] >= STEP and not stepped:
+        if ideal[index] >= late and not stepped:
             loop.step_reference(LATE)
             stepped = True
         if aligned and not setting["align"]:
@@ -568,8 +631,8 @@ def ten_cycles(header, netlist, folder, search, vdd):
                "v(xcore.fo2)", "v(xcore.xcounter.sampled)", *(f"v({bit})" for bit in COUNT_BITS)]
 
     # first run, up to the divider's first edge
-    ngspice(folder, "probe", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, math.inf,
-                                             PROBE_STOP, name="probe"))
+    seconds = ngspice(folder, "probe", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE,
+                                                       math.inf, PROBE_STOP, name="probe"))
     try:
         plan = schedule(measure.read_table(folder / "probe.txt", columns))
     except (LoopError, measure.MeasureError) as error:
@@ -578,8 +641,10 @@ def ten_cycles(header, netlist, folder, search, vdd):
     figures = {"divider_first_ns": plan["shift"] * 1e9}
 
     # run in lock
-    ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE, plan["step"],
-                                                  plan["stop"], OWN_EDGE, plan["shift"], plan["window"]))
+    seconds += ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE,
+                                                             plan["step"], plan["stop"], OWN_EDGE, plan["shift"],
+                                                             plan["window"]))
+    figures["ten_cycle_cpu_s"] = seconds
     table = measure.read_table(folder / "transistor.txt", columns)
     begin, end = plan["window"]
     figures["power_mw"] = -measure.average(table["time"], table["supply_power"], begin, end) * 1e3
@@ -610,21 +675,33 @@ SETTLING_NAMES = (["v(fdiv)", "v(ref_in)", "v(vctrl)", "v(hold)", "v(align)", "v
                   + ["v(locked)", "v(cal_fail)"])
 
 
-def settling(header, netlist, folder, search, parameters, varactor, vdd, own_counter=True):
-    """Settling run with the controller RTL in d_cosim; its table and the transistor figures."""
-    compile_controller(folder, search, own_counter)
-    ngspice(folder, "settling", settling_deck(header, netlist, parameters, search, varactor, vdd, own_counter))
-    table = measure.read_table(folder / "settling.txt", SETTLING_NAMES)
-    end = table["time"][-1]
-    figures = dict(settling_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), end))
-    figures["locked"] = 1.0 if table["v(locked)"][-1] > 0.6 else 0.0
-    figures["cal_fail"] = 1.0 if table["v(cal_fail)"][-1] > 0.6 else 0.0
+def settling(header, netlist, folder, search, parameters, varactor, vdd, own_counter, run):
+    """One settling run with the controller RTL in d_cosim; its table, its figures and its CPU time."""
+    seconds = ngspice(folder, run.name, settling_deck(header, netlist, parameters, search, varactor, vdd,
+                                                      own_counter, run))
+    table, figures = run_figures(folder, run)
+    figures[f"{run.name}_cpu_s"] = seconds
     return table, figures
 
 
-def settling_model(parameters, search, table):
-    """The settling run replayed on the model with the measured charge curves."""
-    model = settling_figures(model_edges(parameters, table, search["band20"], search["trim20"]), table["time"][-1])
+def run_figures(folder, run):
+    """The table that a settling run wrote, and the figures of its step."""
+    table = measure.read_table(folder / f"{run.name}.txt", SETTLING_NAMES)
+    return table, step_figures(measure.crossings(table["time"], table["v(fdiv)"], 0.6), table["time"][-1], run)
+
+
+def controller_state(table):
+    """locked and cal_fail at the end of a run."""
+    return {name: 1.0 if table[f"v({name})"][-1] > 0.6 else 0.0 for name in ("locked", "cal_fail")}
+
+
+def settling_model(parameters, search, table, run):
+    """A settling run replayed on the model with the measured charge curves. The phase run's replay
+    starts settled, so that its step response is not mixed with the tail of the model's own
+    acquisition from vmid. The ratio run's replay acquires from vmid as the run does."""
+    settled = math.isfinite(run.late)
+    edges = model_edges(parameters, table, search["band20"], search["trim20"], run.late, settled)
+    model = step_figures(edges, table["time"][-1], run)
     return {f"model_{name}": value for name, value in model.items()}
 
 
@@ -662,17 +739,11 @@ def main(arguments=None):
                     raise LoopError("the model fit gave no varactor_node_pf")
                 varactor = prepared.record["varactor_node_pf"] * 1e-12
 
-                # The charge curves, which only the model needs, run beside the two
-                # single-threaded transistor runs, which need only the fit and the search.
-                with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-                    charged = pool.submit(model_complete, prepared)
-                    short = pool.submit(ten_cycles, header, netlist, folder, search, vdd)
-                    settled = pool.submit(settling, header, netlist, folder, search, blocks, varactor, vdd,
-                                          not options.counter)
-                    table, transistor = settled.result()
-                    figures |= short.result()
-                    figures |= transistor
-                    figures |= settling_model(charged.result().parameters, search, table)
+                compile_controller(folder, search, not options.counter)
+                found, failures = settling_runs(prepared, header, netlist, folder, varactor, vdd, not options.counter)
+                figures |= found
+                if failures:
+                    raise LoopError("; ".join(failures))
                 figures |= agreement(figures)
     except (LoopError, measure.MeasureError) as error:
         report(figures)
@@ -680,6 +751,50 @@ def main(arguments=None):
         return 1
     report(figures)
     return 0
+
+
+def settling_runs(prepared, header, netlist, folder, varactor, vdd, own_counter):
+    """The two settling runs side by side, with the charge curves and then the ten-cycle runs in a
+    third thread. Those two share a thread, so that the bench keeps to four ngspice processes at
+    a time. A part that fails leaves its figures out and is named in the failures."""
+    search, blocks = prepared.search, prepared.blocks
+    failures, figures = [], {}
+
+    def charge_then_short():
+        results = []
+        for part in (lambda: model_complete(prepared), lambda: ten_cycles(header, netlist, folder, search, vdd)):
+            try:
+                results.append(part())
+            except (LoopError, measure.MeasureError) as error:
+                results.append(error)
+        return results
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        runs = {run: pool.submit(settling, header, netlist, folder, search, blocks, varactor, vdd, own_counter, run)
+                for run in (PHASE_RUN, RATIO_RUN)}
+        model = pool.submit(charge_then_short)
+        tables = {}
+        for run, future in runs.items():
+            try:
+                tables[run], transistor = future.result()
+                figures |= transistor
+            except (LoopError, measure.MeasureError) as error:
+                failures.append(f"{run.name}: {error}")
+        charged, short = model.result()
+    for part in (charged, short):
+        if isinstance(part, Exception):
+            failures.append(str(part))
+    if not isinstance(short, Exception):
+        figures |= short
+    if RATIO_RUN in tables:
+        figures |= controller_state(tables[RATIO_RUN])
+    if not isinstance(charged, Exception):
+        for run, table in tables.items():
+            try:
+                figures |= settling_model(charged.parameters, search, table, run)
+            except (LoopError, measure.MeasureError) as error:
+                failures.append(f"{run.name} on the model: {error}")
+    return figures, failures
 
 
 def report(figures):

@@ -111,6 +111,15 @@ def largest_error(times, errors, begin, end):
     return float(numpy.max(numpy.abs(errors[inside])))
 
 
+def window_error(times, errors, begin, end):
+    """Largest |error| over a window fixed in time; the points must cover the window from its start to its end."""
+    if not end > begin:
+        raise MeasureError(f"a window from {begin:g} to {end:g} s is empty")
+    if len(times) == 0 or times[0] > begin or times[-1] < end:
+        raise MeasureError(f"the points do not cover the window from {begin:g} to {end:g} s")
+    return largest_error(times, errors, begin, end)
+
+
 def average(time, value, begin, end):
     """Time average of a waveform from begin to end, trapezoidal."""
     inside = (time >= begin) & (time <= end)

@@ -37,20 +37,19 @@ def tuning(curve, output, run):
     figure.savefig(output)
 
 
-def lock(table, output, run, steps):
-    """Control voltage and divider frequency error of a settling run."""
+def lock(table, output, run, step, window):
+    """Control voltage and divider frequency error of the ratio-step run, with its lock window."""
     data = measure.read_table(table, ["v(fdiv)", "v(vctrl)"])
     edges = measure.crossings(data["time"], data["v(fdiv)"], 0.6)
     times, errors = measure.divider_error_ppm(edges, 5e-9, 4)
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     upper.plot(data["time"] * 1e9, data["v(vctrl)"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Settling run: reference step at {steps[0] * 1e9:.0f} ns, ratio 21 at {steps[1] * 1e9:.0f} ns",
-                    fontsize=10)
+    upper.set_title(f"Settling run: ratio 20 to 21 at {step * 1e9:.0f} ns", fontsize=10)
     lower.plot(times * 1e9, errors, linewidth=0.8)
     lower.axhspan(-100, 100, color="0.9", zorder=0)
-    for step in steps:
-        lower.axvline(step * 1e9, color="0.5", linestyle=":")
+    lower.axvline(step * 1e9, color="0.5", linestyle=":")
+    lower.axvspan((step + window[0]) * 1e9, (step + window[1]) * 1e9, color="0.8", alpha=0.5, zorder=0)
     lower.set_ylim(-3000, 3000)
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("divider frequency error (ppm)")
@@ -62,13 +61,13 @@ def lock(table, output, run, steps):
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("--curve", help="vco_curve.txt of an oscillator bench run")
-    parser.add_argument("--settling", help="settling.txt of a loop bench run")
+    parser.add_argument("--settling", help="settling_ratio.txt of a loop bench run")
     parser.add_argument("--run", required=True, help="name of the run, printed on the plot")
     options = parser.parse_args()
     if options.curve:
         tuning(options.curve, ROOT / "doc" / "tuning_curves.png", options.run)
     if options.settling:
-        lock(options.settling, ROOT / "doc" / "lock_transient.png", options.run, [loop.STEP, loop.RATIO_TIME])
+        lock(options.settling, ROOT / "doc" / "lock_transient.png", options.run, loop.RATIO_RUN.ratio, loop.LOCK_WINDOW)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import dataclasses
 import math
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -83,7 +84,9 @@ def worst(points):
 
 
 def lock_offsets(parameters):
-    """Largest |vctrl - vmid| at lock over targets from the lowest to the highest band at vmid."""
+    """Largest |vctrl - vmid| at lock over targets from the lowest to the highest band at vmid, and the
+    searches that failed. A failed search stores no band that can be judged, so any failure makes the
+    offset infinite."""
     oscillator = Oscillator(parameters)
     centres = [oscillator.frequency(band, parameters.vmid) for band in range(16)]
     targets = numpy.arange(min(centres), max(centres), OFFSET_STEP)
@@ -93,7 +96,19 @@ def lock_offsets(parameters):
         band, failed = sequence.search(scaled, False)
         failures += failed
         worst = max(worst, abs(oscillator.voltage(band, target) - parameters.vmid))
-    return worst, failures, len(targets)
+    return (math.inf if failures else worst), failures, len(targets)
+
+
+def offset_figures(parameters):
+    """lock_offset_max_v and offset_search_fails. After a failed search the offset is left out, so
+    that its row fails as not measured while the bench's other rows are still judged."""
+    offset, failures, _ = lock_offsets(parameters)
+    figures = {"offset_search_fails": failures}
+    if math.isfinite(offset):
+        figures["lock_offset_max_v"] = offset
+    else:
+        print(f"model bench: {failures} band searches failed, so lock_offset_max_v is not given", file=sys.stderr)
+    return figures
 
 
 def relock_figures(parameters, table, band20, band21):
@@ -240,7 +255,6 @@ def complete(prepared):
 
     points = lock_points(parameters, table, band20, band21)
     relock, first_min, first_max = relock_figures(parameters, table, band20, band21)
-    offset, failures, targets = lock_offsets(parameters)
 
     bw_min, bw_max, pm_min, vctrl_min, vctrl_max = worst(points)
     figures = {
@@ -251,11 +265,10 @@ def complete(prepared):
         "cold_start_us":        cold * 1e6,
         "lock_vctrl_min_v":     vctrl_min,
         "lock_vctrl_max_v":     vctrl_max,
-        "lock_offset_max_v":    offset,
-        "offset_search_fails":  failures,
         "release_error_min_ns": first_min * 1e9,
         "release_error_max_ns": first_max * 1e9,
     }
+    figures |= offset_figures(parameters)
     for ratio, point in points.items():
         figures |= {f"band{ratio}": point["band"], f"trim{ratio}": point["trim"], f"vlock{ratio}_v": point["vctrl"],
                     f"kvco{ratio}_mhz_per_v": point["kvco"] / 1e6, f"icp{ratio}_ma": point["icp"] * 1e3,

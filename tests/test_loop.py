@@ -12,6 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
+import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -276,44 +277,164 @@ def test_counter_error_needs_a_window():
 
 # ------------------------------------------------------------------ settling figures
 
-def divider_edges(error_ppm):
-    """Divider edges of a run whose frequency error is error_ppm(t), a gap of 80 ns in hold at the ratio step."""
+PHASE, RATIO = loop.PHASE_RUN, loop.RATIO_RUN
+GATE_NS = loop.TREF * loop.GATE * 1e9      # a frequency count's gate
+WINDOW_BEGIN, WINDOW_END = (RATIO.ratio + offset for offset in loop.LOCK_WINDOW)
+
+
+def divider_edges(error_ppm, stop, gap=None):
+    """Divider edges up to stop whose frequency error is error_ppm(t), none inside gap."""
     edges, t = [], loop.TREF / 2
-    while t < loop.STOP:
-        if not loop.RATIO_TIME + 20e-9 < t < loop.RATIO_TIME + 100e-9:
+    while t < stop:
+        if gap is None or not gap[0] < t < gap[1]:
             edges.append(t)
         t += loop.TREF / (1 + error_ppm(t) * 1e-6)
     return numpy.array(edges)
 
 
-def test_settling_after_both_steps():
+def ratio_edges(error_ppm, stop=RATIO.stop):
+    """A ratio run with 80 ns in hold after the step."""
+    return divider_edges(error_ppm, stop, (RATIO.ratio + 20e-9, RATIO.ratio + 100e-9))
+
+
+def excursion(begin, end, value, rest=10.0):
+    return lambda t: value if begin <= t < end else rest
+
+
+def test_runs_carry_one_step_each_and_the_window():
+    assert PHASE.ratio == math.inf and RATIO.late == math.inf
+    assert loop.LOCK_WINDOW[0] == pytest.approx(900e-9) and loop.LOCK_WINDOW[1] >= 1100e-9
+    assert RATIO.stop > WINDOW_END
+    with pytest.raises(loop.LoopError):
+        loop.step_figures(ratio_edges(lambda t: 0.0), RATIO.stop, loop.Run("both", 500e-9, 700e-9, RATIO.stop))
+    with pytest.raises(loop.LoopError):
+        loop.step_figures(ratio_edges(lambda t: 0.0), RATIO.stop, loop.Run("none", math.inf, math.inf, RATIO.stop))
+
+
+def test_settling_after_the_phase_step():
+    edges = divider_edges(excursion(PHASE.late, PHASE.late + 120e-9, 2000.0), PHASE.stop)
+    figures = loop.step_figures(edges, PHASE.stop, PHASE)
+    assert figures == {"phase_settle_ns": pytest.approx(120 + GATE_NS, abs=6)}
+    edges = divider_edges(excursion(PHASE.late, PHASE.late + 120e-9, -2000.0), PHASE.stop)
+    assert loop.phase_figures(edges, PHASE.stop)["phase_settle_ns"] == pytest.approx(120 + GATE_NS, abs=6)
+
+
+def test_phase_run_that_never_settles():
+    edges = divider_edges(excursion(PHASE.late, PHASE.stop, 150.0), PHASE.stop)
+    assert loop.phase_figures(edges, PHASE.stop)["phase_settle_ns"] == math.inf
+
+
+def test_acquisition_relock_and_lock_error():
     def error(t):
-        if loop.STEP <= t < loop.STEP + 120e-9:
-            return 2000.0
-        if loop.RATIO_TIME + 100e-9 <= t < loop.RATIO_TIME + 300e-9:
+        if 150e-9 <= t < 400e-9:
+            return 3000.0
+        if RATIO.ratio + 100e-9 <= t < RATIO.ratio + 300e-9:
             return -500.0
         return 10.0
-    figures = loop.settling_figures(divider_edges(error), loop.STOP)
-    assert figures["phase_settle_ns"] == pytest.approx(120 + loop.TREF * loop.GATE * 1e9, abs=6)
-    assert figures["ratio_settle_ns"] == pytest.approx(300 + loop.TREF * loop.GATE * 1e9, abs=6)
+    figures = loop.ratio_figures(ratio_edges(error), RATIO.stop)
+    assert figures["acquisition_end_ns"] == pytest.approx(400 + GATE_NS, abs=6)
+    assert figures["ratio_settle_ns"] == pytest.approx(300 + GATE_NS, abs=6)
     assert figures["freq_error_ppm"] == pytest.approx(10, abs=0.5)
 
 
-def test_settling_never_reached_before_the_ratio_step():
-    error = lambda t: 2000.0 if loop.STEP <= t < loop.RATIO_TIME else 0.0
-    assert loop.settling_figures(divider_edges(error), loop.STOP)["phase_settle_ns"] == math.inf
-
-
-def test_final_error_either_sign():
+def test_lock_error_inside_the_band_at_settling_but_not_in_the_window():
+    # out of the band for 50 ns inside the window: a window placed after the last point
+    # outside the band would read 10 ppm, the fixed window reads the excursion
     for sign in (1, -1):
-        error = lambda t: sign * 150.0 if t > loop.STOP - 60e-9 else 0.0
-        assert loop.settling_figures(divider_edges(error), loop.STOP)["freq_error_ppm"] == pytest.approx(150, abs=5)
+        edges = ratio_edges(excursion(WINDOW_BEGIN + 40e-9, WINDOW_BEGIN + 90e-9, sign * 150.0))
+        figures = loop.ratio_figures(edges, RATIO.stop)
+        assert figures["ratio_settle_ns"] * 1e-9 + RATIO.ratio > WINDOW_BEGIN
+        assert figures["freq_error_ppm"] == pytest.approx(150, abs=3)
+
+
+def test_lock_window_fixed_in_time():
+    # an excursion that ends a gate before the window opens, and one after it closes
+    before = ratio_edges(excursion(WINDOW_BEGIN - 100e-9, WINDOW_BEGIN - GATE_NS * 1e-9 - 5e-9, 500.0))
+    assert loop.ratio_figures(before, RATIO.stop)["freq_error_ppm"] == pytest.approx(10, abs=0.5)
+    after = ratio_edges(excursion(WINDOW_END + 1e-9, RATIO.stop, 500.0))
+    assert loop.ratio_figures(after, RATIO.stop)["freq_error_ppm"] == pytest.approx(10, abs=0.5)
+    opening = ratio_edges(excursion(WINDOW_BEGIN - 40e-9, WINDOW_BEGIN + 20e-9, 500.0))
+    assert loop.ratio_figures(opening, RATIO.stop)["freq_error_ppm"] == pytest.approx(500, abs=10)
+
+
+def test_lock_error_worst_in_both_orders():
+    def pair(first, second):
+        middle = (WINDOW_BEGIN + WINDOW_END) / 2
+        return lambda t: (first if WINDOW_BEGIN <= t < middle - 30e-9 else
+                          second if middle <= t < WINDOW_END - 30e-9 else 0.0)
+    assert loop.ratio_figures(ratio_edges(pair(150.0, -120.0)), RATIO.stop)["freq_error_ppm"] == pytest.approx(150, abs=3)
+    assert loop.ratio_figures(ratio_edges(pair(-120.0, 150.0)), RATIO.stop)["freq_error_ppm"] == pytest.approx(150, abs=3)
+
+
+def test_ratio_run_that_ends_before_the_window_closes():
+    short = RATIO.ratio + 1050e-9
+    with pytest.raises(measure.MeasureError):
+        loop.ratio_figures(ratio_edges(lambda t: 0.0, short), short)
+    assert loop.ratio_figures(ratio_edges(lambda t: 0.0), RATIO.stop)["freq_error_ppm"] == pytest.approx(0, abs=0.5)
 
 
 def test_settling_of_a_stopped_divider():
-    edges = divider_edges(lambda t: 0.0)
+    edges = ratio_edges(lambda t: 0.0)
     with pytest.raises(loop.LoopError):
-        loop.settling_figures(edges[edges < loop.STOP - 200e-9], loop.STOP)
+        loop.ratio_figures(edges[edges < RATIO.stop - 200e-9], RATIO.stop)
+    edges = divider_edges(lambda t: 0.0, PHASE.stop)
+    with pytest.raises(loop.LoopError):
+        loop.phase_figures(edges[edges < PHASE.stop - 200e-9], PHASE.stop)
+
+
+def settling_table(edges, stop, locked_at=None, failed_at=None):
+    """A written run with 1.2 V divider pulses of 1 ns at the given edges, ramps of 200 ps."""
+    time = numpy.arange(0, stop, 50e-12)
+    corners = numpy.column_stack([edges - 100e-12, edges + 100e-12, edges + 1e-9, edges + 1.2e-9]).ravel()
+    fdiv = numpy.interp(time, corners, numpy.tile([0.0, 1.2, 1.2, 0.0], len(edges)))
+    columns = {"time": time, "v(fdiv)": fdiv}
+    for name in loop.SETTLING_NAMES[1:]:
+        columns[name] = numpy.zeros_like(time)
+    if locked_at is not None:
+        columns["v(locked)"] = numpy.where(time >= locked_at, 1.2, 0.0)
+    if failed_at is not None:
+        columns["v(cal_fail)"] = numpy.where(time >= failed_at, 1.2, 0.0)
+    return columns
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = numpy.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_run_figures_from_the_written_table(tmp_path):
+    error = excursion(RATIO.ratio + 100e-9, RATIO.ratio + 300e-9, -500.0)
+    write_table(tmp_path / f"{RATIO.name}.txt", settling_table(ratio_edges(error), RATIO.stop, locked_at=1.2e-6))
+    table, figures = loop.run_figures(tmp_path, RATIO)
+    assert figures["ratio_settle_ns"] == pytest.approx(300 + GATE_NS, abs=6)
+    assert figures["freq_error_ppm"] == pytest.approx(10, abs=1)
+    assert loop.controller_state(table) == {"locked": 1.0, "cal_fail": 0.0}
+
+
+def test_controller_state_at_the_end_of_the_run():
+    edges = ratio_edges(lambda t: 0.0)
+    late = settling_table(edges, RATIO.stop, locked_at=RATIO.stop - 1e-9, failed_at=1e-6)
+    assert loop.controller_state(late) == {"locked": 1.0, "cal_fail": 1.0}
+    lost = settling_table(edges, RATIO.stop, locked_at=1e-6)
+    lost["v(locked)"] = numpy.where(lost["time"] > 1.5e-6, 0.0, lost["v(locked)"])
+    assert loop.controller_state(lost) == {"locked": 0.0, "cal_fail": 0.0}
+
+
+def test_run_figures_of_missing_and_garbled_tables(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        loop.run_figures(tmp_path, RATIO)
+    columns = settling_table(ratio_edges(lambda t: 0.0), RATIO.stop)
+    write_table(tmp_path / f"{RATIO.name}.txt", columns)
+    path = tmp_path / f"{RATIO.name}.txt"
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[:500] + [lines[500].replace(" ", " x", 1)] + lines[501:]))
+    with pytest.raises(measure.MeasureError):
+        loop.run_figures(tmp_path, RATIO)
+    del columns["v(locked)"]
+    write_table(path, columns)
+    with pytest.raises(measure.MeasureError):
+        loop.run_figures(tmp_path, RATIO)
 
 
 def test_agreement_in_both_orders():
@@ -425,8 +546,7 @@ def flat_parameters(kvco=1e5):
                       charge_slope=[1e-3], charge_dc=[1e-3])
 
 
-def test_model_replay_takes_the_release_of_the_run(monkeypatch):
-    monkeypatch.setattr(loop, "STEP", 1.0)
+def test_model_replay_takes_the_release_of_the_run():
     edges = loop.model_edges(flat_parameters(), replay_table(fraction=0.5), 9, 4)
     assert edges[0] == pytest.approx(12.5e-9 + 0.5e-9 + 5e-9 + 0.4e-9, abs=10e-12)
     assert numpy.diff(edges) == pytest.approx(5e-9, abs=10e-12)
@@ -434,13 +554,55 @@ def test_model_replay_takes_the_release_of_the_run(monkeypatch):
     assert edges[0] == pytest.approx(12.5e-9 + 0.1e-9 + 5e-9 + 0.4e-9, abs=10e-12)
 
 
-def test_model_replay_follows_the_phase_step(monkeypatch):
-    monkeypatch.setattr(loop, "STEP", 1.0)
+def test_model_replay_follows_the_phase_step():
     steady = loop.model_edges(flat_parameters(250e6), replay_table(stop=500e-9), 9, 4)
-    monkeypatch.setattr(loop, "STEP", 100e-9)
-    stepped = loop.model_edges(flat_parameters(250e6), replay_table(stop=500e-9), 9, 4)
+    stepped = loop.model_edges(flat_parameters(250e6), replay_table(stop=500e-9), 9, 4, late=100e-9)
     assert stepped[-1] - steady[-1] == pytest.approx(loop.LATE, abs=20e-12)
     assert stepped[5] == pytest.approx(steady[5], abs=1e-15)
+
+
+def test_settled_replay_starts_in_lock():
+    # from the first period on the divider edges sit on the reference edges, where a replay
+    # from vmid first waits for the release; after the step both move by the step
+    settled = loop.model_edges(flat_parameters(250e6), replay_table(stop=500e-9), 9, 4, late=100e-9, settled=True)
+    acquired = loop.model_edges(flat_parameters(250e6), replay_table(stop=500e-9), 9, 4, late=100e-9)
+    ideal = loop.TREF / 2 + loop.TREF * numpy.arange(len(settled))
+    assert settled[:19] == pytest.approx(ideal[:19], abs=1e-12)
+    assert acquired[0] > 12.6e-9
+    assert settled[-1] - ideal[-1] == pytest.approx(loop.LATE, abs=20e-12)
+
+
+def test_settled_replay_needs_a_released_loop_at_the_step():
+    with pytest.raises(loop.LoopError):
+        loop.model_edges(flat_parameters(), replay_table(fall=150e-9, stop=500e-9), 9, 4, late=100e-9, settled=True)
+    with pytest.raises(loop.LoopError):
+        loop.model_edges(flat_parameters(), replay_table(stop=500e-9), 9, 4, settled=True)
+
+
+# ------------------------------------------------------------------ CPU time of a run
+
+BUSY = "import os\ntotal = 0\nfor index in range({count}):\n    total += index * index\ntimes = os.times()\nprint(times.user + times.system)\n"
+
+
+def test_cpu_time_is_the_child_own(tmp_path):
+    code, seconds = loop.counted([sys.executable, "-c", BUSY.format(count=4_000_000)], tmp_path, tmp_path / "busy.log")
+    own = float((tmp_path / "busy.log").read_text())
+    assert code == 0
+    assert own > 0.1
+    assert seconds == pytest.approx(own, abs=0.05)
+
+
+def test_cpu_time_is_not_wall_time(tmp_path):
+    code, seconds = loop.counted([sys.executable, "-c", "import time\ntime.sleep(1.0)"], tmp_path, tmp_path / "idle.log")
+    assert code == 0
+    assert seconds < 0.3
+
+
+def test_cpu_time_of_a_failed_command(tmp_path):
+    code, _ = loop.counted([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, tmp_path / "failed.log")
+    assert code == 3
+    with pytest.raises(loop.LoopError):
+        loop.ngspice(tmp_path, "garbled", "garbled deck\nr1 a\n.tran 1n 10n\n.end\n")
 
 
 # ------------------------------------------------------------------ band fit in workers

@@ -119,6 +119,34 @@ def test_largest_error_either_order():
     assert measure.largest_error(times, numpy.array([0.0, 10.0, -30.0]), 0, 2.5) == 10.0
 
 
+def test_window_error_fixed_in_time():
+    times = numpy.arange(0, 2001) * 1e-9
+    errors = numpy.where((times >= 1000e-9) & (times < 1050e-9), 150.0, 20.0)
+    assert measure.window_error(times, errors, 900e-9, 1100e-9) == 150.0
+    assert measure.window_error(times, errors, 1100e-9, 1300e-9) == 20.0
+    assert measure.window_error(times, -errors, 900e-9, 1100e-9) == 150.0
+
+
+def test_window_error_worst_in_both_orders():
+    times = numpy.arange(0, 11) * 100e-9
+    first = numpy.where(times == 300e-9, -130.0, numpy.where(times == 700e-9, 90.0, 0.0))
+    assert measure.window_error(times, first, 200e-9, 800e-9) == 130.0
+    assert measure.window_error(times, first[::-1], 200e-9, 800e-9) == 130.0
+
+
+def test_window_error_needs_the_whole_window():
+    times = numpy.arange(0, 1051) * 1e-9
+    errors = numpy.zeros_like(times)
+    with pytest.raises(measure.MeasureError):
+        measure.window_error(times, errors, 900e-9, 1100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_error(times[950:], errors[950:], 900e-9, 1000e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_error(times, errors, 1000e-9, 900e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_error(numpy.array([]), numpy.array([]), 900e-9, 1000e-9)
+
+
 def test_average_of_a_ramp():
     time = numpy.linspace(0, 1, 1001)
     assert measure.average(time, 2 * time, 0, 1) == pytest.approx(1.0)

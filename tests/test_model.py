@@ -334,6 +334,29 @@ def test_settle_time_takes_the_last_excursion():
     assert sequence.settle_time(late, 0.0, 4e9, 100e-6) == pytest.approx(8e-9)
 
 
+def test_lock_offset_of_the_search():
+    # bands 40 MHz apart at 250 MHz/V: a target half-way between two is about 80 mV from vmid
+    figures = bench.offset_figures(synthetic())
+    assert figures["offset_search_fails"] == 0
+    assert figures["lock_offset_max_v"] == pytest.approx(0.0827, abs=0.003)
+
+
+def test_a_failed_search_fails_the_offset_row(monkeypatch):
+    search, calls = sequence.search, []
+
+    def third_fails(parameters, ratio21, *rest):
+        band, _ = search(parameters, ratio21, *rest)
+        calls.append(band)
+        return band, len(calls) == 3
+
+    monkeypatch.setattr(sequence, "search", third_fails)
+    figures = bench.offset_figures(synthetic())
+    assert figures["offset_search_fails"] == 1
+    assert "lock_offset_max_v" not in figures
+    calls.clear()
+    assert bench.lock_offsets(synthetic())[0] == math.inf
+
+
 def test_worst_lock_point_in_both_orders():
     low = {"fc": 6.5e6, "pm": 58.0, "vctrl": 0.52}
     high = {"fc": 9.1e6, "pm": 54.0, "vctrl": 0.71}
