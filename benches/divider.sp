@@ -157,12 +157,15 @@ alterparam common = $&tank_cm_v
 * miss the swallow. The count of a period is the number of fi crossings
 * between its two fdiv edges, of the polarity farther from the first edge, so
 * an edge that lands on a crossing cannot move it.
+* The run lasts 5.25 division periods after 3 ns. With the extracted cells at
+* slow the first fdiv edge comes at 8.43 ns at 4.8 GHz and ratio 20, and the
+* fourth at 20.93 ns fell after the end of a 4.25-period run (20.71 ns).
 foreach table mod3_20_f35.txt mod3_21_f35.txt mod3_20_f48.txt mod3_21_f48.txt
   let frequency = frequencies[case]
   let swallow = swallows[case]
   let ratio = 20 + swallow
   let step = 1/frequency/50
-  let stop = 3e-9 + 4.25*ratio/frequency
+  let stop = 3e-9 + 5.25*ratio/frequency
   alterparam fin = $&frequency
   alterparam ratio21 = $&swallow
 

@@ -29,9 +29,12 @@ START = 3e-9
 SKIP = 1
 PERIODS = 2
 
-# Periods simulated beyond the counted ones. The first fdiv edge of the extracted
-# cells comes up to 1.5 ns later than on the schematic at slow.
-SPARE = 2.25
+# Latest first fdiv edge, beyond one division period after time zero. It holds
+# the align release at 1.55 ns, the start-up of the CML cells from their
+# balanced point and the divider's delay. The extracted cells at slow took
+# 4.79 ns (first edge at 9.79 ns at 4.2 GHz and ratio 21), 1.5 ns more than
+# their schematic, so the window keeps 1.2 ns beyond that.
+FIRST_DELAY = 6e-9
 
 CLOCK_LEVEL = 0.0
 LOGIC_LEVEL = 0.6
@@ -122,6 +125,11 @@ def duty_cycles(time, signal, start=START):
         fall = falling[numpy.searchsorted(falling, first)]
         duties.append(100 * (fall - first) / (second - first))
     return duties
+
+
+def stop_time(frequency, ratio):
+    """End of a run, fixed by the latest first edge: that edge, the skipped and counted periods and a quarter period."""
+    return FIRST_DELAY + (1 + SKIP + PERIODS + 0.25) * ratio / frequency
 
 
 def judge(counts, ratio, periods=PERIODS, skip=SKIP):
@@ -332,7 +340,7 @@ def simulate(corner, frequency, ratio, folder, drive):
         common=f"{common:.5g}",
         p0=setting["vdd"] if ratio == 21 else 0,
         step=f"{1 / frequency / 50:.4g}",
-        stop=f"{START + (SKIP + PERIODS + SPARE) * ratio / frequency:.4g}",
+        stop=f"{stop_time(frequency, ratio):.4g}",
         table=table,
     )
     _, seconds = run(folder, name, deck)

@@ -12,6 +12,11 @@
 * regeneration gain must stay above 1 at slow, or the cell can settle into a
 * balanced state in which its outputs toggle by only 0.08 V under a full clock.
 
+* The sample, hold and clock pairs are 0.7 times the widths of the delay
+* table at its currents, and the AND pair of latch 3 is 0.35 times. With the
+* full widths, the 8 to 13 fF of extracted wiring on each latch output held
+* the cell to 4.2 GHz at slow.
+
 * The cell is drawn, so it carries no estimated wire loads. LVS refuses ideal
 * capacitors, and the extracted netlist brings the wiring instead.
 
@@ -30,17 +35,17 @@ xl1_load_p    vdd        q1_p   vss        rppd          w=1u    l=3.6u   b=0   
 xl1_load_n    vdd        q1_n   vss        rppd          w=1u    l=3.6u   b=0     $ as xl1_load_p
 
 * sample and hold
-xl1_sample_p  q1_n       fo_n   l1_series  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ delay table, 4 um per 0.2 mA
-xl1_keep      l1_series  q4_n   l1_sample  vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ triode switch, about 30 mV drop
-xl1_sample_n  q1_p       fo_p   l1_sample  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ as xl1_sample_p
-xl1_swallow   q1_p       q4_p   l1_gate    vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ as xl1_sample_n
-xl1_enable    l1_gate    lp     l1_sample  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ triode switch, light load on lp
-xl1_hold_p    q1_n       q1_p   l1_hold    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ 1.5x the sample pair, gain above 1 at slow
-xl1_hold_n    q1_p       q1_n   l1_hold    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ as xl1_hold_p
+xl1_sample_p  q1_n       fo_n   l1_series  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ 0.7x the delay table, less load on fo
+xl1_keep      l1_series  q4_n   l1_sample  vss  sg13_lv_nmos  w=11.2u l=0.13u  ng=2  $ triode switch, about 45 mV drop
+xl1_sample_n  q1_p       fo_p   l1_sample  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ as xl1_sample_p
+xl1_swallow   q1_p       q4_p   l1_gate    vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ as xl1_sample_n, less load on q4
+xl1_enable    l1_gate    lp     l1_sample  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ triode switch, light load on lp
+xl1_hold_p    q1_n       q1_p   l1_hold    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ 1.5x the sample pair, gain above 1 at slow
+xl1_hold_n    q1_p       q1_n   l1_hold    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ as xl1_hold_p
 
 * clock and tail
-xl1_clock_p   l1_sample  ck_p   l1_tail    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ delay table, steers fully on a 0.3 V clock
-xl1_clock_n   l1_hold    ck_n   l1_tail    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ as xl1_clock_p
+xl1_clock_p   l1_sample  ck_p   l1_tail    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ 0.7x the delay table, steers fully on a 0.3 V clock
+xl1_clock_n   l1_hold    ck_n   l1_tail    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ as xl1_clock_p
 xl1_tail      l1_tail    bias   vss        vss  sg13_lv_nmos  w=32u   l=0.26u  ng=4  $ 8x the 50 uA diode, 0.4 mA
 
 * ------------------------------------------------------------------------------
@@ -54,14 +59,14 @@ xl2_load_p    vdd        fo_p   vss        rppd          w=1u    l=2.4u   b=0   
 xl2_load_n    vdd        fo_n   vss        rppd          w=1u    l=2.4u   b=0     $ as xl2_load_p
 
 * sample and hold
-xl2_sample_p  fo_n       q1_p   l2_sample  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ delay table, 4 um per 0.2 mA
-xl2_sample_n  fo_p       q1_n   l2_sample  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ as xl2_sample_p
-xl2_hold_p    fo_n       fo_p   l2_hold    vss  sg13_lv_nmos  w=18u   l=0.13u  ng=2  $ 1.5x the sample pair, gain above 1 at slow
-xl2_hold_n    fo_p       fo_n   l2_hold    vss  sg13_lv_nmos  w=18u   l=0.13u  ng=2  $ as xl2_hold_p
+xl2_sample_p  fo_n       q1_p   l2_sample  vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ 0.7x the delay table, less load on q1
+xl2_sample_n  fo_p       q1_n   l2_sample  vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ as xl2_sample_p
+xl2_hold_p    fo_n       fo_p   l2_hold    vss  sg13_lv_nmos  w=12.6u l=0.13u  ng=2  $ 1.5x the sample pair, gain above 1 at slow
+xl2_hold_n    fo_p       fo_n   l2_hold    vss  sg13_lv_nmos  w=12.6u l=0.13u  ng=2  $ as xl2_hold_p
 
 * clock and tail
-xl2_clock_p   l2_sample  ck_n   l2_tail    vss  sg13_lv_nmos  w=18u   l=0.13u  ng=2  $ delay table, steers fully on a 0.3 V clock
-xl2_clock_n   l2_hold    ck_p   l2_tail    vss  sg13_lv_nmos  w=18u   l=0.13u  ng=2  $ as xl2_clock_p
+xl2_clock_p   l2_sample  ck_n   l2_tail    vss  sg13_lv_nmos  w=12.6u l=0.13u  ng=2  $ 0.7x the delay table, steers fully on a 0.3 V clock
+xl2_clock_n   l2_hold    ck_p   l2_tail    vss  sg13_lv_nmos  w=12.6u l=0.13u  ng=2  $ as xl2_clock_p
 xl2_tail      l2_tail    bias   vss        vss  sg13_lv_nmos  w=48u   l=0.26u  ng=4  $ 12x the 50 uA diode, Vdsat under 0.15 V
 
 * ------------------------------------------------------------------------------
@@ -79,16 +84,16 @@ xl3_park_c    l3_parked  lc         vdd        vdd  sg13_lv_pmos  w=4u    l=0.13
 xl3_park_p    mo_n       lp         l3_parked  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ as xl3_park_c
 
 * sample and hold
-xl3_sample_p  mo_n       fo_p       l3_and     vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ twice xl3_sample_n, the set path is a stack
-xl3_and       l3_and     mi_p       l3_sample  vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ as xl3_sample_p
-xl3_sample_n  mo_p       fo_n       l3_sample  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ delay table, 4 um per 0.2 mA
-xl3_and_b     mo_p       mi_n       l3_sample  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ takes the whole current while mi_p is low
-xl3_hold_p    mo_n       mo_p       l3_hold    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ 1.5x xl3_sample_n, gain above 1 at slow
-xl3_hold_n    mo_p       mo_n       l3_hold    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ as xl3_hold_p
+xl3_sample_p  mo_n       fo_p       l3_and     vss  sg13_lv_nmos  w=11.2u l=0.13u  ng=2  $ twice xl3_sample_n, the set path is a stack
+xl3_and       l3_and     mi_p       l3_sample  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ half of xl3_sample_p, lightens the mi pair of cell 2
+xl3_sample_n  mo_p       fo_n       l3_sample  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ 0.7x the delay table, less load on fo
+xl3_and_b     mo_p       mi_n       l3_sample  vss  sg13_lv_nmos  w=2.8u  l=0.13u  ng=2  $ half of xl3_sample_n, lightens the mi pair of cell 2
+xl3_hold_p    mo_n       mo_p       l3_hold    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ 1.5x xl3_sample_n, gain above 1 at slow
+xl3_hold_n    mo_p       mo_n       l3_hold    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ as xl3_hold_p
 
 * clock, gate and tail
-xl3_clock_p   l3_sample  eck_p      l3_common  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ delay table, steers fully on a 0.3 V clock
-xl3_clock_n   l3_hold    eck_n      l3_common  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ as xl3_clock_p
+xl3_clock_p   l3_sample  eck_p      l3_common  vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ 0.7x the delay table, steers fully on a 0.3 V clock
+xl3_clock_n   l3_hold    eck_n      l3_common  vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ as xl3_clock_p
 xl3_gate_c    l3_common  lc         l3_tail    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ under 20 mV at 0.4 mA, on within 30 ps
 xl3_gate_p    l3_common  lp         l3_tail    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ as xl3_gate_c, holds the tail while lp outlasts lc
 xl3_tail      l3_tail    bias       vss        vss  sg13_lv_nmos  w=32u   l=0.26u  ng=4  $ 8x the 50 uA diode, 0.4 mA
@@ -104,16 +109,16 @@ xl4_park_c    l4_parked  lc         vdd        vdd  sg13_lv_pmos  w=4u    l=0.13
 xl4_park_p    q4_n       lp         l4_parked  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ as xl4_park_c
 
 * sample and hold
-xl4_sample_p  q4_n       mo_p       l4_and     vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ twice xl4_sample_n, the set path is a stack
-xl4_and       l4_and     p          l4_sample  vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ as xl4_sample_p
-xl4_sample_n  q4_p       mo_n       l4_sample  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ delay table, 4 um per 0.2 mA
-xl4_and_b     q4_p       p_b        l4_sample  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ takes the whole current while p is low
-xl4_hold_p    q4_n       q4_p       l4_hold    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ 1.5x xl4_sample_n, gain above 1 at slow
-xl4_hold_n    q4_p       q4_n       l4_hold    vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ as xl4_hold_p
+xl4_sample_p  q4_n       mo_p       l4_and     vss  sg13_lv_nmos  w=11.2u l=0.13u  ng=2  $ twice xl4_sample_n, the set path is a stack
+xl4_and       l4_and     p          l4_sample  vss  sg13_lv_nmos  w=11.2u l=0.13u  ng=2  $ as xl4_sample_p
+xl4_sample_n  q4_p       mo_n       l4_sample  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ 0.7x the delay table, less load on mo
+xl4_and_b     q4_p       p_b        l4_sample  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=2  $ takes the whole current while p is low
+xl4_hold_p    q4_n       q4_p       l4_hold    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ 1.5x xl4_sample_n, gain above 1 at slow
+xl4_hold_n    q4_p       q4_n       l4_hold    vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ as xl4_hold_p
 
 * clock, gate and tail
-xl4_clock_p   l4_sample  eck_n      l4_common  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ delay table, steers fully on a 0.3 V clock
-xl4_clock_n   l4_hold    eck_p      l4_common  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2  $ as xl4_clock_p
+xl4_clock_p   l4_sample  eck_n      l4_common  vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ 0.7x the delay table, steers fully on a 0.3 V clock
+xl4_clock_n   l4_hold    eck_p      l4_common  vss  sg13_lv_nmos  w=8.4u  l=0.13u  ng=2  $ as xl4_clock_p
 xl4_gate_c    l4_common  lc         l4_tail    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ under 20 mV at 0.4 mA, on within 30 ps
 xl4_gate_p    l4_common  lp         l4_tail    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2  $ as xl4_gate_c, holds the tail while lp outlasts lc
 xl4_tail      l4_tail    bias       vss        vss  sg13_lv_nmos  w=32u   l=0.26u  ng=4  $ 8x the 50 uA diode, 0.4 mA

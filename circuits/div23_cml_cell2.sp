@@ -8,8 +8,10 @@
 * parks each of them in its idle state (q low) while both are low, so the
 * latch wakes from a known state instead of from a balanced one.
 
-* Latches 3 and 4 run at twice the current of the prescaler latches, because
-* mo_p and mo_n drive the mi pair of the first cell.
+* Latch 4 runs at twice the current of the prescaler latches and latch 3 at
+* four times, because mo_p and mo_n drive the mi pair of the first cell. At
+* 0.2 mA the mod pulse of cell 1's latch 3 barely crossed zero at 5.0 GHz at
+* slow.
 
 * The hold pairs are 1.5 times the width of their sample pairs. Each latch's
 * regeneration gain must stay above 1 at slow, or the cell can settle into a
@@ -84,8 +86,8 @@ xl2_tail      l2_tail    bias   vss        vss  sg13_lv_nmos  w=12u   l=0.26u  n
 * bias line barely moves when they close.
 
 * loads and idle pull-up
-xl3_load_p    vdd        mo_p       vss        rppd          w=1u    l=7.2u   b=0     $ 1.9 kohm, 0.4 V swing at 0.2 mA
-xl3_load_n    vdd        mo_n       vss        rppd          w=1u    l=7.2u   b=0     $ as xl3_load_p
+xl3_load_p    vdd        mo_p       vss        rppd          w=1u    l=3.6u   b=0     $ 0.94 kohm, 0.4 V swing at 0.4 mA
+xl3_load_n    vdd        mo_n       vss        rppd          w=1u    l=3.6u   b=0     $ as xl3_load_p
 xl3_park_c    l3_parked  lc         vdd        vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ two in series hold mo_n within 0.1 V of vdd
 xl3_park_p    mo_n       lp         l3_parked  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ as xl3_park_c
 
@@ -100,9 +102,9 @@ xl3_hold_n    mo_p       mo_n       l3_hold    vss  sg13_lv_nmos  w=6u    l=0.13
 * clock, gate and tail
 xl3_clock_p   l3_sample  eck_p      l3_common  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2  $ delay table, steers fully on a 0.3 V clock
 xl3_clock_n   l3_hold    eck_n      l3_common  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2  $ as xl3_clock_p
-xl3_gate_c    l3_common  lc         l3_tail    vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ under 20 mV at 0.2 mA, on within 30 ps
+xl3_gate_c    l3_common  lc         l3_tail    vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ about 40 mV at 0.4 mA, light load on mod4
 xl3_gate_p    l3_common  lp         l3_tail    vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2  $ as xl3_gate_c, holds the tail while lp outlasts lc
-xl3_tail      l3_tail    bias       vss        vss  sg13_lv_nmos  w=16u   l=0.26u  ng=4  $ 4x the 50 uA diode, 0.2 mA
+xl3_tail      l3_tail    bias       vss        vss  sg13_lv_nmos  w=32u   l=0.26u  ng=4  $ 8x the 50 uA diode, 0.4 mA for the mi pair of cell 1
 
 * ------------------------------------------------------------------------------
 * latch 4, end-of-cycle AND latch, mo_p AND p, gated by lc and lp
@@ -176,6 +178,6 @@ xmod_g      mtail    lp      msource  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2  $
 xmod_t      msource  bias    vss      vss  sg13_lv_nmos  w=16u  l=0.26u  ng=4  $ 0.2 mA, slews the output inverter in 30 ps
 xmask_c     masked   lc      vdd      vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=2  $ two in series against the mirror output
 xmask_p     copy     lp      masked   vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=2  $ as xmask_c
-xout_p      mo       copy    vdd      vdd  sg13_lv_pmos  w=6u   l=0.13u  ng=4  $ 40 fF of wire, switches and the retime input
-xout_n      mo       copy    vss      vss  sg13_lv_nmos  w=3u   l=0.13u  ng=2  $ 40 fF of wire, switches and the retime input
+xout_p      mo       copy    vdd      vdd  sg13_lv_pmos  w=6u   l=0.13u  ng=4  $ 40 fF of wire and gates, 12 um took the mod3 margin
+xout_n      mo       copy    vss      vss  sg13_lv_nmos  w=3u   l=0.13u  ng=2  $ as xout_p
 .ends

@@ -23,10 +23,11 @@
 * inverter pairs: mod3 and mod4 drive the gating switches of the CML cells,
 * whose drain edges would kick a floating node.
 
-* Latch 3 and the mo buffers are sized for speed. In cell 3 the rising edge
-* of mo and its inverse in cell 2 must reach cell 2's latch 3 before its
-* window opens, 2.55 input periods after the cell 2 edge. At slow and 4.8 GHz
-* they take 2.46 periods (divider bench case, schematic).
+* Latch 3 and the mo and mq buffers are sized for speed. In cell 3 the rising
+* edge of mq and its inverse in cell 2 must reach cell 2's latch 3 before its
+* window opens, 2.55 input periods after the cell 2 edge. mq is a second copy
+* of mo for cell 2's mi alone, because with the 80 fF of gating switches on
+* mo the return came 75 ps late at slow and 4.8 GHz with the extracted cells.
 
 * ------------------------------------------------------------------------------
 * latch transparent while clk is high, q forced low by rst
@@ -106,7 +107,7 @@ cw_mid2  mid2  vss  2f
 * ------------------------------------------------------------------------------
 * cell
 * ------------------------------------------------------------------------------
-.subckt div23_tspc fi fo mi mo p rst vdd vss
+.subckt div23_tspc fi fo mi mo mq p rst vdd vss
 
 * reset inverse
 xrst_p  rst_b  rst  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u                 $ drives three park gates
@@ -139,7 +140,7 @@ xand4_f  d4    d4_b  vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u               $ i
 * latches
 xlatch1  d1  fi  rst  rst_b  q1  vdd  vss  div23_tspc_high
 xlatch2  q1  fi  rst_b  q2  vdd  vss  div23_tspc_low
-xlatch3  d3  fi  rst  rst_b  q3  vdd  vss  div23_tspc_high  drive=2.2
+xlatch3  d3  fi  rst  rst_b  q3  vdd  vss  div23_tspc_high  drive=3     $ drives both mo pairs, 2.2 left the return late
 xlatch4  d4  fi  rst    q4  vdd  vss  div23_tspc_set
 
 * output buffers
@@ -147,10 +148,14 @@ xfo1_p  fo_b  q1    vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u                 $ ta
 xfo1_n  fo_b  q1    vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u                 $ taper 3 from the latch
 xfo2_p  fo    fo_b  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2           $ 16 clock gates and 10 fF wire
 xfo2_n  fo    fo_b  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2           $ 16 clock gates and 10 fF wire
-xmo1_p  mo_b  q3    vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=2           $ taper 3 to the output stage
-xmo1_n  mo_b  q3    vss  vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2           $ taper 3 to the output stage
-xmo2_p  mo    mo_b  vdd  vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8           $ 80 fF of gating switches, mi inverter and wire
-xmo2_n  mo    mo_b  vss  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4           $ 80 fF of gating switches, mi inverter and wire
+xmo1_p  mo_b  q3    vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2           $ taper 5, half the load on q3 for mq
+xmo1_n  mo_b  q3    vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u                 $ taper 5, half the load on q3 for mq
+xmo2_p  mo    mo_b  vdd  vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8           $ 80 fF of gating switches and wire
+xmo2_n  mo    mo_b  vss  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4           $ 80 fF of gating switches and wire
+xmq1_p  mq_b  q3    vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2           $ taper 3 to the output stage
+xmq1_n  mq_b  q3    vss  vss  sg13_lv_nmos  w=2u    l=0.13u                 $ taper 3 to the output stage
+xmq2_p  mq    mq_b  vdd  vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4           $ cell 2's mi inverter and its wire alone
+xmq2_n  mq    mq_b  vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2           $ cell 2's mi inverter and its wire alone
 
 * estimated wire load
 cw_rst_b   rst_b   vss  2f
@@ -162,6 +167,7 @@ cw_q2      q2      vss  2f
 cw_q3      q3      vss  2f
 cw_fo_b    fo_b    vss  2f
 cw_mo_b    mo_b    vss  2f
+cw_mq_b    mq_b    vss  2f
 cw_d3_b    d3_b    vss  2f
 cw_stack3  stack3  vss  2f
 cw_d3      d3      vss  2f

@@ -25,7 +25,7 @@
 * that the clock alone never leaves; at 2 cell 1 lost counts at 4.8 GHz at
 * slow (fit divider deck and divider bench, schematic).
 xcell1  fi_p   fi_n   fo1_p  fo1_n  mo2_p  mo2_n  mod1  mo1_p  mo1_n  p0  mod3  mod2  ibias_cml1  vdd  vss  div23_cml_cell1
-xcell2  fo1_n  fo1_p  fo2_n  fo2_p  mod3  mod2  mo2_p  mo2_n  p1  mod4  mod3  ibias_cml2  vdd  vss  div23_cml_cell2
+xcell2  fo1_n  fo1_p  fo2_n  fo2_p  mq3   mod2  mo2_p  mo2_n  p1  mod4  mod3  ibias_cml2  vdd  vss  div23_cml_cell2
 
 * conversion
 xconvert  fo2_p  fo2_n  fo2  ibias_c2c  vdd  vss  cml2cmos
@@ -38,8 +38,11 @@ xconvert  fo2_p  fo2_n  fo2  ibias_c2c  vdd  vss  cml2cmos
 xstart  align  fo2  start  vdd  vss  div23_tspc_start
 
 * TSPC cells
-xcell3  fo2  fo3  mod4  mod3  p2  start  vdd  vss  div23_tspc
-xcell4  fo3  fo4  vdd   mod4  p3  start  vdd  vss  div23_tspc
+* Cell 2 takes its mi from mq3, cell 3's own copy of mod3, so that the gating
+* switches of both CML cells on mod3 stay off the return. Cell 4's copy, mq4,
+* drives nothing.
+xcell3  fo2  fo3  mod4  mod3  mq3  p2  start  vdd  vss  div23_tspc
+xcell4  fo3  fo4  vdd   mod4  mq4  p3  start  vdd  vss  div23_tspc
 
 * retime
 xretime  mod2  fo2  start  fdiv  vdd  vss  retime_tspc
@@ -56,6 +59,7 @@ cw_mod1   mod1   vss  10f
 cw_mod2   mod2   vss  10f
 cw_mod3   mod3   vss  10f
 cw_mod4   mod4   vss  10f
+cw_mq3    mq3    vss  10f
 cw_mo2_p  mo2_p  vss  10f
 cw_mo2_n  mo2_n  vss  10f
 cw_start  start  vss  10f

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import gdstk
 
+from density import VIA_READING, cuts_for, kit_lef, read_limits, width_for, worst
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path += [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
@@ -27,14 +29,24 @@ PIN = {M3: (30, 2), TM1: (126, 2)}
 TEXT = {M3: (30, 25), TM1: (126, 25)}
 
 VIA = 0.19                  # Via1 to Via4
+CUT_SPACE = 0.22            # between the cuts of one via, at most 3 by 3
 PAD = 0.29                  # 0.05 of metal around a via on every side
 WIRE = 0.20
 SPACE = 0.21                # Metal2 to Metal4
 PITCH = 0.75                # tracks and spines, 0.46 between pads
 NARROW = 0.5                # tracks of the channels between the tiers
 EDGE = 0.7                  # device to first track
-RAIL = 1.0
+RAIL = 1.0                  # least, widened for the cell's current
 GAP = 0.8                   # between devices in a row
+
+LIMITS = read_limits(kit_lef())
+NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", VIA1: "Via1", VIA2: "Via2", VIA3: "Via3"}
+
+# differential pairs, each routed alike
+PAIRS = [("q1_p", "q1_n"), ("fo_p", "fo_n"), ("mo_p", "mo_n"), ("q4_p", "q4_n"), ("ck_p", "ck_n"), ("eck_p", "eck_n"),
+         ("mi_p", "mi_n")]
+
+MATCH = 0.93                # least length of the shorter line, against the longer
 
 # cell 1 takes mi as a pair, cell 2 makes mi_b itself
 RENAME = {"div23_cml_cell1": {"mi": "mi_p", "mi_b": "mi_n"}, "div23_cml_cell2": {}}
@@ -62,6 +74,38 @@ def read_netlist(path):
 
 def microns(value):
     return float(value.rstrip("u"))
+
+
+# ------------------------------------------------------------------------------
+# DC currents
+# ------------------------------------------------------------------------------
+DIODE = 0.05                # mA, xdiode, which every tail mirrors
+
+# Devices that conduct no DC current: parked pull-ups, which are on only while
+# their tail is off, and CMOS gates, whose supply current is charge alone.
+IDLE = re.compile(r"xl\d_park_|xmask_|xout_|xp_|xmi_|xbias_|xcouple|xcbias|xcshift")
+
+
+def device_currents(parts):
+    """mA through each device: a tail's mirror ratio, shared by the devices of its latch."""
+    diode = parts["xdiode"]["params"]
+    unit = DIODE / (microns(diode["w"]) / microns(diode["l"]))
+    tails = {name: round(unit * microns(part["params"]["w"]) / microns(part["params"]["l"]), 6)
+             for name, part in parts.items() if part["model"].endswith("nmos") and part["nets"][1] == "bias"}
+    currents = {}
+    for name in parts:
+        branch = re.match(r"x(l\d|mod)_", name)
+        if IDLE.match(name):
+            currents[name] = 0.0
+        elif name in tails:
+            currents[name] = tails[name]
+        elif name == "xshift":
+            currents[name] = DIODE
+        elif branch:
+            currents[name] = tails["xmod_t" if branch.group(1) == "mod" else f"x{branch.group(1)}_tail"]
+        else:
+            raise LayoutError(f"{name}: no DC current known")
+    return currents, sum(tails.values())
 
 
 # ------------------------------------------------------------------------------
@@ -113,6 +157,7 @@ class Device:
 
     def __init__(self, name, cell, pins, flip=False):
         self.name, self.cell, self.pins, self.flip = name, cell, pins, flip
+        self.flows = []
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
         self.x = self.y = 0.0
 
@@ -139,23 +184,34 @@ class Device:
         return x0, min(y0, y1), x1, max(y0, y1)
 
     def exits(self):
-        """(net, x, y, direction) for each pin, direction +1 up and -1 down."""
+        """(net, x, y, direction, mA) for each pin, direction +1 up and -1 down."""
         sign = -1 if self.flip else 1
-        return [(net, *self.point(x, y), direction * sign) for net, x, y, direction in self.pins]
+        return [(net, *self.point(x, y), direction * sign, current) for net, x, y, direction, current in self.pins]
 
 
 CACHE = {}
 
 
-def mos(name, model, drain, gate, source, w, l, ng, flip=False, gate_top=False):
-    key = (model, w, l, ng, gate_top)
+def column(cell, x, top, count, half):
+    """count Via1 cuts down a stripe from top, with their Metal1 and Metal2 pads."""
+    for index in range(count):
+        y = top - 0.05 - index * (VIA + CUT_SPACE)
+        box(cell, VIA1, x - VIA / 2, y - VIA, x + VIA / 2, y)
+    bottom = top - PAD - (count - 1) * (VIA + CUT_SPACE)
+    box(cell, M1, x - half, bottom, x + half, top)
+    box(cell, M2, x - PAD / 2, bottom, x + PAD / 2, top)
+
+
+def mos(name, model, drain, gate, source, w, l, ng, flip=False, gate_top=False, current=0.0):
+    key = (model, w, l, ng, gate_top, current)
     if key not in CACHE:
         kind = "nmos" if model.endswith("nmos") else "pmos"
         base = pcell(kind, model=model, w=f"{w}u", l=f"{l}u", ng=ng)
-        cell = base.copy(base.name + ("_top" if gate_top else ""))
+        cell = base.copy(f"{base.name}{'_top' if gate_top else ''}_{round(current * 1000)}ua")
         finger = round(w / ng, 3)
         centres = [(x0 + x1) / 2 for x0, x1 in stripes(cell, M1, finger)]
         gates = sorted(polygon.bounding_box()[0][0] for polygon in cell.polygons if (polygon.layer, polygon.datatype) == POLY)
+        flows = []
 
         # The gate row and the source ties lie below the fingers, or mirrored
         # above them on the drain side for devices whose gate and drain meet
@@ -182,28 +238,42 @@ def mos(name, model, drain, gate, source, w, l, ng, flip=False, gate_top=False):
         row_box(VIA1, contact - VIA / 2, -0.555, contact + VIA / 2, -0.365)
         row_box(M2, contact - PAD / 2, -0.605, contact + PAD / 2, -0.315)
 
-        # sources on the even stripes, tied beyond the fingers
+        # An inner stripe serves two fingers. Devices on a tail current take
+        # their sources up on every even stripe and tie them on Metal2, so
+        # that no stripe carries another's current. Idle devices keep a
+        # Metal1 tie beyond the fingers. The current check starts at the vias
+        # on the stripes, because the stripes and contacts are the PCell's.
         even, odd = centres[0::2], centres[1::2]
-        if len(even) > 1:
-            for x in even:
-                row_box(M1, x - 0.08, finger - 0.01, x + 0.08, finger + 0.46)
-            row_box(M1, even[0] - 0.08, finger + 0.20, even[-1] + 0.08, finger + 0.46)
+        drains, sources = min(1.0, 2 / ng), 1.0 if ng == 1 else min(2, ng - 1) / ng
 
         # a pad on a short finger is widened to the least Metal1 area
         half = 0.105 if finger > 0.6 else 0.16
-        box(cell, VIA1, even[0] - VIA / 2, 0.05, even[0] + VIA / 2, 0.24)
-        box(cell, M1, even[0] - half, 0.0, even[0] + half, 0.29)
-        box(cell, M2, even[0] - PAD / 2, 0.0, even[0] + PAD / 2, 0.29)
+        if current > 0 and len(even) > 1:
+            cuts = cuts_for(LIMITS, "Via1", current * sources)
+            tie = width_for(LIMITS, "Metal2", current, PAD)
+            for x in even:
+                column(cell, x, PAD + (cuts - 1) * (VIA + CUT_SPACE), cuts, half)
+            box(cell, M2, even[0] - PAD / 2, 0.0, even[-1] + PAD / 2, tie)
+            flows += [("Via1", sources, None, cuts, "source via"), ("Metal2", 1.0, tie, None, "source tie")]
+        else:
+            if len(even) > 1:
+                for x in even:
+                    row_box(M1, x - 0.08, finger - 0.01, x + 0.08, finger + 0.46)
+                row_box(M1, even[0] - 0.08, finger + 0.20, even[-1] + 0.08, finger + 0.46)
+            column(cell, even[0], PAD, 1, half)
+            flows.append(("Via1", 1.0, None, 1, "source via"))
 
         # drains on the odd stripes, tied on Metal2
+        cuts = cuts_for(LIMITS, "Via1", current * drains)
         for x in odd:
-            box(cell, VIA1, x - VIA / 2, finger - 0.24, x + VIA / 2, finger - 0.05)
-            box(cell, M1, x - half, finger - 0.29, x + half, finger)
-            box(cell, M2, x - PAD / 2, finger - 0.29, x + PAD / 2, finger)
+            column(cell, x, finger, cuts, half)
+        flows.append(("Via1", drains, None, cuts, "drain via"))
         if len(odd) > 1 or gate_top:
-            box(cell, M2, centres[0] - PAD / 2 if gate_top else odd[0] - PAD / 2, finger - 0.29, odd[-1] + PAD / 2, finger)
-        CACHE[key] = (cell, centres, finger)
-    cell, centres, finger = CACHE[key]
+            tie = width_for(LIMITS, "Metal2", current, PAD)
+            box(cell, M2, centres[0] - PAD / 2 if gate_top else odd[0] - PAD / 2, finger - tie, odd[-1] + PAD / 2, finger)
+            flows.append(("Metal2", 1.0, tie, None, "drain tie"))
+        CACHE[key] = (cell, centres, finger, flows)
+    cell, centres, finger, flows = CACHE[key]
 
     # With the gate on the drain side the drain leaves over the first source
     # stripe and the gate over the last, 1 um apart.
@@ -212,17 +282,25 @@ def mos(name, model, drain, gate, source, w, l, ng, flip=False, gate_top=False):
     else:
         pins = [("drain", centres[1], finger - 0.145, 1), ("gate", centres[1], -0.46, -1), ("source", centres[0], 0.145, -1)]
     nets = {"drain": drain, "gate": gate, "source": source}
-    return Device(name, cell, [(nets[pin], x, y, direction) for pin, x, y, direction in pins], flip)
+    flowing = {"drain": current, "gate": 0.0, "source": current}
+    device = Device(name, cell, [(nets[pin], x, y, direction, flowing[pin]) for pin, x, y, direction in pins], flip)
+    device.flows = [(layer, current * part, width, cuts, f"{name} {what}") for layer, part, width, cuts, what in flows]
+    return device
 
 
-def rppd(name, top, bottom, w, l, flip=False):
-    key = ("rppd", w, l)
+def rppd(name, top, bottom, w, l, flip=False, current=0.0):
+    key = ("rppd", w, l, current)
+    cuts = cuts_for(LIMITS, "Via1", current)
     if key not in CACHE:
         cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
+        cell = cell.copy(f"{cell.name}_{round(current * 1000)}ua")
         for y in (-0.28, l + 0.28):
-            via(cell, VIA1, M1, M2, w / 2, y)
+            for index in range(cuts):
+                via(cell, VIA1, M1, M2, w / 2 + (index - (cuts - 1) / 2) * (VIA + CUT_SPACE), y)
         CACHE[key] = cell
-    return Device(name, CACHE[key], [(top, w / 2, l + 0.28, 1), (bottom, w / 2, -0.28, -1)], flip)
+    device = Device(name, CACHE[key], [(top, w / 2, l + 0.28, 1, current), (bottom, w / 2, -0.28, -1, current)], flip)
+    device.flows = [("Via1", current, None, cuts, f"{name} end via")] * 2
+    return device
 
 
 def tap(name, kind, net, direction, flip=False):
@@ -237,7 +315,7 @@ def tap(name, kind, net, direction, flip=False):
         if kind == "ntap1":
             box(cell, NWELL, -1.3, -1.3, 2.3, 2.08)
         CACHE[key] = cell
-    return Device(name, CACHE[key], [(net, 0.5, 0.39, direction)], flip)
+    return Device(name, CACHE[key], [(net, 0.5, 0.39, direction, 0.0)], flip)
 
 
 # ------------------------------------------------------------------------------
@@ -305,12 +383,14 @@ ALIGN = {"a": ("xl1_hold_p", "xl1_hold_n", "xl2_hold_p", "xl2_hold_n"),
 # Wires that come down into a channel take its upper tracks and wires that
 # come up take its lower ones, so that two of them at one place never meet.
 # The two lines of a pair never run on neighbouring tracks or spines, because
-# a differential swing doubles their coupling. An empty name is a free track.
+# a differential swing doubles their coupling. q1 and fo stand mirrored about
+# the middle of channel 3, so that each line of one pair couples to the other
+# pair alike. An empty name is a free track.
 TRACKS = [
     ["bias"],
     ["l1_tail l2_tail", "", "ck_p", "", "ck_n"],
     ["ibias", "l1_sample l2_sample", "", "l1_hold l2_hold", "l1_series", "l1_gate", "lp"],
-    ["q1_p", "q4_n l1_gate", "fo_n", "l1_series q4_p", "q1_n", "", "fo_p"],
+    ["fo_n", "", "q1_p", "q4_n l1_gate", "", "l1_series q4_p", "q1_n", "", "fo_p"],
     ["lc", "", "l3_parked l4_parked mirror", "", "lp", "", "masked", "", "copy", "", "p", "mi"],
     ["l3_parked l4_parked masked", "mirror", "q4_n mo", "fo_p", "mo_p", "p_b", "q4_p", "copy", "mo_n", "fo_n mi_b"],
     ["copy", "mi", "mi_b", "p_b", "", "l3_sample l4_sample", "", "l3_hold l4_hold", "l3_and l4_and", "mtail"],
@@ -359,13 +439,18 @@ CAP_LANE = 9.0
 # wiring
 # ------------------------------------------------------------------------------
 class Wiring:
-    """Metal2 exits, Metal3 tracks and Metal4 spines, each shape with its net."""
+    """Metal2 exits, Metal3 tracks and Metal4 spines, each shape with its net and DC current."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, currents):
         self.cell = cell
+        self.currents = currents
         self.shapes = []
         self.segments = {}
+        self.links = []
         self.landings = []
+        self.flows = []
+        self.lengths = {}
+        self.drawn = []
 
     def rect(self, layer, net, x0, y0, x1, y1):
         box(self.cell, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -376,38 +461,203 @@ class Wiring:
 
     def cut(self, layer, x, y):
         box(self.cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.drawn.append((layer, x, y))
 
-    def vertical(self, layer, net, x, y0, y1):
-        self.rect(layer, net, x - WIRE / 2, y0, x + WIRE / 2, y1)
+    def clear(self, layer, net, x0, y0, x1, y1):
+        """No shape of another net within the space of a rectangle, and none of its own that would leave a notch."""
+        for other, (u0, v0, u1, v1) in ((shape[1], shape[2:]) for shape in self.shapes if shape[0] == layer):
+            gap = math.hypot(max(0.0, u0 - x1, x0 - u1), max(0.0, v0 - y1, y0 - v1))
+            if gap < SPACE and (other != net or gap > 0):
+                return False
+        return True
 
-    def exit(self, net, x, y, target):
+    def cuts(self, net, layer, x, y, count, below, above):
+        """A row of cuts with the pads of the metals on either side.
+
+        Several cuts run along x, centred on the point, starting from it on
+        either side or a pad beyond it, or failing that along y, whichever
+        leaves the pads clear and the cuts apart from every other cut of the
+        layer."""
+        span = (count - 1) * (VIA + CUT_SPACE)
+        places = [(x + shift, y, True) for shift in (0.0, -span / 2, span / 2, -span / 2 - PAD, span / 2 + PAD)]
+        places += [(x, y + shift, False) for shift in (-span / 2, span / 2)] if count > 1 else []
+        for cx, cy, along in places:
+            w, h = (PAD + span, PAD) if along else (PAD, PAD + span)
+            spots = [(cx - span / 2 + index * (VIA + CUT_SPACE), cy) if along else (cx, cy - span / 2 + index * (VIA + CUT_SPACE))
+                     for index in range(count)]
+            pads = all(self.clear(metal, net, cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2) for metal in (below, above))
+            apart = all(abs(sx - ox) >= VIA + CUT_SPACE - 1e-6 or abs(sy - oy) >= VIA + CUT_SPACE - 1e-6
+                        for sx, sy in spots for other, ox, oy in self.drawn if other == layer)
+            if count == 1 or pads and apart:
+                break
+        else:
+            raise LayoutError(f"{net}: no room for {count} cuts at ({x:.2f}, {y:.2f})")
+        for sx, sy in spots:
+            self.cut(layer, sx, sy)
+        for metal in (below, above):
+            self.rect(metal, net, cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2)
+
+    def flow(self, layer, current, width=None, cuts=None, place=""):
+        self.flows.append((NAMES[layer], current, width, cuts, place))
+
+    def wire(self, layer, net, x0, y0, x1, y1, width=WIRE):
+        """A straight wire between two points on one axis."""
+        if abs(x1 - x0) < 1e-9:
+            self.rect(layer, net, x0 - width / 2, y0, x0 + width / 2, y1)
+        else:
+            self.rect(layer, net, x0, y0 - width / 2, x1, y0 + width / 2)
+        self.lengths[net] = self.lengths.get(net, 0.0) + abs(x1 - x0) + abs(y1 - y0)
+
+    def exit(self, net, x, y, target, current):
+        width = width_for(LIMITS, "Metal2", current, WIRE)
         self.pad(M2, net, x, y)
-        self.vertical(M2, net, x, y, target)
+        self.wire(M2, net, x, y, x, target, width)
+        self.flow(M2, current, width, place=f"{net} exit at ({x:.2f}, {y:.2f})")
 
         # A second landing of the net close to the first joins it on Metal2,
         # because two overlapping Via2 cuts merge into one that V2.a refuses.
-        for other, vx, vy in self.landings:
-            if other == net and abs(vy - target) < 0.01 and abs(vx - x) < PAD + SPACE:
-                self.rect(M2, net, min(x, vx) - PAD / 2, target - PAD / 2, max(x, vx) + PAD / 2, target + PAD / 2)
+        # A landing of several cuts reaches farther.
+        for landing in self.landings:
+            other, vx, vy, flowing = landing
+            reach = PAD + SPACE + (cuts_for(LIMITS, "Via2", current) + cuts_for(LIMITS, "Via2", flowing) - 2) * (VIA + CUT_SPACE)
+            if other == net and abs(vy - target) < 0.01 and abs(vx - x) < reach:
+                height = max(PAD, width)
+                self.rect(M2, net, min(x, vx) - PAD / 2, target - height / 2, max(x, vx) + PAD / 2, target + height / 2)
+                self.flow(M2, current, height, place=f"{net} joint at ({x:.2f}, {target:.2f})")
+                landing[3] += current
                 return
-        self.landings.append((net, x, target))
-        self.pad(M2, net, x, target)
-        self.cut(VIA2, x, target)
-        self.pad(M3, net, x, target)
+        self.landings.append([net, x, target, current])
 
-    def stack(self, net, x, y, size=0.4):
+    def stack(self, net, x, y, current, size=0.4):
         """Via2 and Via3 over a Metal2 pad, up to Metal4."""
         for layer in (M2, M3, M4):
             self.pad(layer, net, x, y, size)
-        self.cut(VIA2, x, y)
-        self.cut(VIA3, x, y)
+        for layer, below, above in ((VIA2, M2, M3), (VIA3, M3, M4)):
+            count = cuts_for(LIMITS, NAMES[layer], current)
+            self.cuts(net, layer, x, y, count, below, above)
+            self.flow(layer, current, cuts=count, place=f"{net} stack at ({x:.2f}, {y:.2f})")
 
-    def spine(self, net, x, y0, y1, stops):
-        self.vertical(M4, net, x, min(y0, y1) - PAD / 2 + 0.045, max(y0, y1) + PAD / 2 - 0.045)
+    def spine(self, net, x, y0, y1, stops, current):
+        width = width_for(LIMITS, "Metal4", current, WIRE)
+        self.wire(M4, net, x, min(y0, y1) - PAD / 2 + 0.045, x, max(y0, y1) + PAD / 2 - 0.045, width)
+        self.flow(M4, current, width, place=f"{net} spine at x {x:.2f}")
         for y in stops:
-            self.pad(M4, net, x, y)
-            self.cut(VIA3, x, y)
-            self.pad(M3, net, x, y)
+            count = cuts_for(LIMITS, "Via3", current)
+            self.cuts(net, VIA3, x, y, count, M3, M4)
+            self.flow(VIA3, current, cuts=count, place=f"{net} spine at ({x:.2f}, {y:.2f})")
+
+    def link(self, net, x, channels):
+        """A spine across channels, drawn with the tracks once its current is known."""
+        self.links.append((net, x, list(channels)))
+        for channel in channels:
+            self.segments[(channel, net)].append((x, 0.0))
+
+    def bounds(self, net, points, edges):
+        """Largest current of each edge: what the pins on its smaller side can pass."""
+        total = self.currents.get(net, 0.0)
+        everything = sum(points.values())
+
+        def reach(start, skip):
+            seen, todo = {start}, [start]
+            while todo:
+                node = todo.pop()
+                for index, (_, u, v) in enumerate(edges):
+                    for p, q in ((u, v), (v, u)):
+                        if index != skip and p == node and q not in seen:
+                            seen.add(q)
+                            todo.append(q)
+            return seen
+
+        if edges and len(reach(edges[0][1], None)) < len(points):
+            return [total] * len(edges)
+        result = []
+        for index, (_, a, b) in enumerate(edges):
+            side = reach(a, index)
+            if b in side:
+                result.append(total)
+            else:
+                near = sum(points[node] for node in side)
+                result.append(min(total, near, everything - near))
+        return result
+
+    def finish(self, track_y):
+        """Tracks, spines across channels and landings, each sized for its current."""
+        # The shorter line of a pair runs on past its last pin until it is
+        # within MATCH of the longer, beside the longer where that reaches
+        # farther in a channel that both take.
+        planned = dict(self.lengths)
+        for (channel, net), items in self.segments.items():
+            xs = [x for x, _ in items]
+            planned[net] = planned.get(net, 0.0) + max(max(xs) - min(xs) + PAD, 0.8)
+        for net, x, channels in self.links:
+            ys = [track_y(channel, net) for channel in channels]
+            planned[net] += max(ys) - min(ys) + PAD - 0.09
+        for pair in PAIRS:
+            if not all(net in planned for net in pair):
+                continue
+            short, long = sorted(pair, key=planned.get)
+            deficit = planned[long] * MATCH - planned[short]
+            shared = [channel for channel, net in self.segments if net == short and (channel, long) in self.segments]
+            if deficit <= 0 or not shared:
+                continue
+            overhang = []
+            for channel in shared:
+                mine, theirs = ([x for x, _ in self.segments[(channel, net)]] for net in (short, long))
+                overhang += [(max(theirs) - max(mine), channel, max(mine), 1), (min(mine) - min(theirs), channel, min(mine), -1)]
+            _, channel, end, side = max(overhang)
+            self.segments[(channel, short)].append((round(end + side * deficit, 2), 0.0))
+
+        tracks = []
+        for net in sorted({net for _, net in self.segments}):
+            points = {}
+            for (channel, name), items in self.segments.items():
+                if name != net:
+                    continue
+                for x, current in items:
+                    node = (channel, round(x, 3))
+                    points[node] = points.get(node, 0.0) + current
+            edges = []
+            for channel in sorted({channel for channel, _ in points}):
+                xs = sorted(x for other, x in points if other == channel)
+                edges += [("track", (channel, a), (channel, b)) for a, b in zip(xs, xs[1:])]
+                tracks.append((channel, net, xs))
+            for name, x, channels in self.links:
+                if name == net:
+                    order = sorted(channels, key=lambda channel: track_y(channel, net))
+                    edges += [("spine", (c0, round(x, 3)), (c1, round(x, 3))) for c0, c1 in zip(order, order[1:])]
+            through = {}
+            for (kind, a, b), current in zip(edges, self.bounds(net, points, edges)):
+                if kind == "track":
+                    y = track_y(a[0], net)
+                    width = width_for(LIMITS, "Metal3", current, WIRE)
+                    self.rect(M3, net, a[1] - PAD / 2, y - width / 2, b[1] + PAD / 2, y + width / 2)
+                    self.flow(M3, current, width, place=f"{net} track in channel {a[0]} at x {a[1]:.2f} to {b[1]:.2f}")
+                else:
+                    ya, yb = track_y(a[0], net), track_y(b[0], net)
+                    width = width_for(LIMITS, "Metal4", current, WIRE)
+                    self.wire(M4, net, a[1], min(ya, yb) - PAD / 2 + 0.045, a[1], max(ya, yb) + PAD / 2 - 0.045, width)
+                    self.flow(M4, current, width, place=f"{net} spine at x {a[1]:.2f}, channels {a[0]} to {b[0]}")
+                    for node in (a, b):
+                        through[node] = through.get(node, 0.0) + current
+            for (channel, x), current in through.items():
+                current = min(current, self.currents.get(net, 0.0))
+                count = cuts_for(LIMITS, "Via3", current)
+                self.cuts(net, VIA3, x, track_y(channel, net), count, M3, M4)
+                self.flow(VIA3, current, cuts=count, place=f"{net} spine stop at ({x:.2f}, channel {channel})")
+
+        # each track at least 0.8 um long, for the least Metal3 area
+        for channel, net, xs in tracks:
+            y = track_y(channel, net)
+            x0 = xs[0] - PAD / 2
+            x1 = max(xs[-1] + PAD / 2, x0 + 0.8)
+            self.wire(M3, net, x0, y, x1, y)
+
+        for net, x, y, current in self.landings:
+            current = min(current, self.currents.get(net, 0.0))
+            count = cuts_for(LIMITS, "Via2", current)
+            self.cuts(net, VIA2, x, y, count, M2, M3)
+            self.flow(VIA2, current, cuts=count, place=f"{net} landing at ({x:.2f}, {y:.2f})")
+        return tracks
 
     def check(self):
         """Different nets closer than the metal space, which the DRC would call a short or a space error."""
@@ -418,11 +668,11 @@ class Wiring:
         for layer, shapes in by_layer.items():
             shapes.sort(key=lambda shape: shape[2])
             for index, (_, net, x0, y0, x1, y1) in enumerate(shapes):
-                wide = max(x1 - x0, y1 - y0) > 0 and min(x1 - x0, y1 - y0) > 0.3
+                wide = min(x1 - x0, y1 - y0) > 0.39
                 for _, other, u0, v0, u1, v1 in shapes[index + 1:]:
                     if u0 > x1 + 0.3:
                         break
-                    space = 0.24 if wide or min(u1 - u0, v1 - v0) > 0.3 else SPACE
+                    space = 0.24 if wide or min(u1 - u0, v1 - v0) > 0.39 else SPACE
                     gap = math.hypot(max(0.0, u0 - x1, x0 - u1), max(0.0, v0 - y1, y0 - v1))
                     if other != net and gap < space - 0.001:
                         faults.append(f"layer {layer[0]}: {net} at ({x0:.2f}, {y0:.2f}) is {gap:.3f} um from {other}")
@@ -436,7 +686,7 @@ class LayoutError(Exception):
     pass
 
 
-def make_devices(parts):
+def make_devices(parts, currents):
     devices = {}
     for column, rows in COLUMNS.items():
         for row, names in rows.items():
@@ -450,14 +700,16 @@ def make_devices(parts):
                 if part["model"] == "rppd":
                     first, second = part["nets"][:2]
                     top, bottom = (second, first) if device in SWAPPED else (first, second)
-                    devices[device] = rppd(device, top, bottom, microns(params["w"]), microns(params["l"]), upper)
+                    devices[device] = rppd(device, top, bottom, microns(params["w"]), microns(params["l"]), upper,
+                                           currents[device])
                 elif part["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
                     # PMOS are mirrored, so that their sources and gates leave
                     # upwards, and every device of the upper tier once more
                     drain, gate, source = part["nets"][:3]
                     flip = part["model"].endswith("pmos") != upper
                     devices[device] = mos(device, part["model"], drain, gate, source, microns(params["w"]),
-                                          microns(params["l"]), int(params.get("ng", 1)), flip, device in GATE_TOP)
+                                          microns(params["l"]), int(params.get("ng", 1)), flip, device in GATE_TOP,
+                                          currents[device])
                 else:
                     raise LayoutError(f"{device}: no layout for model {part['model']}")
     placed = set(devices) | {device for stack in STACKS for device, _, _ in stack} | {"xshift"}
@@ -474,7 +726,8 @@ def build(name):
     rename = RENAME[name]
     tracks = [{rename.get(net, net): index for index, group in enumerate(channel) for net in group.split()} for channel in TRACKS]
     lanes = {column: [(rename.get(net, net), reach) for net, reach in spines] for column, spines in LANES.items()}
-    devices = make_devices(parts)
+    currents, total = device_currents(parts)
+    devices = make_devices(parts, currents)
 
     # rows, each NMOS row with a substrate tie in its lane and each PMOS group
     # with a well tie in its middle
@@ -498,18 +751,19 @@ def build(name):
     heights = [max(device.height for device, index in row_of.items() if index == row) for row in range(len(ROWS))]
     pitches = [NARROW if index in NARROW_CHANNELS else PITCH for index in range(len(TRACKS))]
     channels = [2 * EDGE + (len(channel) - 1) * pitch for channel, pitch in zip(TRACKS, pitches)]
-    upper_rail = (-RAIL, 0.0)
-    y = -RAIL - 0.5
+    rail = width_for(LIMITS, "Metal3", total, RAIL)
+    upper_rail = (-rail, 0.0)
+    y = -rail - 0.5
     channel_top, row_bottom = [], []
     for index in range(len(ROWS)):
         if index == VDD_CHANNEL:
-            vdd_rail = (y - 0.5 - RAIL, y - 0.5)
-            y -= RAIL + 1.0
+            vdd_rail = (y - 0.5 - rail, y - 0.5)
+            y -= rail + 1.0
         channel_top.append(y)
         y -= channels[index] + heights[index]
         row_bottom.append(y)
     channel_top.append(y)
-    lower_rail = (y - channels[-1] - 0.5 - RAIL, y - channels[-1] - 0.5)
+    lower_rail = (y - channels[-1] - 0.5 - rail, y - channels[-1] - 0.5)
     track_y = [[top - EDGE - index * pitches[channel] for index in range(len(TRACKS[channel]))]
                for channel, top in enumerate(channel_top)]
     vdd_y, upper_y, lower_y = sum(vdd_rail) / 2, sum(upper_rail) / 2, sum(lower_rail) / 2
@@ -522,8 +776,15 @@ def build(name):
             raise LayoutError(f"{name}: {net} has no track in channel {channel}")
         return track_y[channel][tracks[channel][net]]
 
+    # largest DC current of each net's wiring, the cell's whole current on
+    # the supplies
+    flowing = {"vdd": total, "vss": total}
+    for device in row_of:
+        for net, _, _, _, current in device.exits():
+            if net not in ("vdd", "vss"):
+                flowing[net] = max(flowing.get(net, 0.0), current)
     cell = gdstk.Cell(name)
-    wiring = Wiring(cell)
+    wiring = Wiring(cell, flowing)
 
     # horizontal plan: the capacitor stacks, mirrored about one lane that
     # takes all their wires so that the p and n clock lines start side by
@@ -554,59 +815,67 @@ def build(name):
             if (column, row) in taps:
                 taps[(column, row)].place(x + 0.3, row_bottom[ROWS.index(row)])
         x += lane + 2 * half + 1.0
+
+        # A second tie closes each NMOS row on the right where the column
+        # leaves room for it. The widest rows end 1.3 um from the tie in the
+        # next column's lane.
+        for row, row_devices in rows.items():
+            if (column, row) not in taps or row_devices[-1].name.startswith("ptap"):
+                continue
+            end = max(device.extent()[2] for device in row_devices)
+            closing = tap(f"ptap_{column}_{row}_end", "ptap1", "vss", -1, row in UPPER)
+            if end + GAP + closing.width <= x - 0.3:
+                closing.place(end + GAP, row_bottom[ROWS.index(row)])
+                row_of[closing] = ROWS.index(row)
     right = x
 
     # devices and their exits to the tracks
     for device in row_of:
         cell.add(device.reference())
     for device, row in row_of.items():
-        for net, px, py, direction in device.exits():
+        wiring.flows += device.flows
+        for net, px, py, direction, current in device.exits():
             channel = row if direction > 0 else row + 1
             if net == "vdd" and channel == VDD_CHANNEL:
-                wiring.exit(net, px, py, vdd_y)
+                wiring.exit(net, px, py, vdd_y, current)
             elif net == "vss" and channel in (0, len(ROWS)):
-                wiring.exit(net, px, py, nearest_vss(py))
+                wiring.exit(net, px, py, nearest_vss(py), current)
             elif net == "vss":
-                wiring.stack(net, px, py)
-                wiring.spine(net, px, py, nearest_vss(py), [nearest_vss(py)])
+                wiring.stack(net, px, py, current)
+                wiring.spine(net, px, py, nearest_vss(py), [nearest_vss(py)], current)
             else:
-                wiring.exit(net, px, py, track(channel, net))
-                wiring.segments.setdefault((channel, net), []).append(px)
+                wiring.exit(net, px, py, track(channel, net), current)
+                wiring.segments.setdefault((channel, net), []).append((px, current))
 
     # level shift resistor, turned under the vss rail with its bias end on
     # the spine of the bias capacitor
     part = parts["xshift"]
-    shift = rppd("xshift", *part["nets"][:2], microns(part["params"]["w"]), microns(part["params"]["l"]))
+    shift = rppd("xshift", *part["nets"][:2], microns(part["params"]["w"]), microns(part["params"]["l"]),
+                 current=currents["xshift"])
     ox, oy = centre - (0.25 + len(STACKS[0]) * PITCH) + 0.28, lower_rail[0] - 1.0
     cell.add(gdstk.Reference(shift.cell, (ox, oy), rotation=-math.pi / 2))
-    for net, px, py, _ in shift.pins:
+    wiring.flows += shift.flows
+    for net, px, py, _, current in shift.pins:
         channel = len(ROWS) - 1 if net == "ibias" else len(ROWS)
-        wiring.stack(net, ox + py, oy - px)
-        wiring.spine(net, ox + py, oy - px, track(channel, net), [track(channel, net)])
-        wiring.segments.setdefault((channel, net), []).append(ox + py)
+        wiring.stack(net, ox + py, oy - px, current)
+        wiring.spine(net, ox + py, oy - px, track(channel, net), [track(channel, net)], current)
+        wiring.segments.setdefault((channel, net), []).append((ox + py, current))
 
     # spines
     for column, spines in lanes.items():
         for index, (net, reach) in enumerate(spines):
             reach = [channel for channel in reach if (channel, net) in wiring.segments]
-            if len(reach) < 2:
-                continue
-            stops = [track(channel, net) for channel in reach]
-            wiring.spine(net, lane_x[column] + index * PITCH, min(stops), max(stops), stops)
-            for channel in reach:
-                wiring.segments[(channel, net)].append(lane_x[column] + index * PITCH)
+            if len(reach) >= 2:
+                wiring.link(net, lane_x[column] + index * PITCH, reach)
 
     for net, device, pin_net, reach in RISERS:
-        sx = next(px for pin, px, _, _ in devices[device].exits() if pin == pin_net)
-        stops = [track(channel, net) for channel in reach]
-        wiring.spine(net, sx, min(stops), max(stops), stops)
-        for channel in reach:
-            wiring.segments[(channel, net)].append(sx)
+        sx = next(px for pin, px, _, _, _ in devices[device].exits() if pin == pin_net)
+        wiring.link(net, sx, reach)
 
     # capacitors, bottom plates on Metal5 and top plates on TopMetal1
     labels = {}
     for edge, side, stack in stacks:
-        top = -RAIL - 1.1
+        top = -rail - 1.1
         bridge = []
         for position, (device, top_wire, bottom_wire) in enumerate(stack):
             slot = len(stack) - 1 - position
@@ -625,9 +894,9 @@ def build(name):
             box(cell, M5, edge, ty - 0.3, sx - side * PAD / 2, ty + 0.3)
             box(cell, VIA4, sx - VIA / 2, ty - VIA / 2, sx + VIA / 2, ty + VIA / 2)
             wiring.pad(M4, bottom_net, sx, ty)
-            wiring.spine(bottom_net, sx, ty, target, [target])
+            wiring.spine(bottom_net, sx, ty, target, [target], 0.0)
             if bottom_wire != "rail":
-                wiring.segments[(bottom_wire, bottom_net)].append(sx)
+                wiring.segments[(bottom_wire, bottom_net)].append((sx, 0.0))
 
             # top plate, through TopVia1 to an island of Metal5 in the lane
             if isinstance(top_wire, str):
@@ -641,8 +910,8 @@ def build(name):
                 box(cell, TOPVIA1, sx - 0.21, iy - 0.21, sx + 0.21, iy + 0.21)
                 box(cell, VIA4, sx - VIA / 2, iy - 0.7 - VIA / 2, sx + VIA / 2, iy - 0.7 + VIA / 2)
                 wiring.pad(M4, plate_net, sx, iy - 0.7)
-                wiring.spine(plate_net, sx, iy - 0.7, target, [target])
-                wiring.segments.setdefault((top_wire, plate_net), []).append(sx)
+                wiring.spine(plate_net, sx, iy - 0.7, target, [target], 0.0)
+                wiring.segments.setdefault((top_wire, plate_net), []).append((sx, 0.0))
             if abs(sx - (edge - side * 0.6)) < 0.9:
                 raise LayoutError(f"{device}: the capacitor lane is too narrow")
             top = bottom - CAP_GAP
@@ -650,17 +919,33 @@ def build(name):
             box(cell, TM1, bx - 0.82, y0 - 1.0, bx + 0.82, y1 + 1.0)
 
     # tracks and rails
-    for (channel, net), xs in sorted(wiring.segments.items()):
-        y = track(channel, net)
-        x0 = min(xs) - PAD / 2
-        x1 = max(max(xs) + PAD / 2, x0 + 0.8)
-        wiring.rect(M3, net, x0, y - WIRE / 2, x1, y + WIRE / 2)
-        labels.setdefault(net, (M3, (x0 + x1) / 2, y))
+    for channel, net, xs in sorted(wiring.finish(track)):
+        x0 = xs[0] - PAD / 2
+        x1 = max(xs[-1] + PAD / 2, x0 + 0.8)
+        labels.setdefault(net, (M3, (x0 + x1) / 2, track(channel, net)))
     wiring.rect(M3, "vdd", first, vdd_rail[0], right, vdd_rail[1])
     wiring.rect(M3, "vss", 0.0, upper_rail[0], right, upper_rail[1])
     wiring.rect(M3, "vss", 0.0, lower_rail[0], right, lower_rail[1])
-    wiring.spine("vss", right - 0.5, upper_y, lower_y, [upper_y, lower_y])
+    for place in ("vdd rail", "upper vss rail", "lower vss rail"):
+        wiring.flow(M3, total, rail, place=place)
     labels["vdd"], labels["vss"] = (M3, first + 1.0, vdd_y), (M3, 1.0, lower_y)
+
+    # The vss rails meet on a strap at the right edge, with a block of Via3
+    # cuts in each rail for the whole current of the upper tier.
+    count = cuts_for(LIMITS, "Via3", total)
+    rows = min(3, int((rail - 0.1 + CUT_SPACE) / (VIA + CUT_SPACE)))
+    columns = -(-count // rows)
+    if columns > 3:
+        raise LayoutError(f"{name}: {count} Via3 cuts do not fit the vss rails")
+    strap = max(width_for(LIMITS, "Metal4", total, WIRE), columns * (VIA + CUT_SPACE) - CUT_SPACE + 0.1)
+    wiring.rect(M4, "vss", right - 0.1 - strap, lower_rail[0], right - 0.1, upper_rail[1])
+    wiring.flow(M4, total, strap, place="vss strap")
+    for y in (upper_y, lower_y):
+        for row in range(rows):
+            for column in range(columns):
+                cx = right - 0.1 - strap / 2 + (column - (columns - 1) / 2) * (VIA + CUT_SPACE)
+                wiring.cut(VIA3, cx, y + (row - (rows - 1) / 2) * (VIA + CUT_SPACE))
+        wiring.flow(VIA3, total, cuts=rows * columns, place=f"vss strap at y {y:.2f}")
 
     # wells over the PMOS groups and their ties
     for group in wells:
@@ -678,7 +963,7 @@ def build(name):
         box(cell, PIN[layer], lx - size / 2, ly - size / 2, lx + size / 2, ly + size / 2)
         cell.add(gdstk.Label(port, (lx, ly), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
-    return cell, wiring.check()
+    return cell, wiring
 
 
 # ------------------------------------------------------------------------------
@@ -700,8 +985,10 @@ def main():
     folder = ROOT / "build" / "layout"
     folder.mkdir(parents=True, exist_ok=True)
     failed = False
+    print(f"Via1 to Via3 read as {VIA_READING}, from {LIMITS['Via1'][2]}")
     for name in ("div23_cml_cell2", "div23_cml_cell1"):
-        cell, faults = build(name)
+        cell, wiring = build(name)
+        faults = wiring.check()
         library = gdstk.Library(name, unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         gds = folder / f"{name}.gds"
@@ -711,7 +998,16 @@ def main():
         print(f"{gds.relative_to(ROOT)}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(faults)} wiring faults")
         for fault in faults[:40]:
             print("   ", fault)
-        failed |= bool(faults)
+
+        ratio, layer, current, width, cuts, place = worst(LIMITS, wiring.flows)
+        size = f"{width:.2f} um wide" if cuts is None else f"{cuts} cuts"
+        print(f"    current density: worst {ratio:.2f} of the limit, {current:.3f} mA on {layer} {size}, {place}")
+        lengths = wiring.lengths
+        print("    pair lengths: " + ", ".join(f"{p} {lengths[p]:.1f} um against {n} {lengths[n]:.1f} um"
+                                           for p, n in PAIRS if p in lengths and n in lengths))
+        if ratio > 1:
+            print(f"    {layer} above the kit's DC current limit")
+        failed |= bool(faults) or ratio > 1
     return 1 if failed else 0
 
 

@@ -245,3 +245,40 @@ def test_schematic_sweep_takes_the_wired_cells(tmp_path, monkeypatch):
         (wired / f"{name}.sp").write_text(f"* wired\n.subckt {name} a\n.ends\n")
     divider_sweep.link_circuits(tmp_path / "run_circuits", extracted=False)
     assert_cells_swapped(tmp_path / "run_circuits", "* wired")
+
+
+# ------------------------------------------------------------------ run length
+
+def steady_divider(frequency, ratio, first, stop):
+    """Clock and fdiv of a divider whose first edge comes at first, sampled up to stop."""
+    period = 1 / frequency
+    time = numpy.arange(0, stop, period / 200)
+    rises = [round(first / period) * period + 60e-12 + index * ratio * period for index in range(8)]
+    return time, 0.3 * numpy.sin(2 * math.pi * frequency * time), pulses(time, [rise for rise in rises if rise < stop], 1e-9)
+
+
+@pytest.mark.parametrize("ratio", [20, 21])
+@pytest.mark.parametrize("frequency", [3.5e9, 4.2e9, 4.8e9])
+def test_run_holds_the_latest_first_edge(frequency, ratio):
+    period = ratio / frequency
+    stop = divider_sweep.stop_time(frequency, ratio)
+    time, clock_value, divided = steady_divider(frequency, ratio, period + divider_sweep.FIRST_DELAY - 0.2e-9, stop)
+    counts = divider_sweep.period_counts(time, clock_value, divided)
+    assert divider_sweep.judge(counts, ratio) == 0
+
+
+@pytest.mark.parametrize("ratio", [20, 21])
+def test_first_edge_after_the_window_is_a_stall(ratio):
+    frequency = 4.8e9
+    period = ratio / frequency
+    stop = divider_sweep.stop_time(frequency, ratio)
+    time, clock_value, divided = steady_divider(frequency, ratio, 1.5 * period + divider_sweep.FIRST_DELAY, stop)
+    counts = divider_sweep.period_counts(time, clock_value, divided)
+    assert divider_sweep.judge(counts, ratio) is None
+
+
+def test_run_length_follows_the_period():
+    # extracted cells at slow: first edge at 9.79 ns at 4.2 GHz and ratio 21
+    assert divider_sweep.stop_time(4.2e9, 21) > 9.79e-9 + 3 * 5e-9
+    assert divider_sweep.stop_time(4.8e9, 20) > 8.49e-9 + 3 * 20 / 4.8e9
+    assert divider_sweep.stop_time(3.5e9, 21) > divider_sweep.stop_time(3.5e9, 20) > divider_sweep.stop_time(4.8e9, 20)

@@ -1,0 +1,5 @@
+# A current density with its value left out.
+LAYER Metal2
+  TYPE ROUTING ;
+  DCCURRENTDENSITY AVERAGE ;
+END Metal2
