@@ -13,6 +13,11 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = Path(__file__).resolve().parent
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))
+
+import tank_swing  # noqa: E402
 
 # ------------------------------------------------------------------ sweep plan
 START     = 4.0e9       # buffer input, lowest point
@@ -26,10 +31,6 @@ THRESHOLD = 0.15        # V differential, each side of zero, for an output edge
 TIE       = 0.25        # largest departure of a period from whole input cycles
 TRIM      = 3e-9        # run that sets the source to the tank swing
 SWING_TOL = 0.02        # largest departure of the tank swing from its target
-
-# Smallest tank swing of the oscillator bench at each corner, V differential
-# peak (coeur-lock datasheet, section 5.1, schematic).
-TANK = {"tt": 0.515, "slow": 0.377, "fast": 0.614}
 
 # Each check is an output, its input as a fraction of the buffer input, and the
 # input cycles of its periods in order. Cell 2's mi is held high, so it returns
@@ -54,6 +55,9 @@ CELLS = {
 
 
 COLUMNS = ("tank", "fo1", "fo2", "supply1", "supply2")
+
+# blocks of the oscillator, which the cells' configuration does not list
+OSCILLATOR = ("vco_core.sp", "vco_bank.sp", "vco_buffer.sp")
 
 
 class BenchError(Exception):
@@ -162,8 +166,7 @@ def mean_current(time, current, start):
 
 # ------------------------------------------------------------------ deck
 
-def deck(header, netlist, cell, frequency, corner):
-    target = TANK[corner]
+def deck(header, netlist, cell, frequency, target):
     amplitude = target / 2
     step = 1 / (POINTS * frequency)
     stop = (SETTLE + 3 * (PERIODS + 2) * CELLS[cell]["divisor"]) / frequency
@@ -183,8 +186,8 @@ vsupply  vdd  0  {{vdd}}
 * ------------------------------------------------------------------ tank and buffer
 * The tank is a sine behind half its parallel resistance. The buffer input
 * takes several per cent of the source swing, so a first short run raises the
-* source until the tank node swings as far as the oscillator's smallest tank
-* at this corner.
+* source until the tank node swings as far as this run's own oscillator, at
+* {target:.4f} V differential peak.
 vtank_p   tank_sp  0  sin({{vdd}} {{amplitude}} {frequency:.6e} 0 0 0)
 vtank_n   tank_sn  0  sin({{vdd}} {{amplitude}} {frequency:.6e} 0 0 180)
 rtank_p   tank_sp  tank_p  155
@@ -292,16 +295,16 @@ def judge(folder, cell, frequency, target):
     return passed, ", ".join(notes), current
 
 
-def run_point(base, header, netlist, cell, frequency, corner):
+def run_point(base, header, netlist, cell, frequency, target):
     folder = Path(base) / f"{cell}_{frequency / 1e6:.0f}mhz"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "point.sp").write_text(deck(header, netlist, cell, frequency, corner))
+    (folder / "point.sp").write_text(deck(header, netlist, cell, frequency, target))
     done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "point.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|aborted", log):
         raise BenchError(f"ngspice failed on {folder.name}/point.sp")
-    return judge(folder, cell, frequency, TANK[corner])
+    return judge(folder, cell, frequency, target)
 
 
 # ------------------------------------------------------------------ main
@@ -315,12 +318,19 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cell netlist")
-    if corner not in TANK:
-        raise BenchError(f"no tank swing is known for corner {corner!r}")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} does not exist")
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+
+    # this corner's oscillator, schematic, coil from the header
+    oscillator = tank_swing.measure(folder / "tank", header,
+                                    [str(ROOT / "circuits" / name) for name in OSCILLATOR])
+    for line in tank_swing.figures(oscillator):
+        print(line, flush=True)
+    target = oscillator["pick"][3]
 
     # ascending sweep, stopped at the first failing pair
     count = int(round((arguments.top - arguments.start) * 1e9 / STEP)) + 1
@@ -331,7 +341,7 @@ def main():
         for first in range(0, len(frequencies), WORKERS):
             batch = frequencies[first:first + WORKERS]
             outcomes = list(pool.map(lambda frequency: run_point(folder, header, netlist, arguments.cell,
-                                                                 frequency, corner), batch))
+                                                                 frequency, target), batch))
             for frequency, (passed, note, current) in zip(batch, outcomes):
                 verdict = "divides" if passed else "fails"
                 print(f"{frequency / 1e9:.2f} GHz into the buffer, {frequency / divisor / 1e9:.3f} GHz into "
@@ -358,6 +368,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, tank_swing.TankError, OSError, ValueError) as error:
         print(f"cell speed bench failed: {error}", file=sys.stderr)
         sys.exit(1)

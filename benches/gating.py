@@ -20,7 +20,8 @@ if str(BENCHES) not in sys.path:
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from cell_speed import TANK, BenchError, read_table, rising_edges  # noqa: E402
+import tank_swing  # noqa: E402
+from cell_speed import BenchError, read_table, rising_edges  # noqa: E402
 from model.fit import FitError, netlist_text  # noqa: E402
 
 # ------------------------------------------------------------------ run plan
@@ -183,8 +184,7 @@ def rewrite(level, netlist, held):
 
 # ------------------------------------------------------------------ deck
 
-def deck(header, netlist, level, state, ratio, frequency, corner, table):
-    target = TANK[corner]
+def deck(header, netlist, level, state, ratio, frequency, target, table):
     amplitude = target / 2
     step = 1 / (POINTS * frequency)
     stop = SKIP + (SETTLE + PERIODS + 1 + TAIL) * ratio / frequency
@@ -198,8 +198,8 @@ vsupply  vdd  0  {{vdd}}
 
 * ------------------------------------------------------------------ tank and buffer
 * The tank is a sine behind half its parallel resistance. A first short run
-* raises the source until the tank node swings as far as the oscillator's
-* smallest tank at this corner.
+* raises the source until the tank node swings as far as this run's own
+* oscillator, at {target:.4f} V differential peak.
 vtank_p   tank_sp  0  sin({{vdd}} {{amplitude}} {frequency:.6e} 0 0 0)
 vtank_n   tank_sn  0  sin({{vdd}} {{amplitude}} {frequency:.6e} 0 0 180)
 rtank_p   tank_sp  tank_p  155
@@ -263,27 +263,27 @@ wrdata {table} tank divided cells
 
 # ------------------------------------------------------------------ runs
 
-def run(folder, header, netlist, level, state, ratio, frequency, corner, vdd):
+def run(folder, header, netlist, level, state, ratio, frequency, target, vdd):
     name = f"{state}_{ratio}"
-    (folder / f"{name}.sp").write_text(deck(header, netlist, level, state, ratio, frequency, corner,
+    (folder / f"{name}.sp").write_text(deck(header, netlist, level, state, ratio, frequency, target,
                                             f"{name}.txt"))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|aborted", log):
         raise GatingError(f"ngspice failed on {name}.sp")
-    return figures(folder / f"{name}.txt", ratio, frequency, vdd, TANK[corner])
+    return figures(folder / f"{name}.txt", ratio, frequency, vdd, target)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER")
     if not header or not netlist:
         raise GatingError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cell netlist")
-    if corner not in TANK:
-        raise GatingError(f"no tank swing is known for corner {corner!r}")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise GatingError(f"{path} does not exist")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
@@ -300,12 +300,18 @@ def main():
         levels[state] = folder / f"divider_{state}.spice"
         levels[state].write_text(rewrite(level_text(), cells, state == "held"))
 
+    # this corner's oscillator, its blocks and the coil from the netlist and header
+    oscillator = tank_swing.measure(folder / "tank", header, [netlist])
+    for line in tank_swing.figures(oscillator):
+        print(line, flush=True)
+    target = oscillator["pick"][3]
+
     # gated and held side by side, one ratio at a time
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for ratio, frequency in CASES:
             jobs = {state: pool.submit(run, folder, header, netlist, str(levels[state]), state, ratio,
-                                       frequency, corner, vdd) for state in ("gated", "held")}
+                                       frequency, target, vdd) for state in ("gated", "held")}
             for state, job in jobs.items():
                 results[state, ratio] = job.result()
                 result = results[state, ratio]
@@ -326,6 +332,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (GatingError, BenchError, OSError, ValueError) as error:
+    except (GatingError, BenchError, tank_swing.TankError, OSError, ValueError) as error:
         print(f"gating bench failed: {error}", file=sys.stderr)
         sys.exit(1)

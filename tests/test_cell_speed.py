@@ -223,7 +223,7 @@ def test_a_table_without_the_currents_fails(tmp_path):
 
 
 def test_deck_meters_each_cell_supply():
-    text = cell_speed.deck("header.spice", "cells.spice", "cell2", FIN, "tt")
+    text = cell_speed.deck("header.spice", "cells.spice", "cell2", FIN, TANK)
     assert "vmeter1   vdd  vdd1  0" in text and "vmeter2   vdd  vdd2  0" in text
     assert "ib_cml1  vdd1  0  div23_cml_cell1" in text
     assert "ib_cml2  vdd2  0  div23_cml_cell2" in text
@@ -287,23 +287,22 @@ class Done:
 def test_a_failed_simulation_fails(monkeypatch, tmp_path, returncode, log):
     monkeypatch.setattr(cell_speed.subprocess, "run", lambda *args, **kwargs: Done(returncode, log))
     with pytest.raises(cell_speed.BenchError):
-        cell_speed.run_point(tmp_path, "header.spice", "cells.spice", "cell1", FIN, "slow")
+        cell_speed.run_point(tmp_path, "header.spice", "cells.spice", "cell1", FIN, TANK)
 
 
 def test_a_simulation_that_writes_nothing_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(cell_speed.subprocess, "run", lambda *args, **kwargs: Done(0, "done\n"))
     with pytest.raises(cell_speed.BenchError):
-        cell_speed.run_point(tmp_path, "header.spice", "cells.spice", "cell1", FIN, "slow")
+        cell_speed.run_point(tmp_path, "header.spice", "cells.spice", "cell1", FIN, TANK)
 
 
-def test_deck_holds_the_corner_swing_and_both_cells():
-    text = cell_speed.deck("header.spice", "cells.spice", "cell1", FIN, "slow")
-    assert ".param amplitude = 0.1885" in text
-    assert "let source = 0.1885 * 0.3770 / ((tank_top - tank_bottom) / 2)" in text
+@pytest.mark.parametrize("target, amplitude", [(0.377, "0.1885"), (0.6458, "0.3229")])
+def test_deck_holds_the_run_swing_and_both_cells(target, amplitude):
+    text = cell_speed.deck("header.spice", "cells.spice", "cell1", FIN, target)
+    assert f".param amplitude = {amplitude}" in text
+    assert f"let source = {amplitude} * {target:.4f} / ((tank_top - tank_bottom) / 2)" in text
     assert "div23_cml_cell1" in text and "div23_cml_cell2" in text
     assert "vp0     p0    0  {program*vdd}" in text
-    with pytest.raises(KeyError):
-        cell_speed.deck("header.spice", "cells.spice", "cell1", FIN, "hot")
 
 
 @pytest.mark.parametrize("environment", [{}, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "hot"}])
@@ -313,3 +312,23 @@ def test_the_bench_exits_non_zero_without_its_inputs(tmp_path, environment):
                           env=clean | environment | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode != 0
     assert "fmax_ghz" not in done.stdout
+
+
+def test_the_bench_fails_when_the_oscillator_run_fails(tmp_path):
+    # a stand-in ngspice on the path that exits with an error
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt: coil' >&2\nexit 1\n")
+    fake.chmod(0o755)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment = clean | {"PATH": f"{tools}{os.pathsep}{os.environ['PATH']}", "SIGNOFF_DIR": str(tmp_path),
+                           "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                           "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    done = subprocess.run([sys.executable, str(BENCHES / "cell_speed.py"), "cell1"], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "ngspice failed on bands_" in done.stderr
+    assert "fmax_ghz" not in done.stdout and "tank_swing_v" not in done.stdout
