@@ -20,11 +20,11 @@ signoff: layout wired
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------ benches, one corner
-vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic: wired
+vco drift divider pfd pump charge spur gating bias search_counter release settling model loop loop-counter loop-whole loop-slice logic: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------ model parameters and trim table, generated
-params: wired
+params: layout
 	for corner in tt slow fast; do \
 	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 	    $(PYTHON) model/params.py $$corner || exit 1; \
@@ -56,7 +56,7 @@ RUN ?= the last sign-off run
 plots:
 	$(PYTHON) doc/plots.py --run "$(RUN)" \
 	    --curve build/signoff/coeur_lock/spec/vco/tt/vco_curve.txt \
-	    --settling build/signoff/coeur_lock/spec/loop/tt/settling.txt
+	    --settling build/signoff/coeur_lock/spec/loop/tt/settling_ratio.txt
 
 clean:
 	rm -rf build

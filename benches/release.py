@@ -206,8 +206,10 @@ cw_fi_p    fi_p    0  10f
 cw_fi_n    fi_n    0  10f
 
 * Gmin stepping fails on the CML latches and costs a third of the run before
-* source stepping takes over, so the operating point goes to it directly.
-.option method=trap gminsteps=0
+* source stepping takes over, so the operating point goes to it directly. With
+* the extracted cells, source stepping failed at fast and ratio 21 until a
+* 100 Mohm shunt was put on every node, which draws under 13 nA a node.
+.option method=trap gminsteps=0 rshunt=1e8
 .control
 set num_threads=1
 tran {TSTEP} {stop:.6e}
