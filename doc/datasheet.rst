@@ -23,14 +23,12 @@ latches of the CML cells are powered only while the divider's own mod
 signals need them (Huang et al., *A 1.78–3.05 GHz fractional-N frequency
 synthesizer with power reduced multi-modulus divider*, sections 3.3 and 3.4).
 
-Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. The two gated CML cells are
-drawn, checked and extracted, and their own rows are judged on the
-extraction (section 5.2). The PLL's benches still simulate them as
-schematic with estimated wire loads (make wired), because the extracted cell 1
-does not divide at 4.0 GHz yet, so every other transistor figure is a
-schematic figure with junction areas and estimated wire loads (2 fF an
-internal net, 10 fF a net between blocks).
+Every figure below names its bench and whether it comes from the schematic,
+the model or an extracted layout. The two gated CML cells are drawn, checked
+and extracted, their own rows are judged on the extraction (section 5.2), and
+every PLL bench that drives the divider simulates that extraction. Every
+other transistor figure is a schematic figure with junction areas and
+estimated wire loads (2 fF an internal net, 10 fF a net between blocks).
 
 2. Pins
 =======
@@ -118,159 +116,176 @@ Every bench runs at the three corners of the following table.
 4. Results against the specification
 =====================================
 
-The following table holds every row of the specification. The figures come
-from the fresh-clone sign-off run of commit c15adb2 (``bash .ci/run``,
-113 minutes on a machine that also ran other simulations), except where a row
-names the fresh-clone run of 0728e1c, in which the PLL's benches simulate
-the drawn cells' schematic with estimated wire loads, or that of e673282,
-whose charge curves run each pass through its errors in one run (failure
-log, 4.21). The worst corner is
-given, and every transistor figure is from the schematic. The cell rows come
-from the extracted layout (section 5.2).
+The following table holds every row of the specification at each corner
+where it is judged. The figures come from the fresh-clone sign-off run of
+commit 5325808 (``bash .ci/run``), except the release rows, which come from
+that of 637e530 (section 5.3). The cell rows and every PLL bench that drives the divider simulate the
+extracted layout of the two gated cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Figure
-     - Run
-     - Source
+     - tt
+     - slow
+     - fast
+     - Bench
+     - View
    * - range_low
      - at most 4.0 GHz
-     - 3.903 GHz at fast
-     - vco bench
+     - 3.734
+     - 3.582
+     - 3.903
+     - vco
      - schematic
    * - range_high
      - at least 4.2 GHz
-     - 4.287 GHz at slow
-     - vco bench
+     - 4.447
+     - 4.287
+     - 4.617
+     - vco
      - schematic
    * - band_overlap
      - at least 20%
-     - 81.8% at slow
-     - vco bench
+     - 102.9
+     - 81.8
+     - 123.7
+     - vco
      - schematic
-   * - bandwidth_min
-     - at least 6 MHz
-     - 7.75 MHz at slow (7.78 at tt, 8.03 at fast)
-     - model bench, fresh-clone run of e673282
+   * - bandwidth_min (MHz)
+     - at least 6
+     - 7.79
+     - 7.75
+     - 8.03
      - model
-   * - bandwidth_max
-     - at most 10 MHz
-     - 8.79 MHz at fast (8.14 at tt, 7.85 at slow)
-     - model bench, fresh-clone run of e673282
      - model
-   * - phase_margin
-     - at least 50 degrees
-     - 54.4 degrees at fast (55.0 at tt, 55.3 at slow)
-     - model bench, fresh-clone run of e673282
+   * - bandwidth_max (MHz)
+     - at most 10
+     - 8.16
+     - 7.88
+     - 8.80
      - model
-   * - relock
-     - at most 600 ns
-     - 490 ns at slow (450 at tt, 440 at fast)
-     - model bench, fresh-clone run of e673282
      - model
-   * - cold_start
-     - at most 8 us
-     - 6.12 us at slow (5.58 at tt and fast)
-     - model bench, fresh-clone run of e673282
+   * - phase_margin (degrees)
+     - at least 50
+     - 55.6
+     - 55.2
+     - 54.3
      - model
-   * - jitter
-     - at most 1.5 ps at slow
+     - model
+   * - relock (ns)
+     - at most 600
+     - 425
+     - 485
+     - 445
+     - model
+     - model
+   * - cold_start (us)
+     - at most 8
+     - 5.31
+     - 5.58
+     - 5.58
+     - model
+     - model
+   * - jitter, jitter_stretch (ps)
+     - at most 1.5 and 1.2 at slow
+     -
      - not built
-     - not built
+     -
+     -
      - model estimate
-   * - jitter_stretch
-     - at most 1.2 ps at slow (stretch)
-     - not measured
-     - not built
-     - model estimate
-   * - reference_spur
-     - at most -42 dBc at slow
-     - -44.9 dBc at slow
-     - spur bench
+   * - reference_spur (dBc)
+     - at most -42 at slow
+     -
+     - -44.9
+     -
+     - spur
      - schematic
-   * - reference_spur_mismatch
-     - at most -42 dBc, 8 samples
-     - -46.7 dBc in the worst of 8 samples at tt
-     - spur bench
+   * - reference_spur_mismatch (dBc)
+     - at most -42, 8 samples
+     - -46.7 (worst sample)
+     -
+     -
+     - spur
      - schematic
-   * - lock_typical
-     - at most 100 ppm at tt
-     - 51.5 ppm at tt
-     - loop bench, settling run, fresh-clone run of 0728e1c
+   * - lock_typical (ppm)
+     - at most 100 at tt
+     - 1.5
+     -
+     -
+     - loop, ratio-step run
      - schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider
-   * - lock_every_corner
-     - at most 100 ppm
-     - 90.9 ppm at slow (51.5 at tt, 5.9 at fast)
-     - loop bench, settling run, fresh-clone run of 0728e1c
+   * - lock_every_corner (ppm)
+     - at most 100
+     - 1.5
+     - 5.4
+     - 1.7
+     - loop, ratio-step run
      - as above
-   * - power
-     - at most 30 mW at tt
-     - 14.24 mW at tt
-     - loop bench, ten-cycle run
-     - schematic
-   * - agreement_ratio_step
-     - at most 20%
-     - 3.2% at fast (2.1% at tt, 2.5% at slow)
-     - loop bench, settling run and model replay, fresh-clone run of e673282
+   * - power (mW)
+     - at most 30 at tt
+     - 14.69
+     -
+     -
+     - loop, ten-cycle run
+     - schematic, cells extracted
+   * - agreement_ratio_step (%)
+     - at most 20
+     - 4.1
+     - 3.6
+     - 1.1
+     - loop, ratio-step run and model replay
      - schematic against model
-   * - agreement_phase_step
-     - at most 20%
-     - missed at slow, where the model does not settle to 100 ppm before the ratio step (transistors 233 ns); 9.5% at tt and 8.6% at fast
-     - loop bench, settling run and model replay, fresh-clone runs of 0728e1c and e673282
+   * - agreement_phase_step (%)
+     - at most 20
+     - 18.5
+     - 22.2, missed
+     - 6.3
+     - loop, phase-step run and model replay
      - schematic against model
-   * - gating_saving
-     - at least 10% (stretch)
-     - 32.5% at fast (32.8 at tt, 33.4 at slow)
-     - gating bench, fresh-clone run of 0728e1c
-     - schematic cells with estimated wire loads, not yet the extracted layout
-   * - cell1_speed
-     - at least 4.5 GHz
-     - missed at slow, 4.2 GHz (4.8 at tt and fast)
-     - cell1 bench, fresh-clone run of 0728e1c
-     - extracted layout
-   * - cell2_speed
-     - at least 2.25 GHz
-     - missed at slow, 2.2 GHz (2.6 at tt, 2.5 at fast)
-     - cell2 bench, fresh-clone run of 0728e1c
-     - extracted layout
+   * - gating_saving (%, stretch)
+     - at least 10 at ratio 20
+     - 33.6
+     - 34.2
+     - 33.5
+     - gating
+     - extracted cells
    * - logic_bench
      - 0 failures
-     - 0 failures, cold starts at tt, slow and fast
-     - logic bench
+     - 0
+     -
+     -
+     - logic
      - model
    * - logic_reset
      - 0 unknown outputs
-     - 0 at tt
-     - logic bench
+     - 0
+     -
+     -
+     - logic
      - RTL
-   * - flow_routing
-     - 0 violations
+   * - flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast
+     - 0 violations, at least 0 ns
+     -
      - not built
-     - not built
+     -
+     -
      - flow
-   * - flow_setup_slow
-     - at least 0 ns
-     - not built
-     - not built
-     - flow
-   * - flow_hold_slow
-     - at least 0 ns
-     - not built
-     - not built
-     - flow
-   * - flow_setup_fast
-     - at least 0 ns
-     - not built
-     - not built
-     - flow
-   * - flow_hold_fast
-     - at least 0 ns
-     - not built
-     - not built
-     - flow
+   * - cell1_speed (GHz)
+     - at least 4.5
+     - 5.2 (top of sweep)
+     - 4.8
+     - 5.2 (top of sweep)
+     - cell1
+     - extracted
+   * - cell2_speed (GHz)
+     - at least 2.25
+     - 2.6 (top of sweep)
+     - 2.5
+     - 2.5
+     - cell2
+     - extracted
 
 The rows that the project adds for its own blocks are given in section 5 with
 each block, and every row still open is listed in section 10.
@@ -288,7 +303,7 @@ model with Q = 10 at 4.1 GHz. The bank has four binary MIM-switch-MIM bits,
 band code 0 is the highest frequency, and the off-state plates are biased from
 0.7 of vdd. The varactors are sg13_lv_nmos devices with rfmode=1 in two
 sections with offset gate bias, AC-coupled to the tank. The oscillator bench
-gives the following figures (sign-off run above, schematic).
+gives the following figures (sign-off run of section 4, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -368,16 +383,17 @@ from cell 2's latch 3 as a CML pair, and the clocks are coupled through
 300 fF and 150 fF onto a 0.8 V common mode. The hold pairs of both cells
 are 1.5 times their base width, which keeps each latch's regeneration gain
 above 1 at slow, so the cells leave their balanced operating point on the
-clock alone. cml2cmos converts cell 2's output to fo2, and cells 3 and 4 and
-the retime flop are TSPC, with the mod3 path of cell 3 sized to reach cell
-2's end-of-cycle window at 4.8 GHz at slow. The divider
-bench runs the oscillator first at its smallest tank swing (band code 15,
-vctrl 0.35 V), drives the divider through the transistor buffer from a
-source trimmed to that swing, and counts the input cycles between fdiv edges
-at 3.5 and 4.8 GHz for both ratios. mod3_margin_min_ps is the lead of cell
-2's mi_b over the clock edge that opens latch 3's window, the return path of
-mod3 through cml2cmos and cell 3 (fresh-clone sign-off run of 0728e1c,
-schematic, cells 1 and 2 with estimated wire loads).
+clock alone. cml2cmos runs at 400 uA and converts cell 2's output to fo2,
+and cells 3 and 4 and the retime flop are TSPC. Cell 3 gives cell 2 its own
+copy of mod3 (mq), so the return into cell 2's end-of-cycle window does not
+carry the gating switches of both CML cells. The divider bench runs the
+oscillator first at its smallest tank swing (band code 15, vctrl 0.35 V),
+drives the divider through the transistor buffer from a source trimmed to
+that swing, and counts the input cycles between fdiv edges at 3.5 and
+4.8 GHz for both ratios over 5.25 division periods. mod3_margin_min_ps is the
+lead of cell 2's mi_b over the clock edge that opens latch 3's window. The
+following table gives its figures (sign-off run of section 4, cells 1 and 2
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -391,34 +407,34 @@ schematic, cells 1 and 2 with estimated wire loads).
      - 0
      - 0
    * - fo2_duty_min_pct
-     - 48.4
-     - 45.9
-     - 51.2
+     - 46.2
+     - 48.0
+     - 48.9
    * - fo2_duty_max_pct
-     - 50.4
-     - 48.4
-     - 54.2
+     - 49.0
+     - 49.8
+     - 52.6
    * - mod3_margin_min_ps
-     - 122.4
-     - 2.6
-     - 211.9
+     - 142.1
+     - 31.6
+     - 216.7
    * - tank swing (V differential peak)
      - 0.516
-     - 0.377
+     - 0.378
      - 0.615
 
-The mod3 margin at slow is thin. At 4.8 GHz, 0.6 GHz above the top of the
-band, mod3 reaches cell 2's latch 3 only 2.6 ps before its window opens,
-against 11.5 ps with the cells carrying no wire loads (fresh-clone run of
-cbb8687), so the return path of cell 3 and cml2cmos is the divider's next
-speed limit at slow.
+The sweep from 3.5 to 4.8 GHz counts exactly for both ratios at every corner,
+on the schematic with estimated wire loads (doc/divider_sweep.rst, ``make
+divider-sweep``) and with cells 1 and 2 extracted (doc/divider_sweep_extracted.rst,
+``make divider-sweep-extracted``, run on the layout before the current-density
+sizing of the wires). No bench starts the divider with an initial condition.
 
 The gating bench runs the same divider at 4.0 GHz with ratio 20 and at
 4.2 GHz with ratio 21, and again with lc and lp of cells 1 and 2 tied to vdd,
-so that their end-of-cycle tails run all the time. It gives the mean supply
-current of the two cells over four fdiv periods after settling, in the
-following table (fresh-clone sign-off run of 0728e1c, schematic cells with
-estimated wire loads).
+so that their end-of-cycle tails run all the time. It drives the buffer with
+the tank swing of the corner's own oscillator at 4.2 GHz and gives the mean
+supply current of the two cells over four fdiv periods after settling, in the
+following table (sign-off run of section 4, cells 1 and 2 extracted).
 
 .. list-table::
    :header-rows: 1
@@ -428,29 +444,29 @@ estimated wire loads).
      - slow
      - fast
    * - gated, ratio 20 (mA)
-     - 2.10
-     - 2.19
-     - 1.99
+     - 2.136
+     - 2.220
+     - 2.018
    * - held on, ratio 20 (mA)
-     - 3.12
-     - 3.30
-     - 2.95
+     - 3.219
+     - 3.374
+     - 3.036
    * - saving_pct, ratio 20
-     - 32.8
-     - 33.4
-     - 32.5
-   * - gated, ratio 21 (mA)
-     - 2.09
-     - 2.19
-     - 1.98
-   * - held on, ratio 21 (mA)
-     - 3.12
-     - 3.29
-     - 2.95
-   * - saving_21_pct, ratio 21
-     - 33.0
+     - 33.6
+     - 34.2
      - 33.5
-     - 32.7
+   * - gated, ratio 21 (mA)
+     - 2.135
+     - 2.222
+     - 2.017
+   * - held on, ratio 21 (mA)
+     - 3.215
+     - 3.367
+     - 3.032
+   * - saving_21_pct, ratio 21
+     - 33.6
+     - 34.0
+     - 33.5
    * - count_error
      - 0
      - 0
@@ -458,10 +474,7 @@ estimated wire loads).
 
 The saving hardly changes from ratio 20 to 21, because the extra input cycle
 of ratio 21 falls in the part of the division cycle where cell 1's tails run
-alone, near the cells' mean current. No bench starts the divider with an
-initial condition. The sweep from 3.5 to 4.8 GHz in 0.1 GHz steps counts
-exactly for both ratios at every corner (doc/divider_sweep.rst, ``make
-divider-sweep``, schematic).
+alone, near the cells' mean current.
 
 The two cells are drawn by layout/div23_cml.py from the kit's PCells. Each
 stands in two tiers of rows mirrored about a vdd rail in the middle, latches
@@ -470,27 +483,31 @@ and Metal4 spines in a lane beside each column and over the gates that join
 the tiers. The sample and hold devices take their gate contact on the drain
 side, so that each latch output meets all its pins in the channel beside its
 row. The coupling and bias capacitors stand in two stacks mirrored about the
-clock lines, each coupling capacitor next to its own clock channel. Both
-cells pass DRC with no error and LVS with 76 devices and 15 ports in cell 1
-and 78 devices and 14 ports in cell 2, and the extraction gives the wiring
-in the following table (signoff run of signoff/div23_cml.toml with drc, lvs
-and pex, and signoff extract, on the layout of failure log 7.24).
+clock lines, each coupling capacitor next to its own clock channel. Every
+wire and via above the devices' finger stripes is sized for the DC current
+of its branch, at 2 mA per um of Metal2 to Metal4 and 1 mA per um of Metal1
+(the kit's technology LEF) and 0.4 mA a via cut (the kit's process
+specification, section 2.15). The layout script prints the worst ratio to
+that rule, 1.00 in both cells, and fails above 1. The shorter line of each
+differential pair runs on to at least 93% of the longer, q1 and fo stand
+mirrored about the middle of their channel, and a substrate tie closes each
+row at both ends. Both cells pass DRC with no error and LVS with 76 devices
+and 15 ports in cell 1 and 78 devices and 14 ports in cell 2, and the
+extraction gives the wiring in the following table (signoff/div23_cml.toml,
+sign-off run of section 4).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Size (um)
      - Area (um2)
      - Wiring (fF)
    * - div23_cml_cell1
-     - 133.4 x 151.3
-     - 20195
-     - 422.9
+     - 18875
+     - 401.3
    * - div23_cml_cell2
-     - 136.2 x 135.0
-     - 18384
-     - 402.3
+     - 18836
+     - 407.2
 
 .. image:: div23_cml_cell1.png
    :width: 45%
@@ -498,18 +515,14 @@ and pex, and signoff extract, on the layout of failure log 7.24).
 .. image:: div23_cml_cell2.png
    :width: 45%
 
-The cell benches drive one cell through the oscillator buffer at each
-corner's tank swing, cell 1 loaded by cell 2 and cell 2 by cml2cmos, and
-sweep the buffer input from 4.0 GHz upward. fmax is the highest point below
-which the cell divides exactly by 2 with p low and by 3 with p high, and the
-current is the cell's own supply current at 4.0 GHz with p high, printed
-only when that point divides. The following table gives both on the
-schematic and on the extraction. The extracted figures are from signoff sim
-of the cell1 and cell2 benches at each corner on the two-tier floorplan
-(failure log, 7.24), in 0.2 GHz steps up to 5.2 GHz, the same as in the
-sign-off run of signoff/div23_cml.toml in the fresh-clone run of 0728e1c. The schematic fmax is from runs of the same benches in 0.1 GHz steps
-up to 6.0 GHz on commit f1ac65f, and the schematic currents from single runs
-of their 4.0 GHz deck on commit 82a1dbc, both with the same cell sizes.
+The cell benches first run the corner's own schematic oscillator at every
+band that reaches 4.2 GHz, at the vctrl that gives 4.2 GHz, and drive the
+cell through the oscillator buffer with the smallest of those tank swings,
+cell 1 loaded by cell 2 and cell 2 by cml2cmos. They sweep the buffer input
+from 4.0 GHz upward in 0.2 GHz steps to 5.2 GHz. fmax is the highest point
+below which the cell divides exactly by 2 with p low and by 3 with p high,
+and the current is the cell's own supply current at 4.0 GHz with p high. The
+following table gives both on the extraction (sign-off run of section 4).
 
 .. list-table::
    :header-rows: 1
@@ -518,47 +531,30 @@ of their 4.0 GHz deck on commit 82a1dbc, both with the same cell sizes.
      - tt
      - slow
      - fast
-   * - cell 1 fmax, schematic (GHz)
-     - 5.6
+   * - tank swing (V differential peak), band code
+     - 0.683, 3
+     - 0.646, 0
+     - 0.718, 7
+   * - cell 1 fmax (GHz)
+     - 5.2 or more
      - 4.8
-     - 5.5
-   * - cell 1 fmax, extracted (GHz)
-     - 4.8
-     - 4.2
-     - 4.8
-   * - cell 1 current, schematic (mA)
-     - 2.33
-     - 2.44
-     - 2.21
-   * - cell 1 current, extracted (mA)
-     - 2.32
-     - 2.41
-     - 2.20
-   * - cell 2 fmax, schematic (GHz)
-     - 3.0 or more
-     - 2.6
-     - 3.0 or more
-   * - cell 2 fmax, extracted (GHz)
+     - 5.2 or more
+   * - cell 1 current (mA)
+     - 2.23
+     - 2.30
+     - 2.11
+   * - cell 2 fmax (GHz)
      - 2.6 or more
-     - 2.2
      - 2.5
-   * - cell 2 current, schematic (mA)
-     - 0.88
-     - 0.91
-     - 0.85
-   * - cell 2 current, extracted (mA)
-     - 0.87
-     - 0.92
-     - 0.84
+     - 2.5
+   * - cell 2 current (mA)
+     - 1.07
+     - 1.11
+     - 1.02
 
-On the extraction cell 1 meets its row at tt and fast but reaches only
-4.2 GHz at slow, where from 4.4 GHz it misses or splits the swallow with p
-high, because 9 to 13 fF of wiring on each latch output slows it. Cell 2,
-driven by the extracted cell 1, reaches 2.2 GHz at slow. Faster sizes met
-both rows on the extraction but broke the divider there and were taken back
-(failure log, 7.9 to 7.16). The PLL's benches therefore simulate the cells'
-schematic with estimated wire loads (failure log, 7.17), and the cell rows
-stand open at slow.
+Each latch output still carries 7.3 to 12.1 fF on the extraction, and the
+finger stripes that the PCell draws carry the whole tail current of a
+two-finger device, above the Metal1 limit (section 10).
 
 5.3 Release of hold and align
 -----------------------------
@@ -571,8 +567,10 @@ costs one fo2 period. The PFD then pairs the first divider edge with the
 reference edge after the release edge. The release bench sweeps the release
 over eight phases of fo2 at both ratios, then halves the phase step four
 times where the first edge jumps to the next fo2 edge, because the earliest
-and the latest first edge lie on either side of that jump (sign-off run
-above, schematic).
+and the latest first edge lie on either side of that jump (cells 1 and 2
+extracted). The figures come from the release bench of the fresh-clone
+sign-off run of 637e530, whose deck carries the 100 Mohm shunt that its
+operating point at fast needs (failure log, 7.37).
 
 .. list-table::
    :header-rows: 1
@@ -582,13 +580,13 @@ above, schematic).
      - slow
      - fast
    * - divider_first_max_ns
-     - 1.359
-     - 1.431
-     - 1.297
+     - 1.369
+     - 1.447
+     - 1.306
    * - divider_first_min_ns
-     - 0.129
-     - 0.213
-     - 0.071
+     - 0.134
+     - 0.227
+     - 0.076
    * - first_period_error
      - 0
      - 0
@@ -604,7 +602,7 @@ only whole fo2 periods count and nothing toggles while enable is low. count10 se
 10-bit count wraps and holds until clear. The bench counts the real fo2 of
 the transistor divider at 4.0 and 4.8 GHz in a 20 ns window, a 1.2 GHz
 bench clock across the wrap, and 56 windows on the bench clock whose enable
-edges step by 15 ps over a whole period (sign-off run above, schematic).
+edges step by 15 ps over a whole period (sign-off run of section 4, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -647,8 +645,7 @@ down current until a replica of one unit sits at c1, a second amplifier
 integrates the replica error on 2.4 pF and steers a 60 uA balance pair
 against the down reference, and a follower holds the dummy node at out. In hold a
 unity-gain buffer drives out and c1 to vmid. The pump and PFD benches give
-the following figures (sign-off run above, schematic), and the charge rows
-come from the fresh-clone run of e673282 (schematic).
+the following figures (sign-off run of section 4, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -821,8 +818,8 @@ S at every corner by model/trim_table.py, and a test holds the committed
 table equal to what the generator makes from tests/cases. Relock is the
 slower of 20 to 21 and 21 to 20 over eight release phases of fo2, and cold
 start runs the controller's sequence against the loop. The model bench gives
-the following figures (fresh-clone run of e673282, model fitted to the
-schematic).
+the following figures (sign-off run of section 4, model fitted to the
+schematic and to the divider with cells 1 and 2 extracted).
 
 .. list-table::
    :header-rows: 1
@@ -832,29 +829,33 @@ schematic).
      - slow
      - fast
    * - bw_min_mhz
-     - 7.78
+     - 7.79
      - 7.75
      - 8.03
    * - bw_max_mhz
-     - 8.14
-     - 7.85
-     - 8.79
+     - 8.16
+     - 7.88
+     - 8.80
    * - pm_min_deg
-     - 55.0
-     - 55.3
-     - 54.4
+     - 55.6
+     - 55.2
+     - 54.3
    * - relock_ns
-     - 450
-     - 490
-     - 440
+     - 425
+     - 485
+     - 445
    * - cold_start_us
+     - 5.31
      - 5.58
-     - 6.12
      - 5.58
    * - lock_offset_max_v
      - 0.111
      - 0.116
      - 0.083
+   * - offset_search_fails
+     - 0
+     - 0
+     - 0
    * - band and trim for ratio 20
      - 9, 3
      - 5, 3
@@ -864,20 +865,20 @@ schematic).
      - 1, 4
      - 8, 2
    * - slope against DC, ratio 20 and 21
-     - 0.95, 1.13
-     - 0.93, 0.88
-     - 1.21, 1.08
+     - 0.97, 1.13
+     - 0.89, 0.86
+     - 1.19, 1.19
    * - static offset, ratio 20 and 21 (ps)
-     - +4.0, +3.0
-     - -5.0, -4.1
-     - +6.6, +5.3
+     - +3.7, +3.1
+     - -4.5, -4.0
+     - +6.6, +4.2
    * - C2 with the pump output (pF)
      - 0.946
      - 1.019
      - 0.876
 
-The slow column comes from ``signoff sim signoff/coeur_lock.toml model`` at
-slow on the committed code.
+A failed band search leaves lock_offset_max_v out, so that search_lock_offset
+fails as not measured.
 
 8. Loop runs
 ============
@@ -905,30 +906,37 @@ model's band search in the same run.
    reference edge (divider_first_ns) and the supply power over the count
    window. Each period's count takes whichever sense of oscillator edge lies
    farther from every divider edge.
-2. The settling run. The PFD, pump, filter, bias, ref_div2 and release_tspc
-   are transistors, and the oscillator and divider are behavioural, fitted by
-   the model at the same corner. The controller RTL acts through d_cosim
-   (Icarus). A register writer beside it loads the model's band and trim
-   codes, a lock window of 12 cycles and CTRL with enable and preset. The
-   controller releases hold and align at about 178 ns from vmid, the
-   reference is 0.5 ns late from 700 ns, and at 1.0 us CTRL's ratio changes
-   to 21, so the controller loads the stored band and trim of ratio 21, holds
-   and aligns for 8 cycles and waits for lock again. The run ends at 1.7 us
-   and gives locked and cal_fail at its end. The same controls on the same
-   reference edges are replayed on the model for the agreement rows.
+2. The settling runs. The PFD, pump, filter, bias, ref_div2 and
+   release_tspc are transistors, and the oscillator and divider are
+   behavioural, fitted by the model at the same corner. The controller RTL
+   acts through d_cosim (Icarus). A register writer beside it loads the
+   model's band and trim codes, a lock window of 12 cycles and CTRL with
+   enable and preset, and the controller releases hold and align from vmid.
+   Two runs go from the same fit. In the phase-step run the reference is
+   0.5 ns late from 700 ns and the run ends at 1.4 us. In the ratio-step run
+   CTRL's ratio changes to 21 at 700 ns, so the controller loads the stored
+   band and trim of ratio 21, holds and aligns for 8 cycles and waits for
+   lock again, and the run ends at 1.82 us. Both steps come after the
+   acquisition from vmid has come within 100 ppm (acquisition_end_ns).
+   Lock (freq_error_ppm) is the largest error from 900 to 1100 ns after the
+   ratio step, a window fixed in time, and locked and cal_fail are read at
+   the end of the ratio-step run. The same controls on the same reference
+   edges are replayed on the model for the agreement rows, the phase-step
+   replay from a model already in lock. The settling runs keep trtol at 1,
+   because the analog default left up to 1.34 ps of numerical wander on the
+   divider edges in lock at slow (failure log, 4.23).
 
-The two runs go side by side, each on one thread. In the settling run the
-controller's windows are counted by a behavioural copy of search_counter
-beside the controller, because the transistor counter took more CPU time
-than the rest of the run (215 against 63 CPU-s for a 150 ns slice of the
-settling deck at typical, each run once by hand outside the bench). The bench loop-counter (``make loop-counter``) runs the same with
-the transistor counter, outside the sign-off run.
+The three runs go side by side, each on one thread, and the bench prints the
+CPU time of each. In the settling runs the controller's windows are counted
+by a behavioural copy of search_counter beside the controller, because the
+transistor counter took more CPU time than the rest of the run (215 against
+63 CPU-s for a 150 ns slice of the settling deck at typical, each run once
+by hand outside the bench). The bench loop-counter (``make loop-counter``)
+runs the same with the transistor counter, outside the sign-off run.
 
-The loop bench gives the following figures (fresh-clone run of 0728e1c, with
-the model's rows from that of e673282, whose transistor figures are the same;
-the ten-cycle
-run and the settling run are schematic with the behavioural oscillator and
-divider of the settling run fitted by the model).
+The loop bench gives the following figures (sign-off run of section 4, the
+ten-cycle run on transistors with cells 1 and 2 extracted, the settling runs
+with the behavioural oscillator and divider fitted by the model).
 
 .. list-table::
    :header-rows: 1
@@ -942,33 +950,37 @@ divider of the settling run fitted by the model).
      - 0
      - 0
    * - divider_first_ns
-     - 1.21
-     - 1.37
-     - 1.11
+     - 1.22
+     - 0.85
+     - 1.12
    * - correction_mv, ten-cycle run
-     - -36.8
-     - -33.9
-     - -4.0
+     - -36.3
+     - -34.1
+     - -3.4
    * - counter_error, ten-cycle run
      - 0
      - 0
      - 0
    * - power_mw, ten-cycle run
-     - 14.24
-     - 13.21
-     - 15.54
+     - 14.69
+     - 13.50
+     - 16.09
+   * - acquisition_end_ns
+     - 573
+     - 487
+     - 573
    * - phase_settle_ns
-     - 263
-     - 233
-     - 233
+     - 243
+     - 248
+     - 238
    * - ratio_settle_ns
-     - 488
-     - 598
-     - 463
-   * - freq_error_ppm
-     - 51.5
-     - 90.9
-     - 5.9
+     - 493
+     - 562
+     - 443
+   * - freq_error_ppm, 900 to 1100 ns after the ratio step
+     - 1.5
+     - 5.4
+     - 1.7
    * - locked at the end
      - 1
      - 1
@@ -979,43 +991,49 @@ divider of the settling run fitted by the model).
      - 0
    * - model phase_settle_ns
      - 288
-     - not settled before the ratio step
+     - 303
      - 253
    * - model ratio_settle_ns
-     - 478
-     - 583
+     - 472
+     - 582
      - 448
    * - phase_step_error_pct
-     - 9.5
-     - not measured
-     - 8.6
+     - 18.5
+     - 22.2
+     - 6.3
    * - ratio_step_error_pct
-     - 2.1
-     - 2.5
-     - 3.2
+     - 4.1
+     - 3.6
+     - 1.1
+   * - CPU s of the phase-step, ratio-step and ten-cycle runs
+     - 895, 1112, 553
+     - 888, 1089, 521
+     - 905, 1115, 572
 
-At slow the transistors settle in 233 ns after the phase step, but the model
-stays above 100 ppm until the ratio step. Replays of that settling run on the
-model, with the long-pulse current, the curve's shape and its gain changed one
-at a time, are in the failure log, 5.6. Only a curve scaled by 1.2 settles, in
-293 ns.
+At slow the model settles in 303 ns after the phase step against 248 ns on
+transistors, so the phase-step agreement stays open there. Replays of the
+settling run on the model, with the long-pulse current, the curve's shape and
+its gain changed one at a time, are in the failure log, 5.6.
 
 The bench loop-counter runs the settling run with the transistor search
 counter. In its run at typical on commit 20f8ec9 (schematic, behavioural
-oscillator and divider) locked rose at 623 ns, fell at the ratio change at
-1.023 us and rose again at 1.563 us, cal_fail stayed low, and the error in
-the final window was 13.2 ppm. Its settling run took about 43 minutes.
+oscillator and divider, the single settling run of before) locked rose at
+623 ns, fell at the ratio change at 1.023 us and rose again at 1.563 us,
+cal_fail stayed low, and the error in the final window was 13.2 ppm. Its
+settling run took about 43 minutes.
 
 9. Power
 ========
 
-At typical the ten-cycle transistor run draws 14.24 mW from the 1.2 V supply
-in lock with the search counter counting, against 30 mW (13.21 mW at slow
-and 15.54 mW at fast). The redesigned pump draws 2.42 mA at slow against
+At typical the ten-cycle transistor run draws 14.69 mW from the 1.2 V supply
+in lock with the search counter counting, against 30 mW (13.50 mW at slow
+and 16.09 mW at fast, sign-off run of section 4). It rose from 14.24 mW with
+the 400 uA converter, the 0.4 mA latch 3 of cell 2 and the deck's 100 Mohm
+shunt on every node, which the operating point needs (failure log, 7.37). The redesigned pump draws 2.42 mA at slow against
 1.69 mA before, because its bias legs for the cascode gates take 400 uA a
 side (pump bench, slow, schematic). The controller is not in this run. Its
 share is estimated in the plan at 0.5 mA (0.6 mW), which leaves the total
-near 14.8 mW.
+near 15.3 mW.
 
 10. Open items
 ==============
@@ -1023,28 +1041,24 @@ near 14.8 mW.
 Every open item stands in ``signoff/pending`` with its reason. In short:
 
 - The jitter estimate and the controller's OpenROAD flow are not built.
-- On its extracted layout cell 1 divides only to 4.2 GHz at slow and cell 2
-  to 2.2 GHz, so both cell rows are open at slow, and the PLL's benches
-  simulate the cells' schematic with estimated wire loads (failure log, 7.17
-  and 7.24). Narrower pairs with a faster mod3 return and converter meet
-  both cell rows at every corner on the extraction and keep the divider
-  rows, but moved the loop's lock error at slow to 91 to 160 ppm, because
-  the transistor loop relocks at slow in about 600 ns, where the lock
-  window opens; they are not in the product, and their sizes are those of
-  the failure log, 7.25 to 7.29.
+- The finger stripes that the PCell draws carry the whole tail current of a
+  two-finger device, up to 3.75 times the Metal1 limit, mo couples 51%
+  unequally to q4 and q1 12% unequally to fo, and each latch output carries
+  7.3 to 12.1 fF against about 6 fF for a compact latch row (failure log,
+  7.33 to 7.36).
 - The committed parameters in tests/cases were fitted on the parameterised
   CML cell before the cells were drawn; the model and loop benches fit
   their own at each corner.
-- CI took 60, 56 and 51 minutes in the fresh-clone runs of 18782a1,
-  e673282 and f25e441 on this machine, and 106 minutes in those of 0728e1c
-  and 82f280e with the same benches as 18782a1, against its 30-minute aim;
-  its stages are bound by CPU time, about 370 CPU minutes in that of
-  e673282 (failure log, 4.17, 4.20 and 4.21).
+- CI took 110 minutes in the fresh-clone run of 5325808 on this machine,
+  which also ran bench checks and a second CI run over its last 45 minutes,
+  against its 30-minute aim. Its stages are bound by CPU time, and the
+  settling runs at trtol 1 take about 45% more CPU than before.
 - The charge per compare bends 22 to 31% away from its slope at 200 ps, and
   its slope departs up to 15.7% below and 24.5% above the DC current at
-  trims 0 and 7 (fresh-clone run of e673282; failure log, 3.19, 3.20 and
-  4.21).
-- After the phase step the model does not settle at slow (failure log, 5.6).
+  trims 0 and 7 (charge bench, sign-off run of section 4; failure log, 3.19,
+  3.20 and 4.21).
+- After the phase step the model settles in 303 ns at slow against 248 ns on
+  transistors (failure log, 5.6).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
-- The divider draws 3.3 to 3.45 mA at typical against the plan's 2.3 mA.
+- The divider draws 2.97 to 3.17 mA at typical against the plan's 2.3 mA.

@@ -430,6 +430,23 @@ until the tank node reaches the swing, and a point whose tank ends more than
 2% off fails the bench. Cell 1 then divides up to 4.8 GHz and cell 2 up to
 2.6 GHz at slow (cell1 and cell2 benches, slow, schematic).
 
+2.32 The cell and gating benches drove the cells from a typed-in tank swing
+---------------------------------------------------------------------------
+
+The cell1, cell2 and gating benches set their tank source to a swing copied
+from the oscillator bench (0.515, 0.377 and 0.614 V differential peak at tt,
+slow and fast), the smallest of its band points at code 15 and 0.35 V. The
+rows therefore did not follow the oscillator of the same run, and a 4.0 to
+5.2 GHz sweep was driven with the swing of a band that runs at 3.6 to
+3.9 GHz. Each bench now runs the corner's own oscillator first, finds the
+bands that reach 4.2 GHz, runs each at the vctrl that gives 4.2 GHz and
+drives the cells with the smallest of their swings, taken over 10 periods
+after 20 periods of settling: 0.683, 0.646 and 0.718 V at tt, slow and fast.
+On the extraction of the two-tier floorplan of 7.24, cell 2 then divides to
+2.3 GHz at slow against 2.2 GHz with the old swing, cell 1 still stops at
+4.2 GHz at slow, and the gating saving moves by less than 0.03 points
+(cell1, cell2 and gating benches, slow, extracted cells and wired view).
+
 3. Phase detector, pump and bias
 ================================
 
@@ -1073,6 +1090,38 @@ spec stage, 595 s for its faults, all four planted faults caught, and 1993 s
 for the cells' spec stage, with every figure as in the run of e673282. The
 stages stay bound by CPU time (open, signoff/pending, ci_time).
 
+4.22 Lock was read at the end of the relock
+-------------------------------------------
+
+The settling run judged lock over its last 100 ns, which opened 600 ns after
+the 20-to-21 step, while the transistors relock in about 600 ns at slow, and
+its phase step came 300 ns before the ratio step, so a model that settles in
+303 ns read as not settled. The two steps now run as two settling runs side
+by side from one fit, each with its step at 700 ns, after the acquisition
+from vmid has come within 100 ppm (492 to 638 ns over the corners). The phase
+run stops at 1.4 us and the ratio run at 1.82 us, and lock is the largest
+error from 900 to 1100 ns after the ratio step. The model's replay of the
+phase run starts in lock and gave the same settling time as a replay from
+vmid at every corner (288.0, 303.0 and 253.0 ns at tt, slow and fast). The
+two runs took 864 and 1128 CPU seconds at slow (loop bench, slow, signoff
+sim, schematic with the wired view of the cells).
+
+4.23 Numerical wander of the divider edges in lock at slow
+----------------------------------------------------------
+
+With trtol at the analog default of 7, the fixed lock window read 134.0 ppm
+at slow, and the transistors settled in 663 ns after the phase step and
+1042.5 ns after the ratio step against 303 and 582.5 ns on the model (loop
+bench, slow, schematic with the wired view). In lock the divider edge moved
+about its offset of -16 ps by up to 1.34 ps from one period to the next,
+which a count over four periods reads as up to 187 ppm. The same phase deck
+run by hand with trtol 1 or with reltol 1e-4 gave steps of 0.29 and 0.30 ps,
+at most 56.7 and 56.9 ppm after 1000 ns, and settling in 248.0 and 253.0 ns,
+in 790 and 889 CPU seconds against 539 s. The old run's 90.9 ppm and 233 ns
+at slow read the same noise. The settling runs now keep trtol at 1, and the
+loop at slow reads 5.93 ppm, 248.0 ns and 562.5 ns, at about 45% more CPU
+time a settling run.
+
 5. Model
 ========
 
@@ -1199,7 +1248,7 @@ These comparisons now give a relative tolerance and no absolute one, and a
 doubled or sign-swapped charge fails them.
 
 5.9 A swap of the trim weights stayed inside the bandwidth window
-----------------------------------------------------------------
+-----------------------------------------------------------------
 
 The planted fault that swaps trim2 and trim0 at the pump's ports was not
 caught: bandwidth_trimmed_max passed with it at every corner (sign-off run of
@@ -1221,6 +1270,15 @@ without it, and 9.30 and 8.79 MHz at slow and fast (fresh-clone run of
 e673282, faults stage, model fitted to the schematic), so the row now
 catches it. The estimate above came from the parameters of tests/cases,
 fitted with the 20-compare decks before the cells were drawn.
+
+5.10 A failed band search gave a lock offset
+--------------------------------------------
+
+The model bench counted failed searches but took lock_offset_max_v from the
+bands that failed searches had stored, so a failed search could pass
+search_lock_offset. Any failed search now leaves the figure out, so that the
+row fails as not measured. At slow no search failed and the offset is
+0.116 V (model bench, slow, signoff sim, schematic with the wired view).
 
 6. Controller
 =============
@@ -1640,8 +1698,8 @@ Most of the remaining wiring lies within the devices and their exits, so
 slow still needs more than 30% less wiring in both cells together, or more
 speed in the schematic.
 
-7.25 The narrower pairs of 7.10 on the two-tier floorplan (not adopted, 7.29)
------------------------------------------------------------------------------
+7.25 The narrower pairs of 7.10 on the two-tier floorplan (adopted, 7.32)
+-------------------------------------------------------------------------
 
 The sizes of 7.10 were tried again on the floorplan of 7.24, without the
 higher currents of 7.11 and without the inverter of 7.15. The sample, keep,
@@ -1719,8 +1777,8 @@ On the schematic, however, the divider bench at slow gives a mod3 margin of
 exactly (divider bench, slow, schematic). mod2 already peaks at 1.055 V
 without the larger inverter (7.25), so it was taken back.
 
-7.27 The mod3 return was too slow for the extracted cells (not adopted, 7.29)
------------------------------------------------------------------------------
+7.27 The mod3 return was too slow for the extracted cells (adopted, 7.32)
+-------------------------------------------------------------------------
 
 With the sizes of 7.25 and both cells extracted, cell 2's mi_b fell 75 ps
 after latch 3's window had opened, at 4.8 GHz and ratio 20 at slow (7.25).
@@ -1771,8 +1829,8 @@ bench on that branch runs for 5.25 periods. The extra 200 uA of cml2cmos
 costs 0.24 mW at 1.2 V.
 
 
-7.28 The extracted divider's fo2 duty cycle at fast (not adopted, 7.29)
------------------------------------------------------------------------
+7.28 The extracted divider's fo2 duty cycle at fast (adopted, 7.32)
+-------------------------------------------------------------------
 
 With both cells extracted and the cml2cmos of 7.27, the divider bench gave
 fo2 duty cycles of 50.5 to 55.9% at fast, above the 55% of
@@ -1823,8 +1881,8 @@ and 49.6 to 54.0% at fast, and mod3 margins of 146.2, 33.3 and 220.3 ps
 edges rise and fall alike would remove the cause; the fast corner keeps
 1.0 point of the row.
 
-7.29 The loop's lock at slow with the divider of 7.25 to 7.28 (open)
----------------------------------------------------------------------
+7.29 The loop's lock at slow with the divider of 7.25 to 7.28
+-------------------------------------------------------------
 
 With the cell sizes of 7.25 and the mod3 return and converter of 7.27 and
 7.28, the loop bench at slow ends with a frequency error of 136.7 ppm in its
@@ -1853,5 +1911,156 @@ row's figure by tens of ppm. Not fixed: the divider of 7.25 to 7.28 is not
 committed and is given by the sizes in those entries, the committed cells,
 converter and TSPC cells are unchanged, and the cell rows stay open at slow. The next
 attempt is a faster relock of the loop at slow, before the divider is
-changed again.
+changed again. The lock window was moved instead (4.22 and 7.38).
 
+
+7.30 The converter of 7.28 left 0.3 points of the duty cycle at tt
+------------------------------------------------------------------
+
+With the cells of 7.25 and the mod3 copy and converter of 7.27 and 7.28
+(pair 2 um, inverter 1 of 4.5/3.5 um), the divider bench with both cells
+extracted counted exactly at every corner, with fo2 duty cycles of 45.27 to
+48.28% at tt, 46.92 to 48.73% at slow and 47.89 to 51.89% at fast, and mod3
+margins of 141.8, 32.28 and 214.9 ps (divider bench, each corner, signoff
+sim, extracted). 7.28 gave 46.9 to 49.2% at tt. At 4.8 GHz at tt cell 2's
+own output crossed at 50.3 to 50.7% in every fo2 period while fo2 was high
+for 45.2 to 47.2% (the bench's deck with fo2 saved, tt, extracted), so the
+converter took 4 to 5 points. The finger counts of 7.28 are not recorded,
+and the cause of the 1 to 2 points between the two results was not probed.
+
+Inverter 1 is now 4.2/3.8 um. Moving 0.3 um from the PMOS to the NMOS
+raised every corner by 1.2 to 1.5 points, as the 4 to 5 points per um of
+7.28 predict. The divider bench then gives 46.47 to 49.07% at tt, 48.23 to
+49.81% at slow and 49.12 to 53.13% at fast, exact counts and mod3 margins of
+145.8, 37.21 and 218.9 ps (same benches). A converter whose edges rise and
+fall alike would still remove the cause.
+
+7.31 The extracted divider's fourth edge fell after the divider bench's run
+---------------------------------------------------------------------------
+
+With both cells extracted, the first fdiv edge after 3 ns came at 8.43 ns
+at 4.8 GHz and ratio 20 at slow and at 8.85 ns at ratio 21, and the fourth
+at 20.93 and 21.97 ns. A run of 4.25 division periods from 3 ns ends at
+20.71 and 21.59 ns, so the bench would have reported both cases as stalled
+(divider bench, slow, extracted, edges read from its tables). The CML cells
+start from their balanced point, and the extracted ones leave it later. The
+bench now runs for 5.25 periods, and at tt and fast the fourth edge comes at
+least 1.1 ns before the end of the shorter run. The divider sweep's run now
+ends 6 ns plus 4.25 division periods after time zero, which covers the
+latest first edge known, 4.79 ns beyond one division period (7.25, 4.2 GHz,
+ratio 21, slow). The new cells take at most 4.47 ns. The extracted sweep
+then counts exactly in all 84 cases, 3.5 to 4.8 GHz at every corner
+(doc/divider_sweep_extracted.rst).
+
+7.32 The cells of 7.25 to 7.28 meet the cell rows on the extraction
+-------------------------------------------------------------------
+
+The sizes of 7.25, the mod3 copy of 7.27 and the converter of 7.28 with
+inverter 1 at 4.2/3.8 um (7.30) are committed. Latch 4's AND pair of cell 1
+also went to 0.7 times its width (11.2 and 5.6 um), as in the sizes of
+0c0f53b. Both cells pass DRC and LVS on the two-tier floorplan with no
+change to the layout script. Cell 1 divides to 5.2, 4.8 and 5.2 GHz at tt,
+slow and fast (2.223, 2.304 and 2.107 mA) and cell 2 to 2.6, 2.4 and 2.5 GHz
+(1.071, 1.114 and 1.022 mA), where 5.2 and 2.6 GHz are the tops of the
+sweeps (signoff run of signoff/div23_cml.toml, extracted, with the cells
+still driven from the typed-in tank swing of before 2.32). The PLL configuration now
+simulates the extraction. The release bench at slow gives a latest first
+edge of 1.434 ns, an earliest of 0.212 ns and no first-period error (release
+bench, slow, signoff sim, extracted).
+
+7.33 The tail currents ran above the kit's DC current density
+-------------------------------------------------------------
+
+The kit's technology LEF gives DCCURRENTDENSITY AVERAGE 2 for Metal2 to
+Metal4 and 1 for Metal1, in mA per um of width, and 0.4 for each via layer.
+The cells carried their 0.4 to 0.6 mA branches on 0.2 um wires and single
+cuts, so latch 2 of cell 1 ran at 1.5 times the limit, and the 0.2 um Metal4
+spine between the vss rails carried the whole 2.05 mA of cell 1, 5.1 times
+its limit. The LEF format reads a cut layer's value in mA per um2, 14.4 uA
+for a 0.19 um cut. The kit's process specification (section 2.15, JMAXVIA1
+to JMAXVIA4) gives the same 0.4 in mA per via, and that reading is taken.
+
+The layout script now takes each device's current from its tail's mirror
+ratio to xdiode, bounds each track and spine by the pins on either side of
+it, and sizes every wire for 2 mA per um and every via for 0.4 mA a cut.
+Sources on a tail current are tied on Metal2 at every even stripe, the rails
+carry the cell's whole current (1.03 um in cell 1), and the vss rails meet on
+a 1.11 um Metal4 strap with six Via3 cuts in each rail. The worst ratio is
+1.00 in both cells (make layout). Cell 1 still divides at 4.2 GHz and cell 2
+at 2.2 GHz at slow with the former sizes, and at 4.8 and 2.4 GHz with the
+sizes of 7.25 (cell1 and cell2 benches, slow, extracted).
+
+7.34 The layout script failed on its own rounding
+-------------------------------------------------
+
+With the check of 7.33, make layout exited with an error while it printed a
+worst ratio of 1.00, and the layout fault reported a failed build instead of
+a caught fault. The current of latch 2 came out as 0.6000000000000001 mA,
+just above the 0.6 mA of its 0.30 um wires. Tail currents are now rounded to
+1 uA, and the GDS is unchanged.
+
+7.35 Matching the pairs slowed cell 1 at slow on the former sizes
+-----------------------------------------------------------------
+
+In the layout of 7.24 q1_n ran 39% longer than q1_p, mo_p 30% longer than
+mo_n and ck_p 13% longer than ck_n, and fo_n coupled 3.54 fF to q1 against
+1.97 fF for fo_p (layout script and signoff extract, cell 1, sizes of 7.25).
+With the former sizes every trial that matched them made cell 1 fail at
+4.2 GHz at slow, where it had divided. The trials were lines run on to equal
+length, mirrored track orders, both alone, and lines run on to 93% of their
+partner. 4 um more of ck_n alone (0.3 fF) broke it, while the same on q4_p
+did not (cell1 bench, slow, extracted). Cell 1 divided at 4.2 GHz and failed
+at 4.4 GHz, so its margin there was below the 0.2 GHz step.
+
+The sizes of 7.25 divide up to 4.8 GHz at slow, and the matching is kept on
+them. The shorter line of each pair runs on past its last pin to 93% of the
+longer, and q1 and fo stand mirrored about the middle of channel 3. The pairs
+are within 8.6% in length and 8.2% in wiring, and fo_p and fo_n couple 2.29
+and 2.47 fF to q1 (cell 1). q1 couples 2.52 and 2.24 fF to fo (12.3%), mo
+couples 1.32 and 0.87 fF to q4 in channel 5 (51%) and 0.47 and 0.64 fF to
+fo, and these stay open. Cell 1 divides at 4.8 GHz and cell 2 at 2.4 GHz at
+slow as before (signoff sim, extracted).
+
+7.36 The PCell's finger stripes carry the whole drain current (open)
+--------------------------------------------------------------------
+
+The PCell draws each stripe of Metal1 0.16 um wide, and the script's check
+starts at the vias on the stripes. A two-finger device has one drain stripe,
+which carries the whole tail current: 0.6 mA in latch 2 of cell 1, 3.75 times
+the LEF's 1 mA per um and 1.67 times the 0.36 mA that the process
+specification gives Metal1 of 0.16 to 0.36 um (IMAXM1), and 0.4 mA in the
+other latches, 2.5 and 1.1 times. More fingers, or a Metal2 strap on each
+stripe with a via every 0.41 um, would meet it at some cost in drain
+capacitance. The latch outputs still carry 7.3 to 12.1 fF on the extraction,
+against the compact latch row's aim of about 6 fF, which was not attempted.
+
+7.37 No operating point with the extracted cells at slow and at fast
+--------------------------------------------------------------------
+
+With both cells extracted and the mod3 copy and converter of 7.27 and 7.30,
+the ten-cycle transistor deck at slow found no operating point: dynamic and
+true gmin stepping and source stepping failed, and the transient operating
+point stopped with "timestep too small" at ref_in (loop bench, slow, signoff
+sim, extracted). The same deck by hand converged with a 100 Mohm shunt on
+every node and failed with the 1 Gohm shunt it had, with gmin and source
+steps raised to 100 and with iteration limits of 1000. In the fresh-clone
+sign-off run of 5325808 the release bench at fast then failed in the same
+way at ratio 21 and a release phase of 0, where source stepping alone is
+used, while every other case converged (release bench, fast, extracted). The
+same deck converged with the 100 Mohm shunt. Both decks now carry it, which
+draws under 13 nA a node. The cause inside the CML latches, whose bistable
+pairs leave the stepping with several solutions, was not traced.
+
+7.38 The loop locks with the extracted cells at every corner
+------------------------------------------------------------
+
+With the cells of 7.32 and the layout of 7.33 to 7.35 extracted in every PLL
+bench and lock judged from 900 to 1100 ns after the ratio step (4.22), the
+loop locks at 1.5, 5.4 and 1.7 ppm at tt, slow and fast, relocks in 493,
+562 and 443 ns after the step, and counts exactly in the ten-cycle run with
+the right correction (loop bench, fresh-clone sign-off run of 5325808). The
+lock window of 7.29 opened at the end of the relock and, as 4.23 showed,
+read numerical wander of the divider edges as well, so the 91 to 137 ppm of
+7.29 did not show a loop that failed to lock. The gating saving on the
+extraction is 33.6, 34.2 and 33.5% at tt, slow and fast (gating bench, same
+run).

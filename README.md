@@ -28,52 +28,48 @@ ref_in ──┬──────────────► pfd ──up/dn─
 
 ## 2. Results
 
-The figures below come from the fresh-clone sign-off run of commit c15adb2
-(`bash .ci/run`), except where a row names the fresh-clone run of 0728e1c,
-in which the PLL's benches simulate the drawn cells' schematic with
-estimated wire loads, or that of e673282, whose charge curves run each pass
-through its errors in one run. Every transistor figure is from the schematic with
-junction areas and estimated wire loads, and the cell rows from the
-extracted layout. The datasheet (doc/datasheet.rst) gives the runs in full.
+The following table gives the worst corner of every row of the specification.
+All figures come from the fresh-clone sign-off run of commit 5325808
+(`bash .ci/run`), and the release rows (datasheet, section 5.3) from that of
+637e530, which gave their deck the shunt that its operating point at fast
+needs. The cell rows and every bench that
+drives the divider simulate the extracted layout of the two gated cells, and
+every other transistor figure is from the schematic with junction areas and
+estimated wire loads. The datasheet (doc/datasheet.rst) gives every corner.
 
-| row | limit | figure | run | source |
+| row | limit | figure | bench | view |
 |---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.903 GHz at fast | vco bench | schematic |
-| range_high | at least 4.2 GHz | 4.287 GHz at slow | vco bench | schematic |
-| band_overlap | at least 20% | 81.8% at slow | vco bench | schematic |
-| bandwidth_min | at least 6 MHz | 7.75 MHz at slow | model bench, pump gain from the measured charge per compare, run of e673282 | model |
-| bandwidth_max | at most 10 MHz | 8.79 MHz at fast | model bench, run of e673282 | model |
-| phase_margin | at least 50 degrees | 54.4 degrees at fast | model bench, run of e673282 | model |
-| relock | at most 600 ns | 490 ns at slow | model bench, run of e673282 | model |
-| cold_start | at most 8 us | 6.12 us at slow | model bench, run of e673282 | model |
-| reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur bench, 255 MHz/V measured | schematic |
-| reference_spur_mismatch | at most -42 dBc, 8 samples | -46.7 dBc worst sample at tt | spur bench | schematic |
-| lock_typical | at most 100 ppm at tt | 51.5 ppm at tt | loop bench, settling run, run of 0728e1c | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
-| lock_every_corner | at most 100 ppm | 90.9 ppm at slow | loop bench, settling run, run of 0728e1c | as above |
-| power | at most 30 mW at tt | 14.24 mW at tt | loop bench, ten-cycle run with the counter counting | schematic |
-| agreement_ratio_step | at most 20% | 3.2% at fast | loop bench, settling run and model replay, run of e673282 | schematic against model |
-| agreement_phase_step | at most 20% | missed at slow, where the model does not settle before the ratio step; 9.5% at tt, 8.6% at fast | loop bench, settling run and model replay, runs of 0728e1c and e673282 | schematic against model |
-| logic_bench | 0 failures | 0 | logic bench | model |
-| logic_reset | 0 unknown outputs | 0 at tt | logic bench | RTL |
-| gating_saving (stretch) | at least 10% at ratio 20 | 32.5% at fast | gating bench, run of 0728e1c | schematic cells with estimated wire loads; not yet on the extracted layout |
-| cell1_speed, cell2_speed | at least 4.5 and 2.25 GHz | missed at slow: cell 1 4.2 GHz, cell 2 2.2 GHz | cell benches, run of 0728e1c | extracted |
-| jitter, flow | | not built yet | | |
+| range_low | at most 4.0 GHz | 3.903 GHz at fast | vco | schematic |
+| range_high | at least 4.2 GHz | 4.287 GHz at slow | vco | schematic |
+| band_overlap | at least 20% | 81.8% at slow | vco | schematic |
+| bandwidth_min | at least 6 MHz | 7.75 MHz at slow | model | model |
+| bandwidth_max | at most 10 MHz | 8.80 MHz at fast | model | model |
+| phase_margin | at least 50 degrees | 54.3 degrees at fast | model | model |
+| relock | at most 600 ns | 485 ns at slow | model | model |
+| cold_start | at most 8 us | 5.58 us at slow and fast | model | model |
+| reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur | schematic |
+| reference_spur_mismatch | at most -42 dBc, 8 samples | -46.7 dBc, worst sample at tt | spur | schematic |
+| lock_typical | at most 100 ppm at tt | 1.5 ppm at tt | loop, ratio-step run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
+| lock_every_corner | at most 100 ppm | 5.4 ppm at slow | loop, ratio-step run | as above |
+| power | at most 30 mW at tt | 14.69 mW at tt | loop, ten-cycle run | schematic, cells extracted |
+| agreement_ratio_step | at most 20% | 4.1% at tt | loop, ratio-step run and model replay | schematic against model |
+| agreement_phase_step | at most 20% | missed at slow, 22.2% (18.5% at tt, 6.3% at fast) | loop, phase-step run and model replay | schematic against model |
+| gating_saving (stretch) | at least 10% at ratio 20 | 33.5% at fast | gating | extracted cells |
+| jitter, jitter_stretch | at most 1.5 and 1.2 ps at slow | not built | | |
+| logic_bench | 0 failures | 0 | logic | model |
+| logic_reset | 0 unknown outputs | 0 | logic | RTL |
+| flow rows | | not built | | |
+| cell1_speed | at least 4.5 GHz | 4.8 GHz at slow | cell1 | extracted |
+| cell2_speed | at least 2.25 GHz | 2.5 GHz at slow and fast | cell2 | extracted |
 
-The PFD and pump were redesigned so that the charge they deliver per
-reference period follows the DC table near lock. Its slope at the static
-offset is 0.84 to 1.25 times the DC current at 0.6 V (charge bench,
-fresh-clone run of e673282, trims 0 and 7, every corner) against 2.0 to 2.5
-times before, but it bends 22 to 31% away from a straight line at 200 ps,
-so the charge rows stay open. The model now applies
-the measured charge per compare and takes its loop gain from that slope, and
-the trim table is generated from it. The gated cells draw 32.5 to 33.4% less than the same cells held on at
-ratio 20 (gating bench, fresh-clone run of 0728e1c, schematic cells with
-estimated wire loads). The two
-cells are drawn in a two-tier floorplan and pass DRC and LVS. On the
-extraction both meet their rows at tt and fast but not at slow, where cell 1
-reaches 4.2 GHz (failure log, 7.24), so the PLL's benches simulate the
-cells' schematic with estimated wire loads (failure log, 7.17). Everything
-still open stands in `signoff/pending`.
+Lock is judged over a window fixed from 900 to 1100 ns after the 20-to-21
+step, in a settling run that carries the ratio step alone, and the phase
+step has a run of its own. Both gated cells meet their rows at every corner
+on the extraction, driven with the tank swing of the corner's own
+oscillator, and the PLL's benches simulate that extraction. The gated cells
+draw 33.5 to 34.2% less than the same cells held on at ratio 20. The charge
+rows, the phase-step agreement at slow, Kvco's spread and the jitter and
+flow rows stay open, and every open item stands in `signoff/pending`.
 
 ## 3. Running it
 
@@ -91,8 +87,8 @@ models, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under
 scipy, pytest and cocotb; `make plots` also needs matplotlib), and the
 KLayout Python named by `$PYTHON_EXE` with gdstk (`layout/requirements.txt`)
 for `make layout`, which writes the cells' GDS to build/layout. `make wired`
-writes the view of the drawn cells that the PLL's benches simulate, their
-schematic with 2 fF of estimated wire on each internal net, to build/wired.
+writes the drawn cells' schematic with 2 fF of estimated wire on each internal
+net to build/wired, the view of the schematic divider sweep.
 `signoff run signoff/coeur_lock.toml` judges every row of the specification on the PLL,
 and `signoff run signoff/div23_cml.toml` judges the drawn cells: DRC, LVS
 and their speed rows on the extracted netlist. Only a last line of
@@ -105,7 +101,7 @@ Single benches run at one corner with `make vco`, `make drift`, `make divider`,
 `make logic`, each with `CORNER=tt`, `slow` or `fast`. Longer runs outside CI
 are `make divider-sweep` (the divider from 3.5 to 4.8 GHz at every corner,
 recorded in doc/divider_sweep.rst), `make divider-sweep-extracted` (the same
-with cells 1 and 2 extracted, written to doc/divider_sweep_extracted.rst and not run yet) and `make params` (the fitted model
+with cells 1 and 2 extracted, recorded in doc/divider_sweep_extracted.rst) and `make params` (the fitted model
 parameters in tests/cases and the generated trim table rtl/trim_table.svh).
 
 ## 4. Repository
