@@ -118,8 +118,7 @@ Every bench runs at the three corners of the following table.
 
 The following table holds every row of the specification at each corner
 where it is judged. The figures come from the fresh-clone sign-off run of
-commit 5325808 (``bash .ci/run``), except the release rows, which come from
-that of 637e530 (section 5.3). The cell rows and every PLL bench that drives the divider simulate the
+commit c0b4fe2 (``bash .ci/run``). The cell rows and every PLL bench that drives the divider simulate the
 extracted layout of the two gated cells.
 
 .. list-table::
@@ -568,9 +567,8 @@ reference edge after the release edge. The release bench sweeps the release
 over eight phases of fo2 at both ratios, then halves the phase step four
 times where the first edge jumps to the next fo2 edge, because the earliest
 and the latest first edge lie on either side of that jump (cells 1 and 2
-extracted). The figures come from the release bench of the fresh-clone
-sign-off run of 637e530, whose deck carries the 100 Mohm shunt that its
-operating point at fast needs (failure log, 7.37).
+extracted). The deck carries the 100 Mohm shunt that its operating point
+at fast needs (failure log, 7.37).
 
 .. list-table::
    :header-rows: 1
@@ -1006,9 +1004,9 @@ with the behavioural oscillator and divider fitted by the model).
      - 3.6
      - 1.1
    * - CPU s of the phase-step, ratio-step and ten-cycle runs
-     - 895, 1112, 553
-     - 888, 1089, 521
-     - 905, 1115, 572
+     - 901, 1093, 505
+     - 820, 1044, 454
+     - 856, 1095, 520
 
 At slow the model settles in 303 ns after the phase step against 248 ns on
 transistors, so the phase-step agreement stays open there. Replays of the
@@ -1049,9 +1047,8 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
 - The committed parameters in tests/cases were fitted on the parameterised
   CML cell before the cells were drawn; the model and loop benches fit
   their own at each corner.
-- CI took 110 minutes in the fresh-clone run of 5325808 on this machine,
-  which also ran bench checks and a second CI run over its last 45 minutes,
-  against its 30-minute aim. Its stages are bound by CPU time, and the
+- CI took 86 minutes in the fresh-clone run of c0b4fe2 on this machine,
+  which also ran a layout trial on three cores, against its 30-minute aim. Its stages are bound by CPU time, and the
   settling runs at trtol 1 take about 45% more CPU than before.
 - The charge per compare bends 22 to 31% away from its slope at 200 ps, and
   its slope departs up to 15.7% below and 24.5% above the DC current at

@@ -2043,9 +2043,9 @@ true gmin stepping and source stepping failed, and the transient operating
 point stopped with "timestep too small" at ref_in (loop bench, slow, signoff
 sim, extracted). The same deck by hand converged with a 100 Mohm shunt on
 every node and failed with the 1 Gohm shunt it had, with gmin and source
-steps raised to 100 and with iteration limits of 1000. In the fresh-clone
-sign-off run of 5325808 the release bench at fast then failed in the same
-way at ratio 21 and a release phase of 0, where source stepping alone is
+steps raised to 100 and with iteration limits of 1000. In a fresh-clone
+sign-off run before the release deck had the shunt, the release bench at
+fast then failed in the same way at ratio 21 and a release phase of 0, where source stepping alone is
 used, while every other case converged (release bench, fast, extracted). The
 same deck converged with the 100 Mohm shunt. Both decks now carry it, which
 draws under 13 nA a node. The cause inside the CML latches, whose bistable
@@ -2058,7 +2058,7 @@ With the cells of 7.32 and the layout of 7.33 to 7.35 extracted in every PLL
 bench and lock judged from 900 to 1100 ns after the ratio step (4.22), the
 loop locks at 1.5, 5.4 and 1.7 ppm at tt, slow and fast, relocks in 493,
 562 and 443 ns after the step, and counts exactly in the ten-cycle run with
-the right correction (loop bench, fresh-clone sign-off run of 5325808). The
+the right correction (loop bench, fresh-clone sign-off run of c0b4fe2). The
 lock window of 7.29 opened at the end of the relock and, as 4.23 showed,
 read numerical wander of the divider edges as well, so the 91 to 137 ppm of
 7.29 did not show a loop that failed to lock. The gating saving on the

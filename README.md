@@ -29,10 +29,8 @@ ref_in ──┬──────────────► pfd ──up/dn─
 ## 2. Results
 
 The following table gives the worst corner of every row of the specification.
-All figures come from the fresh-clone sign-off run of commit 5325808
-(`bash .ci/run`), and the release rows (datasheet, section 5.3) from that of
-637e530, which gave their deck the shunt that its operating point at fast
-needs. The cell rows and every bench that
+All figures come from the fresh-clone sign-off run of commit c0b4fe2
+(`bash .ci/run`). The cell rows and every bench that
 drives the divider simulate the extracted layout of the two gated cells, and
 every other transistor figure is from the schematic with junction areas and
 estimated wire loads. The datasheet (doc/datasheet.rst) gives every corner.
