@@ -2021,8 +2021,8 @@ couples 1.32 and 0.87 fF to q4 in channel 5 (51%) and 0.47 and 0.64 fF to
 fo, and these stay open. Cell 1 divides at 4.8 GHz and cell 2 at 2.4 GHz at
 slow as before (signoff sim, extracted).
 
-7.36 The PCell's finger stripes carry the whole drain current (open)
---------------------------------------------------------------------
+7.36 The PCell's finger stripes carry the whole drain current (fixed, 7.40)
+---------------------------------------------------------------------------
 
 The PCell draws each stripe of Metal1 0.16 um wide, and the script's check
 starts at the vias on the stripes. A two-finger device has one drain stripe,
@@ -2064,3 +2064,84 @@ read numerical wander of the divider edges as well, so the 91 to 137 ppm of
 7.29 did not show a loop that failed to lock. The gating saving on the
 extraction is 33.6, 34.2 and 33.5% at tt, slow and fast (gating bench, same
 run).
+
+7.39 Metal2 straps over the whole finger stripes loaded the latch outputs
+------------------------------------------------------------------------
+
+The first repair of 7.36 ran a Metal2 strap over the whole length of every
+finger stripe whose current passed the 0.16 mA of its Metal1, with a Via1
+cut every 0.41 um, on drains and sources alike. Every wire and via then met
+its limit, but the latch outputs of cell 1 carried 11.2 to 16.5 fF against
+8.6 to 12.1 fF, and fo_p coupled 4.21 fF to l2_hold against 1.52 fF
+(signoff extract, cell 1). Each drain strap ran 0.22 um beside the source
+straps of its own device over the whole finger. The straps were not kept.
+
+7.40 Straps from the tie end, as far as the Metal1 needs
+--------------------------------------------------------
+
+Each strap now starts at the end of the stripe where its own net leaves,
+the drain tie at the top and the source tie at the bottom, and stops once
+the stripe beyond its last cut gathers at most 0.9 of the Metal1 limit. A
+drain stripe at 0.4 mA is then strapped over 64% of its finger and a source
+stripe at 0.2 mA over 28%, so the two straps of a device do not run side by
+side. In latch 2 of cell 1 (0.6 mA) they share 28% of the finger. Where the
+other net's tie stops the cuts first, as on the 1.4 um fingers of xl3_and_b
+in cell 1, the cuts are packed against that tie. Stripes at or under
+0.16 mA keep their cuts at the tie end only, as before. The resistor heads
+are counted as Metal1 bars fed by their contacts, each carrying the current
+of the contacts beyond its outermost cut.
+
+The layout script now counts the Metal1 of every finger stripe and resistor
+head in its current check and prints the worst of them apart. The following
+table gives the worst ratios (make layout).
+
+======  ===================  ===========================================
+cell    every wire and via   Metal1 of the devices
+======  ===================  ===========================================
+1       1.00                 0.98, drain stripe of xl3_and_b
+2       1.00                 0.94, drain stripes of latch 2 at 0.15 mA
+======  ===================  ===========================================
+
+The straps add 0.6 to 0.8 fF to q1, mo and q4 of cell 1 and 2.4 to 2.5 fF
+to fo, and 0.1 to 0.9 fF to mo and q4 of cell 2 (signoff extract). Cell 1 still
+divides at 4.8 GHz at slow (cell1 bench, slow, signoff sim, extracted).
+
+7.41 Pair lines of unequal span coupled unequally
+-------------------------------------------------
+
+In channel 3 fo_p started 6.4 um to the right of fo_n, so q1_p ran beside
+fo_n over 30.4 um and q1_n beside fo_p over 24.6 um, and q1 coupled 2.52 and
+2.24 fF to fo (cell 1, 10.9%). Where both lines of a pair run along a
+channel for 2 um or more, each now runs over the span of the two. Risers
+that only land on a track keep their stubs. q1 then couples 2.64 and
+2.62 fF to fo and fo 2.73 and 2.54 fF to q1 in cell 1, and 2.48 and 2.48 fF
+and 2.58 and 2.38 fF in cell 2 (signoff extract).
+
+7.42 Orders of channel 5 for mo and q4
+--------------------------------------
+
+In channel 5 mo_p ran two tracks from both q4 lines and mo_n two tracks from
+q4_p alone, so mo coupled 1.32 and 0.87 fF to q4 (cell 1, 34%). The orders
+in the following table were tried with the common spans of 7.41, each
+judged on the extraction of cell 1 (signoff extract).
+
+==============================================  ===========  ===========  ===========
+order of the pair lines, top to bottom          mo to q4     q4 to mo     mo to fo
+==============================================  ===========  ===========  ===========
+q4_n, fo_p, mo_p, q4_p, mo_n, fo_n (before)     1.58, 0.90   1.38, 1.10   0.50, 0.96
+q4_n, fo_p, mo_p, mo_n, q4_p, fo_n              1.13, 0.91   0.92, 1.12   0.48, 0.67
+mo_p, q4_n, q4_p, mo_n, fo on the lowest track  1.21, 0.94   0.97, 1.18   0.36, 0.63
+q4_n, mo_p, mo_n, q4_p, fo on the lowest track  2.11, 1.87   1.89, 2.09   0.36, 0.52
+==============================================  ===========  ===========  ===========
+
+The second order put mo_p and mo_n two tracks apart with nothing between
+them over their run, which raised their own coupling from 1.66 to 3.09 fF.
+The fo risers on an upper track met the exit of mo_n at x 91 um on Metal2
+(the script's wiring check, 3 faults). The last order met 10% for q4 alone
+because mo and q4 run on neighbouring tracks, which added 0.5 to 1.3 fF to
+each of their lines. The third order is kept, with mo and q4 mirrored about the middle of
+the channel and fo below them. The remaining difference is not in the
+tracks, whose parallel runs agree within 2%. It follows the AND latches,
+whose set device is twice the width of its partner: xl4_sample_p joins mo_p
+to q4_n and xl3_sample_p joins fo_p to mo_n, and those two couplings are the
+larger ones (1.03 against 0.81 fF and 0.44 against 0.30 fF, cell 1).

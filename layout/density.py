@@ -90,3 +90,13 @@ def worst(limits, items):
         if best is None or value > best[0]:
             best = (value, layer, current, width, cuts, name)
     return best
+
+
+def stripe_share(finger, runs):
+    """Share of a stripe's current on its Metal1 where cuts along it leave the given runs uncovered.
+
+    The channel feeds a stripe evenly along its finger, so the Metal1 of a run
+    carries at most what that run gathers before the next cut."""
+    if not finger > 0 or not runs or min(runs) < -1e-9 or max(runs) > finger + 1e-9:
+        raise DensityError(f"runs {runs} do not fit a finger of {finger} um")
+    return max(runs) / finger

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import gdstk
 
-from density import VIA_READING, cuts_for, kit_lef, read_limits, width_for, worst
+from density import VIA_READING, cuts_for, kit_lef, limit, read_limits, stripe_share, width_for, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -47,6 +47,8 @@ PAIRS = [("q1_p", "q1_n"), ("fo_p", "fo_n"), ("mo_p", "mo_n"), ("q4_p", "q4_n"),
          ("mi_p", "mi_n")]
 
 MATCH = 0.93                # least length of the shorter line, against the longer
+SPAN = 2.0                  # least run of both lines of a pair that gets a common span
+STRIPE_USE = 0.9            # of its Metal1 limit, on a finger stripe beyond its strap
 
 # cell 1 takes mi as a pair, cell 2 makes mi_b itself
 RENAME = {"div23_cml_cell1": {"mi": "mi_p", "mi_b": "mi_n"}, "div23_cml_cell2": {}}
@@ -202,6 +204,31 @@ def column(cell, x, top, count, half):
     box(cell, M2, x - PAD / 2, bottom, x + PAD / 2, top)
 
 
+def strap(cell, x, finger, reach, half, width, downward, longest):
+    """Via1 cuts at their least pitch along a stripe from its top or its
+    bottom, under a Metal2 strap, until the run of stripe left beyond them is
+    at most longest. Where reach stops them first, they are packed against
+    reach instead. Returns the cuts and the runs of stripe outside them."""
+    count = 1
+    while True:
+        span = count * (VIA + CUT_SPACE) - CUT_SPACE
+        first = finger - 0.05 - span if downward else 0.05
+        left = first if downward else finger - first - span
+        room = first - VIA - CUT_SPACE >= reach + 0.05 if downward else first + span + VIA + CUT_SPACE <= reach - 0.05
+        if left <= longest or not room:
+            break
+        count += 1
+    if left > longest:
+        first = reach + 0.05 if downward else reach - 0.05 - span
+    for index in range(count):
+        y = first + index * (VIA + CUT_SPACE)
+        box(cell, VIA1, x - VIA / 2, y, x + VIA / 2, y + VIA)
+    box(cell, M1, x - half, first - 0.05, x + half, first + span + 0.05)
+    box(cell, M2, x - width / 2, first - 0.05 if downward else 0.0, x + width / 2, finger if downward else first + span + 0.05)
+    runs = [first, finger - first - span] + [CUT_SPACE] * (count - 1)
+    return count, runs
+
+
 def mos(name, model, drain, gate, source, w, l, ng, flip=False, gate_top=False, current=0.0):
     key = (model, w, l, ng, gate_top, current)
     if key not in CACHE:
@@ -241,37 +268,56 @@ def mos(name, model, drain, gate, source, w, l, ng, flip=False, gate_top=False, 
         # An inner stripe serves two fingers. Devices on a tail current take
         # their sources up on every even stripe and tie them on Metal2, so
         # that no stripe carries another's current. Idle devices keep a
-        # Metal1 tie beyond the fingers. The current check starts at the vias
-        # on the stripes, because the stripes and contacts are the PCell's.
+        # Metal1 tie beyond the fingers.
         even, odd = centres[0::2], centres[1::2]
         drains, sources = min(1.0, 2 / ng), 1.0 if ng == 1 else min(2, ng - 1) / ng
+        stripe = min(x1 - x0 for x0, x1 in stripes(cell, M1, finger))
+        source_tie = width_for(LIMITS, "Metal2", current, PAD) if current > 0 and len(even) > 1 else 0.0
+        drain_tie = width_for(LIMITS, "Metal2", current, PAD) if len(odd) > 1 or gate_top else 0.0
+
+        # A stripe whose current passes its Metal1 limit gets a Metal2 strap
+        # with cuts along it, so that the Metal1 carries only what one run
+        # between cuts gathers. The strap stops a space short of the other
+        # net's tie across the stripes.
+        def stripe_vias(x, share, top_anchored, what):
+            flowing = current * share
+            if flowing > limit(LIMITS, "Metal1", width=stripe):
+                if top_anchored:
+                    reach = source_tie + SPACE if source_tie else 0.0
+                else:
+                    reach = finger - drain_tie - SPACE if drain_tie else finger
+                longest = STRIPE_USE * limit(LIMITS, "Metal1", width=stripe) / flowing * finger
+                cuts, runs = strap(cell, x, finger, reach, half, width_for(LIMITS, "Metal2", flowing, PAD), top_anchored,
+                                   longest)
+                flows.extend([("Via1", share, None, cuts, f"{what} via"),
+                              ("Metal2", share, width_for(LIMITS, "Metal2", flowing, PAD), None, f"{what} strap"),
+                              ("Metal1", share * stripe_share(finger, runs), stripe, None, f"{what} stripe beside its strap")])
+            else:
+                cuts = cuts_for(LIMITS, "Via1", flowing)
+                column(cell, x, finger if top_anchored else PAD + (cuts - 1) * (VIA + CUT_SPACE), cuts, half)
+                flows.extend([("Via1", share, None, cuts, f"{what} via"), ("Metal1", share, stripe, None, f"{what} stripe")])
 
         # a pad on a short finger is widened to the least Metal1 area
         half = 0.105 if finger > 0.6 else 0.16
-        if current > 0 and len(even) > 1:
-            cuts = cuts_for(LIMITS, "Via1", current * sources)
-            tie = width_for(LIMITS, "Metal2", current, PAD)
+        if source_tie:
             for x in even:
-                column(cell, x, PAD + (cuts - 1) * (VIA + CUT_SPACE), cuts, half)
-            box(cell, M2, even[0] - PAD / 2, 0.0, even[-1] + PAD / 2, tie)
-            flows += [("Via1", sources, None, cuts, "source via"), ("Metal2", 1.0, tie, None, "source tie")]
+                stripe_vias(x, sources, False, "source")
+            box(cell, M2, even[0] - PAD / 2, 0.0, even[-1] + PAD / 2, source_tie)
+            flows.append(("Metal2", 1.0, source_tie, None, "source tie"))
         else:
             if len(even) > 1:
                 for x in even:
                     row_box(M1, x - 0.08, finger - 0.01, x + 0.08, finger + 0.46)
                 row_box(M1, even[0] - 0.08, finger + 0.20, even[-1] + 0.08, finger + 0.46)
             column(cell, even[0], PAD, 1, half)
-            flows.append(("Via1", 1.0, None, 1, "source via"))
+            flows.extend([("Via1", 1.0, None, 1, "source via"), ("Metal1", 1.0, stripe, None, "source stripe")])
 
         # drains on the odd stripes, tied on Metal2
-        cuts = cuts_for(LIMITS, "Via1", current * drains)
         for x in odd:
-            column(cell, x, finger, cuts, half)
-        flows.append(("Via1", drains, None, cuts, "drain via"))
-        if len(odd) > 1 or gate_top:
-            tie = width_for(LIMITS, "Metal2", current, PAD)
-            box(cell, M2, centres[0] - PAD / 2 if gate_top else odd[0] - PAD / 2, finger - tie, odd[-1] + PAD / 2, finger)
-            flows.append(("Metal2", 1.0, tie, None, "drain tie"))
+            stripe_vias(x, drains, True, "drain")
+        if drain_tie:
+            box(cell, M2, centres[0] - PAD / 2 if gate_top else odd[0] - PAD / 2, finger - drain_tie, odd[-1] + PAD / 2, finger)
+            flows.append(("Metal2", 1.0, drain_tie, None, "drain tie"))
         CACHE[key] = (cell, centres, finger, flows)
     cell, centres, finger, flows = CACHE[key]
 
@@ -299,7 +345,20 @@ def rppd(name, top, bottom, w, l, flip=False, current=0.0):
                 via(cell, VIA1, M1, M2, w / 2 + (index - (cuts - 1) / 2) * (VIA + CUT_SPACE), y)
         CACHE[key] = cell
     device = Device(name, CACHE[key], [(top, w / 2, l + 0.28, 1, current), (bottom, w / 2, -0.28, -1, current)], flip)
-    device.flows = [("Via1", current, None, cuts, f"{name} end via")] * 2
+
+    # Each head is a Metal1 bar fed evenly by its row of contacts, with the
+    # cuts in its middle.
+    head = [polygon.bounding_box() for polygon in CACHE[key].polygons
+            if (polygon.layer, polygon.datatype) == M1 and polygon.bounding_box()[1][1] < 0]
+    contacts = [polygon.bounding_box() for polygon in CACHE[key].polygons
+                if (polygon.layer, polygon.datatype) == CONT and polygon.bounding_box()[1][1] < 0]
+    height = min(y1 - y0 for (_, y0), (_, y1) in head)
+    left, right = min(x0 for (x0, _), _ in contacts), max(x1 for _, (x1, _) in contacts)
+    edges = [w / 2 + (index - (cuts - 1) / 2) * (VIA + CUT_SPACE) for index in range(cuts)]
+    runs = [edges[0] - VIA / 2 - left, right - edges[-1] - VIA / 2] + [CUT_SPACE] * (cuts - 1)
+    share = stripe_share(right - left, runs)
+    device.flows = [("Via1", current, None, cuts, f"{name} end via"),
+                    ("Metal1", current * share, height, None, f"{name} head")] * 2
     return device
 
 
@@ -384,15 +443,17 @@ ALIGN = {"a": ("xl1_hold_p", "xl1_hold_n", "xl2_hold_p", "xl2_hold_n"),
 # come up take its lower ones, so that two of them at one place never meet.
 # The two lines of a pair never run on neighbouring tracks or spines, because
 # a differential swing doubles their coupling. q1 and fo stand mirrored about
-# the middle of channel 3, so that each line of one pair couples to the other
-# pair alike. An empty name is a free track.
+# the middle of channel 3, and mo and q4 about the middle of channel 5, so
+# that each line of one pair couples to the other pair alike. The fo risers
+# land below them all, so that both cross every mo and q4 track. An empty
+# name is a free track.
 TRACKS = [
     ["bias"],
     ["l1_tail l2_tail", "", "ck_p", "", "ck_n"],
     ["ibias", "l1_sample l2_sample", "", "l1_hold l2_hold", "l1_series", "l1_gate", "lp"],
     ["fo_n", "", "q1_p", "q4_n l1_gate", "", "l1_series q4_p", "q1_n", "", "fo_p"],
     ["lc", "", "l3_parked l4_parked mirror", "", "lp", "", "masked", "", "copy", "", "p", "mi"],
-    ["l3_parked l4_parked masked", "mirror", "q4_n mo", "fo_p", "mo_p", "p_b", "q4_p", "copy", "mo_n", "fo_n mi_b"],
+    ["l3_parked l4_parked masked", "mirror", "mo_p", "p_b", "q4_n mo", "copy", "q4_p", "", "mo_n", "", "fo_p fo_n mi_b"],
     ["copy", "mi", "mi_b", "p_b", "", "l3_sample l4_sample", "", "l3_hold l4_hold", "l3_and l4_and", "mtail"],
     ["mi", "p", "l3_sample l4_sample", "", "l3_hold l4_hold"],
     ["eck_p", "", "eck_n", "", "l3_common l4_common mtail"],
@@ -582,6 +643,18 @@ class Wiring:
 
     def finish(self, track_y):
         """Tracks, spines across channels and landings, each sized for its current."""
+        # Where both lines of a pair run along a channel, each runs over the
+        # span of the two, so that a neighbour couples to them alike. Risers
+        # that only land on a track keep their stubs.
+        for pair in PAIRS:
+            for channel in sorted({channel for channel, net in self.segments if net == pair[0]}):
+                spans = [[x for x, _ in self.segments.get((channel, net), [])] for net in pair]
+                if not all(spans) or min(max(xs) - min(xs) for xs in spans) < SPAN:
+                    continue
+                xs = spans[0] + spans[1]
+                for net in pair:
+                    self.segments[(channel, net)] += [(min(xs), 0.0), (max(xs), 0.0)]
+
         # The shorter line of a pair runs on past its last pin until it is
         # within MATCH of the longer, beside the longer where that reaches
         # farther in a channel that both take.
@@ -1002,6 +1075,8 @@ def main():
         ratio, layer, current, width, cuts, place = worst(LIMITS, wiring.flows)
         size = f"{width:.2f} um wide" if cuts is None else f"{cuts} cuts"
         print(f"    current density: worst {ratio:.2f} of the limit, {current:.3f} mA on {layer} {size}, {place}")
+        stripe, _, current, width, _, place = worst(LIMITS, [flow for flow in wiring.flows if flow[0] == "Metal1"])
+        print(f"    Metal1 of the devices: worst {stripe:.2f} of the limit, {current:.3f} mA on {width:.2f} um, {place}")
         lengths = wiring.lengths
         print("    pair lengths: " + ", ".join(f"{p} {lengths[p]:.1f} um against {n} {lengths[n]:.1f} um"
                                            for p, n in PAIRS if p in lengths and n in lengths))

@@ -113,3 +113,27 @@ def test_worst_in_either_order(limits):
 def test_worst_of_nothing_fails(limits):
     with pytest.raises(density.DensityError):
         density.worst(limits, [])
+
+
+# ------------------------------------------------------------------ finger stripes
+
+def test_stripe_share_known_answer():
+    assert density.stripe_share(4.0, [1.0, 0.05, 0.22]) == pytest.approx(0.25)
+    assert density.stripe_share(2.0, [0.05, 1.0]) == pytest.approx(0.5)
+
+
+def test_stripe_share_takes_the_longest_run_in_either_order():
+    assert density.stripe_share(4.2, [0.55, 0.05]) == density.stripe_share(4.2, [0.05, 0.55])
+    assert density.stripe_share(4.2, [0.05, 0.55]) == pytest.approx(0.55 / 4.2)
+
+
+def test_uncut_stripe_carries_its_whole_current(limits):
+    share = density.stripe_share(4.2, [4.2])
+    assert density.ratio(limits, "Metal1", 0.6 * share, width=0.16) == pytest.approx(3.75)
+
+
+@pytest.mark.parametrize("finger, runs", [(0.0, [0.1]), (-1.0, [0.1]), (2.0, []), (2.0, [-0.1, 0.5]),
+                                          (2.0, [2.5]), (float("nan"), [0.1])])
+def test_runs_that_do_not_fit_fail(finger, runs):
+    with pytest.raises(density.DensityError):
+        density.stripe_share(finger, runs)
