@@ -2145,3 +2145,30 @@ tracks, whose parallel runs agree within 2%. It follows the AND latches,
 whose set device is twice the width of its partner: xl4_sample_p joins mo_p
 to q4_n and xl3_sample_p joins fo_p to mo_n, and those two couplings are the
 larger ones (1.03 against 0.81 fF and 0.44 against 0.30 fF, cell 1).
+
+7.43 The layout of 7.40 to 7.42 against the cell rows and the divider
+---------------------------------------------------------------------
+
+Both cells pass DRC, LVS and the layout fault, and the following table
+gives fmax and the current with 4.0 GHz into the buffer (signoff run of
+signoff/div23_cml.toml, each cell and corner, extracted).
+
+======  ===========  =========  ===========  =========
+corner  cell 1 fmax  cell 1 mA  cell 2 fmax  cell 2 mA
+======  ===========  =========  ===========  =========
+tt      5.2 GHz      2.228      2.6 GHz      1.072
+slow    4.8 GHz      2.299      2.4 GHz      1.116
+fast    5.2 GHz      2.113      2.4 GHz      1.023
+======  ===========  =========  ===========  =========
+
+Cell 2 lost one 0.2 GHz step at slow and at fast against 2.5 GHz before,
+and both rows keep 0.15 GHz. With the straps of 7.40 alone cell 2 divides
+at 2.5 GHz at fast, and with the straps and the common spans of channel 3
+alone at 2.4 GHz (cell2 bench, fast, signoff sim, extracted), so the common
+spans of q1 and fo took that step and the order of channel 5 did not. The
+divider bench at slow counts exactly, with fo2 duty cycles of 47.8 to 50.3%
+and a mod3 margin of 28.96 ps against 31.6 ps (divider bench, slow, signoff
+sim, cells 1 and 2 extracted). The extracted divider sweep counts exactly in
+all 84 cases, 3.5 to 4.8 GHz at every corner, with fo2 duty cycles of 46.0
+to 53.1% (divider sweep, every corner, extracted, make
+divider-sweep-extracted).
