@@ -118,7 +118,7 @@ Every bench runs at the three corners of the following table.
 
 The following table holds every row of the specification at each corner
 where it is judged. The figures come from the fresh-clone sign-off run of
-commit c0b4fe2 (``bash .ci/run``). The cell rows and every PLL bench that drives the divider simulate the
+commit df441c0 (``bash .ci/run``). The cell rows and every PLL bench that drives the divider simulate the
 extracted layout of the two gated cells.
 
 .. list-table::
@@ -210,16 +210,16 @@ extracted layout of the two gated cells.
      - schematic
    * - lock_typical (ppm)
      - at most 100 at tt
-     - 1.5
+     - 2.6
      -
      -
      - loop, ratio-step run
      - schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider
    * - lock_every_corner (ppm)
      - at most 100
-     - 1.5
-     - 5.4
-     - 1.7
+     - 2.6
+     - 6.0
+     - 1.6
      - loop, ratio-step run
      - as above
    * - power (mW)
@@ -232,13 +232,13 @@ extracted layout of the two gated cells.
    * - agreement_ratio_step (%)
      - at most 20
      - 4.1
-     - 3.6
+     - 2.7
      - 1.1
      - loop, ratio-step run and model replay
      - schematic against model
    * - agreement_phase_step (%)
      - at most 20
-     - 18.5
+     - 16.1
      - 22.2, missed
      - 6.3
      - loop, phase-step run and model replay
@@ -406,17 +406,17 @@ extracted).
      - 0
      - 0
    * - fo2_duty_min_pct
-     - 46.2
-     - 48.0
-     - 48.9
+     - 46.0
+     - 47.8
+     - 48.8
    * - fo2_duty_max_pct
      - 49.0
-     - 49.8
-     - 52.6
+     - 50.3
+     - 52.7
    * - mod3_margin_min_ps
-     - 142.1
-     - 31.6
-     - 216.7
+     - 140.1
+     - 29.0
+     - 215.1
    * - tank swing (V differential peak)
      - 0.516
      - 0.378
@@ -425,8 +425,7 @@ extracted).
 The sweep from 3.5 to 4.8 GHz counts exactly for both ratios at every corner,
 on the schematic with estimated wire loads (doc/divider_sweep.rst, ``make
 divider-sweep``) and with cells 1 and 2 extracted (doc/divider_sweep_extracted.rst,
-``make divider-sweep-extracted``, run on the layout before the current-density
-sizing of the wires). No bench starts the divider with an initial condition.
+``make divider-sweep-extracted``, on the layout of section 5.2). No bench starts the divider with an initial condition.
 
 The gating bench runs the same divider at 4.0 GHz with ratio 20 and at
 4.2 GHz with ratio 21, and again with lc and lp of cells 1 and 2 tied to vdd,
@@ -443,29 +442,29 @@ following table (sign-off run of section 4, cells 1 and 2 extracted).
      - slow
      - fast
    * - gated, ratio 20 (mA)
-     - 2.136
-     - 2.220
-     - 2.018
+     - 2.138
+     - 2.221
+     - 2.020
    * - held on, ratio 20 (mA)
      - 3.219
      - 3.374
-     - 3.036
+     - 3.035
    * - saving_pct, ratio 20
      - 33.6
      - 34.2
      - 33.5
    * - gated, ratio 21 (mA)
-     - 2.135
-     - 2.222
-     - 2.017
+     - 2.137
+     - 2.223
+     - 2.019
    * - held on, ratio 21 (mA)
      - 3.215
      - 3.367
      - 3.032
    * - saving_21_pct, ratio 21
-     - 33.6
-     - 34.0
      - 33.5
+     - 34.0
+     - 33.4
    * - count_error
      - 0
      - 0
@@ -483,14 +482,19 @@ the tiers. The sample and hold devices take their gate contact on the drain
 side, so that each latch output meets all its pins in the channel beside its
 row. The coupling and bias capacitors stand in two stacks mirrored about the
 clock lines, each coupling capacitor next to its own clock channel. Every
-wire and via above the devices' finger stripes is sized for the DC current
-of its branch, at 2 mA per um of Metal2 to Metal4 and 1 mA per um of Metal1
-(the kit's technology LEF) and 0.4 mA a via cut (the kit's process
-specification, section 2.15). The layout script prints the worst ratio to
-that rule, 1.00 in both cells, and fails above 1. The shorter line of each
-differential pair runs on to at least 93% of the longer, q1 and fo stand
-mirrored about the middle of their channel, and a substrate tie closes each
-row at both ends. Both cells pass DRC with no error and LVS with 76 devices
+wire and via is sized for the DC current of its branch, at 2 mA per um of
+Metal2 to Metal4 and 1 mA per um of Metal1 (the kit's technology LEF) and
+0.4 mA a via cut (the kit's process specification, section 2.15). A finger
+stripe whose current is more than its 0.16 um of Metal1 carries has a Metal2
+strap with Via1 cuts from its tie end, which stops where the rest of the
+stripe carries at most 0.9 of its limit. The layout script prints the worst
+ratio to that rule, 1.00 for the wires and vias and 0.98 and 0.94 for the
+stripes of cells 1 and 2, and fails above 1. Where both lines of a
+differential pair run along a channel, each runs over their common span, so
+the shorter line of each pair is within 8% of the longer, all but the short
+port stubs of mi in cell 1. q1 and fo stand mirrored about the middle of channel 3, mo and q4
+about the middle of channel 5, and a substrate tie closes each row at both
+ends. Both cells pass DRC with no error and LVS with 76 devices
 and 15 ports in cell 1 and 78 devices and 14 ports in cell 2, and the
 extraction gives the wiring in the following table (signoff/div23_cml.toml,
 sign-off run of section 4).
@@ -502,11 +506,11 @@ sign-off run of section 4).
      - Area (um2)
      - Wiring (fF)
    * - div23_cml_cell1
-     - 18875
-     - 401.3
+     - 18942
+     - 428.4
    * - div23_cml_cell2
-     - 18836
-     - 407.2
+     - 18904
+     - 416.9
 
 .. image:: div23_cml_cell1.png
    :width: 45%
@@ -544,16 +548,16 @@ following table gives both on the extraction (sign-off run of section 4).
      - 2.11
    * - cell 2 fmax (GHz)
      - 2.6 or more
-     - 2.5
-     - 2.5
+     - 2.4
+     - 2.4
    * - cell 2 current (mA)
      - 1.07
-     - 1.11
+     - 1.12
      - 1.02
 
-Each latch output still carries 7.3 to 12.1 fF on the extraction, and the
-finger stripes that the PCell draws carry the whole tail current of a
-two-finger device, above the Metal1 limit (section 10).
+Each latch output still carries 9.4 to 14.9 fF in cell 1 and 7.6 to
+11.1 fF in cell 2 on the extraction, and mo couples up to 22% more to one
+line of q4 than to the other (section 10).
 
 5.3 Release of hold and align
 -----------------------------
@@ -578,13 +582,13 @@ at fast needs (failure log, 7.37).
      - slow
      - fast
    * - divider_first_max_ns
-     - 1.369
-     - 1.447
-     - 1.306
+     - 1.365
+     - 1.445
+     - 1.302
    * - divider_first_min_ns
-     - 0.134
-     - 0.227
-     - 0.076
+     - 0.138
+     - 0.226
+     - 0.072
    * - first_period_error
      - 0
      - 0
@@ -949,12 +953,12 @@ with the behavioural oscillator and divider fitted by the model).
      - 0
    * - divider_first_ns
      - 1.22
-     - 0.85
+     - 1.36
      - 1.12
    * - correction_mv, ten-cycle run
-     - -36.3
-     - -34.1
-     - -3.4
+     - -36.2
+     - -33.7
+     - -3.3
    * - counter_error, ten-cycle run
      - 0
      - 0
@@ -962,13 +966,13 @@ with the behavioural oscillator and divider fitted by the model).
    * - power_mw, ten-cycle run
      - 14.69
      - 13.50
-     - 16.09
+     - 16.10
    * - acquisition_end_ns
      - 573
-     - 487
+     - 472
      - 573
    * - phase_settle_ns
-     - 243
+     - 248
      - 248
      - 238
    * - ratio_settle_ns
@@ -976,9 +980,9 @@ with the behavioural oscillator and divider fitted by the model).
      - 562
      - 443
    * - freq_error_ppm, 900 to 1100 ns after the ratio step
-     - 1.5
-     - 5.4
-     - 1.7
+     - 2.6
+     - 6.0
+     - 1.6
    * - locked at the end
      - 1
      - 1
@@ -993,20 +997,20 @@ with the behavioural oscillator and divider fitted by the model).
      - 253
    * - model ratio_settle_ns
      - 472
-     - 582
+     - 577
      - 448
    * - phase_step_error_pct
-     - 18.5
+     - 16.1
      - 22.2
      - 6.3
    * - ratio_step_error_pct
      - 4.1
-     - 3.6
+     - 2.7
      - 1.1
    * - CPU s of the phase-step, ratio-step and ten-cycle runs
-     - 901, 1093, 505
-     - 820, 1044, 454
-     - 856, 1095, 520
+     - 847, 1052, 491
+     - 820, 1016, 462
+     - 841, 1048, 501
 
 At slow the model settles in 303 ns after the phase step against 248 ns on
 transistors, so the phase-step agreement stays open there. Replays of the
@@ -1039,16 +1043,16 @@ near 15.3 mW.
 Every open item stands in ``signoff/pending`` with its reason. In short:
 
 - The jitter estimate and the controller's OpenROAD flow are not built.
-- The finger stripes that the PCell draws carry the whole tail current of a
-  two-finger device, up to 3.75 times the Metal1 limit, mo couples 51%
-  unequally to q4 and q1 12% unequally to fo, and each latch output carries
-  7.3 to 12.1 fF against about 6 fF for a compact latch row (failure log,
-  7.33 to 7.36).
+- Each latch output carries 9.4 to 14.9 fF in cell 1 and 7.6 to 11.1 fF
+  in cell 2 against about 6 fF for a compact latch row, which is not drawn,
+  and mo couples 22% unequally to q4 and 42% unequally to fo (failure log,
+  7.36 and 7.39 to 7.43).
 - The committed parameters in tests/cases were fitted on the parameterised
   CML cell before the cells were drawn; the model and loop benches fit
   their own at each corner.
-- CI took 86 minutes in the fresh-clone run of c0b4fe2 on this machine,
-  which also ran a layout trial on three cores, against its 30-minute aim. Its stages are bound by CPU time, and the
+- CI took 80 minutes in the fresh-clone run of df441c0 on this machine,
+  which also ran two noise trials on up to four cores, against its 30-minute
+  aim. Its stages are bound by CPU time, and the
   settling runs at trtol 1 take about 45% more CPU than before.
 - The charge per compare bends 22 to 31% away from its slope at 200 ps, and
   its slope departs up to 15.7% below and 24.5% above the DC current at
@@ -1058,4 +1062,4 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
   transistors (failure log, 5.6).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
-- The divider draws 2.97 to 3.17 mA at typical against the plan's 2.3 mA.
+- The divider draws 2.96 to 3.17 mA at typical against the plan's 2.3 mA.

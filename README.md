@@ -29,7 +29,7 @@ ref_in ──┬──────────────► pfd ──up/dn─
 ## 2. Results
 
 The following table gives the worst corner of every row of the specification.
-All figures come from the fresh-clone sign-off run of commit c0b4fe2
+All figures come from the fresh-clone sign-off run of commit df441c0
 (`bash .ci/run`). The cell rows and every bench that
 drives the divider simulate the extracted layout of the two gated cells, and
 every other transistor figure is from the schematic with junction areas and
@@ -47,18 +47,18 @@ estimated wire loads. The datasheet (doc/datasheet.rst) gives every corner.
 | cold_start | at most 8 us | 5.58 us at slow and fast | model | model |
 | reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur | schematic |
 | reference_spur_mismatch | at most -42 dBc, 8 samples | -46.7 dBc, worst sample at tt | spur | schematic |
-| lock_typical | at most 100 ppm at tt | 1.5 ppm at tt | loop, ratio-step run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
-| lock_every_corner | at most 100 ppm | 5.4 ppm at slow | loop, ratio-step run | as above |
+| lock_typical | at most 100 ppm at tt | 2.6 ppm at tt | loop, ratio-step run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
+| lock_every_corner | at most 100 ppm | 6.0 ppm at slow | loop, ratio-step run | as above |
 | power | at most 30 mW at tt | 14.69 mW at tt | loop, ten-cycle run | schematic, cells extracted |
 | agreement_ratio_step | at most 20% | 4.1% at tt | loop, ratio-step run and model replay | schematic against model |
-| agreement_phase_step | at most 20% | missed at slow, 22.2% (18.5% at tt, 6.3% at fast) | loop, phase-step run and model replay | schematic against model |
+| agreement_phase_step | at most 20% | missed at slow, 22.2% (16.1% at tt, 6.3% at fast) | loop, phase-step run and model replay | schematic against model |
 | gating_saving (stretch) | at least 10% at ratio 20 | 33.5% at fast | gating | extracted cells |
 | jitter, jitter_stretch | at most 1.5 and 1.2 ps at slow | not built | | |
 | logic_bench | 0 failures | 0 | logic | model |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL |
 | flow rows | | not built | | |
 | cell1_speed | at least 4.5 GHz | 4.8 GHz at slow | cell1 | extracted |
-| cell2_speed | at least 2.25 GHz | 2.5 GHz at slow and fast | cell2 | extracted |
+| cell2_speed | at least 2.25 GHz | 2.4 GHz at slow and fast | cell2 | extracted |
 
 Lock is judged over a window fixed from 900 to 1100 ns after the 20-to-21
 step, in a settling run that carries the ratio step alone, and the phase
