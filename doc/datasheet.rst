@@ -118,8 +118,8 @@ Every bench runs at the three corners of the following table.
 
 The following table holds every row of the specification at each corner
 where it is judged. The figures come from the fresh-clone sign-off run of
-commit df441c0 (``bash .ci/run``). The cell rows and every PLL bench that drives the divider simulate the
-extracted layout of the two gated cells.
+commit df441c0 (``bash .ci/run``). The cell rows and every PLL bench that
+drives the divider simulate the extracted layout of the two gated cells.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +425,8 @@ extracted).
 The sweep from 3.5 to 4.8 GHz counts exactly for both ratios at every corner,
 on the schematic with estimated wire loads (doc/divider_sweep.rst, ``make
 divider-sweep``) and with cells 1 and 2 extracted (doc/divider_sweep_extracted.rst,
-``make divider-sweep-extracted``, on the layout of section 5.2). No bench starts the divider with an initial condition.
+``make divider-sweep-extracted``, on the layout of section 5.2). No bench
+starts the divider with an initial condition.
 
 The gating bench runs the same divider at 4.0 GHz with ratio 20 and at
 4.2 GHz with ratio 21, and again with lc and lp of cells 1 and 2 tied to vdd,
@@ -492,9 +493,9 @@ ratio to that rule, 1.00 for the wires and vias and 0.98 and 0.94 for the
 stripes of cells 1 and 2, and fails above 1. Where both lines of a
 differential pair run along a channel, each runs over their common span, so
 the shorter line of each pair is within 8% of the longer, all but the short
-port stubs of mi in cell 1. q1 and fo stand mirrored about the middle of channel 3, mo and q4
-about the middle of channel 5, and a substrate tie closes each row at both
-ends. Both cells pass DRC with no error and LVS with 76 devices
+port stubs of mi in cell 1. q1 and fo stand mirrored about the middle of
+channel 3, mo and q4 about the middle of channel 5, and a substrate tie
+closes each row at both ends. Both cells pass DRC with no error and LVS with 76 devices
 and 15 ports in cell 1 and 78 devices and 14 ports in cell 2, and the
 extraction gives the wiring in the following table (signoff/div23_cml.toml,
 sign-off run of section 4).

@@ -2045,8 +2045,8 @@ sim, extracted). The same deck by hand converged with a 100 Mohm shunt on
 every node and failed with the 1 Gohm shunt it had, with gmin and source
 steps raised to 100 and with iteration limits of 1000. In a fresh-clone
 sign-off run before the release deck had the shunt, the release bench at
-fast then failed in the same way at ratio 21 and a release phase of 0, where source stepping alone is
-used, while every other case converged (release bench, fast, extracted). The
+fast then failed in the same way at ratio 21 and a release phase of 0,
+where source stepping alone is used, while every other case converged (release bench, fast, extracted). The
 same deck converged with the 100 Mohm shunt. Both decks now carry it, which
 draws under 13 nA a node. The cause inside the CML latches, whose bistable
 pairs leave the stepping with several solutions, was not traced.
