@@ -1,5 +1,5 @@
 * ==============================================================================
-* bias.sp  beta-multiplier bias with flat-voltage pump reference
+* bias.sp  beta-multiplier bias with flat-voltage current references
 * ==============================================================================
 
 .subckt bias iref_cp ibias_vco ibias_buf ibias_cml1 ibias_cml2 ibias_c2c vmid vdd vss
@@ -43,19 +43,35 @@ xmfc      rt     pc     fs     vdd  sg13_lv_pmos  w=25u    l=0.5u   ng=5  $ same
 xr2       rt     vss    vss         rppd          w=1u     l=61u    b=0   $ 15.9 kohm, same width as R1
 
 * ------------------------------------------------------------------------------
-* outputs, 50 uA each
+* low-overdrive copy of the flat current
 * ------------------------------------------------------------------------------
+* The buffer, CML and converter pins take the flat current, so that their
+* swing I*R on rppd loads holds over temperature. The beta multiplier's own
+* current falls to about 32 uA at ss and -40 C, where the CML latches stand
+* in their balanced state. Outputs on pf, a strong-inversion gate, run out
+* of headroom under the CML pins at 0.9 V, so pw repeats the current on a
+* diode at the beta multiplier's current density.
+xfc_s     fcs    pf     vdd    vdd  sg13_lv_pmos  w=2.5u   l=2u     ng=1  $ half a finger of xmf, light on pf for start-up
+xfc_c     fn     pc     fcs    vdd  sg13_lv_pmos  w=6.25u  l=0.5u   ng=1  $ same stack as the flat branch
+xfn_d     fn     fn     vss    vss  sg13_lv_nmos  w=5u     l=2u     ng=1  $ long L, the mirror output sits 0.5 V higher
+xfn_m     pw     fn     vss    vss  sg13_lv_nmos  w=5u     l=2u     ng=1  m=2  $ about 14 uA at tt
+xpw_d     pw     pw     vdd    vdd  sg13_lv_pmos  w=11u    l=1u     ng=2  $ buffer and converter 66 uA at tt, 61 uA at slow
+
+* ------------------------------------------------------------------------------
+* outputs
+* ------------------------------------------------------------------------------
+* at tt, pump and core 50 uA, cell 1 59 uA, the others 64 to 66 uA
 xcp_s     cps    pf     vdd    vdd  sg13_lv_pmos  w=10u    l=2u     ng=2  m=2  $ twice the flat branch
 xcp_c     iref_cp pc    cps    vdd  sg13_lv_pmos  w=25u    l=0.5u   ng=5  m=2  $ cascode, output up to 0.85 V
 xvco_s    vcos   pf     vdd    vdd  sg13_lv_pmos  w=10u    l=2u     ng=2  m=2
 xvco_c    ibias_vco pc  vcos   vdd  sg13_lv_pmos  w=25u    l=0.5u   ng=5  m=2
-xbuf_s    bufs   pg     vdd    vdd  sg13_lv_pmos  w=10u    l=1u     ng=2  m=5  $ five times the core
+xbuf_s    bufs   pw     vdd    vdd  sg13_lv_pmos  w=10u    l=1u     ng=2  m=5  $ 4.5 times xpw_d
 xbuf_c    ibias_buf pc  bufs   vdd  sg13_lv_pmos  w=10u    l=0.5u   ng=2  m=5  $ cascode, output up to 0.85 V
-xcml1_s   cml1s  pg     vdd    vdd  sg13_lv_pmos  w=10u    l=1u     ng=2  m=5
+xcml1_s   cml1s  pw     vdd    vdd  sg13_lv_pmos  w=9u     l=1u     ng=2  m=5  $ 0.9 of the buffer's, cell 1 slips at 4.8 GHz at slow above it
 xcml1_c   ibias_cml1 pc cml1s  vdd  sg13_lv_pmos  w=10u    l=0.5u   ng=2  m=5
-xcml2_s   cml2s  pg     vdd    vdd  sg13_lv_pmos  w=10u    l=1u     ng=2  m=5
+xcml2_s   cml2s  pw     vdd    vdd  sg13_lv_pmos  w=10u    l=1u     ng=2  m=5  $ as the buffer's, for cell 2's swing into cml2cmos
 xcml2_c   ibias_cml2 pc cml2s  vdd  sg13_lv_pmos  w=10u    l=0.5u   ng=2  m=5
-xc2c_s    c2cs   pg     vdd    vdd  sg13_lv_pmos  w=10u    l=1u     ng=2  m=5
+xc2c_s    c2cs   pw     vdd    vdd  sg13_lv_pmos  w=10u    l=1u     ng=2  m=5
 xc2c_c    ibias_c2c pc  c2cs   vdd  sg13_lv_pmos  w=10u    l=0.5u   ng=2  m=5
 
 * ------------------------------------------------------------------------------
@@ -78,6 +94,9 @@ cw_at     at     vss  2f
 cw_a1     a1     vss  2f
 cw_pf     pf     vss  2f
 cw_fs     fs     vss  2f
+cw_fcs    fcs    vss  2f
+cw_fn     fn     vss  2f
+cw_pw     pw     vss  2f
 cw_rt     rt     vss  2f
 cw_cps    cps    vss  2f
 cw_vcos   vcos   vss  2f

@@ -428,6 +428,15 @@ divider-sweep``) and with cells 1 and 2 extracted (doc/divider_sweep_extracted.r
 ``make divider-sweep-extracted``, on the layout of section 5.2). No bench
 starts the divider with an initial condition.
 
+The start bench joins the bias, the oscillator, the filter with its input
+held and the divider as pll_core does, starts them from their operating
+point with only the tank kicked, and counts the input cycles of each fdiv
+period from 10 to 32 ns, at band 5 with vctrl 0.6 V and ratio 20 and at
+band 0 with 0.85 V and ratio 21. Its row divider_start_cold holds it at ss,
+1.14 V and −40 °C with wcs passives, the coldest case of the slow
+transistors, where both ratios count exactly (sign-off run of section 4,
+cells 1 and 2 extracted).
+
 The gating bench runs the same divider at 4.0 GHz with ratio 20 and at
 4.2 GHz with ratio 21, and again with lc and lp of cells 1 and 2 tied to vdd,
 so that their end-of-cycle tails run all the time. It drives the buffer with
@@ -735,9 +744,52 @@ A 10 uA beta multiplier on rppd with start-up sets every current. The pump
 and oscillator references are a temperature-weighted gate voltage forced
 across an rppd resistor of R1's width, so Icp*R1 follows the sheet
 resistance only weakly. The bias bench gives Icp*R1 0.175 V at typical,
-+6.0% at slow and −5.2% at fast against the plan's ±5% (``signoff sim
++6.0% at slow and −5.2% at fast against the plan's ±5%. The buffer, both
+CML cells and cml2cmos take the same flat current through a low-overdrive
+PMOS diode, so that the swing of their rppd loads holds over temperature
+and the CML pins, which sit near 0.9 V, keep their headroom. The beta
+multiplier's own current falls to 32 uA at ss and −40 °C, where the CML
+latches stand in their balanced state (failure log, 2.33). Cell 1 takes 0.9
+of the buffer's current, because with more it slips a cycle at 4.8 GHz at
+slow. The following table gives the output currents in uA (``signoff sim
 signoff/coeur_lock.toml bias`` at each corner, schematic; the sign-off run
-does not run this bench, because no row uses it). The model takes the measured pump current at each corner.
+does not run this bench, because no row uses it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - tt
+     - slow
+     - slow at −40 °C
+     - fast
+   * - iref_cp
+     - 50.0
+     - 47.4
+     - 48.9
+     - 53.0
+   * - ibias_buf
+     - 65.5
+     - 60.8
+     - 58.2
+     - 72.5
+   * - ibias_cml1
+     - 58.8
+     - 53.0
+     - 51.7
+     - 65.6
+   * - ibias_cml2
+     - 64.4
+     - 57.1
+     - 55.7
+     - 72.2
+   * - ibias_c2c
+     - 65.5
+     - 60.7
+     - 58.2
+     - 72.5
+
+The model takes the measured pump current at each corner.
 
 6. Controller
 =============

@@ -447,6 +447,35 @@ On the extraction of the two-tier floorplan of 7.24, cell 2 then divides to
 4.2 GHz at slow, and the gating saving moves by less than 0.03 points
 (cell1, cell2 and gating benches, slow, extracted cells and wired view).
 
+2.33 The divider never started with slow transistors at −40 °C
+---------------------------------------------------------------
+
+At ss, 1.14 V and −40 °C with wcs passives the divider gave no fo2 and no
+fdiv edge behind the oscillator and the bias, at band 5 with vctrl 0.6 V
+and ratio 20 and at band 0 with 0.85 V and ratio 21 (start bench, slow at
+−40 °C, cells 1 and 2 extracted). Cell 1 swung 0.35 V and cell 2 0.20 V
+differential peak to peak, the balanced state of 2.22. The buffer, CML and
+converter pins took their current from the beta multiplier's gate, which
+gave 32 uA there against 50 uA at tt and 57 to 60 uA at slow (bias bench),
+and every corner paired ss with 125 °C, so no bench had met the case.
+
+The four pins now take the flat current of the pump reference. Mirrored
+straight from its gate, a strong-inversion PMOS of L 2 um, the CML pins lost
+10% of their current at slow, because they sit near 0.9 V and left the
+output devices in triode. A low-overdrive PMOS diode carries a copy of the
+flat current, and the outputs keep their former devices on its gate. A
+first sizing gave every pin 64 to 66 uA at tt and 57 to 61 uA at slow, within 2%
+of the former slow currents, and the start bench counted exactly at the cold
+corner. The divider bench at slow then counted 21 at ratio 20 and 4.8 GHz,
+where cell 1's output lagged by a growing share of a cycle each time the
+end-of-cycle tails switched until it slipped one. With cell 1's current
+scaled in one-case runs of that deck, 0.85 to 0.97 of it counted exactly,
+0.80 stalled and 1.05 counted 22, and cell 2's current did not matter.
+Cell 1 now takes 0.9 of the buffer's current, 53.0 uA at slow, and the
+divider bench counts exactly at every corner with a mod3 margin of 28.1 ps
+and fo2 duty cycles of 48.0 to 49.9% at slow (divider bench, each corner,
+signoff sim, cells 1 and 2 extracted).
+
 3. Phase detector, pump and bias
 ================================
 
