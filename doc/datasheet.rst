@@ -113,6 +113,71 @@ Every bench runs at the three corners of the following table.
      - −40 °C
      - bcs
 
+The shortest bench of each block also runs once, outside CI, at four
+crossings of the ranges that no corner holds (``make crossings``): slow
+transistors at −40 °C (slow_cold: ss, 1.14 V, wcs), fast transistors at
+125 °C with the low supply (fast_hot_low: ff, 1.14 V, bcs), and each
+transistor corner with the other end of the passives (slow_passives_fast:
+ss, 1.14 V, 125 °C, bcs; fast_passives_slow: ff, 1.26 V, −40 °C, wcs). The
+benches are bias, vco, start, pfd, pump, search_counter and release, and
+cell1 and cell2 on the extracted cells. The following table gives every row
+that misses at a crossing, from one run on the circuits of commit 6be18d8
+(schematic, cells 1 and 2 extracted). Every other row of those benches
+holds at all four, the start bench counts exactly at each crossing at its
+own temperature, and both cells divide to the top of their sweeps (5.2 and
+2.6 GHz). Each miss stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Crossing
+     - Figure
+     - Limit
+   * - pfd_wide_flag
+     - pfd
+     - slow_cold
+     - 2 cases, flag threshold 1.40 ns
+     - 0 cases
+   * - pfd_wide_flag
+     - pfd
+     - fast_hot_low
+     - 1 case, flag threshold 0.80 ns
+     - 0 cases
+   * - pump_mismatch
+     - pump
+     - fast_hot_low
+     - 14.1%
+     - at most 3%
+   * - band_centring_high
+     - vco
+     - slow_cold
+     - 60.13%
+     - at most 60%
+   * - kvco_spread
+     - vco
+     - every crossing
+     - 34.0 to 40.3%
+     - at most 15%
+   * - counter_exact
+     - search_counter
+     - fast_hot_low, slow_passives_fast
+     - no fo2 edge
+     - 0
+   * - release_first_late, release_first_early, release_first_period
+     - release
+     - fast_hot_low, slow_passives_fast
+     - no divider edge
+     - 1.5 ns, 0 ns, 0
+
+The search counter and release benches feed the divider's CML pins from
+fixed 50 uA sources, which do not follow the sheet resistance as the bias
+does, so with bcs passives at 125 °C cells 1 and 2 stall in those benches
+and neither block is exercised. The bias gives the CML pins 63.6 to
+69.6 uA there, and the start bench with the real bias counts exactly at
+both.
+
 4. Results against the specification
 =====================================
 

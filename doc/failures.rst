@@ -94,6 +94,14 @@ slow with the control node at 0.31 to 0.36 pF, and a top section behind
 Kvco still falls 29 to 33% from 0.6 to 0.75 V (vco bench, schematic), so the
 pump trim has to cover the local Kvco at the lock point.
 
+1.9 Band centring at ss and −40 °C (open)
+-----------------------------------------
+
+At ss, 1.14 V and −40 °C with wcs passives 60.13% of one band's span lies
+below vctrl 0.6 V against at most 60% (vco bench, make crossings,
+schematic). No corner combines slow transistors with the cold end, and the
+centring was not changed.
+
 2. Divider
 ==========
 
@@ -727,6 +735,19 @@ although the net charge is zero. The spur is -45.2 dBc at slow against the
 -42 dBc row, with 255 MHz/V of Kvco (spur bench, slow, schematic), and one
 mismatch sample gave -43.6 dBc. The margin is small, and matching the turn-on
 of the halves is the next step.
+
+3.22 The wide flag and the pump's matching at the crossings (open)
+------------------------------------------------------------------
+
+The wide flag's threshold moved to 1.40 ns at ss, 1.14 V and −40 °C, where
+1.3 ns pulses left it low, and to 0.80 ns at ff, 1.14 V and 125 °C with bcs
+passives, where a 0.8 ns pulse set it (pfd bench, make crossings,
+schematic). Its delay follows the transistors and the temperature together,
+and the corners pair ss with 125 °C and ff with −40 °C, which left it at
+0.90 to 1.14 ns (datasheet, section 5.5). At ff, 1.14 V and 125 °C with bcs passives the pump's up
+and down currents differ by 14.1% over out 0.15 to 1.0 V against 3% (pump
+bench, make crossings, schematic); the cause is not traced. Both stand in
+the open items.
 
 4. Loop runs
 ============

@@ -93,13 +93,15 @@ and their speed rows on the extracted netlist. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item still
 missed stands in `signoff/pending` with its reason.
 
-Single benches run at one corner with `make vco`, `make drift`, `make divider`,
+Single benches run at one corner with `make vco`, `make drift`, `make start`, `make divider`,
 `make pfd`, `make pump`, `make charge`, `make spur`, `make bias`, `make search_counter`, `make release`,
 `make model`, `make loop`, `make loop-counter`, `make loop-slice`, `make gating` or
 `make logic`, each with `CORNER=tt`, `slow` or `fast`. Longer runs outside CI
 are `make divider-sweep` (the divider from 3.5 to 4.8 GHz at every corner,
 recorded in doc/divider_sweep.rst), `make divider-sweep-extracted` (the same
-with cells 1 and 2 extracted, recorded in doc/divider_sweep_extracted.rst) and `make params` (the fitted model
+with cells 1 and 2 extracted, recorded in doc/divider_sweep_extracted.rst), `make crossings` (the
+shortest bench of each block at four crossings of the ranges that no corner
+holds, recorded in section 3 of the datasheet) and `make params` (the fitted model
 parameters in tests/cases and the generated trim table rtl/trim_table.svh).
 
 ## 4. Repository
