@@ -454,14 +454,23 @@ def slope(table, begin, end, node="v(xcore.vctrl)"):
     return numpy.polyfit(time[inside], vctrl[inside], 1)[0]
 
 
-def correction(table, step, end, node="v(xcore.vctrl)"):
-    """A late reference must turn vctrl's slope downward: the slope over the three periods
-    before end against the three before the step."""
+def slope_change(table, step, end, node="v(xcore.vctrl)"):
+    """Change of vctrl's slope in V a period, the three periods before end against the three before the step."""
     before = slope(table, step - 3 * TREF, step, node)
     after = slope(table, end - 3 * TREF, end, node)
-    moved = (after - before) * TREF
+    return (after - before) * TREF
+
+
+def correction(table, steady, step, end, node="v(xcore.vctrl)"):
+    """A late reference must turn vctrl's slope downward. The change of slope around the step is
+    taken less the same change in the steady run, which is the same run without the step, so that
+    what is left of the release transient cancels."""
+    stepped = slope_change(table, step, end, node)
+    unstepped = slope_change(steady, step, end, node)
+    moved = stepped - unstepped
     errors = phase_errors(table, step + TREF / 2)
-    return {"correction_mv": moved * 1e3, "phase_error_first_ps": errors[0] * 1e12,
+    return {"correction_mv": moved * 1e3, "slope_change_step_mv": stepped * 1e3,
+            "slope_change_steady_mv": unstepped * 1e3, "phase_error_first_ps": errors[0] * 1e12,
             "phase_error_last_ps": errors[-1] * 1e12, "correction_ok": 1.0 if moved < -1e-3 else 0.0}
 
 
@@ -640,12 +649,18 @@ def ten_cycles(header, netlist, folder, search, vdd):
         return {}
     figures = {"divider_first_ns": plan["shift"] * 1e9}
 
-    # run in lock
-    seconds += ngspice(folder, "transistor", transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE,
-                                                             plan["step"], plan["stop"], OWN_EDGE, plan["shift"],
-                                                             plan["window"]))
+    # run in lock, and the same run without the step beside it
+    def in_lock(name, step):
+        return ngspice(folder, name, transistor_deck(header, netlist, search, search["vlock20"], SHORT_RELEASE,
+                                                     step, plan["stop"], OWN_EDGE, plan["shift"], plan["window"],
+                                                     name=name))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(in_lock, "transistor", plan["step"]), pool.submit(in_lock, "steady", math.inf)]
+        seconds += sum(run.result() for run in runs)
     figures["ten_cycle_cpu_s"] = seconds
     table = measure.read_table(folder / "transistor.txt", columns)
+    steady = measure.read_table(folder / "steady.txt", columns)
     begin, end = plan["window"]
     figures["power_mw"] = -measure.average(table["time"], table["supply_power"], begin, end) * 1e3
 
@@ -660,7 +675,7 @@ def ten_cycles(header, netlist, folder, search, vdd):
     # A figure that can't be read is left out, so that its row fails as not measured
     # while the other rows are still judged.
     parts = {"count": count_figures, "start": start_figures,
-             "correction": lambda: correction(table, plan["step_time"], plan["correction_end"]),
+             "correction": lambda: correction(table, steady, plan["step_time"], plan["correction_end"]),
              "counter": lambda: counter_error(table, plan["read"], vdd)}
     for name, part in parts.items():
         try:
@@ -755,7 +770,7 @@ def main(arguments=None):
 
 def settling_runs(prepared, header, netlist, folder, varactor, vdd, own_counter):
     """The two settling runs side by side, with the charge curves and then the ten-cycle runs in a
-    third thread. Those two share a thread, so that the bench keeps to four ngspice processes at
+    third thread. Those two share a thread, so that the bench keeps to five ngspice processes at
     a time. A part that fails leaves its figures out and is named in the failures."""
     search, blocks = prepared.search, prepared.blocks
     failures, figures = [], {}

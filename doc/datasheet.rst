@@ -1017,8 +1017,10 @@ model's band search in the same run.
    from there on by that amount, so the loop starts with its divider edges
    on the reference edges. After five compares the reference steps 0.5 ns
    late, and the change of vctrl's slope over the second to fourth period
-   after the step against the three periods before it is read
-   (correction_ok). count_clear falls and count_enable rises on a clk100
+   after the step against the three periods before it is read, less the
+   same change in a second run without the step (correction_ok). The second
+   run removes what is left of the release transient, which alone turned
+   the slope up by 28.5 mV a period at fast (failure log, 4.24). count_clear falls and count_enable rises on a clk100
    edge for two clk100 cycles, as the locked controller does, and the
    counter's reading is compared with the fo2 edges inside its resampled
    window (counter_error). The run also gives the oscillator cycles in each

@@ -1172,6 +1172,21 @@ at slow read the same noise. The settling runs now keep trtol at 1, and the
 loop at slow reads 5.93 ppm, 248.0 ns and 562.5 ns, at about 45% more CPU
 time a settling run.
 
+4.24 The correction check read the release transient at fast
+------------------------------------------------------------
+
+With the flat bias of 2.33 the ten-cycle run at fast read correction_mv
++19.0, a slope turned up, although the phase error after the 0.5 ns step
+fell from 570 to 434 ps and vctrl dropped by 0.17 V (loop bench, fast,
+fresh-clone sign-off run of 7f7db7f, cells extracted). The lock voltage of
+that run, 0.542 V, lies 0.09 V under vmid, and during the 7.6 ns of hold the
+pump's preset drew c1 toward vmid, so vctrl was still falling by 21 mV a
+period when the reference stepped. The same deck run by hand without the
+step turned the slope up by 28.5 mV a period over the same windows, so the
+step's own share was -9.5 mV. The sign-off run of df441c0 had read only
+-3.3 mV at fast. The check now takes the change of slope in the run with the
+step less the change in the same run without it, which runs beside it.
+
 5. Model
 ========
 

@@ -122,32 +122,81 @@ def bent(change):
     return curve
 
 
+def steady_table(change=0.0, transient=None):
+    """The same run without the step: vctrl bent by change, plus a common transient."""
+    return transistor_table(divider_offset=-0.3e-9, vctrl=with_transient(bent(change), transient))
+
+
+def with_transient(curve, transient):
+    if transient is None:
+        return curve
+    return lambda time: curve(time) + transient(time)
+
+
+def release_transient(time):
+    """A fall after release that slows down, which alone turns the slope up by over 10 mV a period."""
+    return 0.6 * numpy.exp(-time / 15e-9)
+
+
+def stepped_table(change, transient=None):
+    return transistor_table(divider_offset=-0.3e-9, vctrl=with_transient(bent(change), transient))
+
+
 def test_correction_of_a_late_reference():
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3)), STEP_TIME, loop.SHORT_STOP)
+    figures = loop.correction(stepped_table(-5e-3), steady_table(), STEP_TIME, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
     assert figures["correction_ok"] == 1.0
 
 
 def test_correction_of_the_wrong_sign():
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(5e-3)), STEP_TIME, loop.SHORT_STOP)
+    figures = loop.correction(stepped_table(5e-3), steady_table(), STEP_TIME, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(5, abs=0.05)
     assert figures["correction_ok"] == 0.0
 
 
 def test_correction_sees_the_slope_not_the_level():
     # vctrl still rising after the step, but 1.5 mV a period slower: a correction of the right sign
-    figures = loop.correction(transistor_table(divider_offset=-0.3e-9, vctrl=bent(-1.5e-3)), STEP_TIME, loop.SHORT_STOP)
+    figures = loop.correction(stepped_table(-1.5e-3), steady_table(), STEP_TIME, loop.SHORT_STOP)
     assert figures["correction_mv"] == pytest.approx(-1.5, abs=0.05)
     assert figures["correction_ok"] == 1.0
 
 
+def test_correction_cancels_a_transient_of_both_runs():
+    stepped = stepped_table(-5e-3, release_transient)
+    steady = steady_table(0.0, release_transient)
+    assert loop.slope_change(steady, STEP_TIME, loop.SHORT_STOP) > 10e-3
+    figures = loop.correction(stepped, steady, STEP_TIME, loop.SHORT_STOP)
+    assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
+    assert figures["slope_change_steady_mv"] > 10
+    assert figures["correction_ok"] == 1.0
+
+
+def test_correction_takes_the_steady_run_as_the_reference():
+    # 2 mV a period down with the step and 3 mV up without it: 5 mV down. Swapped, 5 mV up.
+    stepped, steady = stepped_table(-2e-3), steady_table(3e-3)
+    figures = loop.correction(stepped, steady, STEP_TIME, loop.SHORT_STOP)
+    assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
+    assert figures["correction_ok"] == 1.0
+    swapped = loop.correction(steady, stepped, STEP_TIME, loop.SHORT_STOP)
+    assert swapped["correction_mv"] == pytest.approx(5, abs=0.05)
+    assert swapped["correction_ok"] == 0.0
+
+
+def test_correction_needs_the_steady_run():
+    short = steady_table()
+    short = {name: values[short["time"] < STEP_TIME - 4 * loop.TREF] for name, values in short.items()}
+    with pytest.raises(loop.LoopError):
+        loop.correction(stepped_table(-5e-3), short, STEP_TIME, loop.SHORT_STOP)
+
+
 def test_correction_reads_the_named_node():
-    table = transistor_table(divider_offset=-0.3e-9, vctrl=bent(-5e-3))
-    table["v(vctrl)"] = table.pop("v(xcore.vctrl)")
-    figures = loop.correction(table, STEP_TIME, loop.SHORT_STOP, "v(vctrl)")
+    table, steady = stepped_table(-5e-3), steady_table()
+    for run in (table, steady):
+        run["v(vctrl)"] = run.pop("v(xcore.vctrl)")
+    figures = loop.correction(table, steady, STEP_TIME, loop.SHORT_STOP, "v(vctrl)")
     assert figures["correction_mv"] == pytest.approx(-5, abs=0.05)
     with pytest.raises(KeyError):
-        loop.correction(table, STEP_TIME, loop.SHORT_STOP)
+        loop.correction(table, steady, STEP_TIME, loop.SHORT_STOP)
 
 
 # ------------------------------------------------------------------ run in lock
