@@ -487,11 +487,12 @@ extracted).
      - 0.378
      - 0.615
 
-The sweep from 3.5 to 4.8 GHz counts exactly for both ratios at every corner,
-on the schematic with estimated wire loads (doc/divider_sweep.rst, ``make
-divider-sweep``) and with cells 1 and 2 extracted (doc/divider_sweep_extracted.rst,
-``make divider-sweep-extracted``, on the layout of section 5.2). No bench
-starts the divider with an initial condition.
+The sweep from 3.5 to 4.8 GHz counts exactly for both ratios at every corner
+with cells 1 and 2 extracted (doc/divider_sweep_extracted.rst, ``make
+divider-sweep-extracted``, on the layout of section 5.2). On the schematic
+with estimated wire loads (doc/divider_sweep.rst, ``make divider-sweep``) it
+counts 20 at ratio 21 at 3.5 GHz at fast, an open item, and exactly in the
+other 83 cases. No bench starts the divider with an initial condition.
 
 The start bench joins the bias, the oscillator, the filter with its input
 held and the divider as pll_core does, starts them from their operating
@@ -1178,8 +1179,11 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
   its slope departs up to 15.7% below and 24.5% above the DC current at
   trims 0 and 7 (charge bench, sign-off run of section 4; failure log, 3.19,
   3.20 and 4.21).
-- After the phase step the model settles in 303 ns at slow against 248 ns on
-  transistors (failure log, 5.6).
+- The divider sweep on the wired schematic counts 20 at ratio 21 at 3.5 GHz
+  at fast (failure log, 2.33).
+- At the crossings of section 3 the wide flag, the pump's matching and one
+  band's centring miss their rows, and the search counter and release
+  benches stall their divider (failure log, 1.9 and 3.22).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
 - The divider draws 2.96 to 3.17 mA at typical against the plan's 2.3 mA.

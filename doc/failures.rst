@@ -483,6 +483,11 @@ Cell 1 now takes 0.9 of the buffer's current, 53.0 uA at slow, and the
 divider bench counts exactly at every corner with a mod3 margin of 28.1 ps
 and fo2 duty cycles of 48.0 to 49.9% at slow (divider bench, each corner,
 signoff sim, cells 1 and 2 extracted).
+The divider sweep from 3.5 to 4.8 GHz counts exactly in all 84 cases on the
+extraction, with fo2 duty cycles of 46.4 to 51.7% (make
+divider-sweep-extracted). On the wired schematic of the drawn cells it
+counts 20 at ratio 21 at 3.5 GHz at fast and exactly in the other 83 cases
+(make divider-sweep). That case stays open; its cause is not traced.
 
 3. Phase detector, pump and bias
 ================================
