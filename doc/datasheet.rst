@@ -183,7 +183,7 @@ both.
 
 The following table holds every row of the specification at each corner
 where it is judged. The figures come from the fresh-clone sign-off run of
-commit df441c0 (``bash .ci/run``). The cell rows and every PLL bench that
+commit cd1c971 (``bash .ci/run``). The cell rows and every PLL bench that
 drives the divider simulate the extracted layout of the two gated cells.
 
 .. list-table::
@@ -219,37 +219,37 @@ drives the divider simulate the extracted layout of the two gated cells.
      - schematic
    * - bandwidth_min (MHz)
      - at least 6
-     - 7.79
+     - 7.00
      - 7.75
-     - 8.03
+     - 8.48
      - model
      - model
    * - bandwidth_max (MHz)
      - at most 10
-     - 8.16
-     - 7.88
-     - 8.80
+     - 7.89
+     - 7.85
+     - 8.76
      - model
      - model
    * - phase_margin (degrees)
      - at least 50
-     - 55.6
-     - 55.2
+     - 55.5
+     - 55.3
      - 54.3
      - model
      - model
    * - relock (ns)
      - at most 600
-     - 425
-     - 485
-     - 445
+     - 470
+     - 490
+     - 380
      - model
      - model
    * - cold_start (us)
      - at most 8
      - 5.31
-     - 5.58
-     - 5.58
+     - 6.12
+     - 5.31
      - model
      - model
    * - jitter, jitter_stretch (ps)
@@ -268,51 +268,51 @@ drives the divider simulate the extracted layout of the two gated cells.
      - schematic
    * - reference_spur_mismatch (dBc)
      - at most -42, 8 samples
-     - -46.7 (worst sample)
+     - -47.3 (worst sample)
      -
      -
      - spur
      - schematic
    * - lock_typical (ppm)
      - at most 100 at tt
-     - 2.6
+     - 3.0
      -
      -
      - loop, ratio-step run
      - schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider
    * - lock_every_corner (ppm)
      - at most 100
-     - 2.6
-     - 6.0
-     - 1.6
+     - 3.0
+     - 5.6
+     - 0.8
      - loop, ratio-step run
      - as above
    * - power (mW)
      - at most 30 at tt
-     - 14.69
+     - 15.88
      -
      -
      - loop, ten-cycle run
      - schematic, cells extracted
    * - agreement_ratio_step (%)
      - at most 20
-     - 4.1
-     - 2.7
-     - 1.1
+     - 5.0
+     - 3.6
+     - 2.2
      - loop, ratio-step run and model replay
      - schematic against model
    * - agreement_phase_step (%)
      - at most 20
-     - 16.1
-     - 22.2, missed
-     - 6.3
+     - 16.5
+     - 19.8
+     - 3.7
      - loop, phase-step run and model replay
      - schematic against model
    * - gating_saving (%, stretch)
      - at least 10 at ratio 20
+     - 33.8
+     - 34.1
      - 33.6
-     - 34.2
-     - 33.5
      - gating
      - extracted cells
    * - logic_bench
@@ -346,8 +346,8 @@ drives the divider simulate the extracted layout of the two gated cells.
    * - cell2_speed (GHz)
      - at least 2.25
      - 2.6 (top of sweep)
-     - 2.5
-     - 2.5
+     - 2.4
+     - 2.6 (top of sweep)
      - cell2
      - extracted
 
@@ -471,17 +471,17 @@ extracted).
      - 0
      - 0
    * - fo2_duty_min_pct
-     - 46.0
-     - 47.8
-     - 48.8
+     - 48.5
+     - 48.0
+     - 49.4
    * - fo2_duty_max_pct
-     - 49.0
-     - 50.3
-     - 52.7
+     - 50.1
+     - 49.9
+     - 51.5
    * - mod3_margin_min_ps
-     - 140.1
-     - 29.0
-     - 215.1
+     - 172.9
+     - 28.1
+     - 265.7
    * - tank swing (V differential peak)
      - 0.516
      - 0.378
@@ -518,29 +518,29 @@ following table (sign-off run of section 4, cells 1 and 2 extracted).
      - slow
      - fast
    * - gated, ratio 20 (mA)
-     - 2.138
-     - 2.221
-     - 2.020
+     - 2.589
+     - 2.142
+     - 3.028
    * - held on, ratio 20 (mA)
-     - 3.219
-     - 3.374
-     - 3.035
+     - 3.911
+     - 3.248
+     - 4.561
    * - saving_pct, ratio 20
+     - 33.8
+     - 34.1
      - 33.6
-     - 34.2
-     - 33.5
    * - gated, ratio 21 (mA)
-     - 2.137
-     - 2.223
-     - 2.019
+     - 2.591
+     - 2.145
+     - 3.030
    * - held on, ratio 21 (mA)
-     - 3.215
-     - 3.367
-     - 3.032
+     - 3.907
+     - 3.242
+     - 4.557
    * - saving_21_pct, ratio 21
+     - 33.7
+     - 33.8
      - 33.5
-     - 34.0
-     - 33.4
    * - count_error
      - 0
      - 0
@@ -619,17 +619,17 @@ following table gives both on the extraction (sign-off run of section 4).
      - 4.8
      - 5.2 or more
    * - cell 1 current (mA)
-     - 2.23
-     - 2.30
-     - 2.11
+     - 2.62
+     - 2.18
+     - 3.05
    * - cell 2 fmax (GHz)
      - 2.6 or more
      - 2.4
-     - 2.4
+     - 2.6 or more
    * - cell 2 current (mA)
-     - 1.07
-     - 1.12
-     - 1.02
+     - 1.35
+     - 1.13
+     - 1.59
 
 Each latch output still carries 9.4 to 14.9 fF in cell 1 and 7.6 to
 11.1 fF in cell 2 on the extraction, and mo couples up to 22% more to one
@@ -1073,37 +1073,37 @@ with the behavioural oscillator and divider fitted by the model).
      - 0
      - 0
    * - divider_first_ns
-     - 1.22
+     - 1.19
      - 1.36
-     - 1.12
+     - 0.45
    * - correction_mv, ten-cycle run
-     - -36.2
-     - -33.7
-     - -3.3
+     - -11.7
+     - -12.3
+     - -9.5
    * - counter_error, ten-cycle run
      - 0
      - 0
      - 0
    * - power_mw, ten-cycle run
-     - 14.69
-     - 13.50
-     - 16.10
+     - 15.88
+     - 13.44
+     - 18.58
    * - acquisition_end_ns
-     - 573
-     - 472
-     - 573
+     - 613
+     - 477
+     - 478
    * - phase_settle_ns
-     - 248
-     - 248
-     - 238
+     - 243
+     - 253
+     - 268
    * - ratio_settle_ns
-     - 493
+     - 503
      - 562
-     - 443
+     - 453
    * - freq_error_ppm, 900 to 1100 ns after the ratio step
-     - 2.6
-     - 6.0
-     - 1.6
+     - 3.0
+     - 5.6
+     - 0.8
    * - locked at the end
      - 1
      - 1
@@ -1113,30 +1113,31 @@ with the behavioural oscillator and divider fitted by the model).
      - 0
      - 0
    * - model phase_settle_ns
-     - 288
+     - 283
      - 303
-     - 253
+     - 278
    * - model ratio_settle_ns
-     - 472
-     - 577
-     - 448
+     - 477
+     - 582
+     - 443
    * - phase_step_error_pct
-     - 16.1
-     - 22.2
-     - 6.3
+     - 16.5
+     - 19.8
+     - 3.7
    * - ratio_step_error_pct
-     - 4.1
-     - 2.7
-     - 1.1
+     - 5.0
+     - 3.6
+     - 2.2
    * - CPU s of the phase-step, ratio-step and ten-cycle runs
-     - 847, 1052, 491
-     - 820, 1016, 462
-     - 841, 1048, 501
+     - 1015, 1286, 1023
+     - 999, 1257, 950
+     - 1006, 1262, 1094
 
-At slow the model settles in 303 ns after the phase step against 248 ns on
-transistors, so the phase-step agreement stays open there. Replays of the
-settling run on the model, with the long-pulse current, the curve's shape and
-its gain changed one at a time, are in the failure log, 5.6.
+At slow the model settles in 303 ns after the phase step against 253 ns on
+transistors (19.8%), the closest of the three corners to the 20% row.
+Replays of the settling run on the model, with the long-pulse current, the
+curve's shape and its gain changed one at a time, are in the failure log,
+5.6.
 
 The bench loop-counter runs the settling run with the transistor search
 counter. In its run at typical on commit 20f8ec9 (schematic, behavioural
@@ -1148,15 +1149,16 @@ settling run took about 43 minutes.
 9. Power
 ========
 
-At typical the ten-cycle transistor run draws 14.69 mW from the 1.2 V supply
-in lock with the search counter counting, against 30 mW (13.50 mW at slow
-and 16.09 mW at fast, sign-off run of section 4). It rose from 14.24 mW with
-the 400 uA converter, the 0.4 mA latch 3 of cell 2 and the deck's 100 Mohm
-shunt on every node, which the operating point needs (failure log, 7.37). The redesigned pump draws 2.42 mA at slow against
+At typical the ten-cycle transistor run draws 15.88 mW from the 1.2 V supply
+in lock with the search counter counting, against 30 mW (13.44 mW at slow
+and 18.58 mW at fast, sign-off run of section 4). The buffer, the CML cells
+and cml2cmos take the flat current of section 5.6, which is highest at fast,
+where the bcs resistors are lowest. The deck carries a 100 Mohm shunt on
+every node, which the operating point needs (failure log, 7.37). The redesigned pump draws 2.42 mA at slow against
 1.69 mA before, because its bias legs for the cascode gates take 400 uA a
 side (pump bench, slow, schematic). The controller is not in this run. Its
 share is estimated in the plan at 0.5 mA (0.6 mW), which leaves the total
-near 15.3 mW.
+near 16.5 mW.
 
 10. Open items
 ==============
@@ -1171,10 +1173,9 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
 - The committed parameters in tests/cases were fitted on the parameterised
   CML cell before the cells were drawn; the model and loop benches fit
   their own at each corner.
-- CI took 80 minutes in the fresh-clone run of df441c0 on this machine,
-  which also ran two noise trials on up to four cores, against its 30-minute
-  aim. Its stages are bound by CPU time, and the
-  settling runs at trtol 1 take about 45% more CPU than before.
+- CI took 88 minutes in the fresh-clone run of cd1c971 on an otherwise idle
+  machine, against its 30-minute aim. Its stages are bound by CPU time, and
+  the loop bench's settling and ten-cycle runs take most of it.
 - The charge per compare bends 22 to 31% away from its slope at 200 ps, and
   its slope departs up to 15.7% below and 24.5% above the DC current at
   trims 0 and 7 (charge bench, sign-off run of section 4; failure log, 3.19,
@@ -1186,4 +1187,4 @@ Every open item stands in ``signoff/pending`` with its reason. In short:
   benches stall their divider (failure log, 1.9 and 3.22).
 - Kvco falls 29 to 33% over 0.6 to 0.75 V against 15% (three attempts kept
   with the row).
-- The divider draws 2.96 to 3.17 mA at typical against the plan's 2.3 mA.
+- The divider draws 3.41 to 3.61 mA at typical against the plan's 2.3 mA.

@@ -1190,7 +1190,11 @@ period when the reference stepped. The same deck run by hand without the
 step turned the slope up by 28.5 mV a period over the same windows, so the
 step's own share was -9.5 mV. The sign-off run of df441c0 had read only
 -3.3 mV at fast. The check now takes the change of slope in the run with the
-step less the change in the same run without it, which runs beside it.
+step less the change in the same run without it, which runs beside it. The
+fresh-clone sign-off run of cd1c971 gives -11.7, -12.3 and -9.5 mV at tt,
+slow and fast, where the runs without the step turned the slope by -29.7,
+-21.6 and +28.5 mV on their own, so the old check had read mostly the
+release transient at every corner.
 
 5. Model
 ========

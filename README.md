@@ -29,7 +29,7 @@ ref_in ──┬──────────────► pfd ──up/dn─
 ## 2. Results
 
 The following table gives the worst corner of every row of the specification.
-All figures come from the fresh-clone sign-off run of commit df441c0
+All figures come from the fresh-clone sign-off run of commit cd1c971
 (`bash .ci/run`). The cell rows and every bench that
 drives the divider simulate the extracted layout of the two gated cells, and
 every other transistor figure is from the schematic with junction areas and
@@ -40,34 +40,36 @@ estimated wire loads. The datasheet (doc/datasheet.rst) gives every corner.
 | range_low | at most 4.0 GHz | 3.903 GHz at fast | vco | schematic |
 | range_high | at least 4.2 GHz | 4.287 GHz at slow | vco | schematic |
 | band_overlap | at least 20% | 81.8% at slow | vco | schematic |
-| bandwidth_min | at least 6 MHz | 7.75 MHz at slow | model | model |
-| bandwidth_max | at most 10 MHz | 8.80 MHz at fast | model | model |
+| bandwidth_min | at least 6 MHz | 7.00 MHz at tt | model | model |
+| bandwidth_max | at most 10 MHz | 8.76 MHz at fast | model | model |
 | phase_margin | at least 50 degrees | 54.3 degrees at fast | model | model |
-| relock | at most 600 ns | 485 ns at slow | model | model |
-| cold_start | at most 8 us | 5.58 us at slow and fast | model | model |
+| relock | at most 600 ns | 490 ns at slow | model | model |
+| cold_start | at most 8 us | 6.12 us at slow | model | model |
 | reference_spur | at most -42 dBc at slow | -44.9 dBc at slow | spur | schematic |
-| reference_spur_mismatch | at most -42 dBc, 8 samples | -46.7 dBc, worst sample at tt | spur | schematic |
-| lock_typical | at most 100 ppm at tt | 2.6 ppm at tt | loop, ratio-step run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
-| lock_every_corner | at most 100 ppm | 6.0 ppm at slow | loop, ratio-step run | as above |
-| power | at most 30 mW at tt | 14.69 mW at tt | loop, ten-cycle run | schematic, cells extracted |
-| agreement_ratio_step | at most 20% | 4.1% at tt | loop, ratio-step run and model replay | schematic against model |
-| agreement_phase_step | at most 20% | missed at slow, 22.2% (16.1% at tt, 6.3% at fast) | loop, phase-step run and model replay | schematic against model |
-| gating_saving (stretch) | at least 10% at ratio 20 | 33.5% at fast | gating | extracted cells |
+| reference_spur_mismatch | at most -42 dBc, 8 samples | -47.3 dBc, worst sample at tt | spur | schematic |
+| lock_typical | at most 100 ppm at tt | 3.0 ppm at tt | loop, ratio-step run | schematic PFD, pump, filter, bias and release with the controller RTL, behavioural oscillator and divider |
+| lock_every_corner | at most 100 ppm | 5.6 ppm at slow | loop, ratio-step run | as above |
+| power | at most 30 mW at tt | 15.88 mW at tt | loop, ten-cycle run | schematic, cells extracted |
+| agreement_ratio_step | at most 20% | 5.0% at tt | loop, ratio-step run and model replay | schematic against model |
+| agreement_phase_step | at most 20% | 19.8% at slow | loop, phase-step run and model replay | schematic against model |
+| gating_saving (stretch) | at least 10% at ratio 20 | 33.6% at fast | gating | extracted cells |
 | jitter, jitter_stretch | at most 1.5 and 1.2 ps at slow | not built | | |
 | logic_bench | 0 failures | 0 | logic | model |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL |
 | flow rows | | not built | | |
 | cell1_speed | at least 4.5 GHz | 4.8 GHz at slow | cell1 | extracted |
-| cell2_speed | at least 2.25 GHz | 2.4 GHz at slow and fast | cell2 | extracted |
+| cell2_speed | at least 2.25 GHz | 2.4 GHz at slow | cell2 | extracted |
 
 Lock is judged over a window fixed from 900 to 1100 ns after the 20-to-21
 step, in a settling run that carries the ratio step alone, and the phase
 step has a run of its own. Both gated cells meet their rows at every corner
 on the extraction, driven with the tank swing of the corner's own
 oscillator, and the PLL's benches simulate that extraction. The gated cells
-draw 33.5 to 34.2% less than the same cells held on at ratio 20. The charge
-rows, the phase-step agreement at slow, Kvco's spread and the jitter and
-flow rows stay open, and every open item stands in `signoff/pending`.
+draw 33.5 to 34.1% less than the same cells held on. The divider starts and
+counts exactly with slow transistors at −40 °C (row divider_start_cold). The
+charge rows, Kvco's spread, the jitter and flow rows and the misses at the
+crossings of the ranges stay open, and every open item stands in
+`signoff/pending`.
 
 ## 3. Running it
 
