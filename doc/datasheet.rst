@@ -930,9 +930,10 @@ for its first error and 10 for each later one, the last four averaged;
 failure log, 4.21). A longer compare takes Q at 200 ps and then
 integrates the up and down currents measured against the pump output, so
 the charge is continuous at the hand-over. A trim that was not measured
-scales the curve by the ratio of the two codes' DC currents. Bandwidth and
-phase margin are taken from the open-loop gain at each lock point after
-trim, with the slope S of Q at the static offset as the pump gain, the pump's
+scales the curve by the ratio of the two codes' DC currents. The bandwidth
+is the unity-gain frequency of the open-loop gain at each lock point after
+trim, and the phase margin is read at that frequency. The open-loop gain
+takes the slope S of Q at the static offset as the pump gain, the pump's
 output capacitance measured at the corner on C2, the Tref/2 sampling delay
 and the divider delay. The trim table (rtl/trim_table.svh) is generated from
 S at every corner by model/trim_table.py, and a test holds the committed
