@@ -11,18 +11,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import divider_start  # noqa: E402
+from test_divider_sweep import pulses  # noqa: E402
 
 FREQUENCY = 4.0e9
 PERIOD = 1 / FREQUENCY
 STOP = 32e-9
-
-
-def pulses(time, rises, width):
-    """Logic pulses of 0 to 1.2 V with 10 ps edges."""
-    value = numpy.zeros_like(time)
-    for rise in rises:
-        value += 1.2 * numpy.clip((time - rise) / 10e-12, 0, 1) * numpy.clip((rise + width - time) / 10e-12 + 1, 0, 1)
-    return numpy.minimum(value, 1.2)
 
 
 def divided_edges(pattern, first=2e-9, delay=60e-12):
